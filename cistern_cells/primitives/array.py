@@ -1,0 +1,241 @@
+# =============================================================================
+# array.py                 Rows of MOS fingers with tracks and a ring
+# =============================================================================
+
+from dataclasses import dataclass
+
+from .. import tech
+from ..magic import Layout
+
+
+@dataclass(frozen=True)
+class Slot:
+    """One nf=1 finger: its gate, left and right nets (None for a dummy)."""
+    device: str | None
+    g: str | None = None
+    s: str | None = None
+    d: str | None = None
+
+    @property
+    def dummy(self):
+        return self.device is None
+
+
+@dataclass
+class Track:
+    net: str
+    y: float
+    x0: float
+    x1: float
+    channel: str
+
+
+def ring_layers(kind):
+    # an n array sits in p-substrate and takes a p+ ring, a p array an n+ ring
+    if kind == "n":
+        return "mvpsd", "mvpsc"
+    return "mvnsd", "mvnsc"
+
+
+def draw_ring(layout, kind, inner, closed=True):
+    """Tap ring whose inner edge is the box inner; returns the met1 centre box."""
+    tap, contact = ring_layers(kind)
+    x0, y0, x1, y1 = inner
+    half = tech.RING_TAP / 2
+    cx0, cy0, cx1, cy1 = x0 - half, y0 - half, x1 + half, y1 + half
+    sides = [
+        ("w", (cx0, cy0, cx0, cy1)),
+        ("e", (cx1, cy0, cx1, cy1)),
+        ("s", (cx0, cy0, cx1, cy0)),
+        ("n", (cx0, cy1, cx1, cy1)),
+    ]
+    if not closed:
+        sides = sides[:1]
+    for side, (ax, ay, bx, by) in sides:
+        vertical = side in "we"
+        def strip(width, shrink=0.0):
+            if vertical:
+                return (ax - width / 2, ay - half + shrink, ax + width / 2, by + half - shrink)
+            return (ax - half + shrink, ay - width / 2, bx + half - shrink, ay + width / 2)
+        layout.paint(tap, strip(tech.RING_TAP))
+        layout.paint(contact, strip(tech.RING_CONTACT, 0.65))
+        layout.paint("locali", strip(tech.RING_LI, 0.08))
+        layout.paint("viali", strip(tech.RING_CONTACT, 0.65))
+        layout.paint("metal1", strip(tech.RING_METAL, 0.075))
+    return (cx0, cy0, cx1, cy1)
+
+
+def via1(layout, x, y):
+    pad = tech.VIA1_PAD / 2
+    cut = tech.VIA1_CUT / 2
+    layout.paint("metal1", (x - pad, y - pad, x + pad, y + pad))
+    layout.paint("metal2", (x - pad, y - pad, x + pad, y + pad))
+    layout.paint("via1", (x - cut, y - cut, x + cut, y + cut))
+
+
+def via2(layout, x, y):
+    pad = tech.VIA2_PAD / 2
+    cut = tech.VIA2_CUT / 2
+    layout.paint("metal2", (x - pad, y - pad, x + pad, y + pad))
+    layout.paint("metal3", (x - pad, y - pad, x + pad, y + pad))
+    layout.paint("via2", (x - cut, y - cut, x + cut, y + cut))
+
+
+class MosArray:
+    """Rows of equal fingers, gate tracks above and source/drain tracks below."""
+
+    def __init__(self, cell, kind, w, l, rows, body, guard=True):
+        self.cell = cell
+        self.kind = kind
+        self.finger = tech.Finger(kind, w, l)
+        self.rows = rows
+        self.body = body
+        self.guard = guard
+        self.pitch = tech.snap(2 * self.finger.diffusion_half_width + tech.FINGER_GAP)
+        self.tracks = []
+        self.placed = []
+
+    # -------------------------------------------------------------------------
+    # Placement
+    # -------------------------------------------------------------------------
+
+    def _slot_net(self, slot, terminal):
+        if slot.dummy:
+            return self.body
+        return getattr(slot, terminal)
+
+    def _channel_nets(self, row, terminals):
+        nets = []
+        for slot in row:
+            for terminal in terminals:
+                net = self._slot_net(slot, terminal)
+                if net not in nets:
+                    nets.append(net)
+        # the body track lies outermost so that it can run to the ring
+        nets.sort(key=lambda net: net == self.body)
+        return nets
+
+    def plan(self):
+        finger = self.finger
+        pitch = self.pitch
+        cursor = 0.0
+        self.placed = []
+        self.tracks = []
+        for index, row in enumerate(self.rows):
+            gate_nets = self._channel_nets(row, ["g"])
+            side_nets = self._channel_nets(row, ["s", "d"])
+            # gate tracks, nearest the row last
+            gate_y = {}
+            top = cursor - tech.TRACK_PITCH / 2
+            for k, net in enumerate(reversed(gate_nets)):
+                gate_y[net] = top - k * tech.TRACK_PITCH
+            lowest_gate = min(gate_y.values())
+            row_y = lowest_gate - tech.CHANNEL_MARGIN - finger.gate_metal[3]
+            side_y = {}
+            first = row_y + finger.bbox[1] - tech.CHANNEL_MARGIN
+            for k, net in enumerate(side_nets):
+                side_y[net] = first - k * tech.TRACK_PITCH
+            cursor = min(side_y.values()) - tech.TRACK_PITCH / 2 - 0.2
+            for column, slot in enumerate(row):
+                x = column * pitch
+                self.placed.append((index, column, slot, x, row_y))
+            for net, y in gate_y.items():
+                self.tracks.append(Track(net, y, 0, 0, f"g{index}"))
+            for net, y in side_y.items():
+                self.tracks.append(Track(net, y, 0, 0, f"sd{index}"))
+        return self
+
+    # -------------------------------------------------------------------------
+    # Drawing
+    # -------------------------------------------------------------------------
+
+    def _track(self, net, channel):
+        for track in self.tracks:
+            if track.net == net and track.channel == channel:
+                return track
+        raise KeyError((net, channel))
+
+    def draw(self, ports):
+        self.plan()
+        layout = Layout(self.cell)
+        finger = self.finger
+        spans = {}
+
+        def touch(track, x):
+            key = (track.net, track.channel)
+            low, high = spans.get(key, (x, x))
+            spans[key] = (min(low, x), max(high, x))
+
+        # fingers, stubs and via1 pads
+        for number, (row, column, slot, x, y) in enumerate(self.placed):
+            layout.device(f"x{number}", self.kind, finger.w, finger.l, (x, y), finger.bbox)
+            gate = self._track(self._slot_net(slot, "g"), f"g{row}")
+            pad = finger.gate_metal
+            half = min(finger.l - 0.04, tech.VIA1_PAD) / 2
+            layout.paint("metal1", (x - half, y + pad[1], x + half, gate.y + tech.VIA1_PAD / 2))
+            via1(layout, x, gate.y)
+            touch(gate, x)
+            for terminal, metal in (("s", finger.left_metal), ("d", finger.right_metal)):
+                track = self._track(self._slot_net(slot, terminal), f"sd{row}")
+                centre = x + (metal[0] + metal[2]) / 2
+                layout.paint("metal1", (x + metal[0], track.y - tech.VIA1_PAD / 2,
+                                        x + metal[2], y + metal[3]))
+                via1(layout, centre, track.y)
+                touch(track, centre)
+
+        # risers join the tracks of a net that has more than one
+        right = max(x for *_, x, _ in self.placed) + finger.bbox[2]
+        left = min(x for *_, x, _ in self.placed) + finger.bbox[0]
+        riser_nets = []
+        for track in self.tracks:
+            if track.net == self.body:
+                continue
+            count = sum(1 for other in self.tracks if other.net == track.net)
+            if count > 1 and track.net not in riser_nets:
+                riser_nets.append(track.net)
+        riser_x = {net: right + 0.7 + k * tech.RISER_PITCH for k, net in enumerate(riser_nets)}
+        outer_right = right + 0.3
+        if riser_x:
+            outer_right = max(riser_x.values()) + tech.VIA2_PAD / 2
+
+        # ring box
+        top = max(t.y for t in self.tracks) + tech.TRACK_WIDTH / 2
+        bottom = min(t.y for t in self.tracks) - tech.TRACK_WIDTH / 2
+        inner = (left - tech.RING_CLEARANCE, bottom - tech.RING_CLEARANCE,
+                 outer_right + tech.RING_CLEARANCE, top + tech.RING_CLEARANCE)
+        if self.kind == "p":
+            well = (inner[0] - tech.RING_TAP - tech.NWELL_ENCLOSURE,
+                    inner[1] - tech.RING_TAP - tech.NWELL_ENCLOSURE,
+                    inner[2] + tech.RING_TAP + tech.NWELL_ENCLOSURE,
+                    inner[3] + tech.RING_TAP + tech.NWELL_ENCLOSURE)
+            layout.paint("nwell", well)
+        ring = draw_ring(layout, self.kind, inner, closed=self.guard)
+
+        # tracks
+        half = tech.TRACK_WIDTH / 2
+        pad = tech.VIA1_PAD / 2
+        for track in self.tracks:
+            low, high = spans[(track.net, track.channel)]
+            low -= pad
+            high += pad
+            if track.net == self.body:
+                low = ring[0]
+                via1(layout, ring[0], track.y)
+            if track.net in riser_x:
+                high = riser_x[track.net] + tech.VIA2_PAD / 2
+                via2(layout, riser_x[track.net], track.y)
+            track.x0, track.x1 = low, high
+            layout.paint("metal2", (low, track.y - half, high, track.y + half))
+        for net, x in riser_x.items():
+            ys = [t.y for t in self.tracks if t.net == net]
+            layout.paint("metal3", (x - tech.RISER_WIDTH / 2, min(ys) - tech.VIA2_PAD / 2,
+                                    x + tech.RISER_WIDTH / 2, max(ys) + tech.VIA2_PAD / 2))
+
+        # port labels on the top cell's own tracks
+        for port in ports:
+            track = next(t for t in self.tracks if t.net == port.name)
+            x = track.x0 + 0.6 if port.name == self.body else (track.x0 + track.x1) / 2
+            layout.label(port.name, "metal2", (x - 0.15, track.y - half, x + 0.15, track.y + half),
+                         direction=port.direction)
+        self.ring = ring
+        return layout

@@ -1,0 +1,74 @@
+# =============================================================================
+# base.py                  Devices, ports and the primitive base class
+# =============================================================================
+
+from dataclasses import dataclass
+
+from .. import tech
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    w: float
+    l: float
+    nf: int
+    mult: int
+    d: str
+    g: str
+    s: str
+    b: str
+
+    @property
+    def model(self):
+        return tech.DEVICES[self.kind].removeprefix("sky130_fd_pr__")
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str    # in, out or inout
+
+
+def check_kind(kind):
+    if kind not in tech.DEVICES:
+        raise ValueError(f"device kind must be 'n' or 'p', not {kind!r}")
+
+
+def check_size(w, l):
+    if not isinstance(w, (int, float)) or not isinstance(l, (int, float)):
+        raise ValueError("w and l must be numbers in um")
+    if w < tech.W_MIN - 1e-9:
+        raise ValueError(f"w = {w} um is under the device minimum of {tech.W_MIN} um")
+    if l < tech.L_MIN - 1e-9:
+        raise ValueError(f"l = {l} um is under the device minimum of {tech.L_MIN} um")
+    if w > tech.W_MAX or l > tech.L_MAX:
+        raise ValueError(f"w = {w} um, l = {l} um is over the generator's range")
+    if abs(tech.snap(w) - w) > 1e-9 or abs(tech.snap(l) - l) > 1e-9:
+        raise ValueError(f"w and l must lie on the {tech.GRID} um grid")
+
+
+def check_count(name, value, least=1):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ValueError(f"{name} must be a whole number, not {value!r}")
+    if value < least:
+        raise ValueError(f"{name} must be at least {least}, not {value}")
+
+
+class Primitive:
+    """A cell drawn from one parameter set in three views."""
+
+    name = "primitive"
+
+    def ports(self):
+        raise NotImplementedError
+
+    def devices(self):
+        raise NotImplementedError
+
+    def layout(self):
+        raise NotImplementedError
+
+    def port_names(self):
+        return [port.name for port in self.ports()]

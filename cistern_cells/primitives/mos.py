@@ -1,0 +1,140 @@
+# =============================================================================
+# mos.py                   Current mirror and common-centroid pair
+# =============================================================================
+
+from .array import MosArray, Slot
+from .base import Device, Port, Primitive, check_count, check_kind, check_size
+
+
+def rail(kind):
+    return "vss" if kind == "n" else "vdd"
+
+
+def interleave(counts):
+    """One symmetric row from finger counts, odd remainders in the middle."""
+    names = list(counts)
+    halves = {name: counts[name] // 2 for name in names}
+    middle = [name for name in names if counts[name] % 2]
+    total = sum(halves.values())
+    placed = {name: 0 for name in names}
+    half = []
+    for step in range(total):
+        def deficit(name):
+            return halves[name] * (step + 1) / total - placed[name]
+        pick = max((n for n in names if placed[n] < halves[n]), key=lambda n: (deficit(n), -names.index(n)))
+        placed[pick] += 1
+        half.append(pick)
+    return half + middle + half[::-1]
+
+
+class Mirror(Primitive):
+    """Reference and outputs of integer ratio interleaved in one row."""
+
+    def __init__(self, name, kind, w, l, ratios=(1,), fingers=2, guard=True):
+        check_kind(kind)
+        check_size(w, l)
+        if not ratios:
+            raise ValueError("a mirror needs at least one output ratio")
+        for ratio in ratios:
+            check_count("each output ratio", ratio)
+        check_count("fingers", fingers, least=2)
+        weight = 1 + sum(ratios)
+        if fingers % weight:
+            raise ValueError(
+                f"ratio 1:{':'.join(str(r) for r in ratios)} does not fit {fingers} fingers: "
+                f"the finger count must be a multiple of {weight}")
+        self.name = name
+        self.kind = kind
+        self.w = w
+        self.l = l
+        self.ratios = tuple(ratios)
+        self.fingers = fingers
+        self.guard = guard
+        self.unit = fingers // weight
+
+    @property
+    def outputs(self):
+        return [f"out{index + 1}" for index in range(len(self.ratios))]
+
+    def counts(self):
+        counts = {"ref": self.unit}
+        for net, ratio in zip(self.outputs, self.ratios):
+            counts[net] = self.unit * ratio
+        return counts
+
+    def ports(self):
+        return ([Port("ref", "inout")] + [Port(net, "inout") for net in self.outputs]
+                + [Port(rail(self.kind), "inout")])
+
+    def devices(self):
+        body = rail(self.kind)
+        devices = []
+        for index, (net, count) in enumerate(self.counts().items()):
+            devices.append(Device(f"M{index}", self.kind, self.w, self.l, 1, count,
+                                  d=net, g="ref", s=body, b=body))
+        devices.append(Device("MD", self.kind, self.w, self.l, 1, 2,
+                              d=body, g=body, s=body, b=body))
+        return devices
+
+    def slots(self):
+        body = rail(self.kind)
+        row = [Slot(None)]
+        for net in interleave(self.counts()):
+            row.append(Slot(net, g="ref", s=body, d=net))
+        row.append(Slot(None))
+        return [row]
+
+    def layout(self):
+        array = MosArray(self.name, self.kind, self.w, self.l, self.slots(),
+                         rail(self.kind), self.guard)
+        return array.draw(self.ports())
+
+
+class Pair(Primitive):
+    """Two-row common-centroid pair, ABBA over BAAB, with a shared source."""
+
+    def __init__(self, name, kind, w, l, units=2, guard=True):
+        check_kind(kind)
+        check_size(w, l)
+        check_count("units", units, least=2)
+        if units % 2:
+            raise ValueError(f"a common-centroid pair needs an even unit count, not {units}")
+        self.name = name
+        self.kind = kind
+        self.w = w
+        self.l = l
+        self.units = units
+        self.guard = guard
+
+    def ports(self):
+        return [Port("ga", "in"), Port("gb", "in"), Port("da", "inout"),
+                Port("db", "inout"), Port("s", "inout"), Port(rail(self.kind), "inout")]
+
+    def devices(self):
+        body = rail(self.kind)
+        return [
+            Device("MA", self.kind, self.w, self.l, 1, self.units, d="da", g="ga", s="s", b=body),
+            Device("MB", self.kind, self.w, self.l, 1, self.units, d="db", g="gb", s="s", b=body),
+            Device("MD", self.kind, self.w, self.l, 1, 4, d=body, g=body, s=body, b=body),
+        ]
+
+    def pattern(self):
+        first = ("ABBA" * self.units)[:self.units]
+        second = first.translate(str.maketrans("AB", "BA"))
+        return [first, second]
+
+    def slots(self):
+        rows = []
+        for text in self.pattern():
+            row = [Slot(None)]
+            for letter in text:
+                side = letter.lower()
+                row.append(Slot(letter, g=f"g{side}", s="s", d=f"d{side}"))
+            row.append(Slot(None))
+            rows.append(row)
+        return rows
+
+    def layout(self):
+        array = MosArray(self.name, self.kind, self.w, self.l, self.slots(),
+                         rail(self.kind), self.guard)
+        return array.draw(self.ports())

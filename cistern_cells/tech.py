@@ -1,0 +1,142 @@
+# =============================================================================
+# tech.py                  SKY130 device names, grid and layout rules
+# =============================================================================
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+# -----------------------------------------------------------------------------
+# Kit
+# -----------------------------------------------------------------------------
+
+KIT = "sky130A"
+KITS = ("sky130A",)
+
+GRID = 0.005
+
+DEVICES = {
+    "n": "sky130_fd_pr__nfet_g5v0d10v5",
+    "p": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+
+W_MIN = 0.42
+L_MIN = 0.50
+W_MAX = 100.0
+L_MAX = 20.0
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    if not Path(root).is_dir():
+        raise KitError(f"PDK_ROOT {root} is not a folder")
+    return Path(root)
+
+
+def kit_dir(kit=KIT):
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit}: cistern-cells supports {', '.join(KITS)}")
+    path = pdk_root() / kit
+    if not path.is_dir():
+        raise KitError(f"kit {kit} not found under {path.parent}")
+    return path
+
+
+def magicrc(kit=KIT):
+    path = kit_dir(kit) / "libs.tech" / "magic" / f"{kit}.magicrc"
+    if not path.is_file():
+        raise KitError(f"no Magic start-up file at {path}")
+    return path
+
+
+def xschemrc(kit=KIT):
+    path = kit_dir(kit) / "libs.tech" / "xschem" / "xschemrc"
+    if not path.is_file():
+        raise KitError(f"no xschem start-up file at {path}")
+    return path
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# -----------------------------------------------------------------------------
+# Geometry of one nf=1 finger from the kit's generator
+# -----------------------------------------------------------------------------
+
+# Measured on Magic's sky130A generator with guard 0, topc 1, botc 0. Every
+# value is in um and relative to the device cell's own origin; a test builds
+# fingers and compares.
+
+@dataclass(frozen=True)
+class Finger:
+    kind: str
+    w: float
+    l: float
+
+    @property
+    def gate_shift(self):
+        return 0.155 if self.kind == "n" else 0.18
+
+    @property
+    def bbox(self):
+        if self.kind == "n":
+            hx = self.l / 2 + 0.29
+            return (-hx, -(self.w / 2 + 0.285), hx, self.w / 2 + 0.285)
+        hx = self.l / 2 + 0.47
+        return (-hx, -(self.w / 2 + 0.49), hx, self.w / 2 + 0.32)
+
+    @property
+    def channel(self):
+        return (-self.l / 2, -self.w / 2 - self.gate_shift,
+                self.l / 2, self.w / 2 - self.gate_shift)
+
+    @property
+    def left_metal(self):
+        _, y0, _, y1 = self.channel
+        return (-self.l / 2 - 0.26, y0, -self.l / 2 - 0.03, y1)
+
+    @property
+    def right_metal(self):
+        _, y0, _, y1 = self.channel
+        return (self.l / 2 + 0.03, y0, self.l / 2 + 0.26, y1)
+
+    @property
+    def gate_metal(self):
+        offset = 0.005 if self.kind == "n" else 0.025
+        y0 = self.w / 2 + offset
+        return (-self.l / 2 + 0.02, y0, self.l / 2 - 0.02, y0 + 0.23)
+
+    @property
+    def diffusion_half_width(self):
+        return self.l / 2 + 0.29
+
+
+# -----------------------------------------------------------------------------
+# Routing rules (um)
+# -----------------------------------------------------------------------------
+
+FINGER_GAP = 0.42          # diffusion to diffusion between fingers
+STUB_WIDTH = 0.23          # met1 from a contact to its track
+TRACK_WIDTH = 0.32         # met2 tracks
+TRACK_PITCH = 0.70
+VIA1_PAD = 0.32            # met1 and met2 square around via1
+VIA1_CUT = 0.26            # Magic's via1 area
+VIA2_PAD = 0.40            # met2 and met3 square around via2
+VIA2_CUT = 0.28            # Magic's via2 area
+RISER_WIDTH = 0.40         # met3 columns joining tracks of one net
+RISER_PITCH = 0.90
+CHANNEL_MARGIN = 0.45      # device edge to the first track centre
+
+RING_TAP = 0.50            # tap diffusion width of a guard ring
+RING_CONTACT = 0.17
+RING_LI = 0.33
+RING_METAL = 0.35
+RING_CLEARANCE = 0.80      # anything inside to the ring's inner edge
+NWELL_ENCLOSURE = 0.45     # n-well beyond a p-type ring's outer edge
