@@ -1,0 +1,49 @@
+# =============================================================================
+# Makefile                 Build, sign-off and test targets
+# =============================================================================
+
+PYTHON  ?= python3
+BUILD   ?= build
+CONFIGS := primitives vga comparator
+CELLS    = $(shell $(PYTHON) -m cistern_cells.cli list)
+
+.PHONY: all install build views signoff test clean
+
+all: install build signoff
+
+install:
+	$(PYTHON) -m pip install --quiet '.[test]'
+
+# -----------------------------------------------------------------------------
+# Views
+# -----------------------------------------------------------------------------
+
+build:
+	mkdir -p $(HOME)/.xschem
+	$(PYTHON) -m cistern_cells.cli build --out $(BUILD) $(CELLS)
+
+views: build
+	cp $(BUILD)/xschem/*.sch $(BUILD)/xschem/*.sym xschem/
+
+# -----------------------------------------------------------------------------
+# Sign-off, every configuration whole
+# -----------------------------------------------------------------------------
+
+signoff:
+	status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# -----------------------------------------------------------------------------
+# Tests
+# -----------------------------------------------------------------------------
+
+test: install
+	mkdir -p $(HOME)/.xschem
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf $(BUILD)

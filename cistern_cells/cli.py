@@ -1,0 +1,43 @@
+# =============================================================================
+# cli.py                   cistern-cells command line
+# =============================================================================
+
+import argparse
+import sys
+
+from . import build, cells, tech
+from .magic import LayoutError
+from .netlist import NetlistError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cistern-cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("build", help="build the views of one or more cells")
+    make.add_argument("cells", nargs="+", metavar="CELL")
+    make.add_argument("--out", default="build")
+    make.add_argument("--kit", default=tech.KIT)
+    commands.add_parser("list", help="print the names of the known cells")
+    args = parser.parse_args(argv)
+
+    if args.command == "list":
+        for name in cells.CELLS:
+            print(name)
+        return 0
+
+    try:
+        chosen = [cells.lookup(name) for name in args.cells]
+        build.preflight(args.kit)
+        for cell in chosen:
+            seconds = build.build(cell, args.out, args.kit)
+            print(f"built {cell.name:24s} {seconds:6.1f} s")
+    except (KeyError, ValueError, tech.KitError, build.BuildError,
+            LayoutError, NetlistError) as error:
+        message = error.args[0] if isinstance(error, KeyError) else str(error)
+        print(f"cistern-cells: {message}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

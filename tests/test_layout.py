@@ -1,0 +1,166 @@
+# =============================================================================
+# test_layout.py           Finger geometry, Magic runs and command-line errors
+# =============================================================================
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cistern_cells import cli, magic, tech
+from cistern_cells.cells import CELLS
+
+UNITS = 200.0      # Magic internal units per um at magscale 1 2
+
+
+def mag_rects(text):
+    """Rectangles of each layer of a .mag file, in um."""
+    rects = {}
+    layer = None
+    for line in text.splitlines():
+        header = re.match(r"<< (\w+) >>", line)
+        if header:
+            layer = header.group(1)
+            continue
+        if layer and line.startswith("rect "):
+            values = tuple(int(v) / UNITS for v in line.split()[1:5])
+            rects.setdefault(layer, []).append(values)
+    return rects
+
+
+def inside(inner, outer):
+    return (outer[0] <= inner[0] + 1e-9 and outer[1] <= inner[1] + 1e-9
+            and inner[2] <= outer[2] + 1e-9 and inner[3] <= outer[3] + 1e-9)
+
+
+def bounding(rects):
+    return (min(r[0] for r in rects), min(r[1] for r in rects),
+            max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+# -----------------------------------------------------------------------------
+# The finger model against the kit's generator
+# -----------------------------------------------------------------------------
+
+SIZES = [("n", 0.42, 0.5), ("n", 2, 1), ("n", 4, 2), ("p", 0.42, 0.5), ("p", 5, 0.5), ("p", 2, 1)]
+
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fingers")
+    layout = magic.Layout("fingers")
+    origins = []
+    for index, (kind, w, l) in enumerate(SIZES):
+        finger = tech.Finger(kind, w, l)
+        origin = (index * 10.0, 3.0)
+        layout.device(f"x{index}", kind, w, l, origin, finger.bbox)
+        origins.append(origin)
+    tcl = folder / "fingers.tcl"
+    tcl.write_text(layout.script("fingers.gds"))
+    magic.draw(tcl, folder, folder / "fingers.gds")
+    top = (folder / "fingers.mag").read_text()
+    uses = re.findall(r"use (\S+)\s+(x\d+)\n.*?\ntransform 1 0 (-?\d+) 0 1 (-?\d+)", top, re.S)
+    cells = {}
+    for name, instance, x, y in uses:
+        cells[instance] = (mag_rects((folder / f"{name}.mag").read_text()),
+                           (int(x) / UNITS, int(y) / UNITS))
+    return cells, origins
+
+
+@pytest.mark.parametrize("index", range(len(SIZES)))
+def test_finger_model_matches_generator(generated, index):
+    cells, origins = generated
+    kind, w, l = SIZES[index]
+    finger = tech.Finger(kind, w, l)
+    rects, placed = cells[f"x{index}"]
+    assert placed == pytest.approx(origins[index])
+    gate = rects["mvnmos" if kind == "n" else "mvpmos"]
+    assert gate == [pytest.approx(finger.channel)]
+    metal = rects["metal1"]
+    for wanted in (finger.left_metal, finger.right_metal, finger.gate_metal):
+        assert bounding([r for r in metal if inside(r, wanted)]) == pytest.approx(wanted)
+    every = [r for layer in rects.values() for r in layer]
+    assert bounding(every) == pytest.approx(finger.bbox)
+
+
+# -----------------------------------------------------------------------------
+# Building a cell
+# -----------------------------------------------------------------------------
+
+@pytest.fixture
+def clean_home(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    return home
+
+
+def test_build_mirror(tmp_path, clean_home, capsys):
+    out = tmp_path / "build"
+    assert cli.main(["build", "--out", str(out), "mirror_n_1to1"]) == 0
+    assert "built mirror_n_1to1" in capsys.readouterr().out
+    assert (out / "gds" / "mirror_n_1to1.gds").stat().st_size > 0
+    top = (out / "mag" / "mirror_n_1to1" / "mirror_n_1to1.mag").read_text()
+    for port in CELLS["mirror_n_1to1"].port_names():
+        assert re.search(rf"rlabel metal2 .* {port}\nport \d+ ", top), port
+    spice = (out / "netlist" / "mirror_n_1to1.spice").read_text()
+    assert re.search(r"^\.subckt mirror_n_1to1 ref out1 vss\s*$", spice, re.M)
+
+
+# -----------------------------------------------------------------------------
+# Errors: non-zero exit and nothing written
+# -----------------------------------------------------------------------------
+
+def run_refused(argv, capsys):
+    assert cli.main(argv) != 0
+    return capsys.readouterr().err
+
+
+def test_wrong_kit(tmp_path, capsys):
+    out = tmp_path / "build"
+    error = run_refused(["build", "--out", str(out), "--kit", "nokit", "mirror_n_1to1"], capsys)
+    assert "unknown kit nokit" in error
+    assert not out.exists()
+
+
+def test_missing_pdk_root(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    out = tmp_path / "build"
+    error = run_refused(["build", "--out", str(out), "mirror_n_1to1"], capsys)
+    assert "PDK_ROOT is not set" in error
+    assert not out.exists()
+
+
+def test_pdk_root_not_a_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "absent"))
+    out = tmp_path / "build"
+    error = run_refused(["build", "--out", str(out), "mirror_n_1to1"], capsys)
+    assert "is not a folder" in error
+    assert not out.exists()
+
+
+def test_missing_magic(tmp_path, monkeypatch, capsys):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    os.symlink(shutil.which("xschem"), tools / "xschem")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}/usr/bin{os.pathsep}/bin")
+    out = tmp_path / "build"
+    error = run_refused(["build", "--out", str(out), "mirror_n_1to1"], capsys)
+    assert "magic is not on PATH" in error
+    assert not out.exists()
+
+
+def test_unknown_cell(tmp_path, capsys):
+    out = tmp_path / "build"
+    error = run_refused(["build", "--out", str(out), "mirror_x"], capsys)
+    assert "unknown cell mirror_x" in error
+    assert not out.exists()
+
+
+def test_magic_error_is_reported(tmp_path):
+    tcl = tmp_path / "broken.tcl"
+    tcl.write_text("load broken\nno_such_command\nquit -noprompt\n")
+    with pytest.raises(magic.LayoutError):
+        magic.draw(tcl, tmp_path / "mag", tmp_path / "broken.gds")

@@ -1,0 +1,146 @@
+# =============================================================================
+# test_primitives.py       Parameter checks and placement of MOS primitives
+# =============================================================================
+
+import pytest
+
+from cistern_cells.cells import CELLS
+from cistern_cells.primitives.guard import GuardRing
+from cistern_cells.primitives.mos import Mirror, Pair, interleave
+
+
+# -----------------------------------------------------------------------------
+# Sizes just past the device limits
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_width_limit(kind):
+    with pytest.raises(ValueError, match="w = 0.41"):
+        Mirror("m", kind, w=0.41, l=1, ratios=(1,), fingers=2)
+    with pytest.raises(ValueError, match="w = 0.41"):
+        Pair("p", kind, w=0.41, l=1, units=2)
+    Mirror("m", kind, w=0.42, l=1, ratios=(1,), fingers=2)
+    Pair("p", kind, w=0.42, l=1, units=2)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_length_limit(kind):
+    with pytest.raises(ValueError, match="l = 0.49"):
+        Mirror("m", kind, w=1, l=0.49, ratios=(1,), fingers=2)
+    with pytest.raises(ValueError, match="l = 0.49"):
+        Pair("p", kind, w=1, l=0.49, units=2)
+    Mirror("m", kind, w=1, l=0.50, ratios=(1,), fingers=2)
+    Pair("p", kind, w=1, l=0.50, units=2)
+
+
+def test_off_grid_size():
+    with pytest.raises(ValueError, match="grid"):
+        Mirror("m", "n", w=1.002, l=1, ratios=(1,), fingers=2)
+
+
+def test_unknown_kind():
+    with pytest.raises(ValueError, match="kind"):
+        Mirror("m", "x", w=1, l=1)
+    with pytest.raises(ValueError, match="kind"):
+        GuardRing("g", "x", 2, 2)
+
+
+# -----------------------------------------------------------------------------
+# Counts
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("units", [3, 5])
+def test_odd_pair_units(units):
+    with pytest.raises(ValueError, match="even unit count"):
+        Pair("p", "n", w=1, l=1, units=units)
+
+
+def test_even_pair_units():
+    assert Pair("p", "n", w=1, l=1, units=6).pattern() == ["ABBAAB", "BAABBA"]
+
+
+def test_ratio_does_not_fit():
+    with pytest.raises(ValueError, match="does not fit 7 fingers"):
+        Mirror("m", "n", w=1, l=1, ratios=(1, 2), fingers=7)
+    with pytest.raises(ValueError, match="does not fit 5 fingers"):
+        Mirror("m", "n", w=1, l=1, ratios=(3,), fingers=5)
+    assert Mirror("m", "n", w=1, l=1, ratios=(1, 2), fingers=8).unit == 2
+    assert Mirror("m", "n", w=1, l=1, ratios=(3,), fingers=4).unit == 1
+
+
+@pytest.mark.parametrize("ratios", [(), (0,), (-1,), (1.5,)])
+def test_bad_ratios(ratios):
+    with pytest.raises(ValueError):
+        Mirror("m", "n", w=1, l=1, ratios=ratios, fingers=4)
+
+
+def test_guard_ring_size_limit():
+    with pytest.raises(ValueError, match="width"):
+        GuardRing("g", "n", 1.29, 2)
+    with pytest.raises(ValueError, match="height"):
+        GuardRing("g", "p", 2, 1.29)
+    GuardRing("g", "n", 1.3, 1.3)
+
+
+# -----------------------------------------------------------------------------
+# Placement
+# -----------------------------------------------------------------------------
+
+def centroid(sequence, name):
+    places = [index for index, item in enumerate(sequence) if item == name]
+    return sum(places) / len(places)
+
+
+@pytest.mark.parametrize("counts", [
+    {"ref": 2, "out1": 2},
+    {"ref": 2, "out1": 6},
+    {"ref": 1, "out1": 2, "out2": 4},
+    {"out1": 4, "ref": 2},
+])
+def test_interleave_is_common_centroid(counts):
+    row = interleave(counts)
+    assert sorted(row) == sorted(name for name, count in counts.items() for _ in range(count))
+    middle = (len(row) - 1) / 2
+    for name in counts:
+        assert centroid(row, name) == pytest.approx(middle)
+
+
+def test_interleave_spreads_the_reference():
+    assert interleave({"ref": 2, "out1": 2}) == ["ref", "out1", "out1", "ref"]
+    assert interleave({"ref": 2, "out1": 6}) == ["out1", "ref", "out1", "out1",
+                                                 "out1", "out1", "ref", "out1"]
+
+
+@pytest.mark.parametrize("units", [2, 4, 6])
+def test_pair_is_common_centroid(units):
+    rows = Pair("p", "n", w=1, l=1, units=units).pattern()
+    places = {"A": [], "B": []}
+    for y, row in enumerate(rows):
+        for x, letter in enumerate(row):
+            places[letter].append((x, y))
+    for letter in "AB":
+        assert len(places[letter]) == units
+        xs = [x for x, _ in places[letter]]
+        ys = [y for _, y in places[letter]]
+        assert sum(xs) / units == pytest.approx((units - 1) / 2)
+        assert sum(ys) / units == pytest.approx(0.5)
+
+
+def test_mirror_devices_follow_parameters():
+    mirror = Mirror("m", "p", w=4, l=0.5, ratios=(3,), fingers=8)
+    devices = {device.name: device for device in mirror.devices()}
+    assert (devices["M0"].d, devices["M0"].mult) == ("ref", 2)
+    assert (devices["M1"].d, devices["M1"].mult) == ("out1", 6)
+    for device in devices.values():
+        assert (device.w, device.l, device.nf, device.b) == (4, 0.5, 1, "vdd")
+    assert mirror.port_names() == ["ref", "out1", "vdd"]
+
+
+def test_slots_match_devices():
+    for cell in CELLS.values():
+        slots = [slot for row in cell.slots() for slot in row]
+        active = [slot for slot in slots if not slot.dummy]
+        dummies = [slot for slot in slots if slot.dummy]
+        devices = cell.devices()
+        assert len(active) == sum(d.mult for d in devices if d.name != "MD")
+        assert len(dummies) == next(d.mult for d in devices if d.name == "MD")
