@@ -1,0 +1,249 @@
+.. ============================================================================
+.. design_review.rst        design review findings and their coverage
+.. ============================================================================
+
+=============
+Design review
+=============
+
+This document holds the findings of the design review of the plan
+(cistern-cells architecture). Each finding is given with its failing case,
+its severity, the fix taken into the design and the test or run of this
+project that covers it. The status shows whether that test or run exists yet.
+
+
+1. Findings of the first review
+===============================
+
+The findings are listed below, in the order of the design review of the VGA
+plan. At this stage only the MOS primitives (mirror, common-centroid pair,
+guard ring) and the netlist step are built, so R6 is the only covered row.
+Every other row names the test or run that will cover it once its part
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 9 22 23 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - R1
+     - At slow_cold the reference filter node charges only through its
+       pseudo-resistor, which passes about 5e-17 A at 0.5 V. Its 10 pF
+       takes about 1.5 hours to reach the 1.0 V the input pair needs.
+     - serious
+     - The `rst` input closes an nfet_g5v0d10v5 switch across each
+       pseudo-resistor during power-up (the plan, section 5.1 Operation).
+     - tran bench, startup row (settle_mv at most 50 mV) at every corner
+     - not built yet (listed in signoff/pending)
+   * - R2
+     - After power-up or an overload, `out` returns to vp only as C_f
+       discharges through the feedback pseudo-resistor. At slow_cold it is
+       still 0.68 V above vp after 1 s, which clips a 41 mV input at
+       code 15.
+     - serious
+     - The same reset switch is placed across C_f.
+     - tran bench, startup row, and an overload case (code 15, 150 mV
+       input followed by 10 mV) in the crossing study
+     - not built yet (listed in signoff/pending)
+   * - R3
+     - A bypass capacitor on a `vcm` pin leaks (about 5 GOhm for a 100 nF
+       X7R part), and the whole leakage flows through the reference
+       pseudo-resistor. The node settles 0.7 V low at tt and below the
+       input range at slow_cold.
+     - serious
+     - There is no `vcm` pin. The filtered node `vp` is internal and
+       carries a label only (the plan, section 5.3 Sub-blocks).
+     - op bench prints v(vp) - vdd/2 at every corner
+     - not built yet (listed in signoff/pending)
+   * - R4
+     - Pseudo-resistor wells tied to VDD push junction current into `vp`
+       and `sum` (ngspice's gmin alone gives 1.65 pA). Both nodes drift
+       towards VDD and the input pair saturates.
+     - serious
+     - Each pseudo-resistor sits in an n-well of its own, tied to its
+       low-impedance end. Section 2.1 below shows a large-signal limit of
+       this fix.
+     - op bench prints v(vp) - vdd/2 and v(out) - v(vp), and LVS shows
+       the well nets
+     - not built yet (listed in signoff/pending)
+   * - R5
+     - The floating-terminal fault changes the layout, after which only
+       nets labelled in the top cell can be probed. A deck that reads
+       v(sum) would stop ngspice and void the run, which does not count as
+       a catch.
+     - serious
+     - `sum` and `vp` are labelled on metal in the top cell, and the loop
+       gain is taken from `in` and `out` alone.
+     - the [[fault]] entry for the floating passive terminal, which must
+       fail spec:fh_spread
+     - not built yet (listed in signoff/pending)
+   * - R6
+     - By default xschem writes the top cell as a comment (`**.subckt`),
+       so LVS gets no port list for any cell.
+     - moderate
+     - The netlist step sets top_is_subckt and fails when the netlist has
+       no `.subckt` line for the cell (the plan, section 2 Flow).
+     - unit test tests/test_xschem.py (the netlist step refuses a netlist
+       without a `.subckt` line, and top_is_subckt is set), and LVS in
+       ``signoff run signoff/primitives.toml``
+     - covered
+   * - R7
+     - GB taken as A0 times the open-loop corner reads 0.69 of the true
+       value when the sweep reaches below f_L', where the feedback factor
+       approaches 1 and the op-amp's common-mode gain distorts A.
+       fh_over_gb then reads 1.77 and fails a correct design.
+     - moderate
+     - GB is taken as abs(A(20 kHz)) x 20 kHz (the plan, section 6
+       Benches and figures).
+     - hand calculation of gm1 / (2 pi C_c) compared with the bench's GB
+       at tt
+     - not built yet (listed in signoff/pending)
+   * - R8
+     - At code 15 the four signal switches are fully-on nfet_g5v0d10v5,
+       for which the PDK's .noise reads low or nan. The thermal noise
+       alone is 16 to 20 nV/rtHz and flicker adds about 50 nV/rtHz at
+       10 kHz, so a low reading would report the stretch row as met.
+     - moderate
+     - The noise bench prints each device's contribution, adds 4kT R_on
+       for every conducting switch and reports the row unmet where a term
+       is negative or nan. The noise budget is written into the plan.
+     - noise bench, and a hand calculation of the switch term
+     - not built yet (listed in signoff/pending)
+   * - R9
+     - A floating 1-unit plate raises f_H' by about 8% at even codes and
+       passes every row (a spread of 7.8% against the 10% limit). The 1.0
+       to 1.45 factor on f_H' was also credited to the paper, which gives
+       f_H' = beta GB with no factor.
+     - moderate
+     - The 8-unit patch stays the gate and the 1-unit patch is kept as a
+       listed miss. The factor is credited to the project's own two-pole
+       analysis.
+     - 1-unit patch in tests/faults, listed in signoff/pending as a known
+       miss
+     - not built yet (listed in signoff/pending)
+   * - R10
+     - The lowest f_H' (about 270 kHz) is at high passives and 125 C,
+       because res_high_po has a positive tc1, and the plan had no corner
+       there.
+     - moderate
+     - slow_hot (ss, 3.0 V, 125 C, high R and C) is added to the VGA's
+       locked corners (the plan, section 7 Specification and corners).
+     - ``signoff run signoff/vga.toml`` at slow_hot
+     - not built yet (listed in signoff/pending)
+   * - R11
+     - Finite loop gain takes about 0.2% of the gain error at A0 = 80 dB,
+       not 0.1%. At 10 kHz the error is 1/(beta A0) + 1/(2 abs(T)^2) with
+       abs(T) about 31, which is 0.16% + 0.05%. Below about 62 dB the
+       first term uses up what the 3.5% budget leaves.
+     - minor
+     - The budget is corrected, and A0 must stay above about 62 dB at every
+       corner (the plan, section 5.4 Sizing budget).
+     - ac bench prints a0_db
+     - not built yet (listed in signoff/pending)
+
+
+2. Cases from the second review
+===============================
+
+Three further cases were found by reading the plan. Nothing was simulated for
+them, and every figure below is a hand calculation. None of the parts involved
+is built yet, so each rule is recorded here for the part's description and
+applies when the part is built. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 32 20
+
+   * - section
+     - case
+     - part
+     - status
+   * - 2.1
+     - well junction of the feedback pseudo-resistor conducts on normal
+       output swings
+     - pseudo-resistor
+     - not built yet (listed in signoff/pending)
+   * - 2.2
+     - release of `rst` with a signal present stores an output offset
+     - VGA array and reset sequencing
+     - not built yet (listed in signoff/pending)
+   * - 2.3
+     - output sink cannot slew a full-scale signal at the top of the
+       passband
+     - op-amp output stage
+     - not built yet (listed in signoff/pending)
+
+
+2.1 Forward-biased well of the feedback pseudo-resistor
+-------------------------------------------------------
+
+The feedback pseudo-resistor's n-well is tied to `out` (the fix of R4), and
+its p+ diffusion at `sum` stays at vp = 1.65 V with vdd at 3.3 V. At code 15
+a 70 mV peak input at 10 kHz swings `out` by 15 x 70 mV = 1.05 V either side
+of 1.65 V, from 0.60 V to 2.70 V. On each negative peak the junction from
+`sum` to the well would be forward biased by up to 1.05 V. The diode draws
+charge from `sum`, the op-amp restores `sum` by raising `out`, and the mean
+output climbs until the positive peak clips near 3.3 V. The junction's
+turn-on voltage falls with temperature, so the effect is worse at 125 C.
+
+Every row that involves the feedback element is small-signal (the ac, op and
+noise benches) or runs without an input signal (the startup row). The
+junction is never forward biased in any of them, so every row passes.
+
+No junction of the feedback element may see the whole output swing. One way
+is several series devices in separate wells, each junction then seeing only a
+fraction of the swing. The rule of R4 still holds, so no well may push current
+into `sum` at rest. A transient at code 15 with a 70 mV peak input at 10 kHz
+is run at every corner and prints the mean output and the distortion.
+
+
+2.2 Reset released with a signal present
+----------------------------------------
+
+While `rst` is high, `sum` and `out` sit at vp, C_f holds no charge and the
+15 pF of input capacitance at code 15 follows `in`. If `rst` falls when `in`
+is at +70 mV, the charge for that instant is stored. As `in` returns to its
+0 V DC level, the mean output settles 15 x 70 mV = 1.05 V above vp, at 2.70 V
+with vdd at 3.3 V. The 1.05 V peak signal would then reach 3.75 V, so the
+output clips. A release at -70 mV gives the same offset below vp and a
+negative peak at -0.45 V. The offset decays only with the feedback
+pseudo-resistor's time constant of seconds.
+
+The startup row releases `rst` with no input signal, and every other row
+measures DC or small-signal figures. None of them sees the charge stored at
+release.
+
+While `rst` is high, every input group is switched to VSS. The coded groups
+are connected to `in` only after the feedback reset switch has opened, so the
+stored charge matches the input's 0 V DC level. The startup testbench is
+repeated at code 15 with a 70 mV peak signal present through the release.
+
+
+2.3 Output slew at the top of the passband
+------------------------------------------
+
+At code 15 a 70 mV peak input at 200 kHz gives 1.05 V peak at `out`, and the
+steepest slope is 2 pi x 200 kHz x 1.05 V = 1.32 V/us. The output node
+carries the 22 pF load and about 1 pF through C_f, together about 23 pF. The
+current of the Miller capacitor (C_c = 4 pF) also passes through the second
+stage, because the gate of the second stage barely moves while the output
+swings. On a falling edge only the NMOS sink pulls the node down. The load
+and C_f alone need 23 pF x 1.32 V/us = 30 uA, and with C_c the sink needs
+27 pF x 1.32 V/us = 36 uA. The planned sink of about 20 uA (the plan,
+section 5.4 Sizing budget) gives 20 uA / 27 pF = 0.74 V/us, so a full-scale
+signal slews above about 110 kHz. Leaving C_c out gives 0.87 V/us and about
+130 kHz.
+
+Every gain and bandwidth row (gain_err_db, fh_khz, fl_hz, fh_spread_pct,
+pm_deg, fh_over_gb) is taken from a .ac analysis, which is linear and cannot
+slew. No row drives a large signal near f_H'.
+
+The second stage must sink at least 36 uA at every corner, which covers
+(22 pF + 1 pF + C_c) x 1.32 V/us, and the 150 uA supply row allows it. A
+transient at code 15 with a 70 mV peak input at 200 kHz and the 22 pF load is
+run at every corner and prints the output amplitude and the distortion.
