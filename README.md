@@ -1,0 +1,50 @@
+# cistern-cells
+
+cistern-cells generates parameterised SKY130 analog primitives for the 5 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) run at 3.3 V. Each primitive is produced in three views from one parameter set: a Magic Tcl script that draws the layout with the PDK's own device generators, an xschem symbol and an xschem schematic. Blocks are composed from the same primitives. The first block is a 3.3 V AC-coupled bandpass VGA with a 4-bit gain code, and the second a comparator with an offset-trim DAC.
+
+The primitives built so far are listed below.
+
+| primitive | class | structure |
+|---|---|---|
+| mirror | `Mirror` | reference and outputs of integer ratio interleaved in one row, a dummy finger at each end, common gate, guard ring |
+| pair | `Pair` | two-row common-centroid placement (ABBA over BAAB), dummies at both row ends, shared source, guard ring |
+| guard ring | `GuardRing` | closed p+ tap ring (to vss), or n+ tap ring in n-well (to vdd), strapped in li and met1 |
+
+The datasheet is doc/primitives.md, and the design review table is doc/design_review.rst.
+
+## Set-up and use
+
+The machine needs Magic, xschem, netgen, ngspice, KLayout, the sky130A PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is a required tool: it judges DRC, LVS, extraction and the specification's rows, and only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` still has rows in signoff/pending.
+
+The two commands below do all set-up on a fresh machine.
+
+| command | what it does |
+|---|---|
+| `make all` | installs the package, builds every cell's views under build/, and runs `signoff run` on every configuration in signoff/ |
+| `make test` | installs the package with pytest and runs the tests |
+
+## Python API
+
+A primitive is built from its parameters, and out-of-range values raise `ValueError` before any file is written.
+
+```python
+from cistern_cells.primitives.mos import Mirror
+from cistern_cells.build import build
+
+mirror = Mirror("mirror_n_1to3", "n", w=2, l=1, ratios=(3,), fingers=8)
+print(mirror.port_names())        # ['ref', 'out1', 'vss']
+build(mirror, out="build")        # build/tcl, build/mag, build/gds, build/xschem, build/netlist
+```
+
+## Command line
+
+The cells that the project signs off are named in cistern_cells/cells.py.
+
+```sh
+cistern-cells list
+cistern-cells build mirror_n_1to1 pair_p_x4 --out build
+```
+
+## Open items
+
+Every figure not yet met and every cell, bench or fault of the specification not yet built is listed in signoff/pending with its reason. CI prints that list after each sign-off run.
