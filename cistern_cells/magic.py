@@ -14,6 +14,13 @@ class LayoutError(RuntimeError):
     pass
 
 
+ERROR_MARKERS = ("Error parsing", "invalid command name", "can't read", "Unknown layer",
+                 "No port found", "Unrecognized", "Usage:",
+                 "Exactly one label may be present")
+
+PORT_CLASSES = {"in": "input", "out": "output", "inout": "bidirectional"}
+
+
 def _um(value):
     text = f"{tech.snap(value):.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
@@ -56,7 +63,7 @@ class Layout:
         if port:
             self.port_count += 1
             self.commands.append(f"port make {self.port_count}")
-            self.commands.append(f"port class {direction}")
+            self.commands.append(f"port class {PORT_CLASSES[direction]}")
             use = "ground" if name == "vss" else "power" if name == "vdd" else "signal"
             self.commands.append(f"port use {use}")
 
@@ -66,12 +73,11 @@ class Layout:
             "drc off",
             "units microns",
             f"load {self.cell} -silent",
-            "select top cell",
-            "delete",
         ]
         lines += self.commands
         lines += [
             "select top cell",
+            "cellname delete (UNNAMED)",
             "writeall force",
             f"gds write {gds_path}",
             "quit -noprompt",
@@ -98,7 +104,7 @@ def draw(tcl_path, mag_dir, gds_path, kit=tech.KIT):
         raise LayoutError(f"Magic failed on {tcl_path}:\n{log[-2000:]}")
     if not Path(gds_path).is_file():
         raise LayoutError(f"Magic wrote no GDS for {tcl_path}:\n{log[-2000:]}")
-    for marker in ("Error parsing", "invalid command name", "can't read"):
+    for marker in ERROR_MARKERS:
         if marker in log:
             raise LayoutError(f"Magic reported an error on {tcl_path}:\n{log[-2000:]}")
     return log

@@ -164,3 +164,16 @@ def test_magic_error_is_reported(tmp_path):
     tcl.write_text("load broken\nno_such_command\nquit -noprompt\n")
     with pytest.raises(magic.LayoutError):
         magic.draw(tcl, tmp_path / "mag", tmp_path / "broken.gds")
+
+
+@pytest.mark.parametrize("line", [
+    "paint nolayer",
+    "port make 1",
+    "paint metal1\nlabel a c metal1\nport make 1\nport class nonsense",
+])
+def test_magic_complaint_is_reported(tmp_path, line):
+    tcl = tmp_path / "complaint.tcl"
+    tcl.write_text(f"load complaint\nunits microns\nbox values 0 0 1 1\n{line}\n"
+                   "gds write complaint.gds\nquit -noprompt\n")
+    with pytest.raises(magic.LayoutError, match="reported an error"):
+        magic.draw(tcl, tmp_path, tmp_path / "complaint.gds")
