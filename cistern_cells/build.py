@@ -27,6 +27,7 @@ def build(cell, out="build", kit=tech.KIT):
     preflight(kit)
     out = Path(out)
     start = time.monotonic()
+    script = cell.layout()
 
     # layout
     tcl = out / "tcl" / f"{cell.name}.tcl"
@@ -35,7 +36,7 @@ def build(cell, out="build", kit=tech.KIT):
     gds = out / "gds" / f"{cell.name}.gds"
     mag_dir.mkdir(parents=True, exist_ok=True)
     gds_from_mag = os.path.relpath(gds.resolve(), mag_dir.resolve())
-    tcl.write_text(cell.layout().script(gds_from_mag))
+    tcl.write_text(script.script(gds_from_mag))
     magic.draw(tcl, mag_dir, gds, kit)
 
     # schematic and netlist

@@ -13,6 +13,7 @@ PRIMITIVES = [
     Mirror("mirror_n_1to2to4", "n", w=1, l=2, ratios=(2, 4), fingers=7),
     Mirror("mirror_p_1to1", "p", w=2, l=1, ratios=(1,), fingers=4),
     Mirror("mirror_p_1to3", "p", w=4, l=0.5, ratios=(3,), fingers=8),
+    Mirror("mirror_p_1to2_tap", "p", w=2, l=2, ratios=(2,), fingers=6, guard=False),
     Pair("pair_n_x2", "n", w=2, l=1, units=2),
     Pair("pair_n_x4", "n", w=4, l=0.5, units=4),
     Pair("pair_p_x2", "p", w=2, l=1, units=2),

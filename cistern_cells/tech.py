@@ -140,3 +140,4 @@ RING_LI = 0.33
 RING_METAL = 0.35
 RING_CLEARANCE = 0.80      # anything inside to the ring's inner edge
 NWELL_ENCLOSURE = 0.45     # n-well beyond a p-type ring's outer edge
+TAP_REACH = 14.0           # finger centre to a tap strip, under LU.3's 15 um

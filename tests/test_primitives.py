@@ -144,3 +144,11 @@ def test_slots_match_devices():
         devices = cell.devices()
         assert len(active) == sum(d.mult for d in devices if d.name != "MD")
         assert len(dummies) == next(d.mult for d in devices if d.name == "MD")
+
+
+def test_tap_strip_reach():
+    # 10 fingers of 2/1 put the middle one 12.5 um from a strip, 12 put it 14.5 um away
+    Mirror("m", "n", w=2, l=1, ratios=(1,), fingers=10, guard=False).layout()
+    with pytest.raises(ValueError, match="14.5 um from the nearest tap strip"):
+        Mirror("m", "n", w=2, l=1, ratios=(1,), fingers=12, guard=False).layout()
+    Mirror("m", "n", w=2, l=1, ratios=(1,), fingers=12, guard=True).layout()

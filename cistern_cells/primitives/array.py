@@ -38,7 +38,10 @@ def ring_layers(kind):
 
 
 def draw_ring(layout, kind, inner, closed=True):
-    """Tap ring whose inner edge is the box inner; returns the met1 centre box."""
+    """Tap ring inside-edged on inner, or its west and east strips alone.
+
+    Returns the box through the centres of the ring's met1.
+    """
     tap, contact = ring_layers(kind)
     x0, y0, x1, y1 = inner
     half = tech.RING_TAP / 2
@@ -50,7 +53,7 @@ def draw_ring(layout, kind, inner, closed=True):
         ("n", (cx0, cy1, cx1, cy1)),
     ]
     if not closed:
-        sides = sides[:1]
+        sides = sides[:2]
     for side, (ax, ay, bx, by) in sides:
         vertical = side in "we"
         def strip(width, shrink=0.0):
@@ -209,6 +212,12 @@ class MosArray:
                     inner[2] + tech.RING_TAP + tech.NWELL_ENCLOSURE,
                     inner[3] + tech.RING_TAP + tech.NWELL_ENCLOSURE)
             layout.paint("nwell", well)
+        if not self.guard:
+            reach = max(min(x - inner[0], inner[2] - x) for *_, x, _ in self.placed)
+            if reach > tech.TAP_REACH:
+                raise ValueError(
+                    f"{self.cell}: a finger lies {reach:.1f} um from the nearest tap strip, "
+                    f"over the {tech.TAP_REACH} um that latch-up rules allow; use a guard ring")
         ring = draw_ring(layout, self.kind, inner, closed=self.guard)
 
         # tracks
@@ -221,6 +230,10 @@ class MosArray:
             if track.net == self.body:
                 low = ring[0]
                 via1(layout, ring[0], track.y)
+                if not self.guard:
+                    # the east strip has no ring to join it, so the track does
+                    high = ring[2]
+                    via1(layout, ring[2], track.y)
             if track.net in riser_x:
                 high = riser_x[track.net] + tech.VIA2_PAD / 2
                 via2(layout, riser_x[track.net], track.y)
