@@ -2,8 +2,11 @@
 # test_primitives.py       Parameter checks and placement of MOS primitives
 # =============================================================================
 
+from pathlib import Path
+
 import pytest
 
+from cistern_cells import xschem
 from cistern_cells.cells import CELLS
 from cistern_cells.primitives.guard import GuardRing
 from cistern_cells.primitives.mos import Mirror, Pair, interleave
@@ -152,3 +155,23 @@ def test_tap_strip_reach():
     with pytest.raises(ValueError, match="14.5 um from the nearest tap strip"):
         Mirror("m", "n", w=2, l=1, ratios=(1,), fingers=12, guard=False).layout()
     Mirror("m", "n", w=2, l=1, ratios=(1,), fingers=12, guard=True).layout()
+
+
+# -----------------------------------------------------------------------------
+# Committed schematics against the parameters
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_committed_schematic_follows_parameters(name):
+    cell = CELLS[name]
+    folder = Path(__file__).parent.parent / "xschem"
+    text = (folder / f"{name}.sch").read_text()
+    found = {}
+    for symbol, values in xschem.schematic_instances(text):
+        if "g5v0d10v5" in symbol:
+            found[values["name"]] = (float(values["W"]), float(values["L"]),
+                                     int(values["nf"]), int(values["mult"]))
+    wanted = {d.name: (d.w, d.l, d.nf, d.mult) for d in cell.devices()}
+    assert found == wanted
+    assert xschem.schematic_ports(text) == cell.ports()
+    assert xschem.symbol_ports((folder / f"{name}.sym").read_text()) == cell.ports()
