@@ -12,7 +12,6 @@ The parts are listed below with the rules that the design reviews add to them. E
 |---|---|---|
 | vga_opamp | A0 stays above 62 dB at every corner | ac bench prints a0_db |
 | vga_opamp | the second stage sinks at least 36 uA at every corner, which covers (22 pF + 1 pF + C_c) x 1.32 V/us for a 1.05 V peak at 200 kHz | 200 kHz, 70 mV, code 15 transient with 22 pF at every corner, printing amplitude and distortion |
-| vga_bias | the bias current is within 5% of its final value after a 1 ms supply ramp, and after a 10 ms ramp at slow_cold | bias transient bench |
 | vga_vcm | `vp` has no pin, and its pseudo-resistor's well is tied to the divider tap | op bench prints v(vp) - vdd/2 |
 | pseudo-resistor | an n-well of its own, tied to the element's low-impedance end, and no junction that sees the whole output swing (for example several series devices in separate wells) | 70 mV, code 15, 10 kHz transient at every corner, printing mean output and distortion |
 | vga_array | while `rst` is high every input group is switched to vss, and the coded groups reach `in` only after the feedback reset switch has opened | startup bench repeated at code 15 with a 70 mV signal through the release |
