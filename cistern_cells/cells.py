@@ -2,6 +2,7 @@
 # cells.py                 Named cells that the project builds and signs off
 # =============================================================================
 
+from .primitives.guard import GuardRing
 from .primitives.mos import Mirror, Pair
 
 # -----------------------------------------------------------------------------
@@ -20,7 +21,18 @@ PRIMITIVES = [
     Pair("pair_p_x4", "p", w=4, l=0.5, units=4),
 ]
 
-CELLS = {cell.name: cell for cell in PRIMITIVES}
+# -----------------------------------------------------------------------------
+# Built and drawn only
+# -----------------------------------------------------------------------------
+
+# A lone ring holds no device, which signoff's LVS refuses; the same ring is
+# signed off inside every mirror and pair above.
+RINGS = [
+    GuardRing("guard_n_8x5", "n", width=8, height=5),
+    GuardRing("guard_p_6x10", "p", width=6, height=10),
+]
+
+CELLS = {cell.name: cell for cell in PRIMITIVES + RINGS}
 
 
 def lookup(name):

@@ -7,7 +7,9 @@ from pathlib import Path
 import pytest
 
 from cistern_cells import xschem
-from cistern_cells.cells import CELLS
+from cistern_cells import tech
+from cistern_cells.cells import CELLS, PRIMITIVES
+from cistern_cells.primitives.array import MosArray, Slot
 from cistern_cells.primitives.guard import GuardRing
 from cistern_cells.primitives.mos import Mirror, Pair, interleave
 
@@ -140,7 +142,7 @@ def test_mirror_devices_follow_parameters():
 
 
 def test_slots_match_devices():
-    for cell in CELLS.values():
+    for cell in PRIMITIVES:
         slots = [slot for row in cell.slots() for slot in row]
         active = [slot for slot in slots if not slot.dummy]
         dummies = [slot for slot in slots if slot.dummy]
@@ -175,3 +177,40 @@ def test_committed_schematic_follows_parameters(name):
     assert found == wanted
     assert xschem.schematic_ports(text) == cell.ports()
     assert xschem.symbol_ports((folder / f"{name}.sym").read_text()) == cell.ports()
+
+
+def row(length):
+    return [Slot(None)] + [Slot("A", g="g", s="s", d="d")] * length + [Slot(None)]
+
+
+@pytest.mark.parametrize("order", [(10, 4), (4, 10)])
+def test_tap_reach_takes_the_longer_row(order):
+    rows = [row(count) for count in order]
+    MosArray("a", "n", 2, 1, rows, "vss", guard=False).draw([])
+    longer = [row(count + 2 if count == 10 else count) for count in order]
+    with pytest.raises(ValueError, match="nearest tap strip"):
+        MosArray("a", "n", 2, 1, longer, "vss", guard=False).draw([])
+
+
+# -----------------------------------------------------------------------------
+# Guard ring
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, tap", [("n", "mvpsd"), ("p", "mvnsd")])
+def test_guard_ring_is_closed(kind, tap):
+    layout = GuardRing("g", kind, 8, 5).layout()
+    strips = [rect for layer, rect in layout.shapes if layer == tap]
+    assert len(strips) == 4
+    west, east, south, north = strips
+    for horizontal in (south, north):
+        assert horizontal[0] <= west[0] and horizontal[2] >= east[2]
+    for vertical in (west, east):
+        assert vertical[1] <= south[1] and vertical[3] >= north[3]
+    assert west[2] == pytest.approx(0) and east[0] == pytest.approx(8)
+    assert south[3] == pytest.approx(0) and north[1] == pytest.approx(5)
+    wells = [rect for layer, rect in layout.shapes if layer == "nwell"]
+    if kind == "n":
+        assert wells == []
+    else:
+        grow = tech.RING_TAP + tech.NWELL_ENCLOSURE
+        assert wells == [pytest.approx((-grow, -grow, 8 + grow, 5 + grow))]

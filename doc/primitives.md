@@ -46,7 +46,7 @@ The cells below are signed off by `signoff run signoff/primitives.toml` (kind an
 | pair_p_x2 | p | 2 x 1 | 2 fingers a side | closed | 303.0 | 58.2 |
 | pair_p_x4 | p | 4 x 0.5 | 4 fingers a side | closed | 389.8 | 81.7 |
 
-The guard ring is signed off inside each of these cells, at eight ring sizes of both kinds. A lone `GuardRing` cell is built but not listed in signoff/primitives.toml, because the LVS check refuses a schematic that holds no device.
+The guard ring is signed off inside each of these cells, at nine ring sizes of both kinds. The lone rings guard_n_8x5 and guard_p_6x10 are built in all three views by `make build`, but they are not listed in signoff/primitives.toml, because the LVS check refuses a schematic that holds no device. Their DRC is therefore not signed off.
 
 ## 4. Mirror ratio
 
@@ -86,7 +86,7 @@ Both sizes of each kind give the same A_VT within the spread expected of 30 samp
 
 ## 6. Build
 
-`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell and prints its wall time. Under `taskset -c 0,1 make build` (2 cores) each cell took 0.6 to 0.9 s and all nine took 7.2 s. `signoff run signoff/primitives.toml` under the same two cores took 8.3 s.
+`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell and prints its wall time. Under `taskset -c 0,1 make build` (2 cores) each of the nine signed-off cells took 0.6 to 0.9 s and all nine took 7.2 s, before the two lone rings were added to the build. `signoff run signoff/primitives.toml` under the same two cores took 8.3 s.
 
 ## 7. Open items
 
