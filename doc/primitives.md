@@ -86,7 +86,7 @@ Both sizes of each kind give the same A_VT within the spread expected of 30 samp
 
 ## 6. Build
 
-`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell and prints its wall time. Under `taskset -c 0,1 make build` (2 cores) each of the nine signed-off cells took 0.6 to 0.9 s and all nine took 7.2 s, before the two lone rings were added to the build. `signoff run signoff/primitives.toml` under the same two cores took 8.3 s.
+`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell and prints its wall time. Under `taskset -c 0,1 make build` (2 cores) each of the eleven cells took 0.4 to 1.0 s and the whole build took 7.7 s. `signoff run signoff/primitives.toml` under the same two cores took 8.3 s.
 
 ## 7. Open items
 
