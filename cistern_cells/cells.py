@@ -22,11 +22,11 @@ PRIMITIVES = [
 ]
 
 # -----------------------------------------------------------------------------
-# Built and drawn only
+# Lone rings, also in signoff/primitives.toml
 # -----------------------------------------------------------------------------
 
-# A lone ring holds no device, which signoff's LVS refuses; the same ring is
-# signed off inside every mirror and pair above.
+# LVS refuses a schematic with no device, so these stay open there as a tool
+# row; the same ring passes LVS inside every mirror and pair above.
 RINGS = [
     GuardRing("guard_n_8x5", "n", width=8, height=5),
     GuardRing("guard_p_6x10", "p", width=6, height=10),

@@ -199,13 +199,15 @@ def test_tap_reach_takes_the_longer_row(order):
 @pytest.mark.parametrize("kind, tap", [("n", "mvpsd"), ("p", "mvnsd")])
 def test_guard_ring_is_closed(kind, tap):
     layout = GuardRing("g", kind, 8, 5).layout()
-    strips = [rect for layer, rect in layout.shapes if layer == tap]
-    assert len(strips) == 4
-    west, east, south, north = strips
-    for horizontal in (south, north):
-        assert horizontal[0] <= west[0] and horizontal[2] >= east[2]
-    for vertical in (west, east):
-        assert vertical[1] <= south[1] and vertical[3] >= north[3]
+    for layer in (tap, "locali", "metal1"):
+        strips = [rect for name, rect in layout.shapes if name == layer]
+        assert len(strips) == 4, layer
+        west, east, south, north = strips
+        for horizontal in (south, north):
+            assert horizontal[0] <= west[0] and horizontal[2] >= east[2], layer
+        for vertical in (west, east):
+            assert vertical[1] <= south[1] and vertical[3] >= north[3], layer
+    west, east, south, north = [rect for name, rect in layout.shapes if name == tap]
     assert west[2] == pytest.approx(0) and east[0] == pytest.approx(8)
     assert south[3] == pytest.approx(0) and north[1] == pytest.approx(5)
     wells = [rect for layer, rect in layout.shapes if layer == "nwell"]
@@ -214,3 +216,9 @@ def test_guard_ring_is_closed(kind, tap):
     else:
         grow = tech.RING_TAP + tech.NWELL_ENCLOSURE
         assert wells == [pytest.approx((-grow, -grow, 8 + grow, 5 + grow))]
+    index = next(i for i, line in enumerate(layout.commands) if line.startswith("label "))
+    assert layout.commands[index] == f"label {'vss' if kind == 'n' else 'vdd'} c metal1"
+    box = [float(v) for v in layout.commands[index - 1].split()[2:]]
+    metal = [rect for name, rect in layout.shapes if name == "metal1"]
+    assert any(m[0] <= box[0] and m[1] <= box[1] and box[2] <= m[2] and box[3] <= m[3]
+               for m in metal)

@@ -46,7 +46,7 @@ The cells below are signed off by `signoff run signoff/primitives.toml` (kind an
 | pair_p_x2 | p | 2 x 1 | 2 fingers a side | closed | 303.0 | 58.2 |
 | pair_p_x4 | p | 4 x 0.5 | 4 fingers a side | closed | 389.8 | 81.7 |
 
-The guard ring is signed off inside each of these cells, at nine ring sizes of both kinds. The lone rings guard_n_8x5 and guard_p_6x10 are built in all three views by `make build`, but they are not listed in signoff/primitives.toml, because the LVS check refuses a schematic that holds no device. Their DRC is therefore not signed off.
+The guard ring is signed off inside each of these cells, at nine ring sizes of both kinds. The lone rings guard_n_8x5 (p+ ring, 8 x 5 um inside) and guard_p_6x10 (n+ ring in n-well, 6 x 10 um inside) are listed in the same configuration and pass DRC and extraction. Their LVS stays open in signoff/pending as a fault of the tool, because the LVS check refuses a schematic that holds no device. tests/test_primitives.py stands in for it: the tap, li and met1 strips of a lone ring close at every corner, a p ring lies in its n-well, and the port label sits on the ring's met1.
 
 ## 4. Mirror ratio
 
