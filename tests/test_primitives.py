@@ -222,3 +222,9 @@ def test_guard_ring_is_closed(kind, tap):
     metal = [rect for name, rect in layout.shapes if name == "metal1"]
     assert any(m[0] <= box[0] and m[1] <= box[1] and box[2] <= m[2] and box[3] <= m[3]
                for m in metal)
+
+
+def test_interleave_with_two_odd_counts_is_not_centred():
+    row = interleave({"ref": 1, "out1": 3})
+    assert row == ["out1", "ref", "out1", "out1"]
+    assert centroid(row, "ref") != pytest.approx((len(row) - 1) / 2)

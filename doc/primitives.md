@@ -28,7 +28,7 @@ Every parameter is checked before any file is written, and a value out of range 
 | guard | mirror, pair | a closed ring, or tap strips at both row ends only; the strips are refused where any finger lies more than 14 um from them (latch-up rule LU.3 allows 15 um) |
 | width, height | guard ring | 1.3 um or more (the ring's contact strips stop 0.65 um short of each corner) |
 
-A mirror row is placed symmetrically about its centre. Half of each device's fingers are spread over one half of the row in proportion to their counts and mirrored into the other half, and a device with an odd count puts its last finger in the middle. A pair's first row follows ABBA repeated and the second row the complement (BAAB), so both sides share the centroid in x and y.
+A mirror row is placed symmetrically about its centre. Half of each device's fingers are spread over one half of the row in proportion to their counts and mirrored into the other half, and a device with an odd count puts its last finger in the middle. Where more than one device has an odd count, those middle fingers sit side by side, so the row is no longer common-centroid (a 1:1 mirror of one finger each is one such case). A pair's first row follows ABBA repeated and the second row the complement (BAAB), so both sides share the centroid in x and y.
 
 ## 3. Signed-off instances
 
