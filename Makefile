@@ -19,7 +19,6 @@ install:
 # -----------------------------------------------------------------------------
 
 build:
-	mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m cistern_cells.cli build --out $(BUILD) $(CELLS)
 
 views: build
@@ -42,7 +41,6 @@ signoff:
 # -----------------------------------------------------------------------------
 
 test: install
-	mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m pytest -q
 
 clean:
