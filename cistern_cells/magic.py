@@ -34,8 +34,15 @@ class Layout:
         self.commands = []
         self.shapes = []
         self.port_count = 0
+        self.origin = (0.0, 0.0)
+
+    def _shift(self, rect):
+        dx, dy = self.origin
+        x0, y0, x1, y1 = rect
+        return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
 
     def box(self, rect):
+        rect = self._shift(rect)
         x0, y0, x1, y1 = rect
         if x1 <= x0 or y1 <= y0:
             raise LayoutError(f"{self.cell}: empty box {rect}")
@@ -44,18 +51,22 @@ class Layout:
     def paint(self, layer, rect):
         self.box(rect)
         self.commands.append(f"paint {layer}")
-        self.shapes.append((layer, tuple(tech.snap(v) for v in rect)))
+        self.shapes.append((layer, tuple(tech.snap(v) for v in self._shift(rect))))
+
+    def gencell(self, instance, device, parameters, corner):
+        """One kit device cell with its lower-left corner at corner."""
+        # gencell puts the new cell's lower-left corner at the box corner
+        left = corner[0] + self.origin[0]
+        bottom = corner[1] + self.origin[1]
+        self.commands.append(f"box values {_um(left)} {_um(bottom)} {_um(left)} {_um(bottom)}")
+        self.commands.append(f"magic::gencell sky130::{device} {instance} {parameters}")
 
     def device(self, instance, kind, w, l, origin, bbox):
-        # gencell puts the new cell's lower-left corner at the box corner
         x, y = origin
-        left = x + bbox[0]
-        bottom = y + bbox[1]
-        self.commands.append(f"box values {_um(left)} {_um(bottom)} {_um(left)} {_um(bottom)}")
-        self.commands.append(
-            f"magic::gencell sky130::{tech.DEVICES[kind]} {instance} "
-            f"w {_um(w)} l {_um(l)} nf 1 m 1 guard 0 topc 1 botc 0 "
-            f"full_metal 1 viasrc 100 viadrn 100 viagate 100")
+        self.gencell(instance, tech.DEVICES[kind],
+                     f"w {_um(w)} l {_um(l)} nf 1 m 1 guard 0 topc 1 botc 0 "
+                     f"full_metal 1 viasrc 100 viadrn 100 viagate 100",
+                     (x + bbox[0], y + bbox[1]))
 
     def label(self, name, layer, rect, port=True, direction="inout"):
         self.box(rect)

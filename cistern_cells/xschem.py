@@ -15,9 +15,17 @@ VERSION = "xschem version=3.4.7 file_version=1.2"
 KIT_SYMBOLS = {
     "n": "sky130_fd_pr/nfet_g5v0d10v5.sym",
     "p": "sky130_fd_pr/pfet_g5v0d10v5.sym",
+    "c": "sky130_fd_pr/cap_mim_m3_1.sym",
+    "r": "sky130_fd_pr/res_high_po_0p35.sym",
 }
-KIT_PINS = ("D", "G", "S", "B")
-KIT_TEMPLATE = ("ad", "pd", "as", "ps", "nrd", "nrs", "sa", "sb", "sd")
+KIT_PINS = {
+    "n": ("D", "G", "S", "B"),
+    "p": ("D", "G", "S", "B"),
+    "c": ("c0", "c1"),
+    "r": ("P", "M", "B"),
+}
+MOS_TEMPLATE = ("ad", "pd", "as", "ps", "nrd", "nrs", "sa", "sb", "sd")
+KIT_TEMPLATE = {"n": MOS_TEMPLATE, "p": MOS_TEMPLATE, "c": (), "r": ()}
 
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 LABEL_SYMBOL = "lab_pin.sym"
@@ -192,12 +200,13 @@ def kit_library():
 
 def kit_symbol(kind):
     if kind not in KIT_SYMBOLS:
-        raise ValueError(f"device kind must be 'n' or 'p', not {kind!r}")
-    return read_kit_symbol(str(kit_library()), KIT_SYMBOLS[kind])
+        raise ValueError(f"device kind must be one of {', '.join(KIT_SYMBOLS)}, not {kind!r}")
+    return read_kit_symbol(str(kit_library()), KIT_SYMBOLS[kind], KIT_PINS[kind],
+                           KIT_TEMPLATE[kind])
 
 
 @lru_cache(maxsize=None)
-def read_kit_symbol(library, reference):
+def read_kit_symbol(library, reference, names=KIT_PINS["n"], keys=MOS_TEMPLATE):
     path = Path(library) / reference
     if not path.is_file():
         raise tech.KitError(f"no kit symbol at {path}")
@@ -209,8 +218,8 @@ def read_kit_symbol(library, reference):
             pins[properties(fields[5])["name"]] = ((x0 + x1) / 2, (y0 + y1) / 2)
         elif tag == "K":
             template = properties(properties(fields[0]).get("template", ""))
-    missing = [name for name in KIT_PINS if name not in pins]
-    missing += [key for key in KIT_TEMPLATE if key not in template]
+    missing = [name for name in names if name not in pins]
+    missing += [key for key in keys if key not in template]
     if missing:
         raise tech.KitError(f"kit symbol {path} lacks {', '.join(missing)}")
     return KitSymbol(reference, pins, template)
@@ -243,7 +252,7 @@ def check_devices(devices):
         check_name("device", device.name)
         if re.fullmatch(r"[lp][0-9]+", device.name):
             raise ValueError(f"device name {device.name} is kept for labels and ports")
-        for net in (device.d, device.g, device.s, device.b):
+        for net in device.nets().values():
             check_name(f"net of {device.name}", net)
         if device.name in seen:
             raise ValueError(f"device {device.name} is given twice")
@@ -316,9 +325,15 @@ def symbol_text(cell_name, ports):
 # -----------------------------------------------------------------------------
 
 def device_attributes(device, symbol):
+    if device.kind == "c":
+        return [("name", device.name), ("model", device.model), ("W", number(device.w)),
+                ("L", number(device.l)), ("MF", str(device.mult)), ("spiceprefix", "X")]
+    if device.kind == "r":
+        return [("name", device.name), ("L", number(device.l)), ("model", device.model),
+                ("spiceprefix", "X"), ("mult", str(device.mult))]
     pairs = [("name", device.name), ("W", number(device.w)), ("L", number(device.l)),
              ("nf", str(device.nf)), ("mult", str(device.mult))]
-    pairs += [(key, symbol.template[key]) for key in KIT_TEMPLATE]
+    pairs += [(key, symbol.template[key]) for key in MOS_TEMPLATE]
     pairs += [("model", device.model), ("spiceprefix", "X")]
     return pairs
 
@@ -362,8 +377,8 @@ def schematic_text(cell_name, ports, devices):
         x0 = DEVICE_X + index * DEVICE_PITCH
         body = escape(attributes(device_attributes(device, symbol)))
         lines.append(f"C {{{symbol.reference}}} {x0} 0 0 0 {{{body}\n}}")
-        nets = {"D": device.d, "G": device.g, "S": device.s, "B": device.b}
-        for pin in KIT_PINS:
+        nets = device.nets()
+        for pin in KIT_PINS[device.kind]:
             px, py = symbol.pins[pin]
             ex, ey = label_end(px, py)
             flip = 0 if ex < px else 1

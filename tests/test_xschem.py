@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from cistern_cells import netlist, tech, xschem
-from cistern_cells.primitives.base import Device, Port
+from cistern_cells.primitives.base import Capacitor, Device, Port, Resistor
 
 CASES = Path(__file__).parent / "cases"
 
@@ -18,6 +18,14 @@ PORTS = [Port("vss", "inout"), Port("out", "out"), Port("in", "in"), Port("vdd",
 DEVICES = [
     Device("MN", "n", 2, 1, 1, 2, d="out", g="in", s="vss", b="vss"),
     Device("MP", "p", 4.5, 0.5, 3, 1, d="out", g="in", s="vdd", b="vdd"),
+]
+
+
+PASSIVE_PORTS = [Port("top", "inout"), Port("bot", "inout"), Port("tap", "inout"),
+                 Port("vss", "inout")]
+PASSIVES = [
+    Capacitor("C1", 22.4, 22.4, 3, top="top", bottom="bot"),
+    Resistor("R1", 5, 2, p="tap", m="bot", b="vss"),
 ]
 
 
@@ -29,6 +37,16 @@ class Cell:
 
     def devices(self):
         return DEVICES
+
+
+class PassiveCell:
+    name = "passives"
+
+    def ports(self):
+        return PASSIVE_PORTS
+
+    def devices(self):
+        return PASSIVES
 
 
 @pytest.fixture(autouse=True)
@@ -77,7 +95,7 @@ def test_schematic_carries_device_values():
         assert found["model"] == device.model
         assert found["spiceprefix"] == "X"
         assert found["ad"] == "'int((nf+1)/2) * W/nf * 0.29'"
-        for key in xschem.KIT_TEMPLATE:
+        for key in xschem.MOS_TEMPLATE:
             assert found[key] == xschem.kit_symbol(device.kind).template[key]
 
 
@@ -159,6 +177,24 @@ def test_netlist_keeps_port_order_and_sizes(tmp_path, empty_home):
         assert float(values["L"]) == device.l
         assert int(values["nf"]) == device.nf
         assert int(values["mult"]) == device.mult
+
+
+def test_netlist_of_passives(tmp_path, empty_home):
+    _, schematic = xschem.write_views(PassiveCell(), tmp_path / "views")
+    path = netlist.netlist(schematic, tmp_path / "netlist", PASSIVE_PORTS)
+    lines = instance_lines(path.read_text())
+
+    # the MIM's top plate comes first
+    words = lines["XC1"]
+    assert words[1:4] == ["top", "bot", "sky130_fd_pr__cap_mim_m3_1"]
+    values = dict(word.split("=", 1) for word in words[4:])
+    assert (float(values["W"]), float(values["L"]), values["m"]) == (22.4, 22.4, "3")
+
+    words = lines["XR1"]
+    assert sorted(words[1:3]) == ["bot", "tap"] and words[3] == "vss"
+    assert words[4] == "sky130_fd_pr__res_high_po_0p35"
+    values = dict(word.split("=", 1) for word in words[5:])
+    assert (float(values["L"]), values["m"]) == (5, "2")
 
 
 def test_netlist_refuses_other_port_order(tmp_path):

@@ -143,6 +143,8 @@ class MosArray:
         self.tracks = []
         self.placed = []
         self.taps = []
+        # nets joined by a met3 column outside the ring, x in the array's frame
+        self.risers = {}
 
     # -------------------------------------------------------------------------
     # Placement
@@ -246,7 +248,7 @@ class MosArray:
         left = min(x for *_, x, _ in self.placed) + finger.bbox[0]
         riser_nets = []
         for track in self.tracks:
-            if track.net == self.body:
+            if track.net == self.body or track.net in self.risers:
                 continue
             count = sum(1 for other in self.tracks if other.net == track.net)
             if count > 1 and track.net not in riser_nets:
@@ -273,9 +275,19 @@ class MosArray:
                 return track
         raise KeyError((net, channel))
 
-    def draw(self, ports):
+    def nets(self):
+        return list(dict.fromkeys(track.net for track in self.tracks))
+
+    def extent(self):
+        """Outer edges of the ring, or of the n-well around a p array's ring."""
+        ring = self.frame()["ring"]
+        grow = tech.RING_TAP / 2 + (tech.NWELL_ENCLOSURE if self.kind == "p" else 0.0)
+        return (ring[0] - grow, ring[1] - grow, ring[2] + grow, ring[3] + grow)
+
+    def draw(self, ports, layout=None):
         self.plan()
-        layout = Layout(self.cell)
+        if layout is None:
+            layout = Layout(self.cell)
         finger = self.finger
         spans = {}
 
@@ -339,6 +351,9 @@ class MosArray:
             if track.net in riser_x:
                 high = riser_x[track.net] + tech.VIA2_PAD / 2
                 via2(layout, riser_x[track.net], track.y)
+            elif track.net in self.risers:
+                high = self.risers[track.net] + tech.VIA2_PAD / 2
+                via2(layout, self.risers[track.net], track.y)
             track.x0, track.x1 = low, high
             layout.paint("metal2", (low, track.y - half, high, track.y + half))
         for net, x in riser_x.items():
@@ -348,9 +363,88 @@ class MosArray:
 
         # port labels on the top cell's own tracks
         for port in ports:
-            track = next(t for t in self.tracks if t.net == port.name)
-            x = track.x0 + 0.6 if port.name == self.body else (track.x0 + track.x1) / 2
-            layout.label(port.name, "metal2", (x - 0.15, track.y - half, x + 0.15, track.y + half),
-                         direction=port.direction)
+            self.label(layout, port)
         self.ring = ring
+        return layout
+
+    def label(self, layout, port):
+        track = next(t for t in self.tracks if t.net == port.name)
+        half = tech.TRACK_WIDTH / 2
+        x = track.x0 + 0.6 if port.name == self.body else (track.x0 + track.x1) / 2
+        layout.label(port.name, "metal2", (x - 0.15, track.y - half, x + 0.15, track.y + half),
+                     direction=port.direction)
+
+
+# -----------------------------------------------------------------------------
+# Arrays stacked in one cell
+# -----------------------------------------------------------------------------
+
+STACK_GAP = 2.0            # outer edge of one array's ring or well to the next
+COLUMN_CLEARANCE = 1.0     # widest ring's east edge to the first shared column
+
+
+class Stack:
+    """MOS arrays one above another in one cell, each in its own ring.
+
+    A net found in more than one array runs on a met3 column east of every
+    ring and meets each of its tracks there.
+    """
+
+    def __init__(self, cell, arrays):
+        bodies = [array.body for array in arrays]
+        self.cell = cell
+        self.arrays = arrays
+        for array in arrays:
+            array.plan()
+        counts = {}
+        for array in arrays:
+            for net in array.nets():
+                counts[net] = counts.get(net, 0) + 1
+        self.shared = [net for net, count in counts.items() if count > 1]
+        clash = [net for net in self.shared if net in bodies]
+        if clash:
+            raise ValueError(f"{cell}: ring net {clash[0]} is used by another array")
+
+        # the columns' places depend only on which nets they carry
+        for array in arrays:
+            array.risers = {net: 0.0 for net in self.shared if net in array.nets()}
+            array.plan()
+        east = max(array.extent()[2] for array in arrays)
+        self.columns = {net: tech.snap(east + COLUMN_CLEARANCE + k * tech.RISER_PITCH)
+                        for k, net in enumerate(self.shared)}
+        for array in arrays:
+            array.risers = {net: self.columns[net] for net in array.risers}
+
+        # the first array's frame is the cell's, the others go below it
+        self.origins = [(0.0, 0.0)]
+        for above, below in zip(arrays, arrays[1:]):
+            y = self.origins[-1][1] + above.extent()[1] - STACK_GAP - below.extent()[3]
+            self.origins.append((0.0, tech.snap(y)))
+
+    def draw(self, ports):
+        layout = Layout(self.cell)
+        for array, origin in zip(self.arrays, self.origins):
+            layout.origin = origin
+            array.draw([], layout)
+        layout.origin = (0.0, 0.0)
+
+        # shared columns
+        pad = tech.VIA2_PAD / 2
+        for net, x in self.columns.items():
+            ys = [origin[1] + track.y
+                  for array, origin in zip(self.arrays, self.origins)
+                  for track in array.tracks if track.net == net]
+            layout.paint("metal3", (x - tech.RISER_WIDTH / 2, min(ys) - pad,
+                                    x + tech.RISER_WIDTH / 2, max(ys) + pad))
+
+        # labels in port order, each on the first array that has the net
+        for port in ports:
+            for array, origin in zip(self.arrays, self.origins):
+                if port.name in array.nets():
+                    layout.origin = origin
+                    array.label(layout, port)
+                    break
+            else:
+                raise ValueError(f"{self.cell}: port {port.name} has no track")
+        layout.origin = (0.0, 0.0)
         return layout

@@ -24,6 +24,43 @@ class Device:
     def model(self):
         return tech.DEVICES[self.kind].removeprefix("sky130_fd_pr__")
 
+    def nets(self):
+        return {"D": self.d, "G": self.g, "S": self.s, "B": self.b}
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """cap_mim_m3_1 units of w x l um in parallel, top plate first."""
+    name: str
+    w: float
+    l: float
+    mult: int
+    top: str
+    bottom: str
+
+    kind = "c"
+    model = "cap_mim_m3_1"
+
+    def nets(self):
+        return {"c0": self.top, "c1": self.bottom}
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """res_high_po_0p35 segments of l um in parallel, body on b."""
+    name: str
+    l: float
+    mult: int
+    p: str
+    m: str
+    b: str
+
+    kind = "r"
+    model = "res_high_po_0p35"
+
+    def nets(self):
+        return {"P": self.p, "M": self.m, "B": self.b}
+
 
 @dataclass(frozen=True)
 class Port:
