@@ -386,12 +386,11 @@ COLUMN_CLEARANCE = 1.0     # widest ring's east edge to the first shared column
 class Stack:
     """MOS arrays one above another in one cell, each in its own ring.
 
-    A net found in more than one array runs on a met3 column east of every
-    ring and meets each of its tracks there.
+    A net found in more than one array, a ring net too, runs on a met3
+    column east of every ring and meets each of its tracks there.
     """
 
     def __init__(self, cell, arrays):
-        bodies = [array.body for array in arrays]
         self.cell = cell
         self.arrays = arrays
         for array in arrays:
@@ -401,9 +400,6 @@ class Stack:
             for net in array.nets():
                 counts[net] = counts.get(net, 0) + 1
         self.shared = [net for net, count in counts.items() if count > 1]
-        clash = [net for net in self.shared if net in bodies]
-        if clash:
-            raise ValueError(f"{cell}: ring net {clash[0]} is used by another array")
 
         # the columns' places depend only on which nets they carry
         for array in arrays:
