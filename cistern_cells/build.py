@@ -34,6 +34,9 @@ def build(cell, out="build", kit=tech.KIT):
     tcl.parent.mkdir(parents=True, exist_ok=True)
     mag_dir = out / "mag" / cell.name
     gds = out / "gds" / f"{cell.name}.gds"
+    # Magic's load would read an earlier build's cell and draw over it
+    if mag_dir.exists():
+        shutil.rmtree(mag_dir)
     mag_dir.mkdir(parents=True, exist_ok=True)
     gds_from_mag = os.path.relpath(gds.resolve(), mag_dir.resolve())
     tcl.write_text(script.script(gds_from_mag))

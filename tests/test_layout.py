@@ -160,6 +160,15 @@ def test_build_mirror(tmp_path, clean_home, capsys):
     assert re.search(r"^\.subckt mirror_n_1to1 ref out1 vss\s*$", spice, re.M)
 
 
+def test_rebuild_starts_from_an_empty_cell(tmp_path, clean_home, capsys):
+    out = tmp_path / "build"
+    stale = out / "mag" / "mirror_n_1to1" / "mirror_n_1to1.mag"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("magic\ntech sky130A\n<< metal4 >>\nrect 0 0 5000 5000\n<< end >>\n")
+    assert cli.main(["build", "--out", str(out), "mirror_n_1to1"]) == 0
+    assert "metal4" not in stale.read_text()
+
+
 # -----------------------------------------------------------------------------
 # Errors: non-zero exit and nothing written
 # -----------------------------------------------------------------------------

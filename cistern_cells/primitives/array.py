@@ -145,6 +145,8 @@ class MosArray:
         self.taps = []
         # nets joined by a met3 column outside the ring, x in the array's frame
         self.risers = {}
+        # number of the first finger instance, so that stacked arrays differ
+        self.first = 0
 
     # -------------------------------------------------------------------------
     # Placement
@@ -298,7 +300,7 @@ class MosArray:
 
         # fingers, stubs and via1 pads
         for number, (row, column, slot, x, y) in enumerate(self.placed):
-            layout.device(f"x{number}", self.kind, finger.w, finger.l, (x, y), finger.bbox)
+            layout.device(f"x{self.first + number}", self.kind, finger.w, finger.l, (x, y), finger.bbox)
             gate = self._track(self._slot_net(slot, "g"), f"g{row}")
             pad = finger.gate_metal
             half = min(finger.l - 0.04, tech.VIA1_PAD) / 2
@@ -393,8 +395,11 @@ class Stack:
     def __init__(self, cell, arrays):
         self.cell = cell
         self.arrays = arrays
+        first = 0
         for array in arrays:
             array.plan()
+            array.first = first
+            first += len(array.placed)
         counts = {}
         for array in arrays:
             for net in array.nets():
