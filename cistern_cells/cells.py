@@ -4,6 +4,7 @@
 
 from .primitives.guard import GuardRing
 from .primitives.mos import Mirror, Pair
+from .primitives.switch import PseudoResistor, SwitchBank
 
 # -----------------------------------------------------------------------------
 # Primitives signed off in signoff/primitives.toml
@@ -63,6 +64,22 @@ EDGES = [
 ]
 
 # -----------------------------------------------------------------------------
+# Switch banks and pseudo-resistors
+# -----------------------------------------------------------------------------
+
+SWITCHES = [
+    SwitchBank("switch_4b", 4, w=2, l=1),
+    SwitchBank("switch_2b_u2", 2, w=2, l=1, unit=2, inverter_w=2, inverter_l=1),
+    SwitchBank("edge_switch_5b", 5, w=0.42, l=0.5, inverter_w=0.42, inverter_l=0.5),
+]
+
+PSEUDOS = [
+    PseudoResistor("pseudo_1x4_rst", w=1, l=4),
+    PseudoResistor("pseudo_2x1", w=2, l=1, reset=False),
+    PseudoResistor("edge_pseudo_min", w=0.42, l=0.5, reset_w=0.42, reset_l=0.5),
+]
+
+# -----------------------------------------------------------------------------
 # Lone rings, also in signoff/primitives.toml
 # -----------------------------------------------------------------------------
 
@@ -73,7 +90,8 @@ RINGS = [
     GuardRing("guard_p_6x10", "p", width=6, height=10),
 ]
 
-CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + RINGS}
+CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + SWITCHES + PSEUDOS
+         + RINGS}
 
 
 def lookup(name):

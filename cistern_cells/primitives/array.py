@@ -147,6 +147,8 @@ class MosArray:
         self.risers = {}
         # number of the first finger instance, so that stacked arrays differ
         self.first = 0
+        # nets labelled at the west end of their track, as the ring net is
+        self.west = {body}
 
     # -------------------------------------------------------------------------
     # Placement
@@ -372,7 +374,7 @@ class MosArray:
     def label(self, layout, port):
         track = next(t for t in self.tracks if t.net == port.name)
         half = tech.TRACK_WIDTH / 2
-        x = track.x0 + 0.6 if port.name == self.body else (track.x0 + track.x1) / 2
+        x = track.x0 + 0.6 if port.name in self.west else (track.x0 + track.x1) / 2
         layout.label(port.name, "metal2", (x - 0.15, track.y - half, x + 0.15, track.y + half),
                      direction=port.direction)
 

@@ -6,8 +6,9 @@ from .. import tech
 from .array import MosArray, Slot, Stack
 from .base import Device, Port, Primitive, check_count, check_size
 
-BITS_MAX = 5               # 2 (31 + 31) switch fingers and 5 inverters in one row
+BITS_MAX = 5
 UNIT_FINGERS_MAX = 4
+SWITCH_FINGERS_MAX = 64    # both sides of every bit, in one row
 
 
 class SwitchBank(Primitive):
@@ -22,6 +23,10 @@ class SwitchBank(Primitive):
         check_size(w, l)
         check_count("fingers for each unit", unit, most=UNIT_FINGERS_MAX)
         check_size(inverter_w, inverter_l)
+        fingers = 2 * (2 ** bits - 1) * unit
+        if fingers > SWITCH_FINGERS_MAX:
+            raise ValueError(f"{bits} bits of {unit} fingers a unit need {fingers} switch "
+                             f"fingers, over the {SWITCH_FINGERS_MAX} that one row holds")
         self.name = name
         self.bits = bits
         self.w = w
@@ -63,12 +68,14 @@ class SwitchBank(Primitive):
         return devices
 
     def arrays(self):
+        # The widest bits sit next to the in and vss labels at the row's west
+        # end, where a track's resistance weighs most on a bit's R_on.
         switches = [Slot(None)]
-        for bit in range(self.bits):
+        for bit in reversed(range(self.bits)):
             fingers = self.weight(bit) * self.unit
             plate = f"p{bit}"
-            switches += [Slot(f"S{bit}", g=f"b{bit}", s="in", d=plate)] * fingers
-            switches += [Slot(f"G{bit}", g=f"bn{bit}", s="vss", d=plate)] * fingers
+            switches += [Slot(f"S{bit}", g=f"b{bit}", s="in", d=plate),
+                         Slot(f"G{bit}", g=f"bn{bit}", s="vss", d=plate)] * fingers
         switches.append(Slot(None))
         inverters = {"n": [Slot(None)], "p": [Slot(None)]}
         for bit in range(self.bits):
@@ -77,8 +84,10 @@ class SwitchBank(Primitive):
                                             d=f"bn{bit}"))
         for kind in inverters:
             inverters[kind].append(Slot(None))
+        array = MosArray(self.name, "n", self.w, self.l, [switches], "vss")
+        array.west.add("in")
         return [
-            MosArray(self.name, "n", self.w, self.l, [switches], "vss"),
+            array,
             MosArray(self.name, "n", self.inverter_w, self.inverter_l, [inverters["n"]], "vss"),
             MosArray(self.name, "p", self.inverter_w, self.inverter_l, [inverters["p"]], "vdd"),
         ]

@@ -1,0 +1,493 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {switch_4b} 0 -120 0 0 0.6 0.6 {}
+C {ipin.sym} 0 0 0 0 {name=p1 lab=in}
+C {ipin.sym} 0 40 0 0 {name=p2 lab=b0}
+C {ipin.sym} 0 80 0 0 {name=p3 lab=b1}
+C {ipin.sym} 0 120 0 0 {name=p4 lab=b2}
+C {ipin.sym} 0 160 0 0 {name=p5 lab=b3}
+C {iopin.sym} 0 200 0 0 {name=p6 lab=p0}
+C {iopin.sym} 0 240 0 0 {name=p7 lab=p1}
+C {iopin.sym} 0 280 0 0 {name=p8 lab=p2}
+C {iopin.sym} 0 320 0 0 {name=p9 lab=p3}
+C {iopin.sym} 0 360 0 0 {name=p10 lab=vdd}
+C {iopin.sym} 0 400 0 0 {name=p11 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MS0
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 420 -30 420 -50 {lab=p0}
+C {lab_pin.sym} 420 -50 0 1 {name=l1 lab=p0}
+N 380 0 360 0 {lab=b0}
+C {lab_pin.sym} 360 0 0 0 {name=l2 lab=b0}
+N 420 30 420 50 {lab=in}
+C {lab_pin.sym} 420 50 0 1 {name=l3 lab=in}
+N 420 0 440 0 {lab=vss}
+C {lab_pin.sym} 440 0 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 0 0 0 {name=MG0
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 720 -30 720 -50 {lab=p0}
+C {lab_pin.sym} 720 -50 0 1 {name=l5 lab=p0}
+N 680 0 660 0 {lab=bn0}
+C {lab_pin.sym} 660 0 0 0 {name=l6 lab=bn0}
+N 720 30 720 50 {lab=vss}
+C {lab_pin.sym} 720 50 0 1 {name=l7 lab=vss}
+N 720 0 740 0 {lab=vss}
+C {lab_pin.sym} 740 0 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=MN0
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1020 -30 1020 -50 {lab=bn0}
+C {lab_pin.sym} 1020 -50 0 1 {name=l9 lab=bn0}
+N 980 0 960 0 {lab=b0}
+C {lab_pin.sym} 960 0 0 0 {name=l10 lab=b0}
+N 1020 30 1020 50 {lab=vss}
+C {lab_pin.sym} 1020 50 0 1 {name=l11 lab=vss}
+N 1020 0 1040 0 {lab=vss}
+C {lab_pin.sym} 1040 0 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 0 0 0 {name=MP0
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 1320 30 1320 50 {lab=bn0}
+C {lab_pin.sym} 1320 50 0 1 {name=l13 lab=bn0}
+N 1280 0 1260 0 {lab=b0}
+C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=b0}
+N 1320 -30 1320 -50 {lab=vdd}
+C {lab_pin.sym} 1320 -50 0 1 {name=l15 lab=vdd}
+N 1320 0 1340 0 {lab=vdd}
+C {lab_pin.sym} 1340 0 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=MS1
+W=2
+L=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1620 -30 1620 -50 {lab=p1}
+C {lab_pin.sym} 1620 -50 0 1 {name=l17 lab=p1}
+N 1580 0 1560 0 {lab=b1}
+C {lab_pin.sym} 1560 0 0 0 {name=l18 lab=b1}
+N 1620 30 1620 50 {lab=in}
+C {lab_pin.sym} 1620 50 0 1 {name=l19 lab=in}
+N 1620 0 1640 0 {lab=vss}
+C {lab_pin.sym} 1640 0 0 1 {name=l20 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 0 0 0 {name=MG1
+W=2
+L=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1920 -30 1920 -50 {lab=p1}
+C {lab_pin.sym} 1920 -50 0 1 {name=l21 lab=p1}
+N 1880 0 1860 0 {lab=bn1}
+C {lab_pin.sym} 1860 0 0 0 {name=l22 lab=bn1}
+N 1920 30 1920 50 {lab=vss}
+C {lab_pin.sym} 1920 50 0 1 {name=l23 lab=vss}
+N 1920 0 1940 0 {lab=vss}
+C {lab_pin.sym} 1940 0 0 1 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 0 0 0 {name=MN1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 2220 -30 2220 -50 {lab=bn1}
+C {lab_pin.sym} 2220 -50 0 1 {name=l25 lab=bn1}
+N 2180 0 2160 0 {lab=b1}
+C {lab_pin.sym} 2160 0 0 0 {name=l26 lab=b1}
+N 2220 30 2220 50 {lab=vss}
+C {lab_pin.sym} 2220 50 0 1 {name=l27 lab=vss}
+N 2220 0 2240 0 {lab=vss}
+C {lab_pin.sym} 2240 0 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 0 0 0 {name=MP1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 2520 30 2520 50 {lab=bn1}
+C {lab_pin.sym} 2520 50 0 1 {name=l29 lab=bn1}
+N 2480 0 2460 0 {lab=b1}
+C {lab_pin.sym} 2460 0 0 0 {name=l30 lab=b1}
+N 2520 -30 2520 -50 {lab=vdd}
+C {lab_pin.sym} 2520 -50 0 1 {name=l31 lab=vdd}
+N 2520 0 2540 0 {lab=vdd}
+C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=MS2
+W=2
+L=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 2820 -30 2820 -50 {lab=p2}
+C {lab_pin.sym} 2820 -50 0 1 {name=l33 lab=p2}
+N 2780 0 2760 0 {lab=b2}
+C {lab_pin.sym} 2760 0 0 0 {name=l34 lab=b2}
+N 2820 30 2820 50 {lab=in}
+C {lab_pin.sym} 2820 50 0 1 {name=l35 lab=in}
+N 2820 0 2840 0 {lab=vss}
+C {lab_pin.sym} 2840 0 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 0 0 0 {name=MG2
+W=2
+L=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 3120 -30 3120 -50 {lab=p2}
+C {lab_pin.sym} 3120 -50 0 1 {name=l37 lab=p2}
+N 3080 0 3060 0 {lab=bn2}
+C {lab_pin.sym} 3060 0 0 0 {name=l38 lab=bn2}
+N 3120 30 3120 50 {lab=vss}
+C {lab_pin.sym} 3120 50 0 1 {name=l39 lab=vss}
+N 3120 0 3140 0 {lab=vss}
+C {lab_pin.sym} 3140 0 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 0 0 0 {name=MN2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 3420 -30 3420 -50 {lab=bn2}
+C {lab_pin.sym} 3420 -50 0 1 {name=l41 lab=bn2}
+N 3380 0 3360 0 {lab=b2}
+C {lab_pin.sym} 3360 0 0 0 {name=l42 lab=b2}
+N 3420 30 3420 50 {lab=vss}
+C {lab_pin.sym} 3420 50 0 1 {name=l43 lab=vss}
+N 3420 0 3440 0 {lab=vss}
+C {lab_pin.sym} 3440 0 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 0 0 0 {name=MP2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 3720 30 3720 50 {lab=bn2}
+C {lab_pin.sym} 3720 50 0 1 {name=l45 lab=bn2}
+N 3680 0 3660 0 {lab=b2}
+C {lab_pin.sym} 3660 0 0 0 {name=l46 lab=b2}
+N 3720 -30 3720 -50 {lab=vdd}
+C {lab_pin.sym} 3720 -50 0 1 {name=l47 lab=vdd}
+N 3720 0 3740 0 {lab=vdd}
+C {lab_pin.sym} 3740 0 0 1 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 0 0 0 {name=MS3
+W=2
+L=1
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 4020 -30 4020 -50 {lab=p3}
+C {lab_pin.sym} 4020 -50 0 1 {name=l49 lab=p3}
+N 3980 0 3960 0 {lab=b3}
+C {lab_pin.sym} 3960 0 0 0 {name=l50 lab=b3}
+N 4020 30 4020 50 {lab=in}
+C {lab_pin.sym} 4020 50 0 1 {name=l51 lab=in}
+N 4020 0 4040 0 {lab=vss}
+C {lab_pin.sym} 4040 0 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4300 0 0 0 {name=MG3
+W=2
+L=1
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 4320 -30 4320 -50 {lab=p3}
+C {lab_pin.sym} 4320 -50 0 1 {name=l53 lab=p3}
+N 4280 0 4260 0 {lab=bn3}
+C {lab_pin.sym} 4260 0 0 0 {name=l54 lab=bn3}
+N 4320 30 4320 50 {lab=vss}
+C {lab_pin.sym} 4320 50 0 1 {name=l55 lab=vss}
+N 4320 0 4340 0 {lab=vss}
+C {lab_pin.sym} 4340 0 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4600 0 0 0 {name=MN3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 4620 -30 4620 -50 {lab=bn3}
+C {lab_pin.sym} 4620 -50 0 1 {name=l57 lab=bn3}
+N 4580 0 4560 0 {lab=b3}
+C {lab_pin.sym} 4560 0 0 0 {name=l58 lab=b3}
+N 4620 30 4620 50 {lab=vss}
+C {lab_pin.sym} 4620 50 0 1 {name=l59 lab=vss}
+N 4620 0 4640 0 {lab=vss}
+C {lab_pin.sym} 4640 0 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 0 0 0 {name=MP3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 4920 30 4920 50 {lab=bn3}
+C {lab_pin.sym} 4920 50 0 1 {name=l61 lab=bn3}
+N 4880 0 4860 0 {lab=b3}
+C {lab_pin.sym} 4860 0 0 0 {name=l62 lab=b3}
+N 4920 -30 4920 -50 {lab=vdd}
+C {lab_pin.sym} 4920 -50 0 1 {name=l63 lab=vdd}
+N 4920 0 4940 0 {lab=vdd}
+C {lab_pin.sym} 4940 0 0 1 {name=l64 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 0 0 0 {name=MDS
+W=2
+L=1
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 5220 -30 5220 -50 {lab=vss}
+C {lab_pin.sym} 5220 -50 0 1 {name=l65 lab=vss}
+N 5180 0 5160 0 {lab=vss}
+C {lab_pin.sym} 5160 0 0 0 {name=l66 lab=vss}
+N 5220 30 5220 50 {lab=vss}
+C {lab_pin.sym} 5220 50 0 1 {name=l67 lab=vss}
+N 5220 0 5240 0 {lab=vss}
+C {lab_pin.sym} 5240 0 0 1 {name=l68 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5500 0 0 0 {name=MDN
+W=1
+L=0.5
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 5520 -30 5520 -50 {lab=vss}
+C {lab_pin.sym} 5520 -50 0 1 {name=l69 lab=vss}
+N 5480 0 5460 0 {lab=vss}
+C {lab_pin.sym} 5460 0 0 0 {name=l70 lab=vss}
+N 5520 30 5520 50 {lab=vss}
+C {lab_pin.sym} 5520 50 0 1 {name=l71 lab=vss}
+N 5520 0 5540 0 {lab=vss}
+C {lab_pin.sym} 5540 0 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5800 0 0 0 {name=MDP
+W=1
+L=0.5
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+N 5820 30 5820 50 {lab=vdd}
+C {lab_pin.sym} 5820 50 0 1 {name=l73 lab=vdd}
+N 5780 0 5760 0 {lab=vdd}
+C {lab_pin.sym} 5760 0 0 0 {name=l74 lab=vdd}
+N 5820 -30 5820 -50 {lab=vdd}
+C {lab_pin.sym} 5820 -50 0 1 {name=l75 lab=vdd}
+N 5820 0 5840 0 {lab=vdd}
+C {lab_pin.sym} 5840 0 0 1 {name=l76 lab=vdd}

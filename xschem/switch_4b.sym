@@ -1,0 +1,48 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -70 80 -70 {}
+L 4 80 -70 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -70 {}
+L 4 -80 -50 -100 -50 {}
+L 4 -80 -30 -100 -30 {}
+L 4 -80 -10 -100 -10 {}
+L 4 -80 10 -100 10 {}
+L 4 -80 30 -100 30 {}
+L 4 80 -50 100 -50 {}
+L 4 80 -30 100 -30 {}
+L 4 80 -10 100 -10 {}
+L 4 80 10 100 10 {}
+L 4 80 30 100 30 {}
+L 4 80 50 100 50 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=in dir=in}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=b0 dir=in}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=b1 dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=b2 dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=b3 dir=in}
+B 5 97.5 -52.5 102.5 -47.5 {name=p0 dir=inout}
+B 5 97.5 -32.5 102.5 -27.5 {name=p1 dir=inout}
+B 5 97.5 -12.5 102.5 -7.5 {name=p2 dir=inout}
+B 5 97.5 7.5 102.5 12.5 {name=p3 dir=inout}
+B 5 97.5 27.5 102.5 32.5 {name=vdd dir=inout}
+B 5 97.5 47.5 102.5 52.5 {name=vss dir=inout}
+T {in} -75 -56 0 0 0.2 0.2 {}
+T {b0} -75 -36 0 0 0.2 0.2 {}
+T {b1} -75 -16 0 0 0.2 0.2 {}
+T {b2} -75 4 0 0 0.2 0.2 {}
+T {b3} -75 24 0 0 0.2 0.2 {}
+T {p0} 75 -56 0 1 0.2 0.2 {}
+T {p1} 75 -36 0 1 0.2 0.2 {}
+T {p2} 75 -16 0 1 0.2 0.2 {}
+T {p3} 75 4 0 1 0.2 0.2 {}
+T {vdd} 75 24 0 1 0.2 0.2 {}
+T {vss} 75 44 0 1 0.2 0.2 {}
+T {@symname} -80 -95 0 0 0.3 0.3 {}
+T {@name} 80 -95 0 1 0.3 0.3 {}
