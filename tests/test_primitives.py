@@ -256,9 +256,11 @@ def test_column_cuts_are_symmetric():
 
 @pytest.mark.parametrize("name", sorted(name for name in CELLS if not name.startswith("guard")))
 def test_every_finger_within_tap_reach(name):
-    array = plan(CELLS[name])
-    for index in range(len(array.rows)):
-        assert array.reach(index) <= tech.TAP_REACH
+    cell = CELLS[name]
+    arrays = [array.plan() for array in cell.arrays()] if hasattr(cell, "arrays") else [plan(cell)]
+    for array in arrays:
+        for index in range(len(array.rows)):
+            assert array.reach(index) <= tech.TAP_REACH
 
 
 # -----------------------------------------------------------------------------
