@@ -16,10 +16,10 @@ project that covers it. The status shows whether that test or run exists yet.
 ===============================
 
 The findings are listed below, in the order of the design review of the VGA
-plan. At this stage only the MOS primitives (mirror, common-centroid pair,
-guard ring) and the netlist step are built, so R6 is the only covered row.
-Every other row names the test or run that will cover it once its part
-exists.
+plan. At this stage the primitives and the netlist step are built, but no
+block. R6 is covered, and R1, R2 and R4 are covered as far as the
+pseudo-resistor primitive goes. Every other row names the test or run that
+will cover it once its part exists.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,11 @@ exists.
      - The `rst` input closes an nfet_g5v0d10v5 switch across each
        pseudo-resistor during power-up (the plan, section 5.1 Operation).
      - tran bench, startup row (settle_mv at most 50 mV) at every corner
-     - not built yet (listed in signoff/pending)
+     - part covered: the pseudo-resistor primitive carries the reset nfet
+       (pseudo_1x4_rst and edge_pseudo_min pass LVS with it), and
+       benches/pseudo.sp reads over 1e6 GOhm at slow_cold, consistent
+       with the finding. The startup row waits for the VGA (listed in
+       signoff/pending).
    * - R2
      - After power-up or an overload, `out` returns to vp only as C_f
        discharges through the feedback pseudo-resistor. At slow_cold it is
@@ -49,7 +53,9 @@ exists.
      - The same reset switch is placed across C_f.
      - tran bench, startup row, and an overload case (code 15, 150 mV
        input followed by 10 mV) in the crossing study
-     - not built yet (listed in signoff/pending)
+     - part covered: the reset switch exists in the pseudo-resistor
+       primitive (see R1). The feedback element, the startup row and the
+       overload case wait for the VGA (listed in signoff/pending).
    * - R3
      - A bypass capacitor on a `vcm` pin leaks (about 5 GOhm for a 100 nF
        X7R part), and the whole leakage flows through the reference
@@ -70,7 +76,11 @@ exists.
        this fix.
      - op bench prints v(vp) - vdd/2 and v(out) - v(vp), and LVS shows
        the well nets
-     - not built yet (listed in signoff/pending)
+     - part covered: the pseudo-resistor's well is a port of its own,
+       strapped by its n+ ring, and LVS in ``signoff run
+       signoff/primitives.toml`` holds it apart on all three signed-off
+       elements. The op bench waits for the VGA (listed in
+       signoff/pending).
    * - R5
      - The floating-terminal fault changes the layout, after which only
        nets labelled in the top cell can be probed. A deck that reads
@@ -166,8 +176,10 @@ applies when the part is built. The cases are listed below.
    * - 2.1
      - well junction of the feedback pseudo-resistor conducts on normal
        output swings
-     - pseudo-resistor
-     - not built yet (listed in signoff/pending)
+     - pseudo-resistor string of the VGA's feedback element
+     - the two-device primitive is built; the VGA's element of four or
+       more devices and its swing run are not built yet (listed in
+       signoff/pending)
    * - 2.2
      - release of `rst` with a signal present stores an output offset
      - VGA array and reset sequencing

@@ -182,3 +182,18 @@ def test_signed_off_banks_and_elements():
     assert [bank.bits for bank in SWITCHES if bank.name == "switch_4b"] == [4]
     assert any(element.reset for element in PSEUDOS)
     assert any(not element.reset for element in PSEUDOS)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_pseudo_deck_reads_a_known_resistor(tmp_path):
+    # a 10 GOhm resistor in place of the element must read 10 at both points
+    element = PseudoResistor("known", 1, 1, reset=False)
+    deck = benches.pseudo_deck([element]).splitlines()
+    deck[1:1] = [".param vdd=3.3", ".subckt known a b w", "R1 a b 10G", ".ends"]
+    (tmp_path / "pseudo.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "pseudo.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    values = [float(line.split("=")[1]) for line in run.stdout.splitlines()
+              if line.startswith(("r_10mv_gohm", "r_200mv_gohm"))]
+    assert values == [pytest.approx(10.0, rel=1e-3)] * 2
