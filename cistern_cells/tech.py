@@ -128,6 +128,56 @@ class Finger:
 
 
 # -----------------------------------------------------------------------------
+# Geometry of one res_high_po_0p35 segment from the kit's generator
+# -----------------------------------------------------------------------------
+
+RESISTOR = "sky130_fd_pr__res_high_po_0p35"
+RESISTOR_WIDTH = 0.35
+RESISTOR_L_MIN = 0.51
+RESISTOR_L_MAX = 50.0      # longest segment signed off
+STRING_SEGMENTS_MAX = 64
+
+# Measured on Magic's sky130A generator with nx 1, guard 0, full_metal 1,
+# vias 1. The generator draws the body 0.08 um short at each end (l_delta)
+# and a 2.16 um poly contact beyond it. Values in um, relative to the device
+# cell's own origin at its centre; a test builds segments and compares.
+
+@dataclass(frozen=True)
+class Segment:
+    l: float
+
+    @property
+    def half_height(self):
+        return self.l / 2 + 2.08
+
+    @property
+    def bbox(self):
+        half = RESISTOR_WIDTH / 2
+        return (-half, -self.half_height, half, self.half_height)
+
+    @property
+    def body(self):
+        half = RESISTOR_WIDTH / 2
+        return (-half, -(self.l / 2 - 0.08), half, self.l / 2 - 0.08)
+
+    @property
+    def top_contact(self):
+        half = RESISTOR_WIDTH / 2
+        return (-half, self.l / 2 - 0.08, half, self.half_height)
+
+    @property
+    def top_metal(self):
+        return (-0.125, self.l / 2 - 0.055, 0.125, self.l / 2 + 2.05)
+
+    @property
+    def bottom_metal(self):
+        x0, y0, x1, y1 = self.top_metal
+        return (x0, -y1, x1, -y0)
+
+
+SEGMENT_SPACE = 0.48       # contact to contact, the generator's own nx spacing
+
+# -----------------------------------------------------------------------------
 # Routing rules (um)
 # -----------------------------------------------------------------------------
 
