@@ -85,8 +85,14 @@ def string_figures(path):
     """inl_pct of every string, from rows 'string tap volts low high'."""
     strings = {}
     for name, tap, volts, low, high in read_rows(path, 5):
-        strings.setdefault(name, {"ends": (number(low, name), number(high, name)), "taps": {}})
-        index = int(number(tap, name))
+        ends = (number(low, name), number(high, name))
+        found = strings.setdefault(name, {"ends": ends, "taps": {}})
+        if found["ends"] != ends:
+            raise MeasureError(f"{name}: tap {tap} gives the ends as {low} and {high}, "
+                               f"not {found['ends'][0]} and {found['ends'][1]}")
+        if not tap.isdigit():
+            raise MeasureError(f"{name}: tap {tap!r} is not a whole number")
+        index = int(tap)
         if index in strings[name]["taps"]:
             raise MeasureError(f"{name}: tap {index} is given twice")
         strings[name]["taps"][index] = number(volts, name)
@@ -104,6 +110,18 @@ def string_figures(path):
 # Command line, run as a bench's post script
 # -----------------------------------------------------------------------------
 
+def data_path(arguments, file_name):
+    """DATA if given, else the file in the run's folder $SIGNOFF_DIR, where
+    ngspice wrote it; the project root's stale copy is never read."""
+    if arguments:
+        return Path(arguments[0])
+    folder = os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        raise MeasureError(f"SIGNOFF_DIR is not set and no data file is given, so {file_name} "
+                           "cannot be found")
+    return Path(folder) / file_name
+
+
 BENCHES = {
     "switch": ("ron.txt", switch_figures, "rc_spread_pct"),
     "string": ("taps.txt", string_figures, "inl_pct"),
@@ -117,9 +135,8 @@ def main(argv=None):
               file=sys.stderr)
         return 2
     file_name, figures, figure = BENCHES[argv[0]]
-    path = Path(argv[1]) if len(argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", ".")) / file_name
     try:
-        results = figures(path)
+        results = figures(data_path(argv[1:], file_name))
     except MeasureError as error:
         print(f"measure {argv[0]}: {error}", file=sys.stderr)
         return 1

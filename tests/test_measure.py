@@ -92,7 +92,8 @@ def test_garbled_switch_data_fails(tmp_path, text):
 
 
 @pytest.mark.parametrize("text", ["s 0 0 0 2\ns 2 2 0 2\n", "s 0 0 0 2\ns 0 0 0 2\ns 1 1 0 2\n",
-                                  "s 0 0 0 2\ns 1 x 0 2\n"])
+                                  "s 0 0 0 2\ns 1 x 0 2\n", "s 0 0 0 2\ns 1.5 1 0 2\ns 2 2 0 2\n",
+                                  "s 0 0 0 2\ns 1 1 0 2\ns 2 2 0 2.1\n"])
 def test_garbled_string_data_fails(tmp_path, text):
     data = tmp_path / "taps.txt"
     data.write_text(text)
@@ -113,3 +114,23 @@ def test_command_line_fails_without_data(tmp_path, monkeypatch, capsys):
     assert "no data file" in capsys.readouterr().err
     assert measure.main(["mirror"]) == 2
     assert measure.main([]) == 2
+
+
+def test_command_line_reads_taps_from_the_run_folder(tmp_path, monkeypatch, capsys):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "taps.txt").write_text("s 0 0 0 2\ns 1 1.004 0 2\ns 2 2 0 2\n")
+    (tmp_path / "taps.txt").write_text("s 0 0 0 2\ns 1 1 0 2\ns 2 2 0 2\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    assert measure.main(["string"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["s", "inl_pct = 0.2"]
+
+
+def test_command_line_fails_without_a_run_folder(tmp_path, monkeypatch, capsys):
+    (tmp_path / "taps.txt").write_text("s 0 0 0 2\ns 1 1 0 2\ns 2 2 0 2\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["string"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+    assert measure.main(["string", str(tmp_path / "taps.txt")]) == 0
