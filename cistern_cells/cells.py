@@ -4,6 +4,7 @@
 
 from .primitives.guard import GuardRing
 from .primitives.mos import Mirror, Pair
+from .primitives.resistor import ResistorString
 
 # -----------------------------------------------------------------------------
 # Primitives signed off in signoff/primitives.toml
@@ -73,7 +74,20 @@ RINGS = [
     GuardRing("guard_p_6x10", "p", width=6, height=10),
 ]
 
-CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + RINGS}
+# -----------------------------------------------------------------------------
+# Resistor strings, also in signoff/primitives.toml
+# -----------------------------------------------------------------------------
+
+# string_16x5 is the comparator's offset-trim string; the last two are the
+# shortest and the longest the generator accepts.
+STRINGS = [
+    ResistorString("string_16x5", segments=16, length=5),
+    ResistorString("string_8x10", segments=8, length=10),
+    ResistorString("string_2x0p51", segments=2, length=0.51),
+    ResistorString("string_64x50", segments=64, length=50),
+]
+
+CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + RINGS + STRINGS}
 
 
 def lookup(name):

@@ -6,9 +6,12 @@ import re
 import tomllib
 from pathlib import Path
 
+import pytest
+
 from cistern_cells import benches
 from cistern_cells.cells import CELLS
 from cistern_cells.primitives.mos import Mirror
+from cistern_cells.primitives.resistor import ResistorString
 
 ROOT = Path(__file__).parent.parent
 
@@ -39,6 +42,38 @@ def test_every_mirror_has_its_outputs_printed():
     assert printed == wanted
     assert deck.count('echo "ratio_err_pct = ') == len(wanted)
     assert deck.splitlines()[0].startswith("* mirror.sp")
+
+
+def test_string_deck_drives_each_string_and_writes_each_tap():
+    deck = benches.string_deck([ResistorString("a", 2, 5), ResistorString("b", 3, 1.5)])
+    lines = deck.splitlines()
+    assert lines[0].startswith("* string.sp")
+    assert "Vtop1 s1_2 0 {vdd}" in lines and "Vbot1 s1_0 0 0" in lines
+    assert "X1 s1_0 s1_1 s1_2 0 a" in lines
+    assert "Vtop2 s2_3 0 {vdd}" in lines and "Vbot2 s2_0 0 0" in lines
+    assert "X2 s2_0 s2_1 s2_2 s2_3 0 b" in lines
+    assert "let low2 = v(s2_0)" in lines and "let high2 = v(s2_3)" in lines
+    assert "let r2 = (high2 - low2) / -i(Vtop2) / 1000" in lines
+    rows = [re.fullmatch(r'echo "(\S+) (\d+) \$&tap(\d+)_(\d+) \$&low(\d+) \$&high(\d+)" (>>?) taps.txt',
+                         line) for line in lines if "taps.txt" in line and line.startswith("echo")]
+    assert [(row[1], row[2]) for row in rows] == [("a", "0"), ("a", "1"), ("a", "2"),
+                                                 ("b", "0"), ("b", "1"), ("b", "2"), ("b", "3")]
+    assert all(row[2] == row[4] and row[3] == row[5] == row[6] for row in rows)
+    assert [row[7] for row in rows] == [">"] + [">>"] * 6
+    assert [line for line in lines if line.startswith('echo "r_kohm')] == [
+        'echo "r_kohm = $&r1"', 'echo "r_kohm = $&r2"']
+
+
+def test_string_deck_needs_a_string():
+    with pytest.raises(ValueError):
+        benches.string_deck([])
+
+
+def test_every_string_is_on_the_bench():
+    strings = [cell for cell in CELLS.values() if isinstance(cell, ResistorString)]
+    deck = benches.string_deck(strings)
+    assert re.findall(r"^X\d+ .* (\S+)$", deck, re.M) == [string.name for string in strings]
+    assert (ROOT / "benches" / "string.sp").read_text() == deck
 
 
 def test_configuration_lists_every_cell():

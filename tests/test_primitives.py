@@ -10,6 +10,8 @@ import pytest
 from cistern_cells import xschem
 from cistern_cells import tech
 from cistern_cells.cells import CELLS, DRAWS, EDGES, PRIMITIVES
+
+MOS_CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES}
 from cistern_cells.primitives.array import MosArray, Slot, column_cuts, tap_reach
 from cistern_cells.primitives.guard import GuardRing
 from cistern_cells.primitives.mos import Mirror, Pair, interleave
@@ -254,9 +256,9 @@ def test_column_cuts_are_symmetric():
     assert column_cuts(3, 4) is None
 
 
-@pytest.mark.parametrize("name", sorted(name for name in CELLS if not name.startswith("guard")))
+@pytest.mark.parametrize("name", sorted(MOS_CELLS))
 def test_every_finger_within_tap_reach(name):
-    array = plan(CELLS[name])
+    array = plan(MOS_CELLS[name])
     for index in range(len(array.rows)):
         assert array.reach(index) <= tech.TAP_REACH
 
@@ -265,7 +267,8 @@ def test_every_finger_within_tap_reach(name):
 # Committed schematics against the parameters
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+# tests/test_resistor.py holds the strings' schematics
+@pytest.mark.parametrize("name", sorted(name for name in CELLS if not name.startswith("string")))
 def test_committed_schematic_follows_parameters(name):
     cell = CELLS[name]
     folder = Path(__file__).parent.parent / "xschem"

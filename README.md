@@ -9,6 +9,7 @@ The primitives built so far are listed below.
 | mirror | `Mirror` | reference and outputs of integer ratio interleaved in one row, a dummy finger at each end, common gate, guard ring, tap columns in long rows |
 | pair | `Pair` | two-row common-centroid placement (ABBA over BAAB), dummies at both row ends, shared source, guard ring, tap columns in long rows |
 | guard ring | `GuardRing` | closed p+ tap ring (to vss), or n+ tap ring in n-well (to vdd), strapped in li and met1 |
+| resistor string | `ResistorString` | equal res_high_po_0p35 segments in series, every tap brought out on met2, a dummy segment at each end, p+ guard ring |
 
 The datasheet is doc/primitives.md, and the design review table is doc/design_review.rst.
 
