@@ -3,7 +3,7 @@
 # =============================================================================
 
 from .. import tech
-from ..magic import Layout, _um
+from ..magic import Layout
 from .array import draw_ring, via1
 from .base import Port, Primitive, Resistor, check_count
 
@@ -89,8 +89,8 @@ class ResistorString(Primitive):
     def layout(self):
         layout = Layout(self.name)
         segment = self.segment
-        parameters = (f"w {_um(tech.RESISTOR_WIDTH)} l {_um(self.length)} nx 1 m 1 guard 0 "
-                      f"full_metal 1 vias 1")
+        parameters = (f"w {tech.RESISTOR_WIDTH:g} l {tech.snap(self.length):g} nx 1 m 1 "
+                      f"guard 0 full_metal 1 vias 1")
 
         # segments, dummies at both ends
         for index in range(self.segments + 2):
