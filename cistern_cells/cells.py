@@ -4,6 +4,7 @@
 
 from .primitives.guard import GuardRing
 from .primitives.mos import Mirror, Pair
+from .primitives.resistor import ResistorString
 from .primitives.switch import PseudoResistor, SwitchBank
 
 # -----------------------------------------------------------------------------
@@ -80,6 +81,19 @@ PSEUDOS = [
 ]
 
 # -----------------------------------------------------------------------------
+# Resistor strings
+# -----------------------------------------------------------------------------
+
+# string_16x5 is the comparator's offset-trim string; the last two are the
+# shortest and the longest the generator accepts.
+STRINGS = [
+    ResistorString("string_16x5", segments=16, length=5),
+    ResistorString("string_8x10", segments=8, length=10),
+    ResistorString("string_2x0p51", segments=2, length=0.51),
+    ResistorString("string_64x50", segments=64, length=50),
+]
+
+# -----------------------------------------------------------------------------
 # Lone rings, also in signoff/primitives.toml
 # -----------------------------------------------------------------------------
 
@@ -91,7 +105,7 @@ RINGS = [
 ]
 
 CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + SWITCHES + PSEUDOS
-         + RINGS}
+         + STRINGS + RINGS}
 
 
 def lookup(name):

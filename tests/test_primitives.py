@@ -9,10 +9,13 @@ import pytest
 
 from cistern_cells import xschem
 from cistern_cells import tech
-from cistern_cells.cells import CELLS, DRAWS, EDGES, PRIMITIVES
+from cistern_cells.cells import CELLS, DRAWS, EDGES, PRIMITIVES, PSEUDOS, SWITCHES
 from cistern_cells.primitives.array import MosArray, Slot, column_cuts, tap_reach
+from cistern_cells.primitives.base import Device
 from cistern_cells.primitives.guard import GuardRing
 from cistern_cells.primitives.mos import Mirror, Pair, interleave
+
+MOS_CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + SWITCHES + PSEUDOS}
 
 
 # -----------------------------------------------------------------------------
@@ -254,9 +257,9 @@ def test_column_cuts_are_symmetric():
     assert column_cuts(3, 4) is None
 
 
-@pytest.mark.parametrize("name", sorted(name for name in CELLS if not name.startswith("guard")))
+@pytest.mark.parametrize("name", sorted(MOS_CELLS))
 def test_every_finger_within_tap_reach(name):
-    cell = CELLS[name]
+    cell = MOS_CELLS[name]
     arrays = [array.plan() for array in cell.arrays()] if hasattr(cell, "arrays") else [plan(cell)]
     for array in arrays:
         for index in range(len(array.rows)):
@@ -267,7 +270,10 @@ def test_every_finger_within_tap_reach(name):
 # Committed schematics against the parameters
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+# tests/test_resistor.py and tests/test_capacitor.py hold the passives' schematics
+@pytest.mark.parametrize("name", sorted(name for name, cell in CELLS.items()
+                                        if all(isinstance(device, Device)
+                                               for device in cell.devices())))
 def test_committed_schematic_follows_parameters(name):
     cell = CELLS[name]
     folder = Path(__file__).parent.parent / "xschem"
