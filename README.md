@@ -1,6 +1,6 @@
 # cistern-cells
 
-cistern-cells generates parameterised SKY130 analog primitives for the 5 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) run at 3.3 V. Each primitive is produced in three views from one parameter set: a Magic Tcl script that draws the layout with the PDK's own device generators, an xschem symbol and an xschem schematic. Blocks are composed from the same primitives. The first block is a 3.3 V AC-coupled bandpass VGA with a 4-bit gain code, and the second a comparator with an offset-trim DAC.
+cistern-cells generates parameterised SKY130 analog primitives for the 5 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) run at 3.3 V, with the MIM capacitor (cap_mim_m3_1) and the high-resistance poly resistor (res_high_po_0p35). Each primitive is produced in three views from one parameter set: a Magic Tcl script that draws the layout with the PDK's own device generators, an xschem symbol and an xschem schematic. Blocks are composed from the same primitives. The first block is a 3.3 V AC-coupled bandpass VGA with a 4-bit gain code, and the second a comparator with an offset-trim DAC.
 
 The primitives built so far are listed below.
 
@@ -10,6 +10,8 @@ The primitives built so far are listed below.
 | pair | `Pair` | two-row common-centroid placement (ABBA over BAAB), dummies at both row ends, shared source, guard ring, tap columns in long rows |
 | guard ring | `GuardRing` | closed p+ tap ring (to vss), or n+ tap ring in n-well (to vdd), strapped in li and met1 |
 | resistor string | `ResistorString` | equal res_high_po_0p35 segments in series, every tap brought out on met2, a dummy segment at each end, p+ guard ring |
+| switch bank | `SwitchBank` | per bit an nfet from the plate to `in` and one to `vss`, 2^i units each, a local inverter for the complement |
+| pseudo-resistor | `PseudoResistor` | two diode-connected pfets in series in an n-well of their own with the well as a port, optional nfet reset switch |
 
 The datasheet is doc/primitives.md, and the design review table is doc/design_review.rst.
 
