@@ -2,6 +2,7 @@
 # cells.py                 Named cells that the project builds and signs off
 # =============================================================================
 
+from .primitives.capacitor import CapArray
 from .primitives.guard import GuardRing
 from .primitives.mos import Mirror, Pair
 
@@ -73,7 +74,17 @@ RINGS = [
     GuardRing("guard_p_6x10", "p", width=6, height=10),
 ]
 
-CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + RINGS}
+# -----------------------------------------------------------------------------
+# Capacitor arrays, also in signoff/primitives.toml
+# -----------------------------------------------------------------------------
+
+# 22.17 um gives 999.9 fF from camimc w l + cpmimc 2 (w + l) at tt.
+CAPACITORS = [
+    CapArray("cap_1_2_4_8_1_u1p", unit=22.17, weights=(1, 2, 4, 8, 1)),
+    CapArray("cap_1_3_5_u20", unit=20, weights=(1, 3, 5)),
+]
+
+CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + RINGS + CAPACITORS}
 
 
 def lookup(name):

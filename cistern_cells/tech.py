@@ -19,6 +19,7 @@ DEVICES = {
     "n": "sky130_fd_pr__nfet_g5v0d10v5",
     "p": "sky130_fd_pr__pfet_g5v0d10v5",
 }
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 W_MIN = 0.42
 L_MIN = 0.50
@@ -33,6 +34,19 @@ SIZE_GRID = 0.01
 # Largest rows signed off
 MIRROR_FINGERS_MAX = 64
 PAIR_UNITS_MAX = 32
+
+# MIM unit side, the range of the kit's Magic generator (wmin, wmax)
+MIM_SIDE_MIN = 2.0
+MIM_SIDE_MAX = 30.0
+
+# Active units of one capacitor array. Extraction grows with the unit count
+# (2 to 3 minutes for 256 MIM units), and 64 units with their dummy ring is
+# 100 units.
+CAP_UNITS_MAX = 64
+
+# cap_mim_m3_1 at tt: C = camimc w l + cpmimc 2 (w + l)
+MIM_AREA_CAP = 2.0         # fF/um^2
+MIM_PERIMETER_CAP = 0.19   # fF/um
 
 
 class KitError(RuntimeError):
@@ -128,6 +142,47 @@ class Finger:
 
 
 # -----------------------------------------------------------------------------
+# Geometry of one cap_mim_m3_1 unit from the kit's generator
+# -----------------------------------------------------------------------------
+
+# Measured on Magic's sky130A generator with nx 1 ny 1. Every value is in um
+# and relative to the lower-left corner of the unit's metal3, which is the
+# device cell's own lower-left corner; a test draws units and compares.
+
+@dataclass(frozen=True)
+class MimUnit:
+    side: float
+
+    @property
+    def plate(self):
+        """metal3 bottom plate, widened east under the plate's via3 column."""
+        return (0.0, 0.0, self.side + 1.86, self.side + 0.4)
+
+    @property
+    def cap(self):
+        return (0.2, 0.2, self.side + 0.2, self.side + 0.2)
+
+    @property
+    def top(self):
+        """metal4 over the MIM contact: the top plate's terminal."""
+        return (0.395, 0.395, self.side + 0.005, self.side + 0.005)
+
+    @property
+    def bottom_via(self):
+        return (self.side + 1.44, 0.14, self.side + 1.76, self.side + 0.26)
+
+    @property
+    def bottom_metal(self):
+        """metal4 over the via3 column, on the bottom plate's net."""
+        return (self.side + 1.36, 0.06, self.side + 1.84, self.side + 0.34)
+
+    @property
+    def capacitance(self):
+        """Model value at tt in fF."""
+        return MIM_AREA_CAP * self.side ** 2 + MIM_PERIMETER_CAP * 4 * self.side
+
+
+# -----------------------------------------------------------------------------
 # Routing rules (um)
 # -----------------------------------------------------------------------------
 
@@ -152,3 +207,17 @@ NWELL_ENCLOSURE = 0.45     # n-well beyond a p-type ring's outer edge
 TAP_REACH = 14.0           # diffusion to a tap column, under LU.2 and LU.3's 15 um
 COLUMN_SPACE = 0.55        # finger diffusion to a tap column's diffusion
 COLUMN_LENGTH = 2.0        # shortest tap column, for its contact strip
+
+# Capacitor arrays
+CAP_CHANNEL_WEST = 0.5     # plate to the first bottom-plate track
+CAP_CHANNEL_EAST = 1.4     # last track to the next plate, over capm.11's 1.34 um less 0.2
+CAP_CHANNEL_ROW = 2.0      # plate to plate between rows, holds the top-plate bus
+CAP_TRACK_WIDTH = 0.4      # metal2 tracks, one per group and channel
+CAP_TRACK_PITCH = 0.8
+CAP_TAB_WIDTH = 0.4        # metal3 from a bottom plate to its track
+CAP_STRAP_WIDTH = 1.0      # metal4 straps between top plates
+CAP_BUS_WIDTH = 1.0        # metal4 top-plate bus
+CAP_BOTTOM_BUS_WIDTH = 0.4 # metal1 group buses below the array
+CAP_BOTTOM_BUS_PITCH = 0.8
+CAP_BUS_MARGIN = 1.0       # array edge to the first bus below it
+CAP_WEST = 1.5             # array's west edge to the ports
