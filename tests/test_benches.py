@@ -6,8 +6,11 @@ import re
 import tomllib
 from pathlib import Path
 
+import pytest
+
 from cistern_cells import benches
-from cistern_cells.cells import CELLS
+from cistern_cells.cells import CAPACITORS, CELLS
+from cistern_cells.primitives.capacitor import CapArray
 from cistern_cells.primitives.mos import Mirror
 
 ROOT = Path(__file__).parent.parent
@@ -39,6 +42,46 @@ def test_every_mirror_has_its_outputs_printed():
     assert printed == wanted
     assert deck.count('echo "ratio_err_pct = ') == len(wanted)
     assert deck.splitlines()[0].startswith("* mirror.sp")
+
+
+def test_capacitor_deck_drives_the_top_and_meters_each_bottom():
+    deck = benches.capacitor_deck([CapArray("a", 20, (1, 2)), CapArray("b", 5, (3, 1, 1))])
+    lines = deck.splitlines()
+    assert lines[0].startswith("* capacitor.sp")
+    for line in ["Vt1 t1 0 dc 0 ac 1", "X1 t1 b1_0 b1_1 s1 a", "Vb1_0 b1_0 0 0",
+                 "Vb1_1 b1_1 0 0", "Vs1 s1 0 0",
+                 "Vt2 t2 0 dc 0 ac 1", "X2 t2 b2_0 b2_1 b2_2 s2 b", "Vb2_2 b2_2 0 0",
+                 "Vs2 s2 0 0", "ac lin 1 100000 100000",
+                 "let cb1_0 = imag(i(Vb1_0)) / (2 * pi * 100000)",
+                 "let cu1 = (cb1_0 + cb1_1) / 3", "let cu2 = (cb2_0 + cb2_1 + cb2_2) / 5",
+                 "let errb1_1 = 100 * abs(cb1_1 / (2 * cu1) - 1)",
+                 "let errb2_0 = 100 * abs(cb2_0 / (3 * cu2) - 1)"]:
+        assert line in lines, line
+    assert sum(line.startswith("Vt") for line in lines) == 2
+    assert sum(line.startswith("X") for line in lines) == 2
+
+
+def test_every_capacitor_group_is_printed():
+    deck = benches.capacitor_deck(CAPACITORS)
+    printed = re.findall(r'^echo "(\S+) b(\d+)"\necho "c_pf = \$&pf(\S+)"\n'
+                         r'echo "ratio_err_pct = \$&err(\S+)"$', deck, re.M)
+    wanted = [(cell.name, str(g)) for cell in CAPACITORS for g in range(len(cell.weights))]
+    assert [(name, g) for name, g, _, _ in printed] == wanted
+    assert all(pf == err for _, _, pf, err in printed)
+    assert deck.count('echo "ratio_err_pct = ') == len(wanted)
+    assert deck.count('echo "c_pf = ') == len(wanted)
+
+
+def test_capacitor_deck_needs_an_array():
+    with pytest.raises(ValueError, match="at least one array"):
+        benches.capacitor_deck([])
+
+
+def test_committed_capacitor_deck_is_generated():
+    arrays = [cell for cell in CELLS.values() if isinstance(cell, CapArray)]
+    assert arrays == CAPACITORS
+    committed = (ROOT / "benches" / "capacitor.sp").read_text()
+    assert committed == benches.capacitor_deck(arrays)
 
 
 def test_configuration_lists_every_cell():

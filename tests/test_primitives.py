@@ -254,7 +254,8 @@ def test_column_cuts_are_symmetric():
     assert column_cuts(3, 4) is None
 
 
-@pytest.mark.parametrize("name", sorted(name for name in CELLS if not name.startswith("guard")))
+@pytest.mark.parametrize("name", sorted(name for name, cell in CELLS.items()
+                                        if isinstance(cell, (Mirror, Pair))))
 def test_every_finger_within_tap_reach(name):
     array = plan(CELLS[name])
     for index in range(len(array.rows)):
@@ -275,7 +276,10 @@ def test_committed_schematic_follows_parameters(name):
         if "g5v0d10v5" in symbol:
             found[values["name"]] = (float(values["W"]), float(values["L"]),
                                      int(values["nf"]), int(values["mult"]))
-    wanted = {d.name: (d.w, d.l, d.nf, d.mult) for d in cell.devices()}
+        elif "cap_mim_m3_1" in symbol:
+            found[values["name"]] = (float(values["W"]), float(values["L"]), int(values["MF"]))
+    wanted = {d.name: (d.w, d.l, d.mult) if d.kind == "c" else (d.w, d.l, d.nf, d.mult)
+              for d in cell.devices()}
     assert found == wanted
     assert xschem.schematic_ports(text) == cell.ports()
     assert xschem.symbol_ports((folder / f"{name}.sym").read_text()) == cell.ports()
