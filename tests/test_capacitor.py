@@ -203,7 +203,7 @@ def unit_rect(array, r, c, rect):
 @pytest.mark.parametrize("cell", CAPACITORS + [CapArray("c", 2, (1, 2, 4)),
                                                CapArray("c", 30, (3, 3, 3))],
                          ids=lambda cell: cell.name if cell.name != "c" else f"u{cell.unit}")
-def test_top_plate_metal_crosses_no_bottom_wire(cell):
+def test_top_plates_join_without_crossing_a_bottom_wire(cell):
     layout = cell.layout()
     grid = cell.placement()
     mim = cell.mim
@@ -212,7 +212,7 @@ def test_top_plate_metal_crosses_no_bottom_wire(cell):
             for c, g in enumerate(row) if g != DUMMY]
     dummies = [unit_rect(cell, r, c, mim.top) for r, row in enumerate(grid)
                for c, g in enumerate(row) if g == DUMMY]
-    joined = flood(tops, metal4 + tops)
+    joined = flood(tops[:1], metal4 + tops)
     assert all(top in joined for top in tops)
     assert not any(overlaps(rect, dummy) for rect in joined for dummy in dummies)
     assert not any(overlaps(rect, unit_rect(cell, r, c, mim.bottom_metal))
@@ -220,6 +220,25 @@ def test_top_plate_metal_crosses_no_bottom_wire(cell):
     bottom_wires = [rect for layer, rect in layout.shapes if layer in ("metal1", "metal2")]
     assert bottom_wires
     assert not any(overlaps(rect, wire) for rect in joined for wire in bottom_wires)
+
+
+@pytest.mark.parametrize("cell", CAPACITORS + [CapArray("c", 2, (1, 2, 4))],
+                         ids=lambda cell: cell.name if cell.name != "c" else "row")
+def test_dummy_ring_ties_both_plates_of_every_dummy_to_vss(cell):
+    # LVS drops a MIM whose plates are shorted, so it cannot see a dummy left
+    # off the ring
+    layout = cell.layout()
+    grid = cell.placement()
+    mim = cell.mim
+    places = [(r, c) for r, row in enumerate(grid) for c, g in enumerate(row) if g == DUMMY]
+    tops = [unit_rect(cell, r, c, mim.top) for r, c in places]
+    bottoms = [unit_rect(cell, r, c, mim.bottom_metal) for r, c in places]
+    metal4 = [rect for layer, rect in layout.shapes if layer == "metal4"]
+    joined = flood(tops[:1], metal4 + tops + bottoms)
+    assert all(rect in joined for rect in tops + bottoms)
+    index = next(i for i, line in enumerate(layout.commands) if line == "label vss c metal4")
+    box = tuple(float(v) for v in layout.commands[index - 1].split()[2:])
+    assert any(overlaps(box, rect) for rect in joined)
 
 
 @pytest.mark.parametrize("cell", CAPACITORS, ids=lambda cell: cell.name)

@@ -1,6 +1,6 @@
 # cistern-cells
 
-cistern-cells generates parameterised SKY130 analog primitives for the 5 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) run at 3.3 V. Each primitive is produced in three views from one parameter set: a Magic Tcl script that draws the layout with the PDK's own device generators, an xschem symbol and an xschem schematic. Blocks are composed from the same primitives. The first block is a 3.3 V AC-coupled bandpass VGA with a 4-bit gain code, and the second a comparator with an offset-trim DAC.
+cistern-cells generates parameterised SKY130 analog primitives for the 5 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5) run at 3.3 V, and for the cap_mim_m3_1 MIM capacitor. Each primitive is produced in three views from one parameter set: a Magic Tcl script that draws the layout with the PDK's own device generators, an xschem symbol and an xschem schematic. Blocks are composed from the same primitives. The first block is a 3.3 V AC-coupled bandpass VGA with a 4-bit gain code, and the second a comparator with an offset-trim DAC.
 
 The primitives built so far are listed below.
 
@@ -9,6 +9,7 @@ The primitives built so far are listed below.
 | mirror | `Mirror` | reference and outputs of integer ratio interleaved in one row, a dummy finger at each end, common gate, guard ring, tap columns in long rows |
 | pair | `Pair` | two-row common-centroid placement (ABBA over BAAB), dummies at both row ends, shared source, guard ring, tap columns in long rows |
 | guard ring | `GuardRing` | closed p+ tap ring (to vss), or n+ tap ring in n-well (to vdd), strapped in li and met1 |
+| capacitor array | `CapArray` | equal cap_mim_m3_1 units in groups of integer weight, common-centroid, a ring of dummy units on vss, common top plate on met4 |
 
 The datasheet is doc/primitives.md, and the design review table is doc/design_review.rst.
 
