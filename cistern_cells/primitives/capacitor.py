@@ -118,6 +118,7 @@ class CapArray(Primitive):
                 + [Port("vss", "inout")])
 
     def devices(self):
+        # No dummy: LVS drops a MIM with both plates on one net.
         return [Capacitor(f"C{g}", self.unit, self.unit, weight, top="top", bottom=net)
                 for g, (net, weight) in enumerate(zip(self.bottoms, self.weights))]
 
