@@ -283,7 +283,10 @@ def test_committed_schematic_follows_parameters(name):
         if "g5v0d10v5" in symbol:
             found[values["name"]] = (float(values["W"]), float(values["L"]),
                                      int(values["nf"]), int(values["mult"]))
-    wanted = {d.name: (d.w, d.l, d.nf, d.mult) for d in cell.devices()}
+        elif "cap_mim_m3_1" in symbol:
+            found[values["name"]] = (float(values["W"]), float(values["L"]), int(values["MF"]))
+    wanted = {d.name: (d.w, d.l, d.mult) if d.kind == "c" else (d.w, d.l, d.nf, d.mult)
+              for d in cell.devices()}
     assert found == wanted
     assert xschem.schematic_ports(text) == cell.ports()
     assert xschem.symbol_ports((folder / f"{name}.sym").read_text()) == cell.ports()

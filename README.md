@@ -12,6 +12,7 @@ The primitives built so far are listed below.
 | resistor string | `ResistorString` | equal res_high_po_0p35 segments in series, every tap brought out on met2, a dummy segment at each end, p+ guard ring |
 | switch bank | `SwitchBank` | per bit an nfet from the plate to `in` and one to `vss`, 2^i units each, a local inverter for the complement |
 | pseudo-resistor | `PseudoResistor` | two diode-connected pfets in series in an n-well of their own with the well as a port, optional nfet reset switch |
+| capacitor array | `CapArray` | equal cap_mim_m3_1 units in groups of integer weight, common-centroid, a ring of dummy units on vss, common top plate on met4 |
 
 The datasheet is doc/primitives.md, and the design review table is doc/design_review.rst.
 
