@@ -269,6 +269,18 @@ ranges, builds them and runs `signoff run` on DRC and LVS. The findings of
 the first draw, and one found by the project's own wider draw with the same
 method, are listed below.
 
+The switch bank, pseudo-resistor, capacitor array and resistor string had no
+review draw yet. Two draws of the same kind were made for them outside the
+project on 2026-12-24, built from the generator and judged with
+``signoff run --only drc,lvs`` on a configuration holding only the drawn
+cells. The first (seed 20261224) held 10 switch banks (1 to 5 bits, 1 to 4
+fingers a unit, switch w 0.42 to 12 um and l 0.5 to 4 um, inverter w 0.42 to
+6 um and l 0.5 to 3 um) and 10 pseudo-resistors (w 0.42 to 20 um, l 0.5 to
+20 um, 6 of them with a reset switch). The second (seed 20261225) held 8
+capacitor arrays (1 to 6 groups of weight 1 to 12, units of 7.16 to 26.33 um)
+and 8 resistor strings (5 to 61 segments of 3.97 to 42.05 um). All 36 sets
+passed DRC and LVS, so there is no finding to list for them.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 30 30

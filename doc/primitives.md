@@ -8,7 +8,7 @@ Each row carries a dummy finger at both ends, whose gate, source and drain are t
 
 Latch-up rules LU.2 and LU.3 (Magic's full rule set checks both) require every point of diffusion to lie within 15 um of a tap contact. Where a row is too long for the ring's west and east sides to reach its middle, tap columns are placed between fingers. A column is a tap strip of the ring's cross-section, 0.55 um from the neighbouring diffusions, at least 2 um long and never shorter than the finger. It is strapped in met1 down to its row's body track. Columns are added one at a time until every diffusion lies within 14 um of a column or a ring side, and they sit at places that mirror about the row's centre, so each device keeps its centroid.
 
-The switch bank and the pseudo-resistor are built from the same rows. Where a cell needs rows of more than one finger size or kind, each row gets a ring of its own, the rows are stacked 2 um apart (ring or n-well edge to the next), and a net used by more than one row runs on a met3 column east of every ring. The capacitor array and the resistor string place the kit's cap_mim_m3_1 and res_high_po_0p35 cells, drawn by Magic's generators in the same way (sections 8 and 9).
+The switch bank and the pseudo-resistor are built from the same rows. Where a cell needs rows of more than one finger size or kind, each row gets a ring of its own, the rows are stacked 2 um apart (ring or n-well edge to the next), and a net used by more than one row runs on a met3 column east of every ring. The resistor string and the capacitor array place the kit's res_high_po_0p35 and cap_mim_m3_1 cells, drawn by Magic's generators in the same way (sections 8 and 9).
 
 The MOS primitives are listed below.
 
@@ -329,7 +329,102 @@ INL exceeds 0.2% in 29 of 30 samples of string_16x5, the string meant for the co
 - The shortest segment is 0.51 um, 0.01 um over the generator's own minimum (section 8.2).
 - The bench's r_kohm differs from the hand calculation by up to 9.8% on signoff's model set (section 8.5), and so is a coarse check at long segments.
 
-@@CAPACITOR@@
+## 9. Capacitor array
+
+### 9.1 Design
+
+The capacitor array `CapArray` is built from equal square cap_mim_m3_1 units, each drawn by the PDK's Magic generator (`magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1`, nx 1, ny 1). The units are split into groups of integer weight, and the active units fill a rectangle of rows x columns exactly, as near square as the unit count allows. A ring of dummy units surrounds the active rectangle. The xschem schematic holds one MIM symbol for each group, with `MF` and `m` set to the group's weight and the top plate on the symbol's first pin.
+
+The generator draws the bottom plate in met3 and carries it up to a met4 strip on a via3 column at the unit's east side. The top plate is the met4 over the MIM contact. tech.MimUnit records these shapes, measured on units drawn in Magic, and tests/test_capacitor.py draws units of 2, 22.17 and 30 um and compares.
+
+The top plates are joined in met4. A 1 um strap runs up each active column from top plate to top plate across the channels between rows, and the strap of the top active row ends on a met4 bus in the channel below the top dummy row. The bus leaves the array on the west side. Each bottom plate is brought out by a met3 tab to a met2 track of its group in the channel east of its column. The tracks run down the channels, past the bottom dummy row, to one met1 bus for each group below the array, and the buses leave on the west side. The top-plate met4 therefore never crosses a met1 or met2 bottom-plate wire. The only top-plate metal over another group's bottom plate is where a column strap crosses the 0.395 um met3 rim of the unit next to it.
+
+Each dummy has its top plate strapped in met4 to its own bottom plate's met4 strip, and the dummies are joined round the ring in met4. The ring is left open at one place, across the top bus's way out on the west, and every dummy is still joined through the rest of the ring. The ports are listed below. Every label sits on metal drawn in the top cell.
+
+| port | label on | connects |
+|---|---|---|
+| top | met4 bus, west end | top plates of every active unit |
+| b0 ... bN-1 | met1 bus, west end | bottom plates of group 0 ... N-1, in the order the weights are given |
+| vss | met4 dummy strap, south-west corner | both plates of every dummy |
+
+LVS drops a MIM whose two plates are on one net, so the schematic holds no dummy, and `vss` is a port with no device in the schematic. tests/test_capacitor.py therefore checks in the layout that both plates of every dummy reach the `vss` label.
+
+### 9.2 Placement
+
+Units are placed in pairs at points mirrored through the array's centre, so every group of even weight has its centroid exactly at the centre. The pairs are dealt out from the centre outwards, with each group taking pairs in proportion to its weight, so that each group spreads over every distance from the centre.
+
+A group of odd weight has one unit left over. Where rows and columns are both odd, the centre unit goes to the lightest odd group, whose centroid is then exact. The other odd groups share pairs two by two, one unit each, on the pairs nearest the centre, so each centroid lies off the centre by that pair's distance divided by the group's weight. The placements of the two signed-off cells are listed below, top row first, with each entry the group's index and D a dummy.
+
+| cell | placement | odd groups |
+|---|---|---|
+| cap_1_2_4_8_1_u1p | D D D D D D / D 3 3 2 2 D / D 3 3 4 1 D / D 1 0 3 3 D / D 2 2 3 3 D / D D D D D D | b0 and b4 share the centre's diagonal pair, each 18.6 um (half a pitch in x and y) off the centre |
+| cap_1_3_5_u20 | D D D D D / D 2 2 1 D / D 2 0 2 D / D 1 1 2 D / D D D D D | b0 takes the centre, and b1 and b2 share the pair above and below it, 7.47 um and 4.48 um off the centre |
+
+A unit count with no factor near its square root gives a long array, and a prime count gives one row (7 units are placed 1 x 7).
+
+### 9.3 Parameters
+
+Every parameter is checked before any file is written, and a value out of range raises `ValueError`. The limits are listed below.
+
+| parameter | range |
+|---|---|
+| unit | side of the square unit, 2 um to 30 um (the generator's wmin and wmax), a multiple of 0.01 um |
+| weights | a non-empty list of whole numbers of 1 or more, one for each group |
+| sum of the weights | at most 64 active units, which is 100 units with the dummy ring |
+
+The unit count is held to 64 to keep extraction short, because Magic takes 2 to 3 minutes for 256 MIM units. The refusals are tested just past each limit in tests/test_capacitor.py: 1.99 um and 30.01 um refused and 2 um and 30 um accepted, 22.175 um off the grid, a weight of 0, -2, 1.5 or True, an empty list, and 65 units.
+
+### 9.4 Signed-off instances
+
+The cells below are signed off by `signoff run signoff/primitives.toml` (kind analog, `parasitics = "rc"`, which Magic's resistance extraction completes on both cells). DRC (KLayout deck and Magic's full rules), LVS and RC extraction pass on both. The area is signoff's CELL.area_um2 figure from that run on 2026-12-24, and the unit capacitance is the PDK model at tt.
+
+| cell | unit (um) | weights | active units | units with ring | pitch x, y (um) | area (um^2) | unit C, model (fF) |
+|---|---|---|---|---|---|---|---|
+| cap_1_2_4_8_1_u1p | 22.17 | 1, 2, 4, 8, 1 | 4 x 4 | 6 x 6 | 27.93, 24.57 | 24780 | 999.9 |
+| cap_1_3_5_u20 | 20 | 1, 3, 5 | 3 x 3 | 5 x 5 | 25.76, 22.40 | 14283 | 815.2 |
+
+The unit of cap_1_2_4_8_1_u1p is sized for 1 pF from camimc w l + cpmimc 2 (w + l) with camimc = 2 fF/um^2 and cpmimc = 0.19 fF/um. As a hand check, ngspice with the PDK's `sky130.lib.spice tt` gives each group of both cells' schematics within 0.01% of weight x (camimc wc lc + cpmimc 2 (wc + lc)), where the model's wc = w - 0.025 um (m3_dw). That is 997.6 fF for the 22.17 um unit, 0.2% under the plain formula (tests/test_capacitor.py, test_group_capacitance_by_hand).
+
+### 9.5 Group ratio
+
+The specification's row cap_ratio limits abs(C_group / (weight C_unit) - 1) to 0.5% for every group of every signed-off array, over 30 mismatch samples at tt on the extracted netlists. C_unit is the sum of the array's group capacitances divided by the sum of its weights. The testbench benches/capacitor.sp is generated from the cell list by `cistern-cells bench` and held equal to the committed copy by signoff's rebuilt check. It drives each array's `top` from a 1 V ac source, holds every bottom terminal and `vss` at 0 V through its own source, and takes C = imag(I) / (2 pi f) at 100 kHz. The deck's arithmetic is checked in tests/test_capacitor.py against a hand calculation on ideal capacitors of 1.00 pF and 2.02 pF.
+
+The row is met with a worst of 0.0520% (cap_1_2_4_8_1_u1p b4, sample 13) in `signoff run signoff/primitives.toml`, and `signoff sim signoff/primitives.toml capacitor --corner tt --samples 30` gives the same figure. Each group's nominal capacitance and ratio error on the RC-extracted netlist (`signoff sim signoff/primitives.toml capacitor --corner tt --samples 0`) and its rms and worst error over the 30 samples of the `signoff run` are listed below.
+
+| cell, group | weight | C extracted, tt (pF) | nominal error (%) | rms of 30 (%) | worst of 30 (%) |
+|---|---|---|---|---|---|
+| cap_1_2_4_8_1_u1p, b0 | 1 | 1.04086 | 0.0009 | 0.0168 | 0.0302 |
+| cap_1_2_4_8_1_u1p, b1 | 2 | 2.08125 | 0.0235 | 0.0236 | 0.0408 |
+| cap_1_2_4_8_1_u1p, b2 | 4 | 4.16364 | 0.0037 | 0.0093 | 0.0182 |
+| cap_1_2_4_8_1_u1p, b3 | 8 | 8.32721 | 0.0029 | 0.0045 | 0.0098 |
+| cap_1_2_4_8_1_u1p, b4 | 1 | 1.04097 | 0.0097 | 0.0189 | 0.0520 |
+| cap_1_3_5_u20, b0 | 1 | 0.84855 | 0.0020 | 0.0230 | 0.0489 |
+| cap_1_3_5_u20, b1 | 3 | 2.54516 | 0.0171 | 0.0183 | 0.0331 |
+| cap_1_3_5_u20, b2 | 5 | 4.24308 | 0.0098 | 0.0099 | 0.0167 |
+
+The nominal errors at slow_cold and fast_hot (`--samples 0`) are at most 0.021% and 0.026%. On the schematics (`--schematic --samples 0`) every error is under 1e-12%, and the unit reads 0.99637 pF, which is 2 fF/um^2 x (w + 0.15 um)^2, the capacitor model that signoff simulates with (section 9.6).
+
+### 9.6 Limitations
+
+The extracted capacitance is 4.5% above the model. Magic's sky130A extraction adds a met4-to-met3 overlap capacitance (84 aF/um^2 and fringe) under every MIM top plate besides the MIM device itself, although the MIM plate lies between the two metals there. Magic alone gives 43.8 fF for one 22.17 um unit of the kit's generator, with no wiring of the library. The extra capacitance is nearly the same in every unit, so it barely moves the ratio, but the extracted c_pf (1.0409 pF a unit against 0.9964 pF) must not be read as the array's value.
+
+signoff simulates with the PDK's combined continuous models, not `libs.tech/ngspice/sky130.lib.spice`. There the MIM is 2 fF/um^2 x (w + 0.15 um)^2 with no perimeter term, and its mismatch is 0.47% / sqrt(area in um^2), against 2.8% / sqrt(area) in the ngspice library's model. The 30-sample figures above therefore hold the smaller mismatch. With 2.8% / sqrt(area), a hand calculation gives a sigma of 0.12% (cap_1_2_4_8_1_u1p) and 0.13% (cap_1_3_5_u20) for the ratio error of a single-unit group, about a quarter of the limit. No run has measured this.
+
+Small units lose the ratio to the routing. The ends of the range were built and judged by `signoff run` on a configuration holding the seven arrays below, groups drc, lvs and pex, on 2026-12-24, and all seven passed all three (65 s for the run). Their worst nominal ratio error comes from `signoff sim` of the capacitor bench on the same configuration (tt, `--samples 0`, RC-extracted).
+
+| unit (um) | weights | active units | area (um^2) | worst nominal error (%) |
+|---|---|---|---|---|
+| 2 | 1, 2, 4, 8, 1 | 4 x 4 | 1280.6 | 0.334 |
+| 2 | 1, 1, 2, 4, 8, 16, 32 | 8 x 8 | 4318.7 | 0.398 |
+| 2 | 1, 2, 4 | 1 x 7 | 775.9 | 0.271 |
+| 2.35 | 3, 3, 3 | 3 x 3 | 944.2 | 0.657 |
+| 13.33 | 5, 7, 1 | 1 x 13 | 12604 | 0.013 |
+| 30 | 1 | 1 x 1 | 9822.3 | 0 |
+| 30 | 32, 32 | 8 x 8 | 112820 | 0.0014 |
+
+The small arrays are DRC and LVS clean, but the 2.35 um array would fail cap_ratio without any mismatch, so arrays of units of a few um must be judged by the bench before use.
+
+The array draws no substrate tap. Extraction leaves the substrate as a floating node that couples every bottom plate, the top plate and `vss` (14 fF from `top` in cap_1_2_4_8_1_u1p). It can add to the nominal errors above, and no run has separated its share. In use, the substrate under the array is expected to be tied by the surrounding layout.
 
 ## 10. Build
 
@@ -337,4 +432,4 @@ INL exceeds 0.2% in 29 of 30 samples of string_16x5, the string meant for the co
 
 ## 11. Open items
 
-The capacitor array, resistor string, switch bank and pseudo-resistor are not built yet, so the rows cap_ratio, string_inl and switch_rc stand in signoff/pending.
+The rows cap_ratio, string_inl and switch_rc are met and no longer stand in signoff/pending. `signoff run signoff/primitives.toml` ends SIGNOFF OPEN only on the LVS of the two lone guard rings, which stays a fault of the tool (section 3). No row of the specification judges mismatch of the resistor string or the pseudo-resistor's resistance, so sections 7 and 8.6 are figures for the datasheet only.
