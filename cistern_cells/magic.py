@@ -21,7 +21,7 @@ ERROR_MARKERS = ("Error parsing", "invalid command name", "can't read", "Unknown
 PORT_CLASSES = {"in": "input", "out": "output", "inout": "bidirectional"}
 
 
-def _um(value):
+def microns(value):
     text = f"{tech.snap(value):.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
 
@@ -46,7 +46,7 @@ class Layout:
         x0, y0, x1, y1 = rect
         if x1 <= x0 or y1 <= y0:
             raise LayoutError(f"{self.cell}: empty box {rect}")
-        self.commands.append(f"box values {_um(x0)} {_um(y0)} {_um(x1)} {_um(y1)}")
+        self.commands.append(f"box values {microns(x0)} {microns(y0)} {microns(x1)} {microns(y1)}")
 
     def paint(self, layer, rect):
         self.box(rect)
@@ -58,13 +58,13 @@ class Layout:
         # gencell puts the new cell's lower-left corner at the box corner
         left = corner[0] + self.origin[0]
         bottom = corner[1] + self.origin[1]
-        self.commands.append(f"box values {_um(left)} {_um(bottom)} {_um(left)} {_um(bottom)}")
+        self.commands.append(f"box values {microns(left)} {microns(bottom)} {microns(left)} {microns(bottom)}")
         self.commands.append(f"magic::gencell sky130::{device} {instance} {parameters}")
 
     def device(self, instance, kind, w, l, origin, bbox):
         x, y = origin
         self.gencell(instance, tech.DEVICES[kind],
-                     f"w {_um(w)} l {_um(l)} nf 1 m 1 guard 0 topc 1 botc 0 "
+                     f"w {microns(w)} l {microns(l)} nf 1 m 1 guard 0 topc 1 botc 0 "
                      f"full_metal 1 viasrc 100 viadrn 100 viagate 100",
                      (x + bbox[0], y + bbox[1]))
 

@@ -13,7 +13,7 @@ import pytest
 from cistern_cells import benches, cli, magic, netlist, tech, xschem
 from cistern_cells.cells import CAPACITORS, CELLS
 from cistern_cells.primitives.capacitor import DUMMY, CapArray, common_centroid, grid_shape
-from test_layout import mag_rects, mag_units
+from test_layout import bounding, clean_home, drawn_cells  # noqa: F401 (clean_home is a fixture)
 
 NGSPICE_TIMEOUT = 120
 
@@ -42,7 +42,7 @@ def test_unit_off_grid(unit):
 
 @pytest.mark.parametrize("unit", ["20", None, True])
 def test_unit_not_a_number(unit):
-    with pytest.raises(ValueError, match="unit must be a side in um"):
+    with pytest.raises(ValueError, match="unit must be a number in um"):
         CapArray("c", unit, (1, 1))
 
 
@@ -285,24 +285,7 @@ def drawn_units(tmp_path_factory):
         corner = (index * 40.0, 5.0)
         layout.gencell(f"u{index}", tech.MIM, f"w {side} l {side} nx 1 ny 1", corner)
         corners.append(corner)
-    tcl = folder / "units.tcl"
-    tcl.write_text(layout.script("units.gds"))
-    magic.draw(tcl, folder, folder / "units.gds")
-    top = (folder / "units.mag").read_text()
-    units = mag_units(top)
-    uses = re.findall(r"use (\S+)\s+(u\d+)\n.*?\ntransform 1 0 (-?\d+) 0 1 (-?\d+)\nbox (-?\d+) (-?\d+)",
-                      top, re.S)
-    cells = {}
-    for name, instance, x, y, bx, by in uses:
-        rects = mag_rects((folder / f"{name}.mag").read_text())
-        origin = ((int(x) + int(bx)) / units, (int(y) + int(by)) / units)
-        cells[instance] = (rects, (int(x) / units, int(y) / units), origin)
-    return cells, corners
-
-
-def bounding(rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects),
-            max(r[2] for r in rects), max(r[3] for r in rects))
+    return drawn_cells(layout, folder), corners
 
 
 def shifted(rect, origin):
@@ -335,14 +318,6 @@ def test_unit_model_matches_generator(drawn_units, index):
 # -----------------------------------------------------------------------------
 # Building a cell
 # -----------------------------------------------------------------------------
-
-@pytest.fixture
-def clean_home(tmp_path, monkeypatch):
-    home = tmp_path / "home"
-    home.mkdir()
-    monkeypatch.setenv("HOME", str(home))
-    return home
-
 
 def test_build_capacitor(tmp_path, clean_home, capsys):
     out = tmp_path / "build"

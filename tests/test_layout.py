@@ -80,17 +80,26 @@ def draw_fingers(folder, sizes):
         origin = (index * 30.0, 3.0)
         layout.device(f"x{index}", kind, w, l, origin, finger.bbox)
         origins.append(origin)
-    tcl = folder / "fingers.tcl"
-    tcl.write_text(layout.script("fingers.gds"))
-    magic.draw(tcl, folder, folder / "fingers.gds")
-    top = (folder / "fingers.mag").read_text()
+    return drawn_cells(layout, folder), origins
+
+
+def drawn_cells(layout, folder):
+    """Run Magic on a layout of kit cells and read each instance back as
+    (its cell's rectangles, its origin, its lower-left corner), in um."""
+    stem = layout.cell
+    tcl = folder / f"{stem}.tcl"
+    tcl.write_text(layout.script(f"{stem}.gds"))
+    magic.draw(tcl, folder, folder / f"{stem}.gds")
+    top = (folder / f"{stem}.mag").read_text()
     units = mag_units(top)
-    uses = re.findall(r"use (\S+)\s+(x\d+)\n.*?\ntransform 1 0 (-?\d+) 0 1 (-?\d+)", top, re.S)
+    uses = re.findall(r"use (\S+)\s+(\w+)\n.*?\ntransform 1 0 (-?\d+) 0 1 (-?\d+)\n"
+                      r"box (-?\d+) (-?\d+)", top, re.S)
     cells = {}
-    for name, instance, x, y in uses:
-        cells[instance] = (mag_rects((folder / f"{name}.mag").read_text()),
-                           (int(x) / units, int(y) / units))
-    return cells, origins
+    for name, instance, x, y, bx, by in uses:
+        rects = mag_rects((folder / f"{name}.mag").read_text())
+        cells[instance] = (rects, (int(x) / units, int(y) / units),
+                           ((int(x) + int(bx)) / units, (int(y) + int(by)) / units))
+    return cells
 
 
 @pytest.fixture(scope="module")
@@ -112,7 +121,7 @@ def test_mag_units():
 def test_generator_rounds_odd_sizes_up(refused, index):
     cells, _ = refused
     kind, w, l = REFUSED[index]
-    rects, _ = cells[f"x{index}"]
+    rects, _, _ = cells[f"x{index}"]
     gate = rects["mvnmos" if kind == "n" else "mvpmos"]
     assert len(gate) == 1
     x0, y0, x1, y1 = gate[0]
@@ -125,7 +134,7 @@ def test_finger_model_matches_generator(generated, index):
     cells, origins = generated
     kind, w, l = SIZES[index]
     finger = tech.Finger(kind, w, l)
-    rects, placed = cells[f"x{index}"]
+    rects, placed, _ = cells[f"x{index}"]
     assert placed == pytest.approx(origins[index])
     gate = rects["mvnmos" if kind == "n" else "mvpmos"]
     assert gate == [pytest.approx(finger.channel)]

@@ -12,7 +12,7 @@ import pytest
 from cistern_cells import benches, magic, measure, netlist, tech, xschem
 from cistern_cells.cells import CELLS, STRINGS
 from cistern_cells.primitives.resistor import ResistorString
-from test_layout import bounding, inside, mag_rects, mag_units
+from test_layout import bounding, drawn_cells, inside
 
 # -----------------------------------------------------------------------------
 # Parameters just past each limit
@@ -138,24 +138,14 @@ def segments(tmp_path_factory):
                        f"w 0.35 l {length} nx 1 m 1 guard 0 full_metal 1 vias 1",
                        (origin[0] + segment.bbox[0], origin[1] + segment.bbox[1]))
         origins.append(origin)
-    tcl = folder / "segments.tcl"
-    tcl.write_text(layout.script("segments.gds"))
-    magic.draw(tcl, folder, folder / "segments.gds")
-    top = (folder / "segments.mag").read_text()
-    units = mag_units(top)
-    uses = re.findall(r"use (\S+)\s+(x\d+)\n.*?\ntransform 1 0 (-?\d+) 0 1 (-?\d+)", top, re.S)
-    cells = {}
-    for name, instance, x, y in uses:
-        cells[instance] = (mag_rects((folder / f"{name}.mag").read_text()),
-                           (int(x) / units, int(y) / units))
-    return cells, origins
+    return drawn_cells(layout, folder), origins
 
 
 @pytest.mark.parametrize("index", range(len(LENGTHS)))
 def test_segment_model_matches_generator(segments, index):
     cells, origins = segments
     segment = tech.Segment(LENGTHS[index])
-    rects, placed = cells[f"x{index}"]
+    rects, placed, _ = cells[f"x{index}"]
     assert placed == pytest.approx(origins[index])
     assert rects["ppolyres"] == [pytest.approx(segment.body)]
     assert pytest.approx(segment.top_contact) in rects["xpolycontact"]

@@ -3,7 +3,6 @@
 # =============================================================================
 
 import os
-import shutil
 import subprocess
 
 import pytest
@@ -129,8 +128,6 @@ def test_square_law_by_numbers():
     assert square_law(2, 1, 3.3) == pytest.approx(1951, rel=1e-3)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("xschem") is None,
-                    reason="needs ngspice and xschem")
 def test_bench_reads_square_law_on_the_schematic(tmp_path, monkeypatch):
     monkeypatch.setenv("HOME", str(tmp_path))
     bank = SwitchBank("switch_2b", 2, w=2, l=1)
@@ -184,7 +181,6 @@ def test_signed_off_banks_and_elements():
     assert any(not element.reset for element in PSEUDOS)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_pseudo_deck_reads_a_known_resistor(tmp_path):
     # a 10 GOhm resistor in place of the element must read 10 at both points
     element = PseudoResistor("known", 1, 1, reset=False)

@@ -94,6 +94,21 @@ def check_size(w, l):
                 f"so it would draw {label} = {drawn} um")
 
 
+def check_span(label, value, least, most, most_reason="the generator's maximum"):
+    """A length in um between least and most, on the 0.01 um size grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{label} must be a number in um, not {value!r}")
+    if value < least - 1e-9:
+        raise ValueError(f"{label} = {value} um is under the generator's minimum of {least} um")
+    if value > most + 1e-9:
+        raise ValueError(f"{label} = {value} um is over {most_reason} of {most} um")
+    steps = value / tech.SIZE_GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise ValueError(f"{label} = {value} um is not a multiple of {tech.SIZE_GRID} um: the "
+                         f"kit's generator grows a device from its centre on the {tech.GRID} um "
+                         f"grid")
+
+
 def check_count(name, value, least=1, most=None):
     if not isinstance(value, int) or isinstance(value, bool):
         raise ValueError(f"{name} must be a whole number, not {value!r}")

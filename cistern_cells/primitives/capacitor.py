@@ -5,9 +5,9 @@
 import math
 
 from .. import tech
-from ..magic import Layout, _um
+from ..magic import Layout, microns
 from .array import via1, via2
-from .base import Capacitor, Port, Primitive, check_count
+from .base import Capacitor, Port, Primitive, check_count, check_span
 
 DUMMY = -1
 
@@ -84,17 +84,7 @@ class CapArray(Primitive):
     """Equal cap_mim_m3_1 units in common-centroid groups inside a dummy ring."""
 
     def __init__(self, name, unit, weights):
-        if isinstance(unit, bool) or not isinstance(unit, (int, float)):
-            raise ValueError(f"unit must be a side in um, not {unit!r}")
-        if unit < tech.MIM_SIDE_MIN - 1e-9:
-            raise ValueError(f"unit = {unit} um is under the generator's minimum of "
-                             f"{tech.MIM_SIDE_MIN} um")
-        if unit > tech.MIM_SIDE_MAX + 1e-9:
-            raise ValueError(f"unit = {unit} um is over the generator's maximum of "
-                             f"{tech.MIM_SIDE_MAX} um")
-        steps = unit / tech.SIZE_GRID
-        if abs(steps - round(steps)) > 1e-6:
-            raise ValueError(f"unit = {unit} um is not a multiple of {tech.SIZE_GRID} um")
+        check_span("unit", unit, tech.MIM_SIDE_MIN, tech.MIM_SIDE_MAX)
         if not isinstance(weights, (tuple, list)) or not weights:
             raise ValueError(f"weights must be a non-empty list of whole numbers, not {weights!r}")
         for weight in weights:
@@ -183,7 +173,7 @@ class CapArray(Primitive):
         for r in range(rows):
             for c in range(cols):
                 layout.gencell(f"c{r}_{c}", tech.MIM,
-                               f"w {_um(self.unit)} l {_um(self.unit)} nx 1 ny 1",
+                               f"w {microns(self.unit)} l {microns(self.unit)} nx 1 ny 1",
                                self.corner(r, c))
 
         # top plates: a metal4 strap up each column into the bus above the

@@ -5,27 +5,11 @@
 from .. import tech
 from ..magic import Layout
 from .array import draw_ring, via1
-from .base import Port, Primitive, Resistor, check_count
+from .base import Port, Primitive, Resistor, check_count, check_span
 
 STUB_WIDTH = 0.32          # met2 from a tap's via1 out over the ring
 STUB_REACH = 0.6           # a stub's end beyond the ring's outer edge
 LABEL = 0.3
-
-
-def check_length(length):
-    if not isinstance(length, (int, float)) or isinstance(length, bool):
-        raise ValueError(f"length must be a number in um, not {length!r}")
-    if length < tech.RESISTOR_L_MIN - 1e-9:
-        raise ValueError(f"length = {length} um is under the generator's minimum of "
-                         f"{tech.RESISTOR_L_MIN} um")
-    if length > tech.RESISTOR_L_MAX + 1e-9:
-        raise ValueError(f"length = {length} um is over the longest segment signed off, "
-                         f"{tech.RESISTOR_L_MAX} um")
-    steps = length / tech.SIZE_GRID
-    if abs(steps - round(steps)) > 1e-6:
-        raise ValueError(f"length = {length} um is not a multiple of {tech.SIZE_GRID} um: the "
-                         f"kit's generator grows a segment from its centre on the "
-                         f"{tech.GRID} um grid")
 
 
 class ResistorString(Primitive):
@@ -33,7 +17,8 @@ class ResistorString(Primitive):
 
     def __init__(self, name, segments, length):
         check_count("segments", segments, least=2, most=tech.STRING_SEGMENTS_MAX)
-        check_length(length)
+        check_span("length", length, tech.RESISTOR_L_MIN, tech.RESISTOR_L_MAX,
+                   "the longest segment signed off")
         self.name = name
         self.segments = segments
         self.length = length
