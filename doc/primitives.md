@@ -428,7 +428,7 @@ The array draws no substrate tap. Extraction leaves the substrate as a floating 
 
 ## 10. Build
 
-`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell, prints its wall time, and writes the generated testbench build/benches/mirror.sp. Under `taskset -c 0,1 make build` (2 cores) each of the 35 cells took 0.6 to 2.9 s and the whole build took 37 s. `signoff run signoff/primitives.toml` under the same two cores took 62 s.
+`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell, prints its wall time, and writes the generated testbenches build/benches/mirror.sp, capacitor.sp, switch.sp, pseudo.sp and string.sp. Under `taskset -c 0,1 make build` (2 cores) each of the 47 cells took 0.3 to 1.6 s and the whole build took 34 s. `signoff run signoff/primitives.toml` under the same two cores took 90 s. Both runs were made on 2026-12-24.
 
 ## 11. Open items
 
