@@ -4,7 +4,9 @@
 
 from .primitives.capacitor import CapArray
 from .primitives.guard import GuardRing
-from .primitives.mos import Mirror, Pair
+from .blocks.bias import Bias
+from .blocks.opamp import Opamp
+from .primitives.mos import Mirror, Pair, Row
 from .primitives.resistor import ResistorString
 from .primitives.switch import PseudoResistor, SwitchBank
 
@@ -105,6 +107,21 @@ CAPACITORS = [
 ]
 
 # -----------------------------------------------------------------------------
+# Rows of devices with their own gates and sources
+# -----------------------------------------------------------------------------
+
+# The first is the VGA bias's nfet row (mirror, start-up pull-down and
+# kick), the second a degenerated pfet pair of a constant-gm reference.
+ROWS = [
+    Row("row_n_bias", "n", w=4, l=4, devices={
+        "MN2": (2, "vbn", "vbn", "vss"), "MN1": (2, "vbp", "vbn", "vss"),
+        "MN3": (2, "ib", "vbn", "vss"), "MS3": (2, "su", "vbn", "vss"),
+        "MS4": (1, "vbp", "su", "vss")}),
+    Row("row_p_degen", "p", w=2, l=1, devices={
+        "MP1": (1, "vbp", "vbp", "vdd"), "MP2": (4, "vbn", "vbp", "r")}),
+]
+
+# -----------------------------------------------------------------------------
 # Lone rings, also in signoff/primitives.toml
 # -----------------------------------------------------------------------------
 
@@ -115,8 +132,18 @@ RINGS = [
     GuardRing("guard_p_6x10", "p", width=6, height=10),
 ]
 
-CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + SWITCHES + PSEUDOS
-         + STRINGS + CAPACITORS + RINGS}
+# -----------------------------------------------------------------------------
+# VGA cells, signed off in signoff/vga.toml
+# -----------------------------------------------------------------------------
+
+VGA = [
+    Opamp("vga_opamp"),
+    Bias("vga_bias"),
+]
+
+PRIMITIVE_CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + SWITCHES
+                   + PSEUDOS + ROWS + STRINGS + CAPACITORS + RINGS}
+CELLS = {**PRIMITIVE_CELLS, **{cell.name: cell for cell in VGA}}
 
 
 def lookup(name):

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from cistern_cells import benches
-from cistern_cells.cells import CAPACITORS, CELLS
+from cistern_cells.cells import CAPACITORS, CELLS, PRIMITIVE_CELLS
 from cistern_cells.primitives.capacitor import CapArray
 from cistern_cells.primitives.mos import Mirror
 from cistern_cells.primitives.resistor import ResistorString
@@ -118,4 +118,4 @@ def test_committed_capacitor_deck_is_generated():
 
 def test_configuration_lists_every_cell():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
-    assert config["library"]["cells"] == list(CELLS)
+    assert config["library"]["cells"] == list(PRIMITIVE_CELLS)

@@ -118,6 +118,14 @@ def via1(layout, x, y):
     layout.paint("via1", (x - cut, y - cut, x + cut, y + cut))
 
 
+def via3(layout, x, y):
+    pad = tech.VIA3_PAD / 2
+    cut = tech.VIA3_CUT / 2
+    layout.paint("metal3", (x - pad, y - pad, x + pad, y + pad))
+    layout.paint("metal4", (x - pad, y - pad, x + pad, y + pad))
+    layout.paint("via3", (x - cut, y - cut, x + cut, y + cut))
+
+
 def via2(layout, x, y):
     pad = tech.VIA2_PAD / 2
     cut = tech.VIA2_CUT / 2
@@ -394,7 +402,7 @@ class Stack:
     column east of every ring and meets each of its tracks there.
     """
 
-    def __init__(self, cell, arrays):
+    def __init__(self, cell, arrays, columns=()):
         self.cell = cell
         self.arrays = arrays
         first = 0
@@ -406,7 +414,11 @@ class Stack:
         for array in arrays:
             for net in array.nets():
                 counts[net] = counts.get(net, 0) + 1
-        self.shared = [net for net, count in counts.items() if count > 1]
+        # shared nets, and nets that the level above wires to from the east
+        self.shared = [net for net, count in counts.items() if count > 1 or net in columns]
+        missing = [net for net in columns if net not in counts]
+        if missing:
+            raise ValueError(f"{cell}: no array has net {', '.join(missing)} for a column")
 
         # the columns' places depend only on which nets they carry
         for array in arrays:
@@ -424,6 +436,23 @@ class Stack:
             y = self.origins[-1][1] + above.extent()[1] - STACK_GAP - below.extent()[3]
             self.origins.append((0.0, tech.snap(y)))
 
+    def extent(self):
+        """Outer box of every ring, well and shared column."""
+        boxes = [(origin[0] + e[0], origin[1] + e[1], origin[0] + e[2], origin[1] + e[3])
+                 for array, origin in zip(self.arrays, self.origins)
+                 for e in [array.extent()]]
+        east = max([box[2] for box in boxes]
+                   + [x + tech.RISER_WIDTH / 2 for x in self.columns.values()])
+        return (min(box[0] for box in boxes), min(box[1] for box in boxes), east,
+                max(box[3] for box in boxes))
+
+    def span(self, net):
+        """Lowest and highest centre of the tracks that a column joins."""
+        ys = [origin[1] + track.y
+              for array, origin in zip(self.arrays, self.origins)
+              for track in array.tracks if track.net == net]
+        return min(ys), max(ys)
+
     def draw(self, ports):
         layout = Layout(self.cell)
         for array, origin in zip(self.arrays, self.origins):
@@ -434,11 +463,9 @@ class Stack:
         # shared columns
         pad = tech.VIA2_PAD / 2
         for net, x in self.columns.items():
-            ys = [origin[1] + track.y
-                  for array, origin in zip(self.arrays, self.origins)
-                  for track in array.tracks if track.net == net]
-            layout.paint("metal3", (x - tech.RISER_WIDTH / 2, min(ys) - pad,
-                                    x + tech.RISER_WIDTH / 2, max(ys) + pad))
+            low, high = self.span(net)
+            layout.paint("metal3", (x - tech.RISER_WIDTH / 2, low - pad,
+                                    x + tech.RISER_WIDTH / 2, high + pad))
 
         # labels in port order, each on the first array that has the net
         for port in ports:

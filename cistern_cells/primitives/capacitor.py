@@ -161,8 +161,27 @@ class CapArray(Primitive):
         x0, y0, x1, y1 = self.mim.top
         return tech.snap(x + (x0 + x1) / 2), tech.snap(y + (y0 + y1) / 2)
 
+    def top_bus_y(self):
+        """Centre of the metal4 top-plate bus above the top active row."""
+        rows = len(self.placement())
+        return tech.snap(self.corner(rows - 2, 0)[1] + self.mim.plate[3] + tech.CAP_CHANNEL_ROW / 2)
+
+    def extent(self):
+        """Outer box of the array, its ports and its buses."""
+        grid = self.placement()
+        rows, cols = len(grid), len(grid[0])
+        x1, y1 = self.corner(rows - 1, cols - 1)
+        bottom = self.bus_y(len(self.weights) - 1) - tech.CAP_BOTTOM_BUS_WIDTH / 2
+        return (-tech.CAP_WEST, bottom, x1 + self.mim.plate[2], y1 + self.mim.plate[3])
+
     def layout(self):
         layout = Layout(self.name)
+        self.draw(layout)
+        self.label(layout)
+        return layout
+
+    def draw(self, layout):
+        """Units, plates and buses into layout, at its origin, with no label."""
         grid = self.placement()
         rows, cols = len(grid), len(grid[0])
         mim = self.mim
@@ -178,7 +197,7 @@ class CapArray(Primitive):
 
         # top plates: a metal4 strap up each column into the bus above the
         # top active row
-        bus_y = self.corner(rows - 2, 0)[1] + mim.plate[3] + tech.CAP_CHANNEL_ROW / 2
+        bus_y = self.top_bus_y()
         half_bus = tech.CAP_BUS_WIDTH / 2
         for c in range(1, cols - 1):
             x, _ = self._top_centre(0, c)
@@ -239,7 +258,14 @@ class CapArray(Primitive):
             by = self.bus_y(g)
             layout.paint("metal1", (west, by - half, ends[g] + tech.VIA1_PAD / 2, by + half))
 
-        # port labels on the top cell's own metal
+    def label(self, layout):
+        """Port labels on the top cell's own metal."""
+        grid = self.placement()
+        strap = tech.CAP_STRAP_WIDTH / 2
+        west = -tech.CAP_WEST
+        bus_y = self.top_bus_y()
+        half_bus = tech.CAP_BUS_WIDTH / 2
+        half = tech.CAP_BOTTOM_BUS_WIDTH / 2
         layout.label("top", "metal4", (west, bus_y - half_bus, west + 0.5, bus_y + half_bus))
         for g, net in enumerate(self.bottoms):
             by = self.bus_y(g)
@@ -248,4 +274,3 @@ class CapArray(Primitive):
         bx, _ = self._top_centre(0, 1)
         mid = tech.snap((ax + bx) / 2)
         layout.label("vss", "metal4", (mid - 0.25, ay - strap, mid + 0.25, ay + strap))
-        return layout

@@ -139,3 +139,74 @@ class Pair(Primitive):
         array = MosArray(self.name, self.kind, self.w, self.l, self.slots(),
                          rail(self.kind), self.guard)
         return array.draw(self.ports())
+
+
+class Row(Primitive):
+    """Devices of one finger size interleaved in one row, each with its own
+    gate, source and drain, bodies on the rail.
+
+    devices maps a device name to (fingers, drain, gate, source). A mirror
+    is the case where every gate is the reference; a row also holds a
+    degenerated device, a lone common-source device or start-up devices.
+    """
+
+    def __init__(self, name, kind, w, l, devices, guard=True):
+        check_kind(kind)
+        check_size(w, l)
+        if not isinstance(devices, dict) or not devices:
+            raise ValueError("a row needs at least one device")
+        body = rail(kind)
+        for device, entry in devices.items():
+            if not isinstance(entry, tuple) or len(entry) != 4:
+                raise ValueError(f"device {device} must be (fingers, drain, gate, source)")
+            fingers, *nets = entry
+            check_count(f"fingers of {device}", fingers)
+            for net in nets:
+                if not isinstance(net, str) or not net.isidentifier():
+                    raise ValueError(f"device {device} has net {net!r}, not a plain name")
+            if nets[0] == nets[2]:
+                raise ValueError(f"device {device} has its drain and source on one net "
+                                 f"{nets[0]}")
+        total = sum(entry[0] for entry in devices.values())
+        check_count("fingers in the row", total, most=tech.MIRROR_FINGERS_MAX)
+        self.name = name
+        self.kind = kind
+        self.w = w
+        self.l = l
+        self.devices_by_name = dict(devices)
+        self.guard = guard
+
+    def nets(self):
+        body = rail(self.kind)
+        nets = []
+        for _, drain, gate, source in self.devices_by_name.values():
+            for net in (drain, gate, source):
+                if net != body and net not in nets:
+                    nets.append(net)
+        return nets
+
+    def ports(self):
+        return [Port(net, "inout") for net in self.nets()] + [Port(rail(self.kind), "inout")]
+
+    def devices(self):
+        body = rail(self.kind)
+        devices = [Device(name, self.kind, self.w, self.l, 1, fingers, d=drain, g=gate,
+                          s=source, b=body)
+                   for name, (fingers, drain, gate, source) in self.devices_by_name.items()]
+        devices.append(Device("MD", self.kind, self.w, self.l, 1, 2,
+                              d=body, g=body, s=body, b=body))
+        return devices
+
+    def slots(self):
+        counts = {name: entry[0] for name, entry in self.devices_by_name.items()}
+        row = [Slot(None)]
+        for name in interleave(counts):
+            _, drain, gate, source = self.devices_by_name[name]
+            row.append(Slot(name, g=gate, s=source, d=drain))
+        row.append(Slot(None))
+        return [row]
+
+    def layout(self):
+        array = MosArray(self.name, self.kind, self.w, self.l, self.slots(),
+                         rail(self.kind), self.guard)
+        return array.draw(self.ports())

@@ -71,8 +71,28 @@ class ResistorString(Primitive):
     # Drawing
     # -------------------------------------------------------------------------
 
+    def ring(self):
+        """The box through the centres of the ring's strips."""
+        x0, y0, x1, y1 = self.inner()
+        half = tech.RING_TAP / 2
+        return (x0 - half, y0 - half, x1 + half, y1 + half)
+
+    def stub_end(self, k):
+        """Where tap k's met2 stub ends beyond the ring: (x, y)."""
+        x, end = self.tap_place(k)
+        ring = self.ring()
+        outer = tech.RING_TAP / 2
+        if end == "top":
+            return x, tech.snap(ring[3] + outer + STUB_REACH)
+        return x, tech.snap(ring[1] - outer - STUB_REACH)
+
     def layout(self):
         layout = Layout(self.name)
+        self.draw(layout, labels=True)
+        return layout
+
+    def draw(self, layout, labels=False):
+        """Segments, ring and tap stubs into layout, at its origin."""
         segment = self.segment
         parameters = (f"w {tech.RESISTOR_WIDTH:g} l {tech.snap(self.length):g} nx 1 m 1 "
                       f"guard 0 full_metal 1 vias 1")
@@ -113,10 +133,11 @@ class ResistorString(Primitive):
                 far = ring[1] - outer - STUB_REACH
                 layout.paint("metal2", (x - half, far, x + half, y + half))
                 label = (x - LABEL / 2, far, x + LABEL / 2, far + LABEL)
-            layout.label(name, "metal2", label)
+            if labels:
+                layout.label(name, "metal2", label)
 
         # vss on the ring's west side
-        middle = (ring[1] + ring[3]) / 2
-        layout.label("vss", "metal1", (ring[0] - LABEL / 2, middle - LABEL / 2,
-                                       ring[0] + LABEL / 2, middle + LABEL / 2))
-        return layout
+        if labels:
+            middle = (ring[1] + ring[3]) / 2
+            layout.label("vss", "metal1", (ring[0] - LABEL / 2, middle - LABEL / 2,
+                                           ring[0] + LABEL / 2, middle + LABEL / 2))

@@ -1,0 +1,83 @@
+# =============================================================================
+# parts.py                 Primitives placed in a block, nets renamed
+# =============================================================================
+
+from dataclasses import replace
+
+from .. import tech
+from ..primitives.array import MosArray, Slot, via1, via2, via3
+from ..primitives.base import Capacitor, Device, Resistor
+from ..primitives.mos import rail
+
+NET_FIELDS = {Device: ("d", "g", "s", "b"), Capacitor: ("top", "bottom"),
+              Resistor: ("p", "m", "b")}
+
+
+class Part:
+    """One primitive in a block: its devices and rows under the block's nets.
+
+    nets maps the primitive's port and inner nets to the block's; a net
+    not named keeps its name with the part's prefix, so two parts' inner
+    nets never meet.
+    """
+
+    def __init__(self, prefix, primitive, nets):
+        self.prefix = prefix
+        self.primitive = primitive
+        self.nets = dict(nets)
+        ports = set(primitive.port_names())
+        unknown = [net for net in self.nets if net not in ports]
+        if unknown:
+            raise ValueError(f"{primitive.name} has no port {', '.join(unknown)}")
+
+    def net(self, name):
+        if name is None:
+            return None
+        return self.nets.get(name, f"{self.prefix}_{name}")
+
+    def devices(self):
+        devices = []
+        for device in self.primitive.devices():
+            fields = {field: self.net(getattr(device, field)) for field in NET_FIELDS[type(device)]}
+            devices.append(replace(device, name=f"{self.prefix}_{device.name}", **fields))
+        return devices
+
+    def array(self, cell):
+        """The part's MOS rows as one array of the block's cell."""
+        primitive = self.primitive
+        rows = [[Slot(slot.device, g=self.net(slot.g), s=self.net(slot.s), d=self.net(slot.d))
+                 for slot in row] for row in primitive.slots()]
+        return MosArray(cell, primitive.kind, primitive.w, primitive.l, rows,
+                        self.net(rail(primitive.kind)), primitive.guard)
+
+
+# -----------------------------------------------------------------------------
+# Wires between parts
+# -----------------------------------------------------------------------------
+
+def wire4(layout, x0, x1, y):
+    """A horizontal metal4 wire, ends on via3 pads' centres."""
+    half = tech.WIRE4_WIDTH / 2
+    low, high = min(x0, x1), max(x0, x1)
+    pad = tech.VIA3_PAD / 2
+    layout.paint("metal4", (low - pad, y - half, high + pad, y + half))
+
+
+def down_to(layout, x, y, metal):
+    """Vias from metal4 down to metal at (x, y)."""
+    via3(layout, x, y)
+    if metal in ("metal2", "metal1"):
+        via2(layout, x, y)
+    if metal == "metal1":
+        via1(layout, x, y)
+
+
+def column_to(layout, stack, net, y):
+    """Stretches net's met3 column to y and puts a via3 on it there."""
+    x = stack.columns[net]
+    low, high = stack.span(net)
+    pad = tech.VIA3_PAD / 2
+    half = tech.RISER_WIDTH / 2
+    layout.paint("metal3", (x - half, min(low, y) - pad, x + half, max(high, y) + pad))
+    via3(layout, x, y)
+    return x
