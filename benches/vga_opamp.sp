@@ -41,6 +41,11 @@ let ib_ua = i(Vib) * 1e6
 let source_ua = i(Vhold) * 1e6
 let out_offset_mv = (v(out) - v(vp)) * 1e3
 print idd_ua opamp_idd_ua bias_idd_ua ib_ua source_ua out_offset_mv
+* headroom: the tail's source-drain voltage and the pair's, and o1
+let tail_vsd = v(vdda) - v(xa.t)
+let pair_vsd = v(xa.t) - v(xa.x)
+let o1_v = v(xa.o1)
+print tail_vsd pair_vsd o1_v
 
 ac dec 50 1 100Meg
 * A from the same run: vp carries no signal

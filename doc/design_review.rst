@@ -16,10 +16,11 @@ project that covers it. The status shows whether that test or run exists yet.
 ===============================
 
 The findings are listed below, in the order of the design review of the VGA
-plan. At this stage the primitives and the netlist step are built, but no
-block. R6 is covered, and R1, R2 and R4 are covered as far as the
-pseudo-resistor primitive goes. Every other row names the test or run that
-will cover it once its part exists.
+plan. At this stage the primitives, the netlist step, the op-amp and its
+bias are built, but not the VGA. R6 is covered; R1, R2 and R4 are covered as
+far as the pseudo-resistor primitive goes, and R7, R8, R10 and R11 as far as
+the op-amp goes. Every other row names the test or run that will cover it
+once its part exists.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +113,12 @@ will cover it once its part exists.
        Benches and figures).
      - hand calculation of gm1 / (2 pi C_c) compared with the bench's GB
        at tt
-     - not built yet (listed in signoff/pending)
+     - part covered: benches/vga_opamp.sp prints gb_mhz as abs(A(20 kHz))
+       x 20 kHz at every VGA corner (row opamp_gb, at least 3.6 MHz;
+       worst 4.32 MHz at slow_cold), and tests/test_blocks.py compares it
+       at tt with gm1 / (2 pi C_c) from the operating point (5.78 against
+       5.96 MHz, held within 20%). The VGA's ac bench waits for the VGA
+       (listed in signoff/pending).
    * - R8
      - At code 15 the four signal switches are fully-on nfet_g5v0d10v5,
        for which the PDK's .noise reads low or nan. The thermal noise
@@ -123,7 +129,12 @@ will cover it once its part exists.
        for every conducting switch and reports the row unmet where a term
        is negative or nan. The noise budget is written into the plan.
      - noise bench, and a hand calculation of the switch term
-     - not built yet (listed in signoff/pending)
+     - part covered: the input pair is a pfet pair, chosen on
+       benches/pair_choice.sp (17.5 to 20.9 nV/rtHz against 27.0 to 34.9
+       nV/rtHz for an nfet pair of the same area, in the VGA's loop at
+       code 15 without switches; doc/vga_opamp.md, section 4). The VGA's
+       noise bench and the switch term wait for the VGA (listed in
+       signoff/pending).
    * - R9
      - A floating 1-unit plate raises f_H' by about 8% at even codes and
        passes every row (a spread of 7.8% against the 10% limit). The 1.0
@@ -144,7 +155,11 @@ will cover it once its part exists.
      - slow_hot (ss, 3.0 V, 125 C, high R and C) is added to the VGA's
        locked corners (the plan, section 7 Specification and corners).
      - ``signoff run signoff/vga.toml`` at slow_hot
-     - not built yet (listed in signoff/pending)
+     - part covered: the op-amp's rows run at slow_hot. With the
+       constant-gm bias the lowest GB is at slow_cold (4.32 MHz), where
+       the weakly inverted bias current is lowest, and slow_hot reads
+       4.66 MHz. The VGA's rows wait for the VGA (listed in
+       signoff/pending).
    * - R11
      - Finite loop gain takes about 0.2% of the gain error at A0 = 80 dB,
        not 0.1%. At 10 kHz the error is 1/(beta A0) + 1/(2 abs(T)^2) with
@@ -154,7 +169,9 @@ will cover it once its part exists.
      - The budget is corrected, and A0 must stay above about 62 dB at every
        corner (the plan, section 5.4 Sizing budget).
      - ac bench prints a0_db
-     - not built yet (listed in signoff/pending)
+     - part covered: benches/vga_opamp.sp prints a0_db at every VGA
+       corner, row opamp_a0 at least 62 dB (worst 78.5 dB at slow_hot).
+       The VGA's ac bench waits for the VGA (listed in signoff/pending).
 
 
 2. Cases from the second review
@@ -188,7 +205,9 @@ applies when the part is built. The cases are listed below.
      - output sink cannot slew a full-scale signal at the top of the
        passband
      - op-amp output stage
-     - not built yet (listed in signoff/pending)
+     - part covered: the op-amp's slow edge is held by the row
+       opamp_source (at least 36 uA, worst 42.4 uA at slow_cold); the
+       slew run waits for the VGA (listed in signoff/pending)
 
 
 2.1 Forward-biased well of the feedback pseudo-resistor
@@ -259,6 +278,14 @@ The second stage must sink at least 36 uA at every corner, which covers
 (22 pF + 1 pF + C_c) x 1.32 V/us, and the 150 uA supply row allows it. A
 transient at code 15 with a 70 mV peak input at 200 kHz and the 22 pF load is
 run at every corner and prints the output amplitude and the distortion.
+
+The op-amp as built has a pfet input pair, so its second stage is an nfet
+that pulls `out` down and a pfet source that pulls it up at a fixed current
+(doc/vga_opamp.md). The slow edge is the rising one, and the same 36 uA
+applies to the source. The bench benches/vga_opamp.sp reads that current
+on a second op-amp whose input is driven 0.2 V low and whose output is held
+at vp; the row opamp_source holds it at 36 uA or more at every corner, with
+C_c = 4.08 pF as built.
 
 
 3. Generator review

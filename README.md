@@ -8,13 +8,21 @@ The primitives built so far are listed below.
 |---|---|---|
 | mirror | `Mirror` | reference and outputs of integer ratio interleaved in one row, a dummy finger at each end, common gate, guard ring, tap columns in long rows |
 | pair | `Pair` | two-row common-centroid placement (ABBA over BAAB), dummies at both row ends, shared source, guard ring, tap columns in long rows |
+| device row | `Row` | devices of one finger size interleaved in one row, each with its own gate, source and drain, dummies at both ends, guard ring |
 | guard ring | `GuardRing` | closed p+ tap ring (to vss), or n+ tap ring in n-well (to vdd), strapped in li and met1 |
 | resistor string | `ResistorString` | equal res_high_po_0p35 segments in series, every tap brought out on met2, a dummy segment at each end, p+ guard ring |
 | switch bank | `SwitchBank` | per bit an nfet from the plate to `in` and one to `vss`, 2^i units each, a local inverter for the complement |
 | pseudo-resistor | `PseudoResistor` | two diode-connected pfets in series in an n-well of their own with the well as a port, optional nfet reset switch |
 | capacitor array | `CapArray` | equal cap_mim_m3_1 units in groups of integer weight, common-centroid, a ring of dummy units on vss, common top plate on met4 |
 
-The datasheet is doc/primitives.md, and the design review table is doc/design_review.rst.
+The VGA's cells built so far are listed below. Each is composed of the primitives above, and signed off in signoff/vga.toml.
+
+| cell | class | content |
+|---|---|---|
+| vga_opamp | `Opamp` | two-stage Miller op-amp: pfet common-centroid input pair in its ring, nfet mirror load, pfet tail, nfet common-source second stage with a pfet source, MIM Miller capacitor and res_high_po nulling resistor |
+| vga_bias | `Bias` | constant-gm pfet beta multiplier with a res_high_po resistor and a start-up branch; sinks the op-amp's reference current |
+
+The datasheets are doc/primitives.md and doc/vga_opamp.md, and the design review table is doc/design_review.rst.
 
 ## Set-up and use
 

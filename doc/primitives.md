@@ -16,6 +16,7 @@ The MOS primitives are listed below.
 |---|---|---|---|
 | mirror | `Mirror` | ref, out1 ... outN, vss or vdd | source and body on the rail |
 | pair | `Pair` | ga, gb, da, db, s, vss or vdd | body on the rail, shared source `s` |
+| device row | `Row` | the nets of its devices in order, then vss or vdd | body on the rail; each device has its own gate, source and drain |
 | guard ring | `GuardRing` | vss or vdd | the ring itself |
 
 ## 2. Parameters
@@ -29,6 +30,7 @@ Every parameter is checked before any file is written, and a value out of range 
 | ratios | mirror | one whole number of 1 or more for each output |
 | fingers | mirror | a multiple of 1 + sum(ratios), at most 64; the reference gets fingers / (1 + sum(ratios)) |
 | units | pair | even, from 2 to 32: fingers of each side, half of them in each row |
+| devices | device row | at least one, each as fingers, drain, gate and source; 1 finger or more each and at most 64 in the row; drain and source on different nets |
 | guard | mirror, pair | a closed ring, or tap strips at both row ends only; tap columns are added inside the row in either case |
 | width, height | guard ring | 1.3 um or more (the ring's contact strips stop 0.65 um short of each corner) |
 
@@ -91,6 +93,13 @@ The edges of the range are listed below. They hold the smallest finger of each k
 | edge_pair_p_row | p | 4 x 1 | 32 fingers a side | closed | 6 | 1828.8 | 443.7 |
 | edge_mirror_p_finger | p | 100 x 20 | 1:1, 1 + 1 fingers | closed | 3 | 9883.1 | 1257.4 |
 | edge_pair_n_finger | n | 100 x 20 | 2 fingers a side | closed | 6 | 20245.1 | 285.7 |
+
+The device row places its devices as a mirror row does (halves spread in proportion to the counts and mirrored, odd remainders in the middle), each with its own gate, source and drain, so that it holds a degenerated device, a lone common-source device or start-up devices. The VGA's op-amp and bias use it (doc/vga_opamp.md). Two rows are signed off in the same run, listed below.
+
+| cell | kind | w x l (um) | devices | ring | area (um^2) | wiring (fF) |
+|---|---|---|---|---|---|---|
+| row_n_bias | n | 4 x 4 | diode 2, two outputs of 2, a pull-down of 2 and a gate on another net, 1 | closed | 796.7 | 45.6 |
+| row_p_degen | p | 2 x 1 | diode 1 and a device of 4 with its source on its own net | closed | 188.3 | 37.0 |
 
 The guard ring is signed off inside each of these cells, at 33 ring sizes of both kinds. The lone rings guard_n_8x5 (p+ ring, 8 x 5 um inside) and guard_p_6x10 (n+ ring in n-well, 6 x 10 um inside) are listed in the same configuration and pass DRC and extraction. Their LVS stays open in signoff/pending as a fault of the tool, because the LVS check refuses a schematic that holds no device. tests/test_primitives.py stands in for it: the tap, li and met1 strips of a lone ring close at every corner, a p ring lies in its n-well, and the port label sits on the ring's met1.
 
