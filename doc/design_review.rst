@@ -308,6 +308,18 @@ capacitor arrays (1 to 6 groups of weight 1 to 12, units of 7.16 to 26.33 um)
 and 8 resistor strings (5 to 61 segments of 3.97 to 42.05 um). All 36 sets
 passed DRC and LVS, so there is no finding to list for them.
 
+The op-amp and bias generators (cistern_cells/blocks) had no review draw
+either. Two draws of 6 op-amps and 6 biases each were made outside the
+project on 2026-12-24 in the same way, with ``signoff run --only
+drc,lvs,pex``. The first (seed 20261226) drew pairs of 0.42 to 20 um by 0.5
+to 4 um with 2 to 16 fingers a side, loads of 1 to 20 um by 0.5 to 20 um,
+C_c of 1 to 9 units of 5 to 30 um and 2 to 8 resistor segments of 0.51 to
+10 um; the biases had 1 to 4 diode fingers, k of 2 to 8, 3 to 9 resistor
+segments of 0.51 to 20 um and start-up pfets of l 0.5 to 20 um. The second
+(seed 20261227) widened the pairs to 40 um by 10 um with up to 32 fingers,
+C_c to 16 units of 2 to 30 um and the resistor segments to 50 um. All 24
+sets passed DRC, LVS and extraction.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 30 30

@@ -178,3 +178,29 @@ def test_bench_gb_against_gm_over_cc(tmp_path, monkeypatch):
           f"bench GB = {float(values['gb_mhz']):.3f} MHz")
     assert 100e-6 < gm1 < 250e-6
     assert float(values["gb_mhz"]) == pytest.approx(by_hand, rel=0.2)
+
+
+# -----------------------------------------------------------------------------
+# Refusals of the blocks' own parameters
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("segments", [1, 3])
+def test_opamp_refuses_an_odd_nulling_resistor(segments):
+    with pytest.raises(ValueError, match="rz_segments"):
+        Opamp("amp", rz_segments=segments)
+
+
+def test_opamp_takes_the_shortest_even_resistor():
+    assert Opamp("amp", rz_segments=2).rz.primitive.segments == 2
+
+
+@pytest.mark.parametrize("segments", [2, 4])
+def test_bias_refuses_an_even_resistor(segments):
+    with pytest.raises(ValueError, match="r_segments"):
+        Bias("ref", r_segments=segments)
+
+
+def test_bias_refuses_no_degeneration():
+    with pytest.raises(ValueError, match="k must be at least 2"):
+        Bias("ref", k=1)
+    assert Bias("ref", k=2, r_segments=3).parts[0].primitive.devices()[1].mult == 4

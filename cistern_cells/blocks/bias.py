@@ -4,7 +4,7 @@
 
 from .. import tech
 from ..primitives.array import Stack
-from ..primitives.base import Port, Primitive
+from ..primitives.base import Port, Primitive, check_count
 from ..primitives.mos import Row
 from ..primitives.resistor import ResistorString
 from .parts import Part, column_to, down_to, wire4
@@ -25,6 +25,13 @@ class Bias(Primitive):
 
     def __init__(self, name, diode=(10, 1, 2), k=4, mirror=(4, 4, 2), weak=(0.42, 20),
                  r_segments=3, r_length=5.5):
+        # k = 1 leaves no degeneration, so no current but zero is stable
+        check_count("k", k, least=2)
+        # the resistor's first tap leaves below its ring and its last above
+        check_count("r_segments", r_segments, least=3)
+        if r_segments % 2 == 0:
+            raise ValueError(f"r_segments must be odd, so that the resistor's ends leave on "
+                             f"opposite sides of its ring, not {r_segments}")
         self.name = name
         wp, lp, unit = diode
         wn, ln, fingers = mirror

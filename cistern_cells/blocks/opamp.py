@@ -4,7 +4,7 @@
 
 from .. import tech
 from ..primitives.array import Stack
-from ..primitives.base import Port, Primitive
+from ..primitives.base import Port, Primitive, check_count
 from ..primitives.capacitor import CapArray
 from ..primitives.mos import Mirror, Pair, Row
 from ..primitives.resistor import ResistorString
@@ -19,12 +19,18 @@ class Opamp(Primitive):
     capacitor in series with a res_high_po nulling resistor.
 
     ib sinks the reference current from a diode-connected pfet, which the
-    tail takes tail times and the second stage stage times.
+    tail takes tail times and the second stage's source source times.
     """
 
     def __init__(self, name, pair=(20, 2, 12), load=(12, 20), stage=(10, 1, 4),
                  mirror=(4, 2), tail=6, source=18, cc_unit=22.4, cc_units=4,
                  rz_segments=2, rz_length=2.3):
+        # the resistor's first and last taps must both end below its ring
+        check_count("rz_segments", rz_segments, least=2)
+        if rz_segments % 2:
+            raise ValueError(f"rz_segments must be even, so that both ends of the nulling "
+                             f"resistor leave below its ring, not {rz_segments}")
+        check_count("cc_units", cc_units)
         self.name = name
         w1, l1, units = pair
         w3, l3 = load
@@ -65,7 +71,6 @@ class Opamp(Primitive):
         west, south, east, north = stack.extent()
         cap = self.cc.primitive
         string = self.rz.primitive
-        last = f"t{string.segments}"
 
         # capacitor: top flush with the stack's, west of it the resistor,
         # whose first and last taps end level with the top-plate bus
@@ -108,5 +113,4 @@ class Opamp(Primitive):
         x = column_to(layout, stack, "vss", ring_y)
         wire4(layout, x, ring_x, ring_y)
         down_to(layout, ring_x, ring_y, "metal1")
-        del last
         return layout

@@ -19,7 +19,7 @@ The pins are listed below.
 
 The op-amp has a pfet input pair, an nfet mirror load, a pfet tail, an nfet common-source second stage with a pfet current source, and a MIM Miller capacitor in series with a res_high_po nulling resistor. The pfet input pair replaces the nfet pair of the plan (cistern-cells architecture, section 5.3 Sub-blocks), for the noise figures of section 4. The plan leaves that choice to a noise bench (section 5.4 Sizing budget).
 
-The devices are listed below. Every finger is nf = 1; a row carries one dummy finger at each end.
+The devices are listed below. Every finger is nf = 1, and each row carries one dummy finger at each end.
 
 | part | primitive | devices | w / l (um) | fingers |
 |---|---|---|---|---|
@@ -30,32 +30,32 @@ The devices are listed below. Every finger is nf = 1; a row carries one dummy fi
 | cc | `CapArray`, one group of 4 | C_c from z (top plate) to out (bottom plate) | 22.4 x 22.4 units | 4 units and 12 dummies |
 | rz | `ResistorString`, 2 segments | R_z from o1 to z | 0.35 / 2.3 each | 2 and 2 dummies |
 
-The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times its width with its source through R to vdd, share the gate vbp; the nfet mirror MN1/MN2 forces equal currents, so I R = Vsg1 - Vsg2 and the gm of MP1 is set by R alone. MN3 copies the current out through `ib`. The start-up branch is two long pfets in series (0.42 / 20 each, gates on vss), which pull node su high while vbn is low; MS4 then pulls vbp down and the loop starts. Once vbn is up, MS3 holds su low and MS4 off.
+The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times its width with its source through R to vdd, share the gate vbp. The nfet mirror MN1/MN2 forces equal currents, so I R = Vsg1 - Vsg2 and the gm of MP1 is set by R alone. MN3 copies the current out through `ib`. The start-up branch is two long pfets in series (0.42 / 20 each, gates on vss), which pull node su high while vbn is low. MS4 then pulls vbp down and the loop starts. Once vbn is up, MS3 holds su low and MS4 off. The bias's devices are listed below.
 
 | part | primitive | devices | w / l (um) | fingers |
 |---|---|---|---|---|
 | p | `Row`, p | MP1 diode on vbp, MP2 source on r, drain vbn | 10 / 1 | 2 + 8 |
 | weak | `Row`, p | MS1, MS2 in series from vdd to su, gates on vss | 0.42 / 20 | 1 + 1 |
-| n | `Row`, n | MN2 diode on vbn, MN1 on vbp, MN3 on ib, MS3 on su; MS4 gate su, drain vbp | 4 / 4 | 2 + 2 + 2 + 2 + 1 |
+| n | `Row`, n | MN2 diode on vbn, MN1 on vbp, MN3 on ib, MS3 on su, and MS4 (gate su, drain vbp) | 4 / 4 | 2 + 2 + 2 + 2 + 1 |
 | r | `ResistorString`, 3 segments | R from r to vdd, about 18 kOhm | 0.35 / 5.5 each | 3 and 2 dummies |
 
 ## 3. Sizing by hand
 
-The design started from the plan's targets (cistern-cells architecture, section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C), which is the run of tests/test_blocks.py; the extracted figures follow in section 7.
+The design started from the plan's targets (cistern-cells architecture, section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C), which is the run of tests/test_blocks.py. The extracted figures follow in section 7.
 
 - gm1. GB = 5 MHz with C_c = 4 pF needs gm1 = 2 pi x 5 MHz x 4.08 pF = 128 uS. The pfet pair runs in moderate inversion (gm/Id about 17 at 0.7 uA a finger), so it needs about 7.5 uA a side. The tail takes 6 reference currents, and the operating point gives gm1 = 152.8 uS at 8.8 uA a side.
 - GB. gm1 / (2 pi C_c) = 152.8 uS / (2 pi x 4.08 pF) = 5.96 MHz, where C_c is four units of camimc w l + cpmimc 2 (w + l) at 22.4 um. The bench reads 5.78 MHz on the same schematic (3% lower) and 5.78 MHz on the extracted netlist.
 - Second pole. The output node carries the 22 pF load, the feedback network (1 pF in series with 15 pF, 0.94 pF) and M7's and M6's drains, about 23.2 pF. With gm6 = 648 uS at 56 uA, p2 = gm6 / (2 pi x 23.2 pF) = 4.4 MHz. The loop crossover is beta GB = 5.96 MHz / 16 = 373 kHz, so p2 lies 12 times above it.
-- Miller zero. R_z is two 2.3 um segments, about 5.0 kOhm, against 1 / gm6 = 1.54 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 11 MHz. The phase margin by hand is 90 - atan(373 / 4400) + atan(373 / 11000) = 87 degrees; the extracted bench reads 85.2 degrees at tt.
+- Miller zero. R_z is two 2.3 um segments, about 5.0 kOhm, against 1 / gm6 = 1.54 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 11 MHz. The phase margin by hand is 90 - atan(373 / 4400) + atan(373 / 11000) = 87 degrees, and the extracted bench reads 85.2 degrees at tt.
 - Slew. The second stage's source M7 carries 18 reference currents, 59.3 uA at tt and 42.4 uA at slow_cold on the extracted bench, over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (second review, case 3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), which sets the ratio of 18.
 - Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). The pair's Vsg is 1.264 V, so the tail's source-drain voltage is 3.0 - 1.5 - 1.264 = 0.236 V against a Vdsat of 0.191 V, 45 mV of margin (the extracted bench reads 0.252 V). The output can fall to M6's Vdsat of 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with 0.36 V to spare at the bottom and 0.26 V at the top.
 - Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). Vsg falls to 1.062 V and the tail's Vdsat rises to 0.342 V, leaving 0.438 V against 0.342 V (the extracted bench reads 0.461 V). M7's Vdsat is 0.342 V and M6's 0.178 V, so the output at 0.45 V to 2.55 V keeps 0.11 V at the top and 0.27 V at the bottom.
 
-The input common-mode range was swept once at slow_cold and slow_hot, outside CI: benches/vga_opamp.sp with vp and the held output at 0.40 to 0.60 of vdd, on the schematic netlists with the kit's combined models. At slow_cold, GB was 4.66 MHz at 0.40 vdd, 4.55 MHz at 0.50 vdd, 4.09 MHz at 0.55 vdd and 2.27 MHz at 0.60 vdd, where the tail leaves saturation; at slow_hot it stayed within 11% up to 0.60 vdd. vp at vdd/2 therefore works at every corner with about 150 mV of margin at slow_cold. A vga_vcm tap at 0.45 vdd would give the tail 0.2 V of margin and still leave the output 0.12 V above M6's Vdsat at its negative peak; that choice belongs to the vga_vcm cell.
+The input common-mode range was swept once at slow_cold and slow_hot, outside CI, with benches/vga_opamp.sp with vp and the held output at 0.40 to 0.60 of vdd, on the schematic netlists with the kit's combined models. At slow_cold, GB was 4.66 MHz at 0.40 vdd, 4.55 MHz at 0.50 vdd, 4.09 MHz at 0.55 vdd and 2.27 MHz at 0.60 vdd, where the tail leaves saturation, and at slow_hot it stayed within 11% up to 0.60 vdd. vp at vdd/2 therefore works at every corner with about 150 mV of margin at slow_cold. A vga_vcm tap at 0.45 vdd would give the tail 0.2 V of margin and still leave the output 0.12 V above M6's Vdsat at its negative peak. That choice belongs to the vga_vcm cell.
 
 ## 4. Choice of the input pair
 
-The pair type was chosen on benches/pair_choice.sp, which puts two op-amps in the VGA's loop at code 15 (15 pF in, 1 pF back, 22 pF load) and prints the noise at `out` referred to `in` at 10 kHz. One is vga_opamp (extracted); the other an nfet-input op-amp of kit devices with the same pair area (12 fingers of 20 / 2 a side), currents, C_c and R_z and a 10 / 10 pfet load, fed from its own vga_bias through a pfet 1:1 mirror. The figures below come from `signoff sim signoff/vga.toml pair_choice --corner CORNER` at each corner on 2026-12-24.
+The pair type was chosen on benches/pair_choice.sp, which puts two op-amps in the VGA's loop at code 15 (15 pF in, 1 pF back, 22 pF load) and prints the noise at `out` referred to `in` at 10 kHz. One is vga_opamp (extracted), and the other an nfet-input op-amp of kit devices with the same pair area (12 fingers of 20 / 2 a side), currents, C_c and R_z and a 10 / 10 pfet load, fed from its own vga_bias through a pfet 1:1 mirror. The figures below come from `signoff sim signoff/vga.toml pair_choice --corner CORNER` at each corner on 2026-12-24.
 
 | corner | pfet pair (nV/rtHz) | nfet pair (nV/rtHz) |
 |---|---|---|
@@ -81,16 +81,18 @@ The areas and wiring capacitances below come from `signoff run signoff/vga.toml`
 
 ## 6. Benches and rows
 
-benches/vga_opamp.sp puts the op-amp, fed by its own vga_bias, in the VGA's loop: 15 pF from `in` to vn, 1 pF back from `out`, 10 TOhm across it for the DC level (corner 0.016 Hz) and 22 pF on `out`, with vp at vdd/2. It prints:
+benches/vga_opamp.sp puts the op-amp, fed by its own vga_bias, in the VGA's loop. It has 15 pF from `in` to vn, 1 pF back from `out`, 10 TOhm across it for the DC level (corner 0.016 Hz) and 22 pF on `out`, with vp at vdd/2. Beta is 1/16 from 1 Hz up, and with A0 of 80 dB the open-loop corner lies near 500 Hz. A = v(out) / (v(vp) - v(vn)) and H = v(out) / v(in) come from the same .ac. The loop gain is T = X / (1 - X) with X = H / (-15). The bench prints the figures below.
 
-- a0_db, abs(A) at 1 Hz, where A = v(out) / (v(vp) - v(vn)) from the same .ac; beta is 1/16 from 1 Hz up, and with A0 of 80 dB the open-loop corner lies near 500 Hz;
-- gb_mhz, abs(A(20 kHz)) x 20 kHz (design review R7);
-- pm_deg, 180 degrees plus the phase of the loop gain where its magnitude is 1, with T = X / (1 - X) and X = H / (-15), H = v(out) / v(in);
-- fh_khz, the closed loop's -3 dB frequency;
-- idd_ua, the op-amp's and the bias's DC current, and each apart;
-- source_ua, the current of the second stage's source, read on a second op-amp with vn 0.2 V below vp and its output held at vp, where M6 is off;
-- vn_in_nv, the noise at `out` referred to `in` at 10 kHz;
-- tail_vsd, pair_vsd and o1_v, for the headroom.
+| figure | definition |
+|---|---|
+| a0_db | abs(A) at 1 Hz |
+| gb_mhz | abs(A(20 kHz)) x 20 kHz (design review R7) |
+| pm_deg | 180 degrees plus the phase of T where abs(T) = 1 |
+| fh_khz | the closed loop's -3 dB frequency |
+| idd_ua | DC current of the op-amp and the bias (opamp_idd_ua and bias_idd_ua apart) |
+| source_ua | current of the second stage's source, read on a second op-amp with vn 0.2 V below vp and its output held at vp, where M6 is off |
+| vn_in_nv | noise at `out` referred to `in` at 10 kHz |
+| tail_vsd, pair_vsd, o1_v | headroom of the tail and the pair, and the first stage's output |
 
 benches/vga_bias.sp ramps vdd (and vp) from zero over 1 ms and then over 10 ms, with the bias feeding its op-amp, and reads the reference current 0.1 ramp after each ramp ends. It compares that current with a twin on a steady supply, whose operating point is the reference: a bias stuck at zero would agree with a later time of its own run.
 
@@ -125,17 +127,17 @@ The figures below come from `signoff run signoff/vga.toml` on 2026-12-24 (extrac
 | start_1ms_pct (%) | 2.9e-5 | 5.9e-5 | 1.7e-6 | 6.6e-6 |
 | start_10ms_pct (%) | 3.3e-5 | 5.9e-5 | 1.7e-6 | 6.6e-6 |
 
-GB still moves by 1.75 to 1 across the corners. R and C_c move with their corners, and the pair and MP1 run at different inversion levels, so gm1 R is not held exactly; fast_hot, with low R and low C, gives the highest. The supply current follows the bias current, which goes as T / R.
+GB still moves by 1.75 to 1 across the corners. R and C_c move with their corners, and the pair and MP1 run at different inversion levels, so gm1 R is not held exactly. fast_hot, with low R and low C, gives the highest. The supply current follows the bias current, which goes as T / R.
 
 ## 8. Checks against a second calculation
 
-- GB: tests/test_blocks.py builds the schematic netlists, runs benches/vga_opamp.sp on them at tt and reads gm of the pair's side B at the operating point. gm1 / (2 pi C_c) is 5.96 MHz (gm1 = 152.8 uS, C_c = 4.082 pF) and the bench's GB 5.78 MHz; the test holds them within 20%, which a factor of 2 or a wrong C_c would break.
+- GB: tests/test_blocks.py builds the schematic netlists, runs benches/vga_opamp.sp on them at tt and reads gm of the pair's side B at the operating point. gm1 / (2 pi C_c) is 5.96 MHz (gm1 = 152.8 uS, C_c = 4.082 pF) and the bench's GB 5.78 MHz. The test holds them within 20%, which a factor of 2 or a wrong C_c would break.
 - Start-up: at schematic level (kit sky130.lib.spice, outside CI), with MS4 taken out of the bias, the reference current after a 1 ms ramp at slow_cold stayed at 25 pA against 2.6 uA, and at tt it was still at 26 pA halfway up the ramp and started later through leakage. With MS4 it was within 1e-4% at tt, slow_cold and fast_hot. The bench's reference is a twin's operating point, so a stuck bias reads 100%.
 
 ## 9. Open items and weaknesses
 
-- The input-noise stretch row is expected to miss at slow_hot and fast_hot by about 3 nV/rtHz (section 4); a larger pair current lowers it at the cost of supply current, which is 129.8 uA of the 150 uA row at fast_hot already.
+- The input-noise stretch row is expected to miss at slow_hot and fast_hot by about 3 nV/rtHz (section 4). A larger pair current lowers it at the cost of supply current, which is 129.8 uA of the 150 uA row at fast_hot already.
 - The slow_cold tail has 45 mV over its Vdsat at vp = vdd/2 (section 3).
 - The supply current at fast_hot (129.8 uA) is above the plan's target of 110 uA, because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
-- The capacitor array of C_c keeps its ring of 12 dummy units, which no ratio needs here; an array without dummies would halve the op-amp's area.
+- The capacitor array of C_c keeps its ring of 12 dummy units, which no ratio needs here. An array without dummies would halve the op-amp's area.
 - The rows of the VGA itself (gain, f_H', phase margin, supply, start-up) wait for vga_vcm, vga_array and vga, and stand in signoff/pending.
