@@ -42,7 +42,7 @@ A mirror row is placed symmetrically about its centre. Half of each device's fin
 
 ## 3. Signed-off instances
 
-The cells below are signed off by `signoff run signoff/primitives.toml` (kind analog, corners tt, slow_cold and fast_hot, `parasitics = "rc"`). DRC (KLayout deck and Magic's full rules, latch-up included), LVS (Magic and netgen) and RC extraction pass on all 33 mirrors and pairs. Area and wiring capacitance come from that run on 2026-12-24, and the tap columns are those that the generator placed (both rows of a pair counted).
+The cells below are signed off by `signoff run signoff/primitives.toml` (kind analog, corners tt, slow_cold and fast_hot, `parasitics = "rc"`). DRC (KLayout deck and Magic's full rules, latch-up included), LVS (Magic and netgen) and RC extraction pass on all 33 mirrors and pairs and on the two device rows. Area and wiring capacitance come from that run on 2026-12-24, and the tap columns are those that the generator placed (both rows of a pair counted).
 
 The library's own instances are listed below.
 
@@ -437,7 +437,7 @@ The array draws no substrate tap. Extraction leaves the substrate as a floating 
 
 ## 10. Build
 
-`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell, prints its wall time, and writes the generated testbenches build/benches/mirror.sp, capacitor.sp, switch.sp, pseudo.sp and string.sp. Under `taskset -c 0,1 make build` (2 cores) each of the 47 cells took 0.3 to 1.6 s and the whole build took 34 s. `signoff run signoff/primitives.toml` under the same two cores took 90 s. Both runs were made on 2026-12-24.
+`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell, prints its wall time, and writes the generated testbenches build/benches/mirror.sp, capacitor.sp, switch.sp, pseudo.sp and string.sp. In a run of .ci/run on a clean clone under `taskset -c 0,1` (2 cores, 2026-12-24), each of the 51 cells (49 primitives, vga_opamp and vga_bias) took 0.3 to 2.4 s to build and all of them 51 s. The whole of .ci/run, tests and the three sign-off runs included, took 5 min 41 s.
 
 ## 11. Open items
 
