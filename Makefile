@@ -7,9 +7,9 @@ BUILD   ?= build
 CONFIGS := primitives vga comparator
 CELLS    = $(shell $(PYTHON) -m cistern_cells.cli list)
 
-.PHONY: all install build views signoff test clean
+.PHONY: all install build views guard signoff test clean
 
-all: install build signoff
+all: install build guard signoff
 
 install:
 	$(PYTHON) -m pip install --quiet '.[test]'
@@ -25,6 +25,17 @@ build:
 views: build
 	cp $(BUILD)/xschem/*.sch $(BUILD)/xschem/*.sym xschem/
 	cp $(BUILD)/benches/*.sp benches/
+
+# -----------------------------------------------------------------------------
+# Guard rings of every cell drawn with closed rings
+# -----------------------------------------------------------------------------
+
+guard:
+	status=0; \
+	for cell in $$($(PYTHON) -m cistern_cells.cli list --guarded); do \
+	  $(PYTHON) -m cistern_cells.cli check-guard $(BUILD)/gds/$$cell.gds $$cell || status=1; \
+	done; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Sign-off, every configuration whole

@@ -146,6 +146,13 @@ PRIMITIVE_CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + SWIT
 CELLS = {**PRIMITIVE_CELLS, **{cell.name: cell for cell in VGA}}
 
 
+def guarded(cell):
+    """Whether every MOS row of the cell is drawn inside a closed ring."""
+    if hasattr(cell, "parts"):
+        return all(getattr(part.primitive, "guard", True) for part in cell.parts)
+    return getattr(cell, "guard", True)
+
+
 def lookup(name):
     if name not in CELLS:
         raise KeyError(f"unknown cell {name}: known cells are {', '.join(sorted(CELLS))}")

@@ -6,6 +6,7 @@ import argparse
 import sys
 
 from . import benches, build, cells, tech
+from .checks import guard
 from .magic import LayoutError
 from .netlist import NetlistError
 
@@ -17,15 +18,32 @@ def main(argv=None):
     make.add_argument("cells", nargs="+", metavar="CELL")
     make.add_argument("--out", default="build")
     make.add_argument("--kit", default=tech.KIT)
-    commands.add_parser("list", help="print the names of the known cells")
+    names = commands.add_parser("list", help="print the names of the known cells")
+    names.add_argument("--guarded", action="store_true",
+                       help="only the cells whose every MOS row has a closed ring")
+    rings = commands.add_parser("check-guard", help="every MOS device in a closed tap ring")
+    rings.add_argument("gds", metavar="GDS")
+    rings.add_argument("cell", metavar="CELL", nargs="?")
+    rings.add_argument("--distance", type=float, default=guard.DISTANCE_MAX,
+                       help="largest gate to ring distance in um")
     decks = commands.add_parser("bench", help="write the generated testbench decks")
     decks.add_argument("--out", default="build/benches")
     args = parser.parse_args(argv)
 
     if args.command == "list":
-        for name in cells.CELLS:
-            print(name)
+        for name, cell in cells.CELLS.items():
+            if not args.guarded or cells.guarded(cell):
+                print(name)
         return 0
+
+    if args.command == "check-guard":
+        try:
+            lines, status = guard.report(guard.check(args.gds, args.cell, args.distance))
+        except guard.GuardError as error:
+            print(f"cistern-cells: {error}", file=sys.stderr)
+            return 2
+        print("\n".join(lines))
+        return status
 
     if args.command == "bench":
         for path in benches.write_benches(cells.CELLS.values(), args.out):

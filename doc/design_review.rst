@@ -358,3 +358,32 @@ sets passed DRC, LVS and extraction.
        reach), and the edge cells
        edge_mirror_n_row, edge_pair_p_row, edge_mirror_p_finger and
        edge_pair_n_finger in signoff/primitives.toml
+
+
+4. The project's own checks
+===========================
+
+The plan names two checks outside signoff, the guard-ring check and the
+crossing study, and one fault that only the first can catch. Their state is
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - check
+     - what it guards
+     - covering test or run
+   * - guard-ring check
+     - every MOS device of a cell in a closed tap ring of its own well
+       type, at most 15 um from it (``cistern-cells check-guard``,
+       doc/primitives.md, section 10)
+     - tests/test_guard.py on the cases of tests/cases/guard and a hand
+       measurement of mirror_n_1to1; ``make guard`` on the 50 built cells
+       with closed rings in CI; the fault missing_guard_ring in
+       signoff/vga.toml, which opens the ring of the op-amp's input pair
+       and must print "missing guard ring"
+   * - crossing study
+     - the corner crossings that CI does not run (the plan, section 7
+       Specification and corners)
+     - not built yet; it needs the VGA

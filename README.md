@@ -32,7 +32,7 @@ The two commands below do all set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make all` | installs the package, builds every cell's views under build/, and runs `signoff run` on every configuration in signoff/ |
+| `make all` | installs the package, builds every cell's views under build/, runs the guard-ring check on every cell drawn with closed rings, and runs `signoff run` on every configuration in signoff/ |
 | `make test` | installs the package with pytest and runs the tests |
 
 ## Python API
@@ -56,7 +56,10 @@ The cells that the project signs off are named in cistern_cells/cells.py.
 cistern-cells list
 cistern-cells build mirror_n_1to1 pair_p_x4 --out build
 cistern-cells bench --out build/benches
+cistern-cells check-guard build/gds/vga_opamp.gds vga_opamp
 ```
+
+`check-guard` prints "missing guard ring" and exits with 1 when a MOS device of the cell is not in a closed tap ring of its own well type within 15 um, and exits with 2 when the GDS cannot be checked (doc/primitives.md, section 10).
 
 ## Open items
 

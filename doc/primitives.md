@@ -435,10 +435,20 @@ The small arrays are DRC and LVS clean, but the 2.35 um array would fail cap_rat
 
 The array draws no substrate tap. Extraction leaves the substrate as a floating node that couples every bottom plate, the top plate and `vss` (14 fF from `top` in cap_1_2_4_8_1_u1p). It can add to the nominal errors above, and no run has separated its share. In use, the substrate under the array is expected to be tied by the surrounding layout.
 
-## 10. Build
+## 10. Guard-ring check
+
+`cistern-cells check-guard GDS [CELL]` (cistern_cells/checks/guard.py, KLayout Python) checks that every MOS device of a cell sits in a closed tap ring of its own well type, near enough to be guarded. signoff does not judge guard rings, so this check is the project's own. A device is a region where poly crosses diffusion. It is a pfet where an n-well covers it and an nfet otherwise. Its ring must be tap under p+ implant out of any n-well for an nfet, and tap under n+ implant in the pfet's own n-well for a pfet. The ring must enclose the device in one of its holes, which a gap of a single 0.005 um grid step opens. The distance is the least gap from the gate to the ring's inner outline, and it may be at most 15 um, the distance that LU.2 and LU.3 allow from diffusion to a tap (`--distance` sets another).
+
+The command prints each device that fails with its place in um, then "missing guard ring" and the count, and exits with 1. A cell that passes gets one line with its device count and its farthest device, and exit 0. A cell with no MOS device passes and says so. A missing, empty or unreadable GDS, a file with no cell, a cell with no shape, an unknown cell name or several top cells with no name given exit with 2 and a message, and are never a pass. The check does not see whether a ring is strapped to its rail, which LVS judges.
+
+`make guard`, which `make all` and so CI run, applies it to every built cell whose MOS rows are all drawn with closed rings (`cistern-cells list --guarded`), which leaves out only mirror_p_1to2_tap with its tap strips. In the run of 2026-12-24 every one of those 50 cells passed, 8 of them (strings, capacitor arrays and lone rings) with no MOS device. The farthest device of each of the other 42 lay 2.50 um (mirror_n_1to1 among others) to 5.74 um (edge_switch_5b) from its ring, and vga_opamp's lay 3.82 um from it. tests/test_guard.py draws the small cases of tests/cases/guard (text, turned into GDS at test time) and builds mirror_n_1to1 to compare its farthest distance with a hand measurement of the same layout. An inner finger's channel top lies 0.155 + 0.235 + 0.45 um under its lower gate track, which is one 0.70 um pitch under the upper one, whose edge (0.16 um) lies 0.80 um from the ring's inner edge, 2.50 um in all. The check reads 2.500 um.
+
+The fault missing_guard_ring in signoff/vga.toml applies tests/faults/missing_guard_ring.patch, which draws the op-amp's input pair without its ring (only the west and east tap strips remain), rebuilds vga_opamp and runs the check. The check then reports 28 of 65 devices (the 24 pair fingers and their 4 dummies) and "missing guard ring".
+
+## 11. Build
 
 `make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell, prints its wall time, and writes the generated testbenches build/benches/mirror.sp, capacitor.sp, switch.sp, pseudo.sp and string.sp. In a run of .ci/run on a clean clone under `taskset -c 0,1` (2 cores, 2026-12-24), each of the 51 cells (49 primitives, vga_opamp and vga_bias) took 0.3 to 2.4 s to build and all of them 51 s. The whole of .ci/run, tests and the three sign-off runs included, took 5 min 41 s.
 
-## 11. Open items
+## 12. Open items
 
 The rows cap_ratio, string_inl and switch_rc are met and no longer stand in signoff/pending. `signoff run signoff/primitives.toml` ends SIGNOFF OPEN only on the LVS of the two lone guard rings, which stays a fault of the tool (section 3). No row of the specification judges mismatch of the resistor string or the pseudo-resistor's resistance, so sections 7 and 8.6 are figures for the datasheet only.
