@@ -99,123 +99,86 @@ def cli(*arguments):
 
 
 # -----------------------------------------------------------------------------
-# Rings
+# Rings and wells
 # -----------------------------------------------------------------------------
 
-def test_closed_ring_passes(tmp_path):
-    status, text = run("ring_closed", tmp_path)
-    assert status == 0, text
-    assert "1 MOS devices, each in a guard ring" in text
+# case, options, exit status, text that the output must hold
+CHECKS = [
+    ("ring_closed", (), 0, "1 MOS devices, each in a guard ring"),
+    ("ring_gap", (), 1, "in no closed p+ tap ring"),
+    ("distance_inside", (), 0, "farthest 14.995 um"),
+    ("distance_outside", (), 1, "15.005 um from its ring, over 15 um"),
+    ("near_first", (), 0, "farthest 7.000 um, nfet at (2.500, 0.000) um"),
+    ("far_first", (), 0, "farthest 7.000 um, nfet at (2.500, 0.000) um"),
+    ("near_first", ("--distance", "5"), 1, "nfet at (2.500, 0.000) um is 7.000 um from its ring"),
+    ("far_first", ("--distance", "5"), 1, "nfet at (2.500, 0.000) um is 7.000 um from its ring"),
+    ("nfet_outside", (), 1, "nfet at (8.000, 0.000) um is in no closed p+ tap ring"),
+    ("no_devices", (), 0, "no MOS device"),
+    ("pfet_in_well", (), 0, "1 MOS devices, each in a guard ring"),
+    ("pfet_other_well", (), 1, "pfet at (0.000, 0.000) um is in no closed n+ tap ring in its n-well"),
+    ("pfet_in_ptap", (), 1, "pfet at (0.000, 0.000) um is in no closed n+ tap ring in its n-well"),
+]
 
 
-def test_ring_with_one_grid_step_gap_fails(tmp_path):
-    status, text = run("ring_gap", tmp_path)
-    assert status == 1
-    assert "in no closed p+ tap ring" in text
-    assert "missing guard ring" in text
+@pytest.mark.parametrize("case, options, status, expected", CHECKS)
+def test_case(case, options, status, expected, tmp_path):
+    found, text = run(case, tmp_path, *options)
+    assert found == status, text
+    assert expected in text
+    assert ("missing guard ring" in text) == (status == 1)
 
 
-def test_ring_just_inside_the_distance(tmp_path):
-    status, text = run("distance_inside", tmp_path)
-    assert status == 0, text
-    assert "farthest 14.995 um" in text
-
-
-def test_ring_just_outside_the_distance(tmp_path):
-    status, text = run("distance_outside", tmp_path)
-    assert status == 1
-    assert "15.005 um from its ring, over 15 um" in text
-    assert "missing guard ring" in text
-
-
-@pytest.mark.parametrize("case", ["near_first", "far_first"])
-def test_farthest_of_two_devices_in_either_order(case, tmp_path):
-    status, text = run(case, tmp_path)
-    assert status == 0, text
-    assert "farthest 7.000 um, nfet at (2.500, 0.000) um" in text
-
-
-@pytest.mark.parametrize("case", ["near_first", "far_first"])
-def test_limit_between_two_devices_fails_the_farther(case, tmp_path):
-    status, text = run(case, tmp_path, "--distance", "5")
-    assert status == 1
-    assert "nfet at (2.500, 0.000) um is 7.000 um from its ring" in text
-    assert "(-6.500, 0.000)" not in text
-
-
-def test_device_beside_a_ring_fails(tmp_path):
-    status, text = run("nfet_outside", tmp_path)
-    assert status == 1
-    assert "nfet at (8.000, 0.000) um is in no closed p+ tap ring" in text
-    assert "missing guard ring on 1 of 2" in text
-
-
-def test_cell_with_no_device_passes_and_says_so(tmp_path):
-    status, text = run("no_devices", tmp_path)
-    assert status == 0
-    assert "no MOS device" in text
-
-
-# -----------------------------------------------------------------------------
-# Well types
-# -----------------------------------------------------------------------------
-
-def test_pfet_in_an_n_ring_of_its_well_passes(tmp_path):
-    status, text = run("pfet_in_well", tmp_path)
-    assert status == 0, text
-
-
-def test_pfet_ringed_in_another_well_fails(tmp_path):
-    status, text = run("pfet_other_well", tmp_path)
-    assert status == 1
-    assert "pfet at (0.000, 0.000) um is in no closed n+ tap ring in its n-well" in text
-
-
-def test_pfet_in_a_p_ring_fails(tmp_path):
-    status, text = run("pfet_in_ptap", tmp_path)
-    assert status == 1
-    assert "missing guard ring" in text
+def test_limit_between_two_devices_names_only_the_farther(tmp_path):
+    for case in ("near_first", "far_first"):
+        _, text = run(case, tmp_path, "--distance", "5")
+        assert "(-6.500, 0.000)" not in text
+        assert "missing guard ring on 1 of 2" in text
 
 
 # -----------------------------------------------------------------------------
 # Inputs that cannot be checked
 # -----------------------------------------------------------------------------
 
-def test_missing_gds_fails(tmp_path):
-    status, text = cli(str(tmp_path / "absent.gds"))
-    assert status == 2
-    assert "no GDS file" in text
+def no_file(path):
+    pass
 
 
-def test_empty_gds_fails(tmp_path):
-    (tmp_path / "empty.gds").write_bytes(b"")
-    status, text = cli(str(tmp_path / "empty.gds"))
-    assert status == 2
-    assert "is empty" in text
+def empty_file(path):
+    path.write_bytes(b"")
 
 
-def test_unreadable_gds_fails(tmp_path):
-    (tmp_path / "garbled.gds").write_bytes(b"this is no stream file\n" * 20)
-    status, text = cli(str(tmp_path / "garbled.gds"))
-    assert status == 2
-    assert "cannot be read as GDS" in text
+def garbled_file(path):
+    path.write_bytes(b"this is no stream file\n" * 20)
 
 
-def test_gds_without_a_cell_fails(tmp_path):
-    layout = db.Layout()
-    layout.write(str(tmp_path / "bare.gds"))
-    status, text = cli(str(tmp_path / "bare.gds"))
-    assert status == 2
-    assert "holds no cell" in text
+def no_cell(path):
+    db.Layout().write(str(path))
 
 
-def test_cell_without_shapes_fails(tmp_path):
+def bare_cell(path):
     layout = db.Layout()
     layout.create_cell("bare")
-    layout.write(str(tmp_path / "bare.gds"))
-    status, text = cli(str(tmp_path / "bare.gds"))
+    layout.write(str(path))
+
+
+def two_tops(path):
+    layout = db.Layout()
+    for name in ("one", "two"):
+        layout.create_cell(name).shapes(layout.layer(*guard.DIFF)).insert(db.Box(0, 0, 10, 10))
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("writer, message", [
+    (no_file, "no GDS file"), (empty_file, "is empty"), (garbled_file, "cannot be read as GDS"),
+    (no_cell, "holds no cell"), (bare_cell, "holds no shape"), (two_tops, "2 top cells"),
+])
+def test_input_that_cannot_be_checked_fails(writer, message, tmp_path):
+    path = tmp_path / "case.gds"
+    writer(path)
+    status, text = cli(str(path))
     assert status == 2
-    assert "holds no shape" in text
+    assert message in text
+    assert "guard ring" not in text
 
 
 def test_unknown_cell_fails(tmp_path):

@@ -28,7 +28,16 @@ def interleave(counts):
     return half + middle + half[::-1]
 
 
-class Mirror(Primitive):
+class ArrayPrimitive(Primitive):
+    """A primitive drawn as one array of its slots, body on the rail."""
+
+    def layout(self):
+        array = MosArray(self.name, self.kind, self.w, self.l, self.slots(),
+                         rail(self.kind), self.guard)
+        return array.draw(self.ports())
+
+
+class Mirror(ArrayPrimitive):
     """Reference and outputs of integer ratio interleaved in one row."""
 
     def __init__(self, name, kind, w, l, ratios=(1,), fingers=2, guard=True):
@@ -85,13 +94,8 @@ class Mirror(Primitive):
         row.append(Slot(None))
         return [row]
 
-    def layout(self):
-        array = MosArray(self.name, self.kind, self.w, self.l, self.slots(),
-                         rail(self.kind), self.guard)
-        return array.draw(self.ports())
 
-
-class Pair(Primitive):
+class Pair(ArrayPrimitive):
     """Two-row common-centroid pair, ABBA over BAAB, with a shared source."""
 
     def __init__(self, name, kind, w, l, units=2, guard=True):
@@ -135,13 +139,8 @@ class Pair(Primitive):
             rows.append(row)
         return rows
 
-    def layout(self):
-        array = MosArray(self.name, self.kind, self.w, self.l, self.slots(),
-                         rail(self.kind), self.guard)
-        return array.draw(self.ports())
 
-
-class Row(Primitive):
+class Row(ArrayPrimitive):
     """Devices of one finger size interleaved in one row, each with its own
     gate, source and drain, bodies on the rail.
 
@@ -205,8 +204,3 @@ class Row(Primitive):
             row.append(Slot(name, g=gate, s=source, d=drain))
         row.append(Slot(None))
         return [row]
-
-    def layout(self):
-        array = MosArray(self.name, self.kind, self.w, self.l, self.slots(),
-                         rail(self.kind), self.guard)
-        return array.draw(self.ports())

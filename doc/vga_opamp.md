@@ -39,14 +39,14 @@ The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times it
 | n | `Row`, n | MN2 diode on vbn, MN1 on vbp, MN3 on ib, MS3 on su, and MS4 (gate su, drain vbp) | 4 / 4 | 2 + 2 + 2 + 2 + 1 |
 | r | `ResistorString`, 3 segments | R from r to vdd, about 18 kOhm | 0.35 / 5.5 each | 3 and 2 dummies |
 
-## 3. Sizing by hand
+## 3. Hand calculation
 
 The design started from the plan's targets (cistern-cells architecture, section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C), which is the run of tests/test_blocks.py. The extracted figures follow in section 7.
 
 - gm1. GB = 5 MHz with C_c = 4 pF needs gm1 = 2 pi x 5 MHz x 4.08 pF = 128 uS. The pfet pair runs in moderate inversion (gm/Id about 17 at 0.7 uA a finger), so it needs about 7.5 uA a side. The tail takes 6 reference currents, and the operating point gives gm1 = 152.8 uS at 8.8 uA a side.
 - GB. gm1 / (2 pi C_c) = 152.8 uS / (2 pi x 4.08 pF) = 5.96 MHz, where C_c is four units of camimc w l + cpmimc 2 (w + l) at 22.4 um. The bench reads 5.78 MHz on the same schematic (3% lower) and 5.78 MHz on the extracted netlist.
 - Second pole. The output node carries the 22 pF load, the feedback network (1 pF in series with 15 pF, 0.94 pF) and M7's and M6's drains, about 23.2 pF. With gm6 = 648 uS at 56 uA, p2 = gm6 / (2 pi x 23.2 pF) = 4.4 MHz. The loop crossover is beta GB = 5.96 MHz / 16 = 373 kHz, so p2 lies 12 times above it.
-- Miller zero. R_z is two 2.3 um segments, about 5.0 kOhm, against 1 / gm6 = 1.54 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 11 MHz. The phase margin by hand is 90 - atan(373 / 4400) + atan(373 / 11000) = 87 degrees, and the extracted bench reads 85.2 degrees at tt.
+- Miller zero. R_z is two 2.3 um segments, about 5.0 kOhm, against 1 / gm6 = 1.54 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 11 MHz. The phase margin from these poles and the zero is 90 - atan(373 / 4400) + atan(373 / 11000) = 87 degrees, and the extracted bench reads 85.2 degrees at tt.
 - Slew. The second stage's source M7 carries 18 reference currents, 59.3 uA at tt and 42.4 uA at slow_cold on the extracted bench, over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (second review, case 3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), which sets the ratio of 18.
 - Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). The pair's Vsg is 1.264 V, so the tail's source-drain voltage is 3.0 - 1.5 - 1.264 = 0.236 V against a Vdsat of 0.191 V, 45 mV of margin (the extracted bench reads 0.252 V). The output can fall to M6's Vdsat of 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with 0.36 V to spare at the bottom and 0.26 V at the top.
 - Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). Vsg falls to 1.062 V and the tail's Vdsat rises to 0.342 V, leaving 0.438 V against 0.342 V (the extracted bench reads 0.461 V). M7's Vdsat is 0.342 V and M6's 0.178 V, so the output at 0.45 V to 2.55 V keeps 0.11 V at the top and 0.27 V at the bottom.
