@@ -105,7 +105,7 @@ class Opamp(Primitive):
         down_to(layout, bus_x, bus_y, "metal1")
 
         # vss to the dummy ring's corner unit and to the resistor's ring
-        dummy_x, dummy_y = cap._top_centre(0, 0)
+        dummy_x, dummy_y = cap.top_centre(0, 0)
         x = column_to(layout, stack, "vss", cy + dummy_y)
         wire4(layout, x, cx + dummy_x, cy + dummy_y)
         ring_x = rx + ring[0]

@@ -156,7 +156,7 @@ class CapArray(Primitive):
     # Drawing
     # -------------------------------------------------------------------------
 
-    def _top_centre(self, r, c):
+    def top_centre(self, r, c):
         x, y = self.corner(r, c)
         x0, y0, x1, y1 = self.mim.top
         return tech.snap(x + (x0 + x1) / 2), tech.snap(y + (y0 + y1) / 2)
@@ -200,13 +200,13 @@ class CapArray(Primitive):
         bus_y = self.top_bus_y()
         half_bus = tech.CAP_BUS_WIDTH / 2
         for c in range(1, cols - 1):
-            x, _ = self._top_centre(0, c)
+            x, _ = self.top_centre(0, c)
             for r in range(1, rows - 1):
                 y0 = self.corner(r, c)[1] + mim.top[3] - 0.1
                 y1 = (self.corner(r + 1, c)[1] + mim.top[1] + 0.1 if r < rows - 2
                       else bus_y + half_bus)
                 layout.paint("metal4", (x - strap, y0, x + strap, y1))
-        east = self._top_centre(0, cols - 2)[0] + strap
+        east = self.top_centre(0, cols - 2)[0] + strap
         layout.paint("metal4", (west, bus_y - half_bus, east, bus_y + half_bus))
 
         # dummies: top plate to its own bottom plate, then joined round the
@@ -217,14 +217,14 @@ class CapArray(Primitive):
         ring += [(r, 0) for r in range(rows - 2, 0, -1)]
         for r, c in ring:
             x, y = self.corner(r, c)
-            cx, cy = self._top_centre(r, c)
+            cx, cy = self.top_centre(r, c)
             layout.paint("metal4", (cx - strap, cy - strap, x + mim.bottom_metal[2], cy + strap))
         gap = {(rows - 1, 0), (rows - 2, 0)}
         for (r0, c0), (r1, c1) in zip(ring, ring[1:] + ring[:1]):
             if {(r0, c0), (r1, c1)} == gap:
                 continue
-            ax, ay = self._top_centre(r0, c0)
-            bx, by = self._top_centre(r1, c1)
+            ax, ay = self.top_centre(r0, c0)
+            bx, by = self.top_centre(r1, c1)
             layout.paint("metal4", (min(ax, bx) - strap, min(ay, by) - strap,
                                     max(ax, bx) + strap, max(ay, by) + strap))
 
@@ -270,7 +270,7 @@ class CapArray(Primitive):
         for g, net in enumerate(self.bottoms):
             by = self.bus_y(g)
             layout.label(net, "metal1", (west, by - half, west + 0.5, by + half))
-        ax, ay = self._top_centre(0, 0)
-        bx, _ = self._top_centre(0, 1)
+        ax, ay = self.top_centre(0, 0)
+        bx, _ = self.top_centre(0, 1)
         mid = tech.snap((ax + bx) / 2)
         layout.label("vss", "metal4", (mid - 0.25, ay - strap, mid + 0.25, ay + strap))
