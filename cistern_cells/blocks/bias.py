@@ -7,7 +7,7 @@ from ..primitives.array import Stack
 from ..primitives.base import Port, Primitive, check_count
 from ..primitives.mos import Row
 from ..primitives.resistor import ResistorString
-from .parts import Part, column_to, down_to, wire4
+from .parts import Part, column_to, down_to, string_ring_to, wire4
 
 GAP = 3.0                  # column east edge to the resistor's ring
 
@@ -86,9 +86,5 @@ class Bias(Primitive):
             down_to(layout, rx + tap_x, y, "metal2")
 
         # vss to the ring's west side
-        ring_x = rx + ring[0]
-        ring_y = tech.snap(ry + (ring[1] + ring[3]) / 2)
-        x = column_to(layout, stack, "vss", ring_y)
-        wire4(layout, x, ring_x, ring_y)
-        down_to(layout, ring_x, ring_y, "metal1")
+        string_ring_to(layout, stack, string, (rx, ry))
         return layout

@@ -8,7 +8,7 @@ from ..primitives.base import Port, Primitive, check_count
 from ..primitives.capacitor import CapArray
 from ..primitives.mos import Mirror, Pair, Row
 from ..primitives.resistor import ResistorString
-from .parts import Part, column_to, down_to, wire4
+from .parts import Part, column_to, down_to, string_ring_to, wire4
 
 GAP = 3.0                  # column east edge to the resistor's ring, ring to capacitor
 
@@ -108,9 +108,5 @@ class Opamp(Primitive):
         dummy_x, dummy_y = cap.top_centre(0, 0)
         x = column_to(layout, stack, "vss", cy + dummy_y)
         wire4(layout, x, cx + dummy_x, cy + dummy_y)
-        ring_x = rx + ring[0]
-        ring_y = tech.snap(ry + (ring[1] + ring[3]) / 2)
-        x = column_to(layout, stack, "vss", ring_y)
-        wire4(layout, x, ring_x, ring_y)
-        down_to(layout, ring_x, ring_y, "metal1")
+        string_ring_to(layout, stack, string, (rx, ry))
         return layout

@@ -81,3 +81,13 @@ def column_to(layout, stack, net, y):
     layout.paint("metal3", (x - half, min(low, y) - pad, x + half, max(high, y) + pad))
     via3(layout, x, y)
     return x
+
+
+def string_ring_to(layout, stack, string, origin, net="vss"):
+    """Wires a resistor string's ring, at its west side's middle, to net's column."""
+    ring = string.ring()
+    x = origin[0] + ring[0]
+    y = tech.snap(origin[1] + (ring[1] + ring[3]) / 2)
+    column = column_to(layout, stack, net, y)
+    wire4(layout, column, x, y)
+    down_to(layout, x, y, "metal1")

@@ -2,7 +2,6 @@
 # switch.py                Binary-weighted switch bank and pseudo-resistor
 # =============================================================================
 
-from .. import tech
 from .array import MosArray, Slot, Stack
 from .base import Device, Port, Primitive, check_count, check_size
 
