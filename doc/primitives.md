@@ -447,7 +447,7 @@ The fault missing_guard_ring in signoff/vga.toml applies tests/faults/missing_gu
 
 ## 11. Build
 
-`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell, prints its wall time, and writes the generated testbenches build/benches/mirror.sp, capacitor.sp, switch.sp, pseudo.sp and string.sp. In a run of .ci/run on a clean clone under `taskset -c 0,1` (2 cores, 2026-12-24), each of the 51 cells (49 primitives, vga_opamp and vga_bias) took 0.3 to 2.4 s to build and all of them 51 s. The whole of .ci/run, tests and the three sign-off runs included, took 5 min 41 s.
+`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell, prints its wall time, and writes the generated testbenches build/benches/mirror.sp, capacitor.sp, switch.sp, pseudo.sp and string.sp. In a run of .ci/run on a clean clone under `taskset -c 0,1` (2 cores, 2026-12-24), each of the 51 cells (49 primitives, vga_opamp and vga_bias) took 0.5 to 2.2 s to build and all of them 43 s. The whole of .ci/run, tests, the guard-ring check and the three sign-off runs included, took 5 min 50 s.
 
 ## 12. Open items
 
