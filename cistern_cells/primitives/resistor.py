@@ -118,19 +118,17 @@ class ResistorString(Primitive):
             layout.paint("metal1", (left[0], left[1], right[2], left[3]))
 
         # taps on met2 out over the ring
-        outer = tech.RING_TAP / 2
         half = STUB_WIDTH / 2
         for k, name in enumerate(self.taps()):
             x, end = self.tap_place(k)
             x0, y0, x1, y1 = self.pad(1, end)
             y = tech.snap((y0 + y1) / 2)
             via1(layout, x, y)
+            _, far = self.stub_end(k)
             if end == "top":
-                far = ring[3] + outer + STUB_REACH
                 layout.paint("metal2", (x - half, y - half, x + half, far))
                 label = (x - LABEL / 2, far - LABEL, x + LABEL / 2, far)
             else:
-                far = ring[1] - outer - STUB_REACH
                 layout.paint("metal2", (x - half, far, x + half, y + half))
                 label = (x - LABEL / 2, far, x + LABEL / 2, far + LABEL)
             if labels:
