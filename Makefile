@@ -6,10 +6,11 @@ PYTHON  ?= python3
 BUILD   ?= build
 CONFIGS := primitives vga comparator
 CELLS    = $(shell $(PYTHON) -m cistern_cells.cli list)
+EXAMPLE := doc/example
 
-.PHONY: all install build views guard signoff test clean
+.PHONY: all install build views example guard signoff test clean
 
-all: install build guard signoff
+all: install build example guard signoff
 
 install:
 	$(PYTHON) -m pip install --quiet '.[test]'
@@ -25,6 +26,15 @@ build:
 views: build
 	cp $(BUILD)/xschem/*.sch $(BUILD)/xschem/*.sym xschem/
 	cp $(BUILD)/benches/*.sp benches/
+
+# -----------------------------------------------------------------------------
+# The README's example of a designer's own cells
+# -----------------------------------------------------------------------------
+
+# my_cells.toml reads the views from build/example
+example:
+	$(PYTHON) -m cistern_cells.cli build --from $(EXAMPLE)/my_cells.py --out build/example
+	signoff run $(EXAMPLE)/my_cells.toml
 
 # -----------------------------------------------------------------------------
 # Guard rings of every cell drawn with closed rings

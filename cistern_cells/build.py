@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from . import magic, netlist, tech, xschem
+from .primitives.base import check_name
 
 
 class BuildError(RuntimeError):
@@ -23,17 +24,27 @@ def preflight(kit=tech.KIT):
             raise BuildError(f"{tool} is not on PATH")
 
 
+def inside(out, path):
+    """path itself, once it is known to resolve within out."""
+    if not path.resolve().is_relative_to(out.resolve()):
+        raise BuildError(f"{path} lies outside the build folder {out}")
+    return path
+
+
 def build(cell, out="build", kit=tech.KIT):
+    check_name(getattr(cell, "name", None))
     preflight(kit)
     out = Path(out)
     start = time.monotonic()
     script = cell.layout()
 
     # layout
-    tcl = out / "tcl" / f"{cell.name}.tcl"
+    tcl = inside(out, out / "tcl" / f"{cell.name}.tcl")
+    mag_dir = inside(out, out / "mag" / cell.name)
+    gds = inside(out, out / "gds" / f"{cell.name}.gds")
+    xschem_dir = inside(out, out / "xschem")
+    netlist_dir = inside(out, out / "netlist")
     tcl.parent.mkdir(parents=True, exist_ok=True)
-    mag_dir = out / "mag" / cell.name
-    gds = out / "gds" / f"{cell.name}.gds"
     # Magic's load would read an earlier build's cell and draw over it
     if mag_dir.exists():
         shutil.rmtree(mag_dir)
@@ -43,8 +54,8 @@ def build(cell, out="build", kit=tech.KIT):
     magic.draw(tcl, mag_dir, gds, kit)
 
     # schematic and netlist
-    views = xschem.write_views(cell, out / "xschem")
+    views = xschem.write_views(cell, xschem_dir)
     sch = next(path for path in views if str(path).endswith(".sch"))
-    netlist.netlist(sch, out / "netlist", ports=cell.port_names())
+    netlist.netlist(sch, netlist_dir, ports=cell.port_names())
 
     return time.monotonic() - start

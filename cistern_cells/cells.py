@@ -2,7 +2,11 @@
 # cells.py                 Named cells that the project builds and signs off
 # =============================================================================
 
+import importlib.util
+from pathlib import Path
+
 from .primitives.capacitor import CapArray
+from .primitives.base import Primitive
 from .primitives.guard import GuardRing
 from .blocks.bias import Bias
 from .blocks.opamp import Opamp
@@ -153,7 +157,33 @@ def guarded(cell):
     return getattr(cell, "guard", True)
 
 
-def lookup(name):
-    if name not in CELLS:
-        raise KeyError(f"unknown cell {name}: known cells are {', '.join(sorted(CELLS))}")
-    return CELLS[name]
+def lookup(name, known=None):
+    known = CELLS if known is None else known
+    if name not in known:
+        raise KeyError(f"unknown cell {name}: known cells are {', '.join(sorted(known))}")
+    return known[name]
+
+
+# -----------------------------------------------------------------------------
+# A designer's own cells
+# -----------------------------------------------------------------------------
+
+def load(path):
+    """The cells listed in CELLS by a Python file, by name."""
+    path = Path(path)
+    if path.suffix != ".py" or not path.is_file():
+        raise ValueError(f"no Python file of cells at {path}")
+    spec = importlib.util.spec_from_file_location(f"cistern_user_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    listed = getattr(module, "CELLS", None)
+    if not isinstance(listed, (list, tuple)) or not listed:
+        raise ValueError(f"{path} must define CELLS, a non-empty list of cells")
+    found = {}
+    for cell in listed:
+        if not isinstance(cell, Primitive):
+            raise ValueError(f"{path}: {cell!r} in CELLS is not a cistern-cells primitive or block")
+        if cell.name in found:
+            raise ValueError(f"{path}: cell {cell.name} is listed twice")
+        found[cell.name] = cell
+    return found

@@ -15,10 +15,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cistern-cells")
     commands = parser.add_subparsers(dest="command", required=True)
     make = commands.add_parser("build", help="build the views of one or more cells")
-    make.add_argument("cells", nargs="+", metavar="CELL")
+    make.add_argument("cells", nargs="*", metavar="CELL",
+                      help="cells to build; with --from, all of the file's by default")
+    make.add_argument("--from", dest="source", metavar="FILE.py",
+                      help="a Python file whose list CELLS holds the cells to build")
     make.add_argument("--out", default="build")
     make.add_argument("--kit", default=tech.KIT)
     names = commands.add_parser("list", help="print the names of the known cells")
+    names.add_argument("--from", dest="source", metavar="FILE.py",
+                       help="a Python file whose list CELLS holds the cells")
     names.add_argument("--guarded", action="store_true",
                        help="only the cells whose every MOS row has a closed ring")
     rings = commands.add_parser("check-guard", help="every MOS device in a closed tap ring")
@@ -30,8 +35,14 @@ def main(argv=None):
     decks.add_argument("--out", default="build/benches")
     args = parser.parse_args(argv)
 
+    try:
+        known = cells.load(args.source) if getattr(args, "source", None) else cells.CELLS
+    except Exception as error:
+        print(f"cistern-cells: {args.source}: {error}", file=sys.stderr)
+        return 1
+
     if args.command == "list":
-        for name, cell in cells.CELLS.items():
+        for name, cell in known.items():
             if not args.guarded or cells.guarded(cell):
                 print(name)
         return 0
@@ -50,8 +61,12 @@ def main(argv=None):
             print(f"wrote {path}")
         return 0
 
+    if not args.cells and not args.source:
+        print("cistern-cells: name the cells to build, or a file of cells with --from",
+              file=sys.stderr)
+        return 1
     try:
-        chosen = [cells.lookup(name) for name in args.cells]
+        chosen = [cells.lookup(name, known) for name in args.cells or known]
         build.preflight(args.kit)
         for cell in chosen:
             seconds = build.build(cell, args.out, args.kit)

@@ -2,9 +2,13 @@
 # base.py                  Devices, ports and the primitive base class
 # =============================================================================
 
+import re
 from dataclasses import dataclass
 
 from .. import tech
+
+# Magic, xschem and SPICE all take a letter, then letters, digits and underscores
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 @dataclass(frozen=True)
@@ -68,6 +72,13 @@ class Port:
     direction: str    # in, out or inout
 
 
+def check_name(name):
+    """A cell name that stays one path component in every tool."""
+    if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
+        raise ValueError(f"name {name!r} must be a letter followed by letters, digits "
+                         f"and underscores")
+
+
 def check_kind(kind):
     if kind not in tech.DEVICES:
         raise ValueError(f"device kind must be 'n' or 'p', not {kind!r}")
@@ -121,7 +132,16 @@ def check_count(name, value, least=1, most=None):
 class Primitive:
     """A cell drawn from one parameter set in three views."""
 
-    name = "primitive"
+    # Every constructor sets the name, so a bad one is refused there, before
+    # any file of the cell is written.
+    @property
+    def name(self):
+        return self._name
+
+    @name.setter
+    def name(self, value):
+        check_name(value)
+        self._name = value
 
     def ports(self):
         raise NotImplementedError

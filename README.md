@@ -32,12 +32,12 @@ The two commands below do all set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make all` | installs the package, builds every cell's views under build/, runs the guard-ring check on every cell drawn with closed rings, and runs `signoff run` on every configuration in signoff/ |
+| `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, and runs `signoff run` on every configuration in signoff/ |
 | `make test` | installs the package with pytest and runs the tests |
 
 ## Python API
 
-A primitive is built from its parameters, and out-of-range values raise `ValueError` before any file is written.
+A primitive is built from its parameters, and out-of-range values or a name that is not a plain identifier raise `ValueError` before any file is written. `build` writes only under its `out` folder.
 
 ```python
 from cistern_cells.primitives.mos import Mirror
@@ -47,6 +47,56 @@ mirror = Mirror("mirror_n_1to3", "n", w=2, l=1, ratios=(3,), fingers=8)
 print(mirror.port_names())        # ['ref', 'out1', 'vss']
 build(mirror, out="build")        # build/tcl, build/mag, build/gds, build/xschem, build/netlist
 ```
+
+## A designer's own cells
+
+A parameter set of one's own needs no change to the library. It is listed in a Python file as `CELLS`, built from the command line into a folder of its own, and signed off by a configuration of its own. The example below is committed as doc/example/my_cells.py, and `make all` builds it and signs it off, so this path is run on every CI run.
+
+```python
+from cistern_cells.primitives.capacitor import CapArray
+from cistern_cells.primitives.mos import Mirror, Pair
+from cistern_cells.primitives.resistor import ResistorString
+
+CELLS = [
+    Mirror("my_mirror_n_1to4", "n", w=3, l=2, ratios=(4,), fingers=10),
+    Pair("my_pair_p_x6", "p", w=5, l=1.5, units=6),
+    CapArray("my_cap_1_1_2", unit=10, weights=(1, 1, 2)),
+    ResistorString("my_string_4x8", segments=4, length=8),
+]
+```
+
+A cell name is a letter followed by letters, digits and underscores, because it becomes a file name in every view and a subcircuit name in SPICE. Any other name is refused with `ValueError` in the constructor.
+
+```sh
+cistern-cells list --from doc/example/my_cells.py
+cistern-cells build --from doc/example/my_cells.py --out build/example
+cistern-cells build --from doc/example/my_cells.py my_pair_p_x6 --out build/example
+signoff run doc/example/my_cells.toml
+```
+
+The sign-off configuration, doc/example/my_cells.toml, names the cells and where their views were built, the corners, and a bench with one row. Its first part is shown below. DRC, LVS and RC extraction need only this part, and the `spec` check needs at least one `[[spec]]` row measured by a bench (doc/example/mirror.sp measures the mirror's ratio). `signoff help spec` gives the form of corners, benches and rows.
+
+```toml
+kind = "analog"
+kit  = "sky130"
+
+[library]
+cells      = ["my_mirror_n_1to4", "my_pair_p_x6", "my_cap_1_1_2", "my_string_4x8"]
+layout     = "build/example/gds/{cell}.gds"
+schematic  = "build/example/netlist/{cell}.spice"
+parasitics = "rc"
+```
+
+A built cell opens in Magic from its own folder, where the kit's device cells were saved beside it, and in xschem with the kit's symbol library.
+
+```sh
+cd build/example/mag/my_mirror_n_1to4
+magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc my_mirror_n_1to4.mag
+cd -
+xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc build/example/xschem/my_mirror_n_1to4.sch
+```
+
+The GDS is build/example/gds/my_mirror_n_1to4.gds, and the netlist that LVS compares is build/example/netlist/my_mirror_n_1to4.spice.
 
 ## Command line
 
