@@ -152,32 +152,106 @@ def test_block_devices_are_kit_devices_only():
 # GB of the bench against gm1 / (2 pi Cc) at the operating point
 # -----------------------------------------------------------------------------
 
+def schematic_bench(folder, extra, noise=True, elements=()):
+    """benches/vga_opamp.sp on the schematic netlists at tt (sky130.lib.spice),
+    with extra elements and extra lines after its op, and every printed
+    figure by name."""
+    cells = []
+    for cell in (CELLS["vga_opamp"], CELLS["vga_bias"]):
+        _, schematic = xschem.write_views(cell, folder / "views")
+        cells.append(netlist.netlist(schematic, folder, cell.port_names()))
+    library = tech.kit_dir() / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    deck = (ROOT / "benches" / "vga_opamp.sp").read_text().splitlines()
+    if not noise:
+        at = deck.index("* input-referred noise of the loop at 10 kHz, as the VGA's at code 15")
+        del deck[at:deck.index(".endc")]
+    at = deck.index("op")
+    deck[at + 1:at + 1] = extra
+    deck[1:1] = [f".lib {library} tt"] + [f".include {path}" for path in cells] \
+        + [".param vdd=3.3"] + list(elements)
+    (folder / "opamp.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "opamp.sp"], cwd=folder, capture_output=True,
+                         text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return {name: float(value) for name, value
+            in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M)}
+
+
 def test_bench_gb_against_gm_over_cc(tmp_path, monkeypatch):
     monkeypatch.setenv("HOME", str(tmp_path))
     (tmp_path / ".xschem").mkdir()
-    cells = []
-    for cell in (CELLS["vga_opamp"], CELLS["vga_bias"]):
-        _, schematic = xschem.write_views(cell, tmp_path / "views")
-        cells.append(netlist.netlist(schematic, tmp_path, cell.port_names()))
-    library = tech.kit_dir() / "libs.tech" / "ngspice" / "sky130.lib.spice"
-    deck = (ROOT / "benches" / "vga_opamp.sp").read_text().splitlines()
-    deck[1:1] = [f".lib {library} tt"] + [f".include {path}" for path in cells] + [".param vdd=3.3"]
     gm = "@m.xa.xpair_mb.msky130_fd_pr__pfet_g5v0d10v5[gm]"
-    at = deck.index("op")
-    deck[at + 1:at + 1] = [f"let gm1_us = {gm} * 1e6", "print gm1_us"]
-    (tmp_path / "opamp.sp").write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", "opamp.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=600)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M))
-    gm1 = float(values["gm1_us"]) * 1e-6
+    values = schematic_bench(tmp_path, [f"let gm1_us = {gm} * 1e6", "print gm1_us"])
+    gm1 = values["gm1_us"] * 1e-6
     cc = CELLS["vga_opamp"].cc.primitive
     c_c = cc.weights[0] * cc.mim.capacitance * 1e-15
     by_hand = gm1 / (2 * math.pi * c_c) / 1e6
     print(f"gm1 = {gm1 * 1e6:.1f} uS, Cc = {c_c * 1e12:.3f} pF, gm1/(2 pi Cc) = {by_hand:.3f} MHz, "
-          f"bench GB = {float(values['gb_mhz']):.3f} MHz")
+          f"bench GB = {values['gb_mhz']:.3f} MHz")
     assert 100e-6 < gm1 < 250e-6
-    assert float(values["gb_mhz"]) == pytest.approx(by_hand, rel=0.2)
+    assert values["gb_mhz"] == pytest.approx(by_hand, rel=0.2)
+
+
+# -----------------------------------------------------------------------------
+# Phase margin from the poles and zeros at the operating point
+# -----------------------------------------------------------------------------
+
+# name in the deck, instance in vga_opamp, kind
+PROBED = [("m1", "pair_ma", "pfet"), ("m2", "pair_mb", "pfet"), ("m3", "load_m0", "nfet"),
+          ("m4", "load_m1", "nfet"), ("m6", "stage_m6", "nfet"), ("m7", "bias_m2", "pfet")]
+PROBED_VALUES = ["gm", "cgg", "capbd", "cgdo"]
+
+# R_z's two segments alone, fed 10 uA, body on ground
+RZ_LINES = ["Irz 0 rza 10u",
+            "Xrz1 rza rzb 0 sky130_fd_pr__res_high_po_0p35 L=2.3 mult=1 m=1",
+            "Xrz2 rzb 0 0 sky130_fd_pr__res_high_po_0p35 L=2.3 mult=1 m=1"]
+
+
+def test_hand_phase_margin_against_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path))
+    (tmp_path / ".xschem").mkdir()
+    extra = ["let rz = v(rza) / 10u", "print rz"]
+    for name, instance, kind in PROBED:
+        for value in PROBED_VALUES:
+            device = f"@m.xa.x{instance}.msky130_fd_pr__{kind}_g5v0d10v5[{value}]"
+            extra += [f"let {name}_{value} = {device}", f"print {name}_{value}"]
+    values = schematic_bench(tmp_path, extra, noise=False, elements=RZ_LINES)
+    op = {key: values[key] for key in values if re.fullmatch(r"m\d_\w+|rz", key)}
+    assert len(op) == 1 + len(PROBED) * len(PROBED_VALUES), sorted(op)
+
+    cc = CELLS["vga_opamp"].cc.primitive
+    c_c = cc.weights[0] * cc.mim.capacitance * 1e-15
+    c_in, c_f, c_load = 15e-12, 1e-12, 22e-12
+
+    # first stage output o1: M6's gate, M4's and M2's drains
+    c1 = op["m6_cgg"] + op["m4_capbd"] + op["m4_cgdo"] + op["m2_capbd"] + op["m2_cgdo"]
+    # out: load, feedback network, M6's and M7's drains
+    c2 = c_load + c_in * c_f / (c_in + c_f) + op["m6_capbd"] + op["m6_cgdo"] \
+        + op["m7_capbd"] + op["m7_cgdo"]
+    # x: both load gates, M3's and M1's drains
+    c_x = op["m3_cgg"] + op["m4_cgg"] + op["m3_capbd"] + op["m1_capbd"] + op["m1_cgdo"]
+
+    gb = op["m2_gm"] / (2 * math.pi * c_c)
+    crossover = gb / 16
+    p2 = op["m6_gm"] * c_c / (2 * math.pi * (c1 * c2 + c_c * (c1 + c2)))
+    zero = 1 / (2 * math.pi * c_c * (op["rz"] - 1 / op["m6_gm"]))
+    p3 = op["m3_gm"] / (2 * math.pi * c_x)
+
+    def lag(frequency):
+        return math.degrees(math.atan(crossover / frequency))
+
+    by_hand = 90 - lag(p2) + lag(zero) - lag(p3) + lag(2 * p3)
+    print(f"R_z = {op['rz'] / 1e3:.2f} kOhm, 1/gm6 = {1 / op['m6_gm'] / 1e3:.2f} kOhm, "
+          f"crossover {crossover / 1e3:.0f} kHz, p2 {p2 / 1e6:.2f} MHz (C1 {c1 * 1e15:.0f} fF, "
+          f"C2 {c2 * 1e12:.2f} pF), zero {zero / 1e6:.2f} MHz, doublet {p3 / 1e6:.2f} and "
+          f"{2 * p3 / 1e6:.2f} MHz (Cx {c_x * 1e15:.0f} fF, gm3 {op['m3_gm'] * 1e6:.1f} uS), "
+          f"phase margin {by_hand:.2f} deg by calculation, {values['pm_deg']:.2f} deg on the bench")
+
+    # left half-plane zero, doublet above the crossover
+    assert op["rz"] > 1 / op["m6_gm"]
+    assert p3 > crossover
+    # leaving out the doublet (2.6 deg) or turning the zero's sign (5.8 deg) breaks this
+    assert values["pm_deg"] == pytest.approx(by_hand, abs=1.5)
 
 
 # -----------------------------------------------------------------------------

@@ -41,12 +41,14 @@ The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times it
 
 ## 3. Hand calculation
 
-The design started from the plan's targets (cistern-cells architecture, section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C), which is the run of tests/test_blocks.py. The extracted figures follow in section 7.
+The design started from the plan's targets (cistern-cells architecture, section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C). They are printed by the two bench tests of tests/test_blocks.py, test_bench_gb_against_gm_over_cc and test_hand_phase_margin_against_the_bench (`python3 -m pytest -s tests/test_blocks.py -k bench`). The extracted figures follow in section 7.
 
 - gm1. GB = 5 MHz with C_c = 4 pF needs gm1 = 2 pi x 5 MHz x 4.08 pF = 128 uS. The pfet pair runs in moderate inversion (gm/Id about 17 at 0.7 uA a finger), so it needs about 7.5 uA a side. The tail takes 6 reference currents, and the operating point gives gm1 = 152.8 uS at 8.8 uA a side.
 - GB. gm1 / (2 pi C_c) = 152.8 uS / (2 pi x 4.08 pF) = 5.96 MHz, where C_c is four units of camimc w l + cpmimc 2 (w + l) at 22.4 um. The bench reads 5.78 MHz on the same schematic (3% lower) and 5.78 MHz on the extracted netlist.
-- Second pole. The output node carries the 22 pF load, the feedback network (1 pF in series with 15 pF, 0.94 pF) and M7's and M6's drains, about 23.2 pF. With gm6 = 648 uS at 56 uA, p2 = gm6 / (2 pi x 23.2 pF) = 4.4 MHz. The loop crossover is beta GB = 5.96 MHz / 16 = 373 kHz, so p2 lies 12 times above it.
-- Miller zero. R_z is two 2.3 um segments, about 5.0 kOhm, against 1 / gm6 = 1.54 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 11 MHz. The phase margin from these poles and the zero is 90 - atan(373 / 4400) + atan(373 / 11000) = 87 degrees, and the extracted bench reads 85.2 degrees at tt.
+- Second pole. The output node carries the 22 pF load, the feedback network (1 pF in series with 15 pF, 0.94 pF) and M7's and M6's drains, C2 = 23.00 pF. The first stage's output o1 carries M6's gate and the drains of M4 and M2, C1 = 209 fF. With gm6 = 648 uS at 56 uA, p2 = gm6 C_c / (2 pi (C1 C2 + C_c (C1 + C2))) = 4.23 MHz. The loop crossover is beta GB = 5.96 MHz / 16 = 372 kHz, so p2 lies 11 times above it.
+- Miller zero. R_z is two res_high_po_0p35 segments of 2.3 um. The kit's model gives 6.83 kOhm at tt in this run, against 1 / gm6 = 1.54 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 7.37 MHz. With the combined models that signoff simulates, R_z is 6.50 kOhm at tt, 7.00 kOhm at slow_cold, 7.50 kOhm at slow_hot and 6.03 kOhm at fast_hot. Those four values come from ngspice on the two segments alone, fed 10 uA, under the model and corner lines that signoff writes at the head of each corner's deck.
+- Load mirror. The diode M3 (gm3 = 30.2 uS) drives node x, which carries both load gates and the drains of M3 and M1, C_x = 1179 fF. The mirror's path therefore adds a pole at gm3 / (2 pi C_x) = 4.07 MHz and a zero at twice that, 8.15 MHz.
+- Phase margin. At the 372 kHz crossover, p2 takes 5.04 degrees, the zero gives back 2.89, and the doublet takes 5.22 and gives back 2.62. The margin is 90 - 5.04 + 2.89 - 5.22 + 2.62 = 85.25 degrees. The bench reads 85.50 degrees on the same schematic run and 85.2 degrees on the extracted netlists (section 7). Without the doublet the sum would be 87.9 degrees.
 - Slew. The second stage's source M7 carries 18 reference currents, 59.3 uA at tt and 42.4 uA at slow_cold on the extracted bench, over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (second review, case 3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), which sets the ratio of 18.
 - Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). The pair's Vsg is 1.264 V, so the tail's source-drain voltage is 3.0 - 1.5 - 1.264 = 0.236 V against a Vdsat of 0.191 V, 45 mV of margin (the extracted bench reads 0.252 V). The output can fall to M6's Vdsat of 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with 0.36 V to spare at the bottom and 0.26 V at the top.
 - Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). Vsg falls to 1.062 V and the tail's Vdsat rises to 0.342 V, leaving 0.438 V against 0.342 V (the extracted bench reads 0.461 V). M7's Vdsat is 0.342 V and M6's 0.178 V, so the output at 0.45 V to 2.55 V keeps 0.11 V at the top and 0.27 V at the bottom.
@@ -131,6 +133,7 @@ GB still moves by 1.75 to 1 across the corners. R and C_c move with their corner
 
 ## 8. Checks against a second calculation
 
+- Phase margin: tests/test_blocks.py reads gm, cgg, capbd and cgdo of M1 to M7 and the resistance of R_z's two segments at the bench's operating point, and sums the terms of section 3 (p2, the Miller zero and the load mirror's doublet at GB / 16). It holds the sum, 85.25 degrees, within 1.5 degrees of the bench's 85.50. Leaving out the doublet (2.6 degrees) or turning the zero into a right half-plane one (5.8 degrees) would break it.
 - GB: tests/test_blocks.py builds the schematic netlists, runs benches/vga_opamp.sp on them at tt and reads gm of the pair's side B at the operating point. gm1 / (2 pi C_c) is 5.96 MHz (gm1 = 152.8 uS, C_c = 4.082 pF) and the bench's GB 5.78 MHz. The test holds them within 20%, which a factor of 2 or a wrong C_c would break.
 - Start-up: at schematic level (kit sky130.lib.spice, outside CI), with MS4 taken out of the bias, the reference current after a 1 ms ramp at slow_cold stayed at 25 pA against 2.6 uA, and at tt it was still at 26 pA halfway up the ramp and started later through leakage. With MS4 it was within 1e-4% at tt, slow_cold and fast_hot. The bench's reference is a twin's operating point, so a stuck bias reads 100%.
 
