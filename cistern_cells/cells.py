@@ -2,7 +2,7 @@
 # cells.py                 Named cells that the project builds and signs off
 # =============================================================================
 
-import importlib.util
+import types
 from pathlib import Path
 
 from .primitives.capacitor import CapArray
@@ -173,9 +173,10 @@ def load(path):
     path = Path(path)
     if path.suffix != ".py" or not path.is_file():
         raise ValueError(f"no Python file of cells at {path}")
-    spec = importlib.util.spec_from_file_location(f"cistern_user_{path.stem}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    # compiled here rather than imported, so no __pycache__ lands beside it
+    module = types.ModuleType(f"cistern_user_{path.stem}")
+    module.__file__ = str(path)
+    exec(compile(path.read_text(), str(path), "exec"), module.__dict__)
     listed = getattr(module, "CELLS", None)
     if not isinstance(listed, (list, tuple)) or not listed:
         raise ValueError(f"{path} must define CELLS, a non-empty list of cells")

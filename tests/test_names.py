@@ -160,6 +160,7 @@ def test_cli_builds_the_cells_of_a_file(sandbox, capsys):
     assert capsys.readouterr().out.split() == ["own_mirror"]
     assert cli.main(["build", "--from", str(source), "--out", str(out)]) == 0
     assert (out / "gds" / "own_mirror.gds").is_file()
+    assert not (out.parent / "__pycache__").exists()
     assert cli.main(["build", "--from", str(source), "--out", str(out), "mirror_n_1to1"]) == 1
     assert "unknown cell mirror_n_1to1" in capsys.readouterr().err
 
