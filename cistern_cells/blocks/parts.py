@@ -42,13 +42,28 @@ class Part:
             devices.append(replace(device, name=f"{self.prefix}_{device.name}", **fields))
         return devices
 
+    def _rows(self, rows):
+        return [[Slot(slot.device, g=self.net(slot.g), s=self.net(slot.s), d=self.net(slot.d))
+                 for slot in row] for row in rows]
+
     def array(self, cell):
         """The part's MOS rows as one array of the block's cell."""
         primitive = self.primitive
-        rows = [[Slot(slot.device, g=self.net(slot.g), s=self.net(slot.s), d=self.net(slot.d))
-                 for slot in row] for row in primitive.slots()]
-        return MosArray(cell, primitive.kind, primitive.w, primitive.l, rows,
-                        self.net(rail(primitive.kind)), primitive.guard)
+        return MosArray(cell, primitive.kind, primitive.w, primitive.l,
+                        self._rows(primitive.slots()), self.net(rail(primitive.kind)),
+                        primitive.guard)
+
+    def arrays(self, cell):
+        """Every MOS array of the part, for primitives drawn as several."""
+        if hasattr(self.primitive, "slots"):
+            return [self.array(cell)]
+        arrays = []
+        for array in self.primitive.arrays():
+            renamed = MosArray(cell, array.kind, array.finger.w, array.finger.l,
+                               self._rows(array.rows), self.net(array.body), array.guard)
+            renamed.west |= {self.net(net) for net in array.west}
+            arrays.append(renamed)
+        return arrays
 
 
 # -----------------------------------------------------------------------------

@@ -180,8 +180,11 @@ class CapArray(Primitive):
         self.label(layout)
         return layout
 
-    def draw(self, layout):
-        """Units, plates and buses into layout, at its origin, with no label."""
+    def draw(self, layout, prefix="c"):
+        """Units, plates and buses into layout, at its origin, with no label.
+
+        Units are named prefix<row>_<column>, so that two arrays in one cell
+        need two prefixes."""
         grid = self.placement()
         rows, cols = len(grid), len(grid[0])
         mim = self.mim
@@ -191,7 +194,7 @@ class CapArray(Primitive):
         # units
         for r in range(rows):
             for c in range(cols):
-                layout.gencell(f"c{r}_{c}", tech.MIM,
+                layout.gencell(f"{prefix}{r}_{c}", tech.MIM,
                                f"w {microns(self.unit)} l {microns(self.unit)} nx 1 ny 1",
                                self.corner(r, c))
 
