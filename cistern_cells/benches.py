@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+from .blocks.input_array import InputArray
 from .primitives.capacitor import CapArray
 from .primitives.mos import Mirror, rail
 from .primitives.resistor import ResistorString
@@ -283,6 +284,44 @@ def string_deck(strings):
     return "\n".join(lines) + "\n"
 
 
+def array_gain_deck(array):
+    """The VGA input array's gain at 10 kHz at every code, sum held at vp as
+    an amplifier of infinite gain holds it."""
+    bits = range(array.bits)
+    lines = [
+        f"* vga_array_gain.sp  gain of {array.name} at 10 kHz at every code",
+        GENERATED,
+        *section("One array, sum and out held at vp"),
+        "* With in driven, the current into Vs is the input groups' admittance to",
+        "* sum; with out driven, the feedback admittance. Their ratio is the gain",
+        "* around an amplifier of infinite gain, so the error is the array's own:",
+        "* unit ratios, parasitics across C_f and the switches' R_on. One array",
+        "* keeps one sample's mismatch through every code.",
+        "Vdd vdd 0 {vdd}",
+        "Vhi hi 0 {vdd}",
+        "Vin in 0 dc 0 ac 1",
+        "Vout out 0 dc {vdd / 2} ac 0",
+        "Vs s 0 {vdd / 2}",
+        *[f"Vg{bit} g{bit} 0 0" for bit in bits],
+        f"X1 in {' '.join(f'g{bit}' for bit in bits)} 0 s out vdd 0 {array.name}",
+        "",
+        ".control",
+        "op",
+        "let vhi = v(hi)",
+        'set high = "$&vhi"',
+    ]
+    for code in range(1, 2 ** array.bits):
+        lines += [f"alter @Vg{bit}[dc] = " + ("$high" if code >> bit & 1 else "0")
+                  for bit in bits]
+        lines += ["alter @Vin[acmag] = 1", "alter @Vout[acmag] = 0", "ac lin 1 10e3 10e3",
+                  "set first = $curplot", "let yin = i(Vs)",
+                  "alter @Vin[acmag] = 0", "alter @Vout[acmag] = 1", "ac lin 1 10e3 10e3",
+                  f"let err = abs(db({{$first}}.yin / i(Vs)) - db({code}))",
+                  f'echo "code {code}"', 'echo "gain_err_db = $&err"']
+    lines += [".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def write_benches(cells, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -294,6 +333,9 @@ def write_benches(cells, folder):
         "pseudo.sp": pseudo_deck([cell for cell in cells if isinstance(cell, PseudoResistor)]),
         "string.sp": string_deck([cell for cell in cells if isinstance(cell, ResistorString)]),
     }
+    for cell in cells:
+        if isinstance(cell, InputArray):
+            decks["vga_array_gain.sp"] = array_gain_deck(cell)
     paths = []
     for name, text in decks.items():
         path = folder / name

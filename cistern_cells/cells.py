@@ -9,6 +9,7 @@ from .primitives.capacitor import CapArray
 from .primitives.base import Primitive
 from .primitives.guard import GuardRing
 from .blocks.bias import Bias
+from .blocks.input_array import InputArray
 from .blocks.opamp import Opamp
 from .primitives.mos import Mirror, Pair, Row
 from .primitives.resistor import ResistorString
@@ -143,6 +144,7 @@ RINGS = [
 VGA = [
     Opamp("vga_opamp"),
     Bias("vga_bias"),
+    InputArray("vga_array"),
 ]
 
 PRIMITIVE_CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + SWITCHES

@@ -16,8 +16,8 @@ project that covers it. The status shows whether that test or run exists yet.
 ===============================
 
 The findings are listed below, in the order of the design review of the VGA
-plan. At this stage the primitives, the netlist step, the op-amp and its
-bias are built, but not the VGA. R6 is covered; R1, R2 and R4 are covered as
+plan. At this stage the primitives, the netlist step, the op-amp, its bias
+and the input array are built, but not the rest of the VGA. R6 is covered; R1, R2 and R4 are covered as
 far as the pseudo-resistor primitive goes, and R7, R8, R10 and R11 as far as
 the op-amp goes. Every other row names the test or run that will cover it
 once its part exists.
@@ -55,8 +55,10 @@ once its part exists.
      - tran bench, startup row, and an overload case (code 15, 150 mV
        input followed by 10 mV) in the crossing study
      - part covered: the reset switch exists in the pseudo-resistor
-       primitive (see R1). The feedback element, the startup row and the
-       overload case wait for the VGA (listed in signoff/pending).
+       primitive (see R1), and vga_array's feedback element discharges C_f
+       from 1 V to 10 mV in at most 27.7 us (row array_discharge). The
+       startup row and the overload case wait for the VGA (listed in
+       signoff/pending).
    * - R3
      - A bypass capacitor on a `vcm` pin leaks (about 5 GOhm for a 100 nF
        X7R part), and the whole leakage flows through the reference
@@ -80,8 +82,12 @@ once its part exists.
      - part covered: the pseudo-resistor's well is a port of its own,
        strapped by its n+ ring, and LVS in ``signoff run
        signoff/primitives.toml`` holds it apart on all three signed-off
-       elements. The op bench waits for the VGA (listed in
-       signoff/pending).
+       elements. In vga_array every feedback stage's well is tied to its
+       node towards `out` and none to vdd, held by
+       tests/test_input_array.py (test_each_feedback_stage_has_its_own_well_towards_out,
+       test_no_junction_on_sum_faces_a_rail) and by LVS of vga_array in
+       ``signoff run signoff/vga.toml``. The op bench waits for the VGA
+       (listed in signoff/pending).
    * - R5
      - The floating-terminal fault changes the layout, after which only
        nets labelled in the top cell can be probed. A deck that reads
@@ -194,13 +200,20 @@ applies when the part is built. The cases are listed below.
      - well junction of the feedback pseudo-resistor conducts on normal
        output swings
      - pseudo-resistor string of the VGA's feedback element
-     - the two-device primitive is built; the VGA's element of four or
-       more devices and its swing run are not built yet (listed in
-       signoff/pending)
+     - part covered: vga_array's element is four stages, each in its
+       own well (tests/test_input_array.py), with grading capacitors that
+       bring the worst stage's share of a 10 kHz swing from 90% to 25.7
+       to 28.7% (benches/vga_array.sp, share_max_pct); the swing run is
+       not built yet (listed in signoff/pending)
    * - 2.2
      - release of `rst` with a signal present stores an output offset
      - VGA array and reset sequencing
-     - not built yet (listed in signoff/pending)
+     - part covered: vga_array grounds every group while `rst` is high
+       (rows array_plate_reset and array_plate_control, and the fault
+       array_no_rst_gating, in signoff/vga.toml;
+       tests/test_input_array.py,
+       test_every_group_switch_is_gated_through_the_override); the startup
+       run with a signal is not built yet (listed in signoff/pending)
    * - 2.3
      - output sink cannot slew a full-scale signal at the top of the
        passband
@@ -320,6 +333,14 @@ segments of 0.51 to 20 um and start-up pfets of l 0.5 to 20 um. The second
 C_c to 16 units of 2 to 30 um and the resistor segments to 50 um. All 24
 sets passed DRC, LVS and extraction.
 
+The input array generator (InputArray, cistern_cells/blocks/input_array.py)
+had one draw of 6 sets outside the project on 2026-12-24 (seed 20261228),
+built with ``cistern-cells build --from`` and judged with ``signoff run
+--only drc,lvs,pex``. It drew units of 2 to 30 um, switches of 0.42 to 6 um
+by 0.5 to 3 um, logic devices of 0.42 to 4 um by 0.5 to 2 um, feedback
+devices of 0.42 to 3 um by 0.5 to 20 um and grading units of 2 to 10 um. All
+6 sets passed DRC, LVS and extraction.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 30 30
@@ -387,3 +408,109 @@ listed below.
      - the corner crossings that CI does not run (the plan, section 7
        Specification and corners)
      - not built yet; it needs the VGA
+
+
+5. Cases from the op-amp review and the work-item review
+========================================================
+
+The later reviews of the plan added the cases below (cistern-cells design
+review, sections "Review of the op-amp in the planned loop" and "Review of the
+VGA work items"). Each is given with the fix taken into the design and the
+test or run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 9 22 23 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - S4
+     - With `rst` high a low-resistance switch across C_f makes the
+       feedback factor about 1. With an ideal short the phase margin is 31
+       degrees at fast_hot, and with a 1/0.5 nfet (7 to 14 kOhm) about 0
+       degrees. 1 MOhm gives 59 to 65 degrees.
+     - serious
+     - The feedback reset element is 1 MOhm or more at every corner.
+     - row array_reset_r in signoff/vga.toml (at least 1 MOhm, worst 2.55
+       MOhm at fast_hot) and array_discharge (C_f discharged within
+       100 us, worst 27.7 us at slow_hot); the reset margin of the loop
+       and the reset ripple wait for the loop bench and the tran bench
+     - part covered (the loop rows are listed in signoff/pending)
+   * - S5
+     - Op-amp and bias take 129.8 uA of the 150 uA row at fast_hot, so a
+       100 kOhm divider would fail the row.
+     - moderate
+     - vga_vcm and the switch drive get 10 uA at fast_hot.
+     - vcm bench and the VGA's op bench
+     - not built yet (listed in signoff/pending)
+   * - S6
+     - With 0.5 pF on `sum` the loop reads 18.45 nV/rtHz at tt and up to
+       21.46 nV/rtHz at slow_hot at code 15, so the noise stretch row
+       misses once the switches are added.
+     - minor
+     - The summing-node parasitic is kept as small as the layout allows,
+       and the miss is printed.
+     - row array_sum_cap (41 to 42 fF at `sum` beyond the units, 0.22 to
+       0.28% of the sixteen units); the noise bench waits for the VGA
+     - part covered (the noise bench is listed in signoff/pending)
+   * - T1
+     - Junctions to VSS on `sum` or `vp` (an nfet reset switch, a well
+       tied to its own source at `sum`) let ngspice's gmin set the DC
+       point: `vp` at 0.68 to 0.86 V against taps of 1.35 to 1.62 V, and
+       `out` at the rail at slow_cold.
+     - serious
+     - The reset elements are pfets in the wells of the stages they
+       short, the wells tied away from `sum`, gates on the inverse of
+       `rst`.
+     - tests/test_input_array.py (test_no_junction_on_sum_faces_a_rail,
+       test_each_stage_has_a_pfet_reset_on_rstn); the op bench's DC rows
+       wait for the loop bench and the top cell
+     - part covered (listed in signoff/pending)
+   * - T2
+     - The first swing row failed a clean design and passed a pumping
+       one. Well capacitance gives the end device 42 to 45% of the swing
+       in back-to-back pairs, not a quarter.
+     - serious
+     - The mean shift is taken against a twin run without signal, the
+       worst stage's share is printed on the array, and the stages'
+       number and orientation are chosen on the swing bench.
+     - benches/vga_array.sp prints share_max_pct at every corner. The
+       wells as drawn gave 90%, and grading capacitors bring it to 25.7 to
+       28.7%. The swing bench waits for the top cell.
+     - part covered (listed in signoff/pending)
+   * - T3
+     - The input pair couples about 0.2 pF from `sum` to `vp`, and a
+       small reference capacitor with 0.5 pF on `sum` takes fh_over_gb
+       under its 0.8 floor at slow_cold.
+     - serious
+     - A reference capacitor of 5 pF or more, and `sum`'s parasitic at
+       most 3% of the sixteen units.
+     - row array_sum_cap (worst 0.28% at fast_hot); the reference
+       capacitor and the loop bench wait for vga_vcm
+     - part covered (listed in signoff/pending)
+   * - T4
+     - The reset-override check read the plates with `in` at 0 V, so a
+       plate left on `in` also read 0 V and a missing override passed.
+     - serious
+     - `in` is held at +70 mV during the check, with a `rst` low control
+       that must read 70 mV.
+     - rows array_plate_reset (at most 1 mV, worst 2.3e-4 mV) and
+       array_plate_control (69.5 to 70.5 mV), and the fault
+       array_no_rst_gating, which fails array_plate_reset in
+       ``signoff run signoff/vga.toml``
+     - covered
+   * - T5
+     - One extracted-VGA ac run at 15 codes costs about 50 s of one core,
+       so the 30 samples and the transients need a budget.
+     - serious
+     - One budget, 45 minutes on two cores, with sweep points and
+       transient lengths set from a timed run.
+     - timed ``.ci/run`` under two cores. The array's gain bench was
+       first a loop around a VCVS with 15 arrays in one deck (about 10
+       minutes a run, every stepping method needed); one array with `sum`
+       held takes 6.5 s a run.
+     - part covered (the VGA's benches are listed in signoff/pending)

@@ -1,0 +1,142 @@
+# =============================================================================
+# input_array.py           VGA input capacitors, switches and feedback element
+# =============================================================================
+
+from .. import tech
+from ..primitives.array import Stack
+from ..primitives.base import Port, Primitive, check_size
+from ..primitives.capacitor import CapArray
+from ..primitives.switch import PseudoResistor, SwitchBank
+from .parts import Part, column_to, down_to, wire4
+
+BITS = 4
+STAGES = 4
+GAP = 3.0                  # shared columns' east edge to the capacitor arrays
+
+# Each inner node of the feedback string carries its well's capacitance to
+# the substrate, which holds it near ac ground and leaves 90% of the output
+# swing on the stage next to out. Grading capacitors from out to the inner
+# nodes f1, f2 and f3 divide the swing into near-equal parts. k/(4 - k)
+# times the well load gives 1:3:9; 1:3:12 was chosen on the array bench,
+# because the plates' own capacitance to the substrate loads f3 too.
+GRADING = (1, 3, 12)
+
+
+class InputArray(Primitive):
+    """The VGA's switched input groups, C_f and the feedback pseudo-resistor.
+
+    Groups of 1, 2, 4 and 8 units and C_f of one unit share one
+    common-centroid array whose top plate is sum. Group i's bottom plate is
+    on in while g<i> is high and rst low, and on vss otherwise. Between sum
+    and out lie stages of two back-to-back diode-connected pfets, each stage
+    in its own n-well tied to its node towards out, with a pfet across it
+    in the same well that rstn (low while rst is high) turns on. Grading
+    capacitors from out share the swing evenly among the stages.
+    """
+
+    def __init__(self, name, unit=22.17, switch=(2, 1), logic=(1, 0.5), feedback=(0.42, 8),
+                 grading_unit=3.4):
+        check_size(*switch)
+        check_size(*logic)
+        check_size(*feedback)
+        self.name = name
+        self.bits = BITS
+        self.stages = STAGES
+        self.cap = Part("cap", CapArray(f"{name}_cap", unit, (1, 2, 4, 8, 1)), {
+            "top": "sum", **{f"b{bit}": f"p{bit}" for bit in range(BITS)}, "b4": "out",
+            "vss": "vss"})
+        self.switches = Part("sw", SwitchBank(f"{name}_sw", BITS, *switch, inverter_w=logic[0],
+                                              inverter_l=logic[1], override=True), {
+            "in": "in", **{f"b{bit}": f"g{bit}" for bit in range(BITS)},
+            **{f"p{bit}": f"p{bit}" for bit in range(BITS)},
+            "rst": "rst", "rstn": "rstn", "vdd": "vdd", "vss": "vss"})
+        nodes = ["sum"] + [f"f{k}" for k in range(1, STAGES)] + ["out"]
+        self.feedback = [
+            Part(f"f{k + 1}", PseudoResistor(f"{name}_f{k + 1}", *feedback, reset_kind="p"), {
+                "a": nodes[k], "b": nodes[k + 1], "w": nodes[k + 1], "rstn": "rstn"})
+            for k in range(STAGES)]
+        self.grading = Part("grade", CapArray(f"{name}_grade", grading_unit, GRADING), {
+            "top": "out", **{f"b{k}": nodes[k + 1] for k in range(len(GRADING))},
+            "vss": "vss"})
+
+    @property
+    def parts(self):
+        return self.feedback + [self.switches]
+
+    def ports(self):
+        return ([Port("in", "in")] + [Port(f"g{bit}", "in") for bit in range(BITS)]
+                + [Port("rst", "in"), Port("sum", "inout"), Port("out", "inout"),
+                   Port("vdd", "inout"), Port("vss", "inout")])
+
+    def devices(self):
+        devices = []
+        for part in self.parts + [self.cap, self.grading]:
+            devices += part.devices()
+        return devices
+
+    def stack(self):
+        arrays = []
+        for part in self.parts:
+            arrays += part.arrays(self.name)
+        plates = tuple(f"p{bit}" for bit in range(BITS))
+        return Stack(self.name, arrays, columns=plates + ("sum", "out"))
+
+    def layout(self):
+        stack = self.stack()
+        layout = stack.draw(self.ports())
+        west, south, east, north = stack.extent()
+        cap = self.cap.primitive
+
+        # capacitor east of the columns, top flush with the stack's
+        cx = tech.snap(east + GAP - cap.extent()[0])
+        cy = tech.snap(north - cap.extent()[3])
+        layout.origin = (cx, cy)
+        cap.draw(layout)
+        layout.origin = (0.0, 0.0)
+        bus_x = cx + cap.extent()[0] + tech.VIA3_PAD / 2
+
+        # sum to the top-plate bus
+        y = cy + cap.top_bus_y()
+        x = column_to(layout, stack, "sum", y)
+        wire4(layout, x, bus_x, y)
+
+        # plates and out to the bottom-plate buses, at their west ends
+        for group, net in enumerate([f"p{bit}" for bit in range(BITS)] + ["out"]):
+            y = cy + cap.bus_y(group)
+            x = column_to(layout, stack, net, y)
+            wire4(layout, x, bus_x, y)
+            down_to(layout, bus_x, y, "metal1")
+
+        # vss to the dummy ring's corner unit
+        dummy_x, dummy_y = cap.top_centre(0, 0)
+        x = column_to(layout, stack, "vss", cy + dummy_y)
+        wire4(layout, x, cx + dummy_x, cy + dummy_y)
+
+        # grading capacitors below, west edges level: out to the top plate,
+        # the string's inner nodes to the bottom plates, vss to the dummies
+        grade = self.grading.primitive
+        gx = tech.snap(cx + cap.extent()[0] - grade.extent()[0])
+        gy = tech.snap(cy + cap.extent()[1] - GAP - grade.extent()[3])
+        layout.origin = (gx, gy)
+        grade.draw(layout, prefix="g")
+        layout.origin = (0.0, 0.0)
+        y = gy + grade.top_bus_y()
+        x = column_to(layout, stack, "out", y)
+        wire4(layout, x, bus_x, y)
+        for group in range(len(GRADING)):
+            y = gy + grade.bus_y(group)
+            x = column_to(layout, stack, self.grading.net(f"b{group}"), y)
+            wire4(layout, x, bus_x, y)
+            down_to(layout, bus_x, y, "metal1")
+        dummy_x, dummy_y = grade.top_centre(0, 0)
+        x = column_to(layout, stack, "vss", gy + dummy_y)
+        wire4(layout, x, gx + dummy_x, gy + dummy_y)
+
+        # plates labelled on their columns, so that benches can probe them
+        half = tech.RISER_WIDTH / 2
+        for bit in range(BITS):
+            net = f"p{bit}"
+            x = stack.columns[net]
+            low, _ = stack.span(net)
+            layout.label(net, "metal3", (x - half, low - 0.15, x + half, low + 0.15), port=False)
+        return layout

@@ -143,4 +143,4 @@ GB still moves by 1.75 to 1 across the corners. R and C_c move with their corner
 - The slow_cold tail has 45 mV over its Vdsat at vp = vdd/2 (section 3).
 - The supply current at fast_hot (129.8 uA) is above the plan's target of 110 uA, because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
 - The capacitor array of C_c keeps its ring of 12 dummy units, which no ratio needs here. An array without dummies would halve the op-amp's area.
-- The rows of the VGA itself (gain, f_H', phase margin, supply, start-up) wait for vga_vcm, vga_array and vga, and stand in signoff/pending.
+- The rows of the VGA itself (gain, f_H', phase margin, supply, start-up) wait for vga_vcm and vga, and stand in signoff/pending.
