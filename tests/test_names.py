@@ -8,6 +8,7 @@ import pytest
 
 from cistern_cells import build, cells, cli
 from cistern_cells.blocks.bias import Bias
+from cistern_cells.blocks.input_array import InputArray
 from cistern_cells.blocks.opamp import Opamp
 from cistern_cells.primitives.capacitor import CapArray
 from cistern_cells.primitives.guard import GuardRing
@@ -28,6 +29,7 @@ MAKERS = {
     "cap":    lambda name: CapArray(name, unit=10, weights=(1, 2)),
     "opamp":  lambda name: Opamp(name),
     "bias":   lambda name: Bias(name),
+    "array":  lambda name: InputArray(name),
 }
 
 BAD_NAMES = ["", "../x", "a/b", "1a", "a b", "../../victim", "a.b", "a-b", None, 7]
