@@ -22,6 +22,35 @@ GAP = 3.0                  # shared columns' east edge to the capacitor arrays
 GRADING = (1, 3, 12)
 
 
+def wire_array(layout, stack, part, origin, prefix):
+    """Draws a capacitor array part at origin and wires its top-plate bus,
+    the west ends of its bottom-plate buses and its dummy ring to the
+    stack's columns."""
+    array = part.primitive
+    x0, y0 = origin
+    layout.origin = origin
+    array.draw(layout, prefix=prefix)
+    layout.origin = (0.0, 0.0)
+    bus_x = x0 + array.extent()[0] + tech.VIA3_PAD / 2
+
+    # top plate
+    y = y0 + array.top_bus_y()
+    x = column_to(layout, stack, part.net("top"), y)
+    wire4(layout, x, bus_x, y)
+
+    # bottom plates, at their buses' west ends
+    for group, net in enumerate(array.bottoms):
+        y = y0 + array.bus_y(group)
+        x = column_to(layout, stack, part.net(net), y)
+        wire4(layout, x, bus_x, y)
+        down_to(layout, bus_x, y, "metal1")
+
+    # vss to the dummy ring's corner unit
+    dummy_x, dummy_y = array.top_centre(0, 0)
+    x = column_to(layout, stack, part.net("vss"), y0 + dummy_y)
+    wire4(layout, x, x0 + dummy_x, y0 + dummy_y)
+
+
 class InputArray(Primitive):
     """The VGA's switched input groups, C_f and the feedback pseudo-resistor.
 
@@ -85,52 +114,17 @@ class InputArray(Primitive):
         stack = self.stack()
         layout = stack.draw(self.ports())
         west, south, east, north = stack.extent()
-        cap = self.cap.primitive
 
-        # capacitor east of the columns, top flush with the stack's
+        # capacitor east of the columns, top flush with the stack's, and the
+        # grading capacitors below it, west edges level
+        cap = self.cap.primitive
+        grade = self.grading.primitive
         cx = tech.snap(east + GAP - cap.extent()[0])
         cy = tech.snap(north - cap.extent()[3])
-        layout.origin = (cx, cy)
-        cap.draw(layout)
-        layout.origin = (0.0, 0.0)
-        bus_x = cx + cap.extent()[0] + tech.VIA3_PAD / 2
-
-        # sum to the top-plate bus
-        y = cy + cap.top_bus_y()
-        x = column_to(layout, stack, "sum", y)
-        wire4(layout, x, bus_x, y)
-
-        # plates and out to the bottom-plate buses, at their west ends
-        for group, net in enumerate([f"p{bit}" for bit in range(BITS)] + ["out"]):
-            y = cy + cap.bus_y(group)
-            x = column_to(layout, stack, net, y)
-            wire4(layout, x, bus_x, y)
-            down_to(layout, bus_x, y, "metal1")
-
-        # vss to the dummy ring's corner unit
-        dummy_x, dummy_y = cap.top_centre(0, 0)
-        x = column_to(layout, stack, "vss", cy + dummy_y)
-        wire4(layout, x, cx + dummy_x, cy + dummy_y)
-
-        # grading capacitors below, west edges level: out to the top plate,
-        # the string's inner nodes to the bottom plates, vss to the dummies
-        grade = self.grading.primitive
         gx = tech.snap(cx + cap.extent()[0] - grade.extent()[0])
         gy = tech.snap(cy + cap.extent()[1] - GAP - grade.extent()[3])
-        layout.origin = (gx, gy)
-        grade.draw(layout, prefix="g")
-        layout.origin = (0.0, 0.0)
-        y = gy + grade.top_bus_y()
-        x = column_to(layout, stack, "out", y)
-        wire4(layout, x, bus_x, y)
-        for group in range(len(GRADING)):
-            y = gy + grade.bus_y(group)
-            x = column_to(layout, stack, self.grading.net(f"b{group}"), y)
-            wire4(layout, x, bus_x, y)
-            down_to(layout, bus_x, y, "metal1")
-        dummy_x, dummy_y = grade.top_centre(0, 0)
-        x = column_to(layout, stack, "vss", gy + dummy_y)
-        wire4(layout, x, gx + dummy_x, gy + dummy_y)
+        wire_array(layout, stack, self.cap, (cx, cy), "c")
+        wire_array(layout, stack, self.grading, (gx, gy), "g")
 
         # plates labelled on their columns, so that benches can probe them
         half = tech.RISER_WIDTH / 2
