@@ -10,6 +10,7 @@ from .primitives.base import Primitive
 from .primitives.guard import GuardRing
 from .blocks.bias import Bias
 from .blocks.input_array import InputArray
+from .blocks.vcm import Vcm
 from .blocks.opamp import Opamp
 from .primitives.mos import Mirror, Pair, Row
 from .primitives.resistor import ResistorString
@@ -145,6 +146,7 @@ VGA = [
     Opamp("vga_opamp"),
     Bias("vga_bias"),
     InputArray("vga_array"),
+    Vcm("vga_vcm"),
 ]
 
 PRIMITIVE_CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + SWITCHES

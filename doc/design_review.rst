@@ -16,11 +16,12 @@ project that covers it. The status shows whether that test or run exists yet.
 ===============================
 
 The findings are listed below, in the order of the design review of the VGA
-plan. At this stage the primitives, the netlist step, the op-amp, its bias
-and the input array are built, but not the rest of the VGA. R6 is covered; R1, R2 and R4 are covered as
-far as the pseudo-resistor primitive goes, and R7, R8, R10 and R11 as far as
-the op-amp goes. Every other row names the test or run that will cover it
-once its part exists.
+plan. At this stage the primitives, the netlist step and the VGA's four
+sub-blocks (op-amp, bias, input array and mid-supply reference) are built,
+with a loop bench of the four, but not the VGA's top cell. R6 is covered;
+R1 to R4 are covered as far as the sub-blocks and the loop bench go, and
+R7, R8, R10 and R11 as far as the op-amp goes. Every other row names the
+test or run that will cover it once its part exists.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,10 @@ once its part exists.
      - part covered: the pseudo-resistor primitive carries the reset nfet
        (pseudo_1x4_rst and edge_pseudo_min pass LVS with it), and
        benches/pseudo.sp reads over 1e6 GOhm at slow_cold, consistent
-       with the finding. The startup row waits for the VGA (listed in
+       with the finding. vga_vcm's reset pfet charges `vp` from 0 V to
+       10 mV of its tap in at most 17.0 us (row vcm_charge, at slow_cold),
+       and the loop steps by at most 12.3 mV 0.1 ms after release (row
+       loop_release). The startup row waits for the VGA (listed in
        signoff/pending).
    * - R2
      - After power-up or an overload, `out` returns to vp only as C_f
@@ -68,7 +72,12 @@ once its part exists.
      - There is no `vcm` pin. The filtered node `vp` is internal and
        carries a label only (the plan, section 5.3 Sub-blocks).
      - op bench prints v(vp) - vdd/2 at every corner
-     - not built yet (listed in signoff/pending)
+     - part covered: `vp` is a port of vga_vcm alone, which the top cell
+       will wire to the op-amp and label only. The loop's DC bench
+       (benches/vga_loop_dc.sp) holds v(vp) within 20 mV of its designed
+       tap of 0.45 vdd at every corner (row loop_vp_dc, worst 0.65 mV).
+       The top cell's op bench waits for the VGA (listed in
+       signoff/pending).
    * - R4
      - Pseudo-resistor wells tied to VDD push junction current into `vp`
        and `sum` (ngspice's gmin alone gives 1.65 pA). Both nodes drift
@@ -86,8 +95,14 @@ once its part exists.
        node towards `out` and none to vdd, held by
        tests/test_input_array.py (test_each_feedback_stage_has_its_own_well_towards_out,
        test_no_junction_on_sum_faces_a_rail) and by LVS of vga_array in
-       ``signoff run signoff/vga.toml``. The op bench waits for the VGA
-       (listed in signoff/pending).
+       ``signoff run signoff/vga.toml``. vga_vcm's pseudo-resistor and
+       reset share a well on the divider tap (tests/test_vcm.py,
+       test_no_junction_on_vp_faces_a_rail). The loop's DC rows hold
+       v(vp) and v(out) - v(vp) within 20 mV (loop_vp_dc and loop_out_dc,
+       worst 0.65 and 8.30 mV), and the fault loop_well_at_vdd, which ties
+       the first feedback stage's well to vdd, fails loop_out_dc at every
+       corner with 1334 to 1603 mV. The top cell's op bench waits for the
+       VGA (listed in signoff/pending).
    * - R5
      - The floating-terminal fault changes the layout, after which only
        nets labelled in the top cell can be probed. A deck that reads
@@ -341,6 +356,18 @@ by 0.5 to 3 um, logic devices of 0.42 to 4 um by 0.5 to 2 um, feedback
 devices of 0.42 to 3 um by 0.5 to 20 um and grading units of 2 to 10 um. All
 6 sets passed DRC, LVS and extraction.
 
+The mid-supply reference generator (Vcm, cistern_cells/blocks/vcm.py) had
+one draw of 6 sets outside the project on 2026-12-24 (seed 20261229), built
+in the same way and judged with ``signoff run --only drc,lvs,pex``. It drew
+2 to 40 segments with a tap of the other parity, segments of 5 to 50 um,
+pseudo-resistor devices of 0.42 to 4 um by 0.5 to 10 um, logic devices of
+0.42 to 3 um by 0.5 to 2 um and 1 to 16 capacitor units of 10 to 30 um.
+Four sets at the constructor's edges went with it: 2 segments of 5 um and
+one unit of 10 um; 64 segments of 5 um tapped at t63 with 13 units of
+10 um in one row; 21 segments of 50 um tapped at t10 with 16 units of
+30 um; and minimum pseudo-resistor and logic devices. All 10 sets passed
+DRC, LVS and extraction.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 30 30
@@ -437,16 +464,23 @@ test or run of this project that covers it.
      - The feedback reset element is 1 MOhm or more at every corner.
      - row array_reset_r in signoff/vga.toml (at least 1 MOhm, worst 2.55
        MOhm at fast_hot) and array_discharge (C_f discharged within
-       100 us, worst 27.7 us at slow_hot); the reset margin of the loop
-       and the reset ripple wait for the loop bench and the tran bench
-     - part covered (the loop rows are listed in signoff/pending)
+       100 us, worst 27.7 us at slow_hot); row loop_reset_pm, the loop of
+       the extracted sub-blocks with `rst` high broken at the op-amp's
+       output by double injection (at least 55 degrees, worst 76.3 at
+       fast_hot), with its method held against the plan's ideal short and
+       1 MOhm by tests/test_vcm.py (test_reset_margin_against_the_plan);
+       the reset ripple waits for the tran bench
+     - part covered (the tran bench is listed in signoff/pending)
    * - S5
      - Op-amp and bias take 129.8 uA of the 150 uA row at fast_hot, so a
        100 kOhm divider would fail the row.
      - moderate
      - vga_vcm and the switch drive get 10 uA at fast_hot.
      - vcm bench and the VGA's op bench
-     - not built yet (listed in signoff/pending)
+     - part covered: the divider is 20 segments of 30 um, 576 kOhm at
+       fast_hot, and row vcm_supply holds vga_vcm's current at 10 uA or
+       less (worst 6.24 uA at fast_hot). The VGA's op bench waits for the
+       top cell (listed in signoff/pending).
    * - S6
      - With 0.5 pF on `sum` the loop reads 18.45 nV/rtHz at tt and up to
        21.46 nV/rtHz at slow_hot at code 15, so the noise stretch row
@@ -467,9 +501,16 @@ test or run of this project that covers it.
        short, the wells tied away from `sum`, gates on the inverse of
        `rst`.
      - tests/test_input_array.py (test_no_junction_on_sum_faces_a_rail,
-       test_each_stage_has_a_pfet_reset_on_rstn); the op bench's DC rows
-       wait for the loop bench and the top cell
-     - part covered (listed in signoff/pending)
+       test_each_stage_has_a_pfet_reset_on_rstn), tests/test_vcm.py
+       (test_no_junction_on_vp_faces_a_rail,
+       test_reset_pfet_spans_the_pseudo_resistor_on_rstn); rows
+       loop_vp_dc and loop_out_dc on the loop of the extracted
+       sub-blocks (worst 0.65 and 8.30 mV), and the fault
+       loop_well_at_vdd, which fails loop_out_dc. The DC point is taken
+       at gmin = 1e-10 S, because at 1e-12 S rounding across the MIM
+       plates' milliohm wire resistors sets it (doc/vga.md, section
+       5.2). The top cell's op bench waits for the VGA.
+     - part covered (the op bench is listed in signoff/pending)
    * - T2
      - The first swing row failed a clean design and passed a pumping
        one. Well capacitance gives the end device 42 to 45% of the swing
@@ -489,9 +530,11 @@ test or run of this project that covers it.
      - serious
      - A reference capacitor of 5 pF or more, and `sum`'s parasitic at
        most 3% of the sixteen units.
-     - row array_sum_cap (worst 0.28% at fast_hot); the reference
-       capacitor and the loop bench wait for vga_vcm
-     - part covered (listed in signoff/pending)
+     - row array_sum_cap (worst 0.28% at fast_hot); row vcm_cap (at
+       least 5 pF at `vp`, worst 5.91 pF at fast_hot); the loop bench
+       prints fh_over_gb at codes 1 and 15 (0.982 to 1.011); the ac
+       bench waits for the top cell
+     - part covered (the ac bench is listed in signoff/pending)
    * - T4
      - The reset-override check read the plates with `in` at 0 V, so a
        plate left on `in` also read 0 V and a missing override passed.

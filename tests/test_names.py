@@ -10,6 +10,7 @@ from cistern_cells import build, cells, cli
 from cistern_cells.blocks.bias import Bias
 from cistern_cells.blocks.input_array import InputArray
 from cistern_cells.blocks.opamp import Opamp
+from cistern_cells.blocks.vcm import Vcm
 from cistern_cells.primitives.capacitor import CapArray
 from cistern_cells.primitives.guard import GuardRing
 from cistern_cells.primitives.mos import Mirror, Pair, Row
@@ -30,6 +31,7 @@ MAKERS = {
     "opamp":  lambda name: Opamp(name),
     "bias":   lambda name: Bias(name),
     "array":  lambda name: InputArray(name),
+    "vcm":    lambda name: Vcm(name),
 }
 
 BAD_NAMES = ["", "../x", "a/b", "1a", "a b", "../../victim", "a.b", "a-b", None, 7]

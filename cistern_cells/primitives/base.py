@@ -105,12 +105,13 @@ def check_size(w, l):
                 f"so it would draw {label} = {drawn} um")
 
 
-def check_span(label, value, least, most, most_reason="the generator's maximum"):
+def check_span(label, value, least, most, most_reason="the generator's maximum",
+               least_reason="the generator's minimum"):
     """A length in um between least and most, on the 0.01 um size grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ValueError(f"{label} must be a number in um, not {value!r}")
     if value < least - 1e-9:
-        raise ValueError(f"{label} = {value} um is under the generator's minimum of {least} um")
+        raise ValueError(f"{label} = {value} um is under {least_reason} of {least} um")
     if value > most + 1e-9:
         raise ValueError(f"{label} = {value} um is over {most_reason} of {most} um")
     steps = value / tech.SIZE_GRID

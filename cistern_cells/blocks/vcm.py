@@ -1,0 +1,194 @@
+# =============================================================================
+# vcm.py                   Filtered mid-supply reference of the VGA
+# =============================================================================
+
+from .. import tech
+from ..magic import microns
+from ..primitives.array import Stack, via1
+from ..primitives.base import Capacitor, Port, Primitive, check_count, check_size, check_span
+from ..primitives.capacitor import grid_shape
+from ..primitives.mos import Row
+from ..primitives.resistor import ResistorString
+from ..primitives.switch import PseudoResistor
+from .parts import Part, column_to, down_to, string_ring_to, wire4
+
+GAP = 3.0                  # column east edge to the resistor's ring, ring to capacitor
+CAP_WEST = 1.5             # metal3 of the capacitor west of its first plates
+CAP_GAP = 2.0              # plate to plate, both ways
+WIRE_OFFSET = 4.0          # vp and the capacitor's vss wire either side of the ring's middle
+CAP_UNITS_MAX = 16
+CAP_SIDE_MIN = 10.0        # the two wires reach the lowest unit inside its top plate
+LENGTH_MIN = 5.0           # and cross the resistor's ring between its stubs
+
+
+class Vcm(Primitive):
+    """res_high_po divider, a pseudo-resistor from its tap to vp, a MIM
+    capacitor from vp to vss, and a pfet reset across the pseudo-resistor.
+
+    The divider has `segments` equal segments from vss to vdd, and vp is
+    filtered from tap `tap`, tap / segments of vdd. The pseudo-resistor's
+    two diode-connected pfets and the reset pfet share one n-well tied to
+    the tap, so no junction on vp faces a rail. rstn, the inverse of rst,
+    is made in the cell and turns the reset on while rst is high.
+
+    vp is a port of this cell, because the VGA wires it to the op-amp; it
+    is no pin of the VGA, where it is labelled only.
+    """
+
+    def __init__(self, name, segments=20, tap=9, length=30.0, pseudo=(1.0, 1.0),
+                 logic=(1.0, 0.5), cap_units=4, cap_side=28.0):
+        check_size(*pseudo)
+        check_size(*logic)
+        check_count("segments", segments, least=2, most=tech.STRING_SEGMENTS_MAX)
+        check_span("length", length, LENGTH_MIN, tech.RESISTOR_L_MAX,
+                   "the longest segment signed off", "the shortest that the wires cross")
+        check_count("tap", tap, least=1, most=segments - 1)
+        # tap k leaves above the ring for odd k and below it for even k;
+        # the tap's wire and vdd's must reach their stubs on opposite sides
+        if tap % 2 == segments % 2:
+            raise ValueError(f"tap {tap} and segments {segments} must differ in parity, so "
+                             f"that the tap and vdd leave the resistor on opposite sides")
+        check_count("cap_units", cap_units, most=CAP_UNITS_MAX)
+        check_span("cap_side", cap_side, CAP_SIDE_MIN, tech.MIM_SIDE_MAX,
+                   least_reason="the smallest unit that the wires reach")
+        self.name = name
+        self.segments = segments
+        self.tap = tap
+        self.cap_units = cap_units
+        self.cap_side = cap_side
+        self.cap_rows, self.cap_cols = grid_shape(cap_units)
+        self.mim = tech.MimUnit(cap_side)
+        self.pseudo = Part("pr", PseudoResistor(f"{name}_pr", *pseudo, reset_kind="p"), {
+            "a": "tap", "b": "vp", "w": "tap", "rstn": "rstn"})
+        self.parts = [
+            self.pseudo,
+            Part("ip", Row(f"{name}_ip", "p", *logic, {"MP": (1, "rstn", "rst", "vdd")}),
+                 {"rstn": "rstn", "rst": "rst", "vdd": "vdd"}),
+            Part("in", Row(f"{name}_in", "n", *logic, {"MN": (1, "rstn", "rst", "vss")}),
+                 {"rstn": "rstn", "rst": "rst", "vss": "vss"}),
+        ]
+        self.r = Part("r", ResistorString(f"{name}_r", segments, length),
+                      {"t0": "vss", f"t{tap}": "tap", f"t{segments}": "vdd", "vss": "vss"})
+
+    @property
+    def ratio(self):
+        """The designed tap as a fraction of vdd."""
+        return self.tap / self.segments
+
+    def ports(self):
+        return [Port("rst", "in"), Port("vp", "inout"), Port("vdd", "inout"),
+                Port("vss", "inout")]
+
+    def devices(self):
+        devices = []
+        for part in self.parts + [self.r]:
+            devices += part.devices()
+        devices.append(Capacitor("CR", self.cap_side, self.cap_side, self.cap_units,
+                                 top="vp", bottom="vss"))
+        return devices
+
+    def stack(self):
+        arrays = []
+        for part in self.parts:
+            arrays += part.arrays(self.name)
+        return Stack(self.name, arrays, columns=("tap", "vp", "vss", "vdd"))
+
+    # -------------------------------------------------------------------------
+    # Reference capacitor: units in rows and columns on one metal3 plate
+    # -------------------------------------------------------------------------
+
+    def cap_pitch(self):
+        plate = self.mim.plate
+        return tech.snap(plate[2] + CAP_GAP), tech.snap(plate[3] + CAP_GAP)
+
+    def cap_extent(self):
+        """The capacitor's metal3, relative to its first unit's corner."""
+        px, py = self.cap_pitch()
+        plate = self.mim.plate
+        return (-CAP_WEST, 0.0, tech.snap((self.cap_cols - 1) * px + plate[2]),
+                tech.snap((self.cap_rows - 1) * py + plate[3]))
+
+    def draw_cap(self, layout, origin):
+        """Units at origin, bottom plates on one metal3 shape, top plates
+        joined in metal4. Returns the metal4 top plate's west edge and the
+        y span of the lowest unit's top plate."""
+        x0, y0 = origin
+        px, py = self.cap_pitch()
+        mim = self.mim
+        for r in range(self.cap_rows):
+            for c in range(self.cap_cols):
+                layout.gencell(f"cr{r}_{c}", tech.MIM,
+                               f"w {microns(self.cap_side)} l {microns(self.cap_side)} nx 1 ny 1",
+                               (x0 + c * px, y0 + r * py))
+
+        # bottom plates: one metal3 shape under every unit and gap
+        west, south, east, north = self.cap_extent()
+        layout.paint("metal3", (x0 + west, y0 + south, x0 + east, y0 + north))
+
+        # top plates: a strap up each column, and a bus along the channel
+        # above the lowest row, clear of the bottom plates' metal4 columns
+        strap = tech.CAP_STRAP_WIDTH / 2
+        centre_x = [tech.snap(x0 + c * px + (mim.top[0] + mim.top[2]) / 2)
+                    for c in range(self.cap_cols)]
+        bus_y = tech.snap(y0 + mim.plate[3] + CAP_GAP / 2)
+        for x in centre_x:
+            top = max(y0 + (self.cap_rows - 1) * py + mim.top[1] + 0.1, bus_y + strap)
+            layout.paint("metal4", (x - strap, y0 + mim.top[3] - 0.1, x + strap, top))
+        layout.paint("metal4", (centre_x[0] - strap, bus_y - strap,
+                                centre_x[-1] + strap, bus_y + strap))
+        return x0 + mim.top[0], (y0 + mim.top[1], y0 + mim.top[3])
+
+    # -------------------------------------------------------------------------
+    # Layout
+    # -------------------------------------------------------------------------
+
+    def layout(self):
+        stack = self.stack()
+        layout = stack.draw(self.ports())
+        west, south, east, north = stack.extent()
+
+        # resistor east of the columns, its ring's top 2 um under the stack's
+        string = self.r.primitive
+        ring = string.ring()
+        rx = tech.snap(east + GAP - ring[0] + tech.RING_TAP / 2)
+        ry = tech.snap(north - ring[3] - tech.RING_TAP / 2 - 2.0)
+        layout.origin = (rx, ry)
+        string.draw(layout)
+        layout.origin = (0.0, 0.0)
+
+        # the tap and vdd to their stubs, on opposite sides of the ring
+        for k in (self.tap, self.segments):
+            tap_x, tap_y = string.stub_end(k)
+            towards = 1 if tap_y > 0 else -1
+            y = tech.snap(ry + tap_y - towards * tech.VIA2_PAD / 2)
+            x = column_to(layout, stack, self.r.net(f"t{k}"), y)
+            wire4(layout, x, rx + tap_x, y)
+            down_to(layout, rx + tap_x, y, "metal2")
+
+        # t0 to the ring where its stub crosses the ring's south side
+        t0_x, _ = string.stub_end(0)
+        via1(layout, rx + t0_x, ry + ring[1])
+        string_ring_to(layout, stack, string, (rx, ry))
+
+        # capacitor east of the ring, its lowest row centred on the ring
+        middle = tech.snap(ry + (ring[1] + ring[3]) / 2)
+        cx = tech.snap(rx + ring[2] + tech.RING_TAP / 2 + GAP + CAP_WEST)
+        cy = tech.snap(middle - self.mim.plate[3] / 2)
+        top_west, _ = self.draw_cap(layout, (cx, cy))
+
+        # vp to the first top plate, vss to the metal3 west of the plates
+        y = tech.snap(middle + WIRE_OFFSET)
+        x = column_to(layout, stack, "vp", y)
+        wire4(layout, x, top_west + 1.0, y)
+        y = tech.snap(middle - WIRE_OFFSET)
+        x = column_to(layout, stack, "vss", y)
+        bottom_x = tech.snap(cx - CAP_WEST / 2)
+        wire4(layout, x, bottom_x, y)
+        down_to(layout, bottom_x, y, "metal3")
+
+        # the tap labelled on its column, so that benches can probe it
+        half = tech.RISER_WIDTH / 2
+        x = stack.columns["tap"]
+        low, _ = stack.span("tap")
+        layout.label("tap", "metal3", (x - half, low - 0.15, x + half, low + 0.15), port=False)
+        return layout

@@ -22,6 +22,7 @@ The VGA's cells built so far are listed below. Each is composed of the primitive
 | vga_opamp | `Opamp` | two-stage Miller op-amp: pfet common-centroid input pair in its ring, nfet mirror load, pfet tail, nfet common-source second stage with a pfet source, MIM Miller capacitor and res_high_po nulling resistor |
 | vga_bias | `Bias` | constant-gm pfet beta multiplier with a res_high_po resistor and a start-up branch; sinks the op-amp's reference current |
 | vga_array | `InputArray` | input groups of 1, 2, 4 and 8 units and C_f in one common-centroid MIM array, the 4-bit switch bank with its `rst` override to vss, and the feedback element of four pseudo-resistor stages in their own wells with pfet resets and grading capacitors |
+| vga_vcm | `Vcm` | mid-supply reference: a res_high_po divider tapped at 0.45 vdd, a pseudo-resistor and a pfet reset from the tap to `vp` in a well on the tap, and a 5 pF MIM capacitor from `vp` to vss |
 
 The datasheets are doc/primitives.md, doc/vga_opamp.md and doc/vga.md, and the design review table is doc/design_review.rst.
 

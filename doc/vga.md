@@ -2,17 +2,17 @@
 
 ## 1. Design
 
-The VGA is an inverting switched-input capacitive amplifier with a 4-bit gain code (|G| = 1 to 15) and a constant feedback factor of 1/16. Input groups of 1, 2, 4 and 8 unit capacitors are switched either to `in` or to vss, so the capacitance at the summing node does not change with the code. The op-amp and its bias are described in doc/vga_opamp.md, and the input array in section 3 below. vga_vcm and the top cell are not built yet, and their rows, benches and planted faults stand in signoff/pending.
+The VGA is an inverting switched-input capacitive amplifier with a 4-bit gain code (|G| = 1 to 15) and a constant feedback factor of 1/16. Input groups of 1, 2, 4 and 8 unit capacitors are switched either to `in` or to vss, so the capacitance at the summing node does not change with the code. The op-amp and its bias are described in doc/vga_opamp.md, the input array in section 3, the mid-supply reference in section 4, and the loop of the four extracted sub-blocks in section 5 below. The top cell is not built yet, and its rows, benches and planted faults stand in signoff/pending.
 
 ## 2. Parts and the rules they must keep
 
-The parts are listed below with the rules that the design reviews add to them. Each rule comes with the testbench run that will show it, and each stands in signoff/pending as an `unbuilt:` row until that run exists.
+The parts are listed below with the rules that the design reviews add to them. Each rule comes with the testbench run that shows it or will show it. A rule whose run does not exist yet stands in signoff/pending as an `unbuilt:` row.
 
 | part | rule | run that shows it |
 |---|---|---|
 | vga_opamp | A0 stays above 62 dB at every corner | ac bench prints a0_db |
 | vga_opamp | the second stage sinks at least 36 uA at every corner, which covers (22 pF + 1 pF + C_c) x 1.32 V/us for a 1.05 V peak at 200 kHz | 200 kHz, 70 mV, code 15 transient with 22 pF at every corner, printing amplitude and distortion |
-| vga_vcm | `vp` has no pin, and its pseudo-resistor's well is tied to the divider tap | op bench prints v(vp) - vdd/2 |
+| vga_vcm | `vp` has no pin on the VGA, and its pseudo-resistor's well is tied to the divider tap | the loop's DC bench holds v(vp) against its tap of 0.45 vdd (row loop_vp_dc, section 5); the top cell's op bench repeats it |
 | pseudo-resistor | an n-well of its own, tied to the element's low-impedance end, and no junction that sees the whole output swing (for example several series devices in separate wells) | 70 mV, code 15, 10 kHz transient at every corner, printing mean output and distortion |
 | vga_array | while `rst` is high every input group is switched to vss, and the coded groups reach `in` only after the feedback reset switch has opened | startup bench repeated at code 15 with a 70 mV signal through the release |
 | vga_array | an unused group is switched to vss, never left open | fault floating passive terminal, which must fail spec:fh_spread |
@@ -87,3 +87,109 @@ The MOS rows are stacked as in the op-amp, the four feedback stages on top (each
 The swing share is the ac division at 10 kHz. Whether a full 1.05 V peak at code 15 pumps the output through the wells is for the swing bench, which is not built yet (signoff/pending, unbuilt:case_well_swing). The grading ratio depends on the wells' capacitance, which moves with the process corner, so the worst share ranges from 25.7% at tt to 28.7% at fast_hot.
 
 On silicon, the n-well of each inner stage leaks to the substrate, and that leakage flows through the stages towards `out`. ngspice models no well-to-substrate diode in either netlist, so no bench sees it. At 125 C the leakage rises by orders of magnitude.
+
+
+## 4. Mid-supply reference (vga_vcm)
+
+### 4.1 Function
+
+vga_vcm makes `vp`, the op-amp's non-inverting input, at 0.45 vdd. A res_high_po divider sets the level, and a pseudo-resistor and a MIM capacitor filter it. While `rst` is high, a pfet across the pseudo-resistor charges the capacitor from the divider in microseconds. The cell is composed of the library's primitives (ResistorString, PseudoResistor with a pfet reset, two device rows) and its own reference capacitor by cistern_cells/blocks/vcm.py, and is signed off in signoff/vga.toml with DRC, LVS and RC extraction.
+
+The pins are listed below. `vp` is a port of this cell, because the top cell wires it to the op-amp, but it will be no pin of the VGA (the plan, section 5.2 Interface, and design review R3). The divider's tap is labelled `tap` on metal3 (a label, not a pin), so that benches can probe it on the extracted netlist.
+
+| pin | direction | description |
+|---|---|---|
+| rst | input | reset, active high: the pseudo-resistor is shorted by its reset pfet |
+| vp | inout | the filtered reference, to the op-amp's non-inverting input |
+| vdd, vss | supply | 3.0 to 3.6 V |
+
+### 4.2 Circuit
+
+The divider is 20 equal segments of res_high_po_0p35, each 30 um long, from vss (t0) to vdd (t20). Its tap is t9, so vp sits at 9/20 = 0.45 vdd. At vdd/2 the op-amp's tail keeps 45 mV of margin at slow_cold, and at 0.45 vdd it keeps about 0.2 V while the output's negative peak at code 15 stays 0.12 V above the second stage's Vdsat (doc/vga_opamp.md, section 3). The op-amp and its bias take 129.8 uA of the 150 uA supply row at fast_hot, so the divider needs 360 kOhm or more at low resistance and 125 C (design review S5). One 30 um segment reads 30.8 kOhm at tt and 28.8 kOhm at fast_hot in the kit's combined models, so twenty give 616 and 576 kOhm, or 5.36 and 6.25 uA.
+
+The pseudo-resistor is two diode-connected pfets of 1 / 1 um back to back from the tap to `vp`, with a pfet of the same size across them whose gate is rstn. All three share one n-well, tied to the tap by its n+ ring. The only junctions on `vp` are the p+ diffusions of the second diode and of the reset pfet, which face the well at the tap and sit at zero bias at rest, so no junction on `vp` faces a rail (design review T1). An inverter of 1 / 0.5 um devices makes rstn from `rst` inside the cell. With `rst` high, rstn is at 0 V and the reset pfet conducts with a source-gate voltage equal to the tap's, 1.35 V at slow_cold. With `rst` low its gate is at vdd, 1.65 to 1.98 V above its source and drain.
+
+The reference capacitor is 4 units of cap_mim_m3_1 of 28 x 28 um with the top plates (metal4) on `vp` and the bottom plates on one metal3 plate on vss. It has no dummy units, because no ratio depends on it. The input pair couples about 0.2 pF from `sum` to `vp`, and the plan asks for 5 pF or more (design review T3). The units give 6.34 pF at tt and 5.60 pF at cap low in the combined models.
+
+The devices are listed below. Every finger is nf = 1, and each MOS row carries a dummy finger at each end.
+
+| part | primitive | devices | w / l (um) | count |
+|---|---|---|---|---|
+| r | `ResistorString` | res_high_po_0p35 segments, t0 on vss, t9 the tap, t20 on vdd | 0.35 / 30 | 20 and 2 dummies |
+| pr | `PseudoResistor`, pfet reset | two diode-connected pfets and the reset pfet, well on the tap | 1 / 1 | 3 |
+| ip, in | `Row` | rst inverter, pfet to vdd and nfet to vss | 1 / 0.5 | 1 and 1 |
+| CR | cap_mim_m3_1 units | `vp` to vss | 28 x 28 | 4 |
+
+### 4.3 Figures
+
+The bench benches/vga_vcm.sp runs on the extracted cell at every VGA corner. The figures below come from `signoff run signoff/vga.toml` on 2026-12-24 (extracted with `parasitics = "rc"`, combined models). tap_v and vp_err_mv are printed only, and the other figures are rows of the project's own.
+
+| figure | limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| idd_ua, divider and reset drive, worst of rst low and rst high | at most 10 uA | 5.35 | 4.54 | 4.17 | 6.24 |
+| cap_pf, Im(Y) / omega at `vp` at 10 kHz, rst low | at least 5 pF | 6.64 | 7.42 | 7.42 | 5.91 |
+| charge_us, `vp` from 0 V to 10 mV of the tap, rst high | at most 100 us | 7.4 | 17.0 | 10.0 | 4.9 |
+| tap_v, the divider's tap (printed) | | 1.4850 | 1.3500 | 1.3500 | 1.6201 |
+| vp_err_mv, `vp` against 0.45 vdd, rst low (printed) | | 0.63 | 0.57 | 0.52 | 0.57 |
+
+The bench takes `vp`'s operating point at gmin = 1e-10 S, for the reason given in section 5.2.
+
+### 4.4 Checks against a second calculation
+
+- Tap: tests/test_vcm.py runs benches/vga_vcm.sp on the schematic netlist at tt (sky130.lib.spice) and reads 1.4850 V against 9/20 of 3.3 V, and 0.9900 V against 3/10 of 3.3 V on a cell of 10 segments tapped at t3. It holds both within 2 mV. A tap one segment off would be 165 or 330 mV away.
+- Divider current: 5.36 and 6.25 uA from the segments' resistance in section 4.2, against 5.35 and 6.24 uA on the extracted bench at tt and fast_hot.
+- Capacitance: 6.34 and 5.60 pF from the kit's model of the four units, against 6.64 and 5.91 pF on the extracted bench. The 5% beyond the model is Magic's overlap and wiring capacitance at `vp`, close to the 4.3% that it adds to each unit of the input array (section 3.3).
+
+### 4.5 Layout and weaknesses
+
+Three rows are stacked as in the other cells, the pseudo-resistor row in its n-well on the tap at the top and the inverter's pfet and nfet rows below it, each in its own ring. Every shared net runs on a met3 column east of the rings. East of the columns lies the divider in its p+ ring, whose t0 stub is tied to the ring with a via where it crosses it, and east of that the capacitor's 2 x 2 units. Metal4 wires run from the columns to the tap's and vdd's stubs on opposite sides of the divider's ring, to the first unit's top plate, and to the capacitor's metal3 west of the plates. The cell's area is 6976 um^2 by `signoff run signoff/vga.toml`, most of it the capacitor.
+
+The constructor refuses a tap and a segment count of the same parity (the tap's stub and vdd's would leave on the same side, where the wire to the farther one crosses the nearer one's via), a tap outside 1 to segments - 1, segments shorter than 5 um, units under 10 um and more than 16 units. Below those sizes the wires to `vp` and to the capacitor's vss, 4 um either side of the divider's middle, would leave the lowest unit's top plate or meet a stub's via. A draw of 6 random parameter sets and 4 sets at those edges, made outside the project on 2026-12-24, passed DRC, LVS and extraction (doc/design_review.rst, section 3).
+
+The pseudo-resistor's conductance at zero bias is far below that of ngspice's default gmin across its junctions, so `vp`'s DC level in any deck rests on the simulator's gmin and on rounding (section 5.2). On silicon it rests on the junctions' own leakage, which on `vp` flows only to the well at the tap. The divider's n-well leakage to the substrate flows into the tap, which the divider holds.
+
+
+## 5. The loop of the extracted sub-blocks
+
+### 5.1 Benches
+
+benches/vga_loop.sp and benches/vga_loop_dc.sp wire the extracted vga_bias, vga_opamp, vga_array and vga_vcm as the top cell will wire them, with 22 pF on `out`, at every VGA corner. They settle the reset mode and the DC point before the top cell exists. vga_loop.sp holds a 0 V source and a 0 A source between the op-amp's output `oa` and `out`, idle except while the loop is broken. It prints:
+
+- with `rst` low, at codes 1 and 15, fh_khz, fh_over_gb and pm_deg as the plan defines them (the plan, section 6 Benches and figures), with X = H(f)/H(f_m) and f_m = 1 kHz, and the op-amp's GB = abs(A(20 kHz)) x 20 kHz from the same run;
+- pm_broken_deg_15, the margin at code 15 with the loop broken at `oa` by double injection (Middlebrook's Tv and Ti, T = (Tv Ti - 1)/(Tv + Ti + 2)), the plan's cross-check of the method above;
+- reset_pm_deg, the same broken loop with `rst` high (design review S4);
+- step_mv, abs(v(out) - v(vp)) 0.1 ms after `rst` falls (from 10 us to 11 us), code 15, `in` at 0 V. It includes the op-amp's offset, which reads 2.6 mV at tt while `rst` is high.
+
+vga_loop_dc.sp prints, with `rst` low at code 15, v(vp) against its designed tap of 0.45 vdd and v(out) - v(vp) (design review T1). It is a deck of its own, so that a loop stuck at a rail (the planted case of section 5.4) still prints its DC figures. In that case the other deck's crossings do not exist, and ngspice stops that deck.
+
+### 5.2 gmin and the DC point
+
+`vp`, `sum` and the feedback string's inner nodes meet the rest of the circuit only through junctions at zero bias and channels that are off, about 1e-12 S each. On the extracted netlists the MIM plates on them carry wire resistors of a few milliohms. At ngspice's default gmin of 1e-12 S their operating point is then set by rounding in the solve. At tt and 1e-12 S, vga_loop_dc.sp read `vp` 66 mV under its tap and `out` 297 mV under `vp`. The same deck with every wire resistor under 1 Ohm set to 1 Ohm, which changes nothing at DC because no DC flows in them, read 0.33 and 0.99 mV. Both runs were made outside the project, with ngspice on the deck and extracted netlists that the signoff run of section 5.3 left in build/signoff/vga/spec/loop_dc/tt.
+
+The DC deck and the operating point of the band-edge runs therefore use gmin = 1e-10 S. Every junction on these nodes faces the node's own well, so the larger gmin pulls them towards the designed point, while a junction that faces a rail pulls 100 times harder than at 1e-12 S. At tt the DC deck then reads 0.65 and 5.75 mV, which leaves a few millivolts of rounding against the run with floored resistors. At tt the band-edge figures at 1e-10 S differ by 0.4 degrees (pm_deg_1) and 0.2% (fh_khz_1) from a run at 1e-12 S, whose operating point was the rounded one. With `rst` high and in the transient, the reset elements or the capacitors hold these nodes and the solve is well conditioned, so those runs keep 1e-12 S. At 1e-10 S the junctions across the feedback string would let C_f drift by about 80 mV a millisecond after release, which no device does.
+
+### 5.3 Figures
+
+The figures below come from `signoff run signoff/vga.toml` on 2026-12-24 (extracted with `parasitics = "rc"`, combined models). The first four are rows of the project's own, and the rest are printed only. The specification's rows judge those on the top cell.
+
+| figure | limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| reset_pm_deg, `rst` high, broken at `oa` | at least 55 deg | 78.6 | 82.0 | 81.0 | 76.3 |
+| vp_err_mv, v(vp) against 0.45 vdd, `rst` low | at most 20 mV | 0.65 | 0.59 | 0.54 | 0.59 |
+| out_err_mv, v(out) - v(vp), `rst` low | at most 20 mV | 5.75 | 5.02 | 7.37 | 8.30 |
+| step_mv, 0.1 ms after `rst` falls | at most 25 mV | 7.52 | 5.45 | 8.60 | 12.26 |
+| reset_fc_khz, crossover with `rst` high (printed) | | 336 | 258 | 273 | 424 |
+| fh_khz at codes 1 and 15 (printed) | | 363.1, 363.2 | 270.2, 270.2 | 293.3, 293.3 | 481.1, 481.1 |
+| fh_over_gb at codes 1 and 15 (printed) | | 0.993, 0.993 | 0.982, 0.982 | 0.997, 0.997 | 1.011, 1.011 |
+| pm_deg at codes 1 and 15 (printed) | | 85.2, 85.2 | 86.8, 86.8 | 85.4, 85.4 | 83.1, 83.0 |
+| pm_broken_deg_15 (printed) | | 85.8 | 87.3 | 86.2 | 83.8 |
+| gb_mhz (printed) | | 5.85 | 4.40 | 4.71 | 7.61 |
+
+f_H' is the same at codes 1 and 15 within 0.03%, as the constant feedback factor intends, and lies 1.8% under GB/16 at slow_cold and 1.1% over it at fast_hot. The reset margin of 76.3 to 82.0 degrees lies near the plan's 76 to 77 degrees for 3 MOhm (design review S4), as the reset elements read 2.55 to 4.55 MOhm (section 3.3). The double injection at code 15 reads 0.55 to 0.85 degrees above the closed-loop method, inside the plan's 2 degrees.
+
+### 5.4 Checks against a second calculation
+
+- Reset margin: tests/test_vcm.py runs the deck's double-injection lines on the schematic op-amp and bias at fast_hot (combined models), with 15 pF from `sum` to vss, C_f of 1 pF, 22 pF on `out` and `vp` at vdd/2, the plan's loop of its op-amp review. With an ideal short (1 mOhm) across C_f it reads 34.2 degrees, against the plan's 31, and with 1 MOhm 66.9 degrees, against 59 to 65. The plan's figures came from the extracted op-amp. The test holds them within 26 to 36 and 56 to 68 degrees. A swapped injection, or Tv or Ti of the wrong sign, leaves neither case near its figure.
+- The whole loop on the schematic netlists: the same test file runs both decks on the four schematic netlists at tt (sky130.lib.spice). pm_deg_15 reads 84.69 degrees and pm_broken_deg_15 85.97, within the plan's 2 degrees. `vp` reads 0.00 mV from its tap and `out` 2.32 mV from `vp`, as no wire resistor rounds the solve there. The test holds both methods within 2 degrees and f_H' at codes 1 and 15 within 2%.
+- Tap against the segment count: section 4.4.
+- Planted case: the fault loop_well_at_vdd in signoff/vga.toml applies tests/faults/loop_well_at_vdd.patch, which ties the first feedback stage's n-well (from `sum` to f1) to vdd in place of f1 (design review R4, T1). In `signoff run signoff/vga.toml` it fails the row loop_out_dc at every corner, with `out` 1334 to 1603 mV from `vp` (faults: 3 of 3 caught).
