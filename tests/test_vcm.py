@@ -15,7 +15,6 @@ from cistern_cells.cells import CELLS
 from cistern_cells.primitives.base import Capacitor, Resistor
 
 ROOT = Path(__file__).parent.parent
-RAILS = ("vdd", "vss")
 
 
 def mos(cell):

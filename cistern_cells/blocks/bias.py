@@ -2,12 +2,11 @@
 # bias.py                  Constant-gm reference of the VGA
 # =============================================================================
 
-from .. import tech
 from ..primitives.array import Stack
 from ..primitives.base import Port, Primitive, check_count
 from ..primitives.mos import Row
 from ..primitives.resistor import ResistorString
-from .parts import Part, column_to, down_to, string_ring_to, wire4
+from .parts import Part, place_string, string_ring_to, stub_to
 
 GAP = 3.0                  # column east edge to the resistor's ring
 
@@ -67,24 +66,12 @@ class Bias(Primitive):
     def layout(self):
         stack = self.stack()
         layout = stack.draw(self.ports())
-        west, south, east, north = stack.extent()
-        string = self.r.primitive
-        ring = string.ring()
-        rx = tech.snap(east + GAP - ring[0] + tech.RING_TAP / 2)
-        ry = tech.snap(north - ring[3] - tech.RING_TAP / 2 - 2.0)
-        layout.origin = (rx, ry)
-        string.draw(layout)
-        layout.origin = (0.0, 0.0)
+        origin = place_string(layout, stack, self.r.primitive, GAP)
 
         # r to the first tap below the ring, vdd to the last one above it
-        for k in (0, string.segments):
-            tap_x, tap_y = string.stub_end(k)
-            towards = 1 if tap_y > 0 else -1
-            y = tech.snap(ry + tap_y - towards * tech.VIA2_PAD / 2)
-            x = column_to(layout, stack, self.r.net(f"t{k}"), y)
-            wire4(layout, x, rx + tap_x, y)
-            down_to(layout, rx + tap_x, y, "metal2")
+        for k in (0, self.r.primitive.segments):
+            stub_to(layout, stack, self.r, origin, k)
 
         # vss to the ring's west side
-        string_ring_to(layout, stack, string, (rx, ry))
+        string_ring_to(layout, stack, self.r.primitive, origin)
         return layout

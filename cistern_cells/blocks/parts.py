@@ -106,3 +106,27 @@ def string_ring_to(layout, stack, string, origin, net="vss"):
     column = column_to(layout, stack, net, y)
     wire4(layout, column, x, y)
     down_to(layout, x, y, "metal1")
+
+
+def place_string(layout, stack, string, gap):
+    """Draws a resistor string gap east of the stack's columns, its ring's
+    top 2 um under the stack's, and returns its origin."""
+    _, _, east, north = stack.extent()
+    ring = string.ring()
+    x = tech.snap(east + gap - ring[0] + tech.RING_TAP / 2)
+    y = tech.snap(north - ring[3] - tech.RING_TAP / 2 - 2.0)
+    layout.origin = (x, y)
+    string.draw(layout)
+    layout.origin = (0.0, 0.0)
+    return x, y
+
+
+def stub_to(layout, stack, part, origin, k):
+    """Wires tap k of a resistor string part to its net's column, at the
+    end of the tap's stub beyond the ring."""
+    tap_x, tap_y = part.primitive.stub_end(k)
+    towards = 1 if tap_y > 0 else -1
+    x, y = origin[0] + tap_x, tech.snap(origin[1] + tap_y - towards * tech.VIA2_PAD / 2)
+    column = column_to(layout, stack, part.net(f"t{k}"), y)
+    wire4(layout, column, x, y)
+    down_to(layout, x, y, "metal2")

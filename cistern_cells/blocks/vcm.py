@@ -10,7 +10,7 @@ from ..primitives.capacitor import grid_shape
 from ..primitives.mos import Row
 from ..primitives.resistor import ResistorString
 from ..primitives.switch import PseudoResistor
-from .parts import Part, column_to, down_to, string_ring_to, wire4
+from .parts import Part, column_to, down_to, place_string, string_ring_to, stub_to, wire4
 
 GAP = 3.0                  # column east edge to the resistor's ring, ring to capacitor
 CAP_WEST = 1.5             # metal3 of the capacitor west of its first plates
@@ -145,27 +145,15 @@ class Vcm(Primitive):
     def layout(self):
         stack = self.stack()
         layout = stack.draw(self.ports())
-        west, south, east, north = stack.extent()
 
-        # resistor east of the columns, its ring's top 2 um under the stack's
+        # resistor east of the columns, the tap and vdd to their stubs on
+        # opposite sides of its ring, and t0 to the ring where its stub
+        # crosses the ring's south side
         string = self.r.primitive
         ring = string.ring()
-        rx = tech.snap(east + GAP - ring[0] + tech.RING_TAP / 2)
-        ry = tech.snap(north - ring[3] - tech.RING_TAP / 2 - 2.0)
-        layout.origin = (rx, ry)
-        string.draw(layout)
-        layout.origin = (0.0, 0.0)
-
-        # the tap and vdd to their stubs, on opposite sides of the ring
+        rx, ry = place_string(layout, stack, string, GAP)
         for k in (self.tap, self.segments):
-            tap_x, tap_y = string.stub_end(k)
-            towards = 1 if tap_y > 0 else -1
-            y = tech.snap(ry + tap_y - towards * tech.VIA2_PAD / 2)
-            x = column_to(layout, stack, self.r.net(f"t{k}"), y)
-            wire4(layout, x, rx + tap_x, y)
-            down_to(layout, rx + tap_x, y, "metal2")
-
-        # t0 to the ring where its stub crosses the ring's south side
+            stub_to(layout, stack, self.r, (rx, ry), k)
         t0_x, _ = string.stub_end(0)
         via1(layout, rx + t0_x, ry + ring[1])
         string_ring_to(layout, stack, string, (rx, ry))
