@@ -8,12 +8,12 @@ CONFIGS := primitives vga comparator
 CELLS    = $(shell $(PYTHON) -m cistern_cells.cli list)
 EXAMPLE := doc/example
 
-.PHONY: all install build views example guard signoff test clean
+.PHONY: all install build views example guard signoff bode test clean
 
-all: install build example guard signoff
+all: install build example guard signoff bode
 
 install:
-	$(PYTHON) -m pip install --quiet '.[test]'
+	$(PYTHON) -m pip install --quiet '.[test,plot]'
 
 # -----------------------------------------------------------------------------
 # Views
@@ -58,6 +58,16 @@ signoff:
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# The datasheet's Bode plot, from the ac bench's logs of the last sign-off
+# -----------------------------------------------------------------------------
+
+BODE_LOGS = $(BUILD)/signoff/vga/spec/ac
+
+bode:
+	$(PYTHON) -m cistern_cells.bode --out $(BUILD)/vga_bode.png \
+	  tt=$(BODE_LOGS)/tt/run.log slow_cold=$(BODE_LOGS)/slow_cold/run.log
 
 # -----------------------------------------------------------------------------
 # Tests

@@ -36,6 +36,10 @@ def build(cell, out="build", kit=tech.KIT):
     preflight(kit)
     out = Path(out)
     start = time.monotonic()
+
+    # a block of the project's own cells reads their GDS and symbols
+    for subcell in getattr(cell, "subcells", ()):
+        build(subcell, out, kit)
     script = cell.layout()
 
     # layout

@@ -11,6 +11,7 @@ from .primitives.guard import GuardRing
 from .blocks.bias import Bias
 from .blocks.input_array import InputArray
 from .blocks.vcm import Vcm
+from .blocks.vga import Vga
 from .blocks.opamp import Opamp
 from .primitives.mos import Mirror, Pair, Row
 from .primitives.resistor import ResistorString
@@ -148,6 +149,7 @@ VGA = [
     InputArray("vga_array"),
     Vcm("vga_vcm"),
 ]
+VGA.append(Vga("vga", *VGA))
 
 PRIMITIVE_CELLS = {cell.name: cell for cell in PRIMITIVES + DRAWS + EDGES + SWITCHES
                    + PSEUDOS + ROWS + STRINGS + CAPACITORS + RINGS}

@@ -39,6 +39,7 @@ PIN_STUB = 20              # symbol box edge to pin
 PORT_PITCH = 40            # schematic port column
 DEVICE_X = 400             # first device
 DEVICE_PITCH = 300
+CELL_PITCH = 600           # the project's own cells in a block's schematic
 WIRE = 20                  # device pin to its net label
 
 NAME = re.compile(r"[A-Za-z0-9_]+")
@@ -263,12 +264,9 @@ def check_devices(devices):
 # Symbol
 # -----------------------------------------------------------------------------
 
-def symbol_text(cell_name, ports):
-    """An xschem subcircuit symbol whose pin order is the port order."""
-    check_name("cell", cell_name)
-    ports = list(ports)
-    check_ports(ports)
-
+def symbol_box(ports):
+    """Half width, top and bottom of a symbol's box, and each pin's side
+    (-1 left, 1 right) and y, inputs on the left."""
     left = [port for port in ports if port.direction == "in"]
     right = [port for port in ports if port.direction != "in"]
     rows = max(len(left), len(right), 1)
@@ -276,11 +274,25 @@ def symbol_text(cell_name, ports):
     half = 60 + 10 * ((longest + 1) // 2)
     top = -PIN_PITCH * (rows - 1) // 2 - PIN_PITCH
     bottom = top + PIN_PITCH * (rows + 1)
-
     places = {}
     for side, group in ((-1, left), (1, right)):
         for row, port in enumerate(group):
             places[port.name] = (side, top + PIN_PITCH * (row + 1))
+    return half, top, bottom, places
+
+
+def symbol_pins(ports):
+    """Where each pin of a cell's symbol ends, relative to its origin."""
+    half, _, _, places = symbol_box(list(ports))
+    return {name: (side * (half + PIN_STUB), y) for name, (side, y) in places.items()}
+
+
+def symbol_text(cell_name, ports):
+    """An xschem subcircuit symbol whose pin order is the port order."""
+    check_name("cell", cell_name)
+    ports = list(ports)
+    check_ports(ports)
+    half, top, bottom, places = symbol_box(ports)
 
     lines = [
         f"v {{{VERSION}}}",
@@ -370,17 +382,30 @@ def schematic_text(cell_name, ports, devices):
         lines.append(f"C {{{PORT_SYMBOLS[port.direction]}}} 0 {index * PORT_PITCH} 0 0 "
                      f"{{name=p{index + 1} lab={port.name}}}")
 
-    # devices and their labels
+    # devices and their labels, the project's own cells wired sideways
     label = 0
+    pitch = CELL_PITCH if any(device.kind == "x" for device in devices) else DEVICE_PITCH
     for index, device in enumerate(devices):
-        symbol = kit_symbol(device.kind)
-        x0 = DEVICE_X + index * DEVICE_PITCH
-        body = escape(attributes(device_attributes(device, symbol)))
-        lines.append(f"C {{{symbol.reference}}} {x0} 0 0 0 {{{body}\n}}")
+        x0 = DEVICE_X + index * pitch
         nets = device.nets()
-        for pin in KIT_PINS[device.kind]:
-            px, py = symbol.pins[pin]
-            ex, ey = label_end(px, py)
+        if device.kind == "x":
+            reference = f"{device.cell.name}.sym"
+            body = escape(attributes([("name", device.name)]))
+            pins = symbol_pins(device.cell.ports())
+            order = [port.name for port in device.cell.ports()]
+        else:
+            symbol = kit_symbol(device.kind)
+            reference = symbol.reference
+            body = escape(attributes(device_attributes(device, symbol)))
+            pins = symbol.pins
+            order = KIT_PINS[device.kind]
+        lines.append(f"C {{{reference}}} {x0} 0 0 0 {{{body}\n}}")
+        for pin in order:
+            px, py = pins[pin]
+            if device.kind == "x":
+                ex, ey = px + (WIRE if px > 0 else -WIRE), py
+            else:
+                ex, ey = label_end(px, py)
             flip = 0 if ex < px else 1
             label += 1
             lines.append(f"N {number(x0 + px)} {number(py)} {number(x0 + ex)} {number(ey)} "

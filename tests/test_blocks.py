@@ -183,8 +183,8 @@ def test_bench_gb_against_gm_over_cc(tmp_path, monkeypatch):
     gm = "@m.xa.xpair_mb.msky130_fd_pr__pfet_g5v0d10v5[gm]"
     values = schematic_bench(tmp_path, [f"let gm1_us = {gm} * 1e6", "print gm1_us"])
     gm1 = values["gm1_us"] * 1e-6
-    cc = CELLS["vga_opamp"].cc.primitive
-    c_c = cc.weights[0] * cc.mim.capacitance * 1e-15
+    cc = CELLS["vga_opamp"].cc
+    c_c = cc.units * cc.mim.capacitance * 1e-15
     by_hand = gm1 / (2 * math.pi * c_c) / 1e6
     print(f"gm1 = {gm1 * 1e6:.1f} uS, Cc = {c_c * 1e12:.3f} pF, gm1/(2 pi Cc) = {by_hand:.3f} MHz, "
           f"bench GB = {values['gb_mhz']:.3f} MHz")
@@ -219,8 +219,8 @@ def test_hand_phase_margin_against_the_bench(tmp_path, monkeypatch):
     op = {key: values[key] for key in values if re.fullmatch(r"m\d_\w+|rz", key)}
     assert len(op) == 1 + len(PROBED) * len(PROBED_VALUES), sorted(op)
 
-    cc = CELLS["vga_opamp"].cc.primitive
-    c_c = cc.weights[0] * cc.mim.capacitance * 1e-15
+    cc = CELLS["vga_opamp"].cc
+    c_c = cc.units * cc.mim.capacitance * 1e-15
     c_in, c_f, c_load = 15e-12, 1e-12, 22e-12
 
     # first stage output o1: M6's gate, M4's and M2's drains
@@ -278,3 +278,22 @@ def test_bias_refuses_no_degeneration():
     with pytest.raises(ValueError, match="k must be at least 2"):
         Bias("ref", k=1)
     assert Bias("ref", k=2, r_segments=3).parts[0].primitive.devices()[1].mult == 4
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"cc_unit": 9.99}, "smallest unit that the wires reach"),
+    ({"cc_unit": 30.01}, "maximum"),
+    ({"cc_units": 0}, "cc_units"),
+    ({"cc_units": 17}, "cc_units"),
+])
+def test_opamp_refuses_a_miller_capacitor_it_cannot_wire(kwargs, message):
+    with pytest.raises(ValueError, match=message):
+        Opamp("amp", **kwargs)
+
+
+@pytest.mark.parametrize("kwargs", [{"cc_unit": 10.0, "cc_units": 1},
+                                    {"cc_unit": 30.0, "cc_units": 16}])
+def test_opamp_draws_its_miller_capacitor_just_inside_the_limits(kwargs):
+    opamp = Opamp("amp", **kwargs)
+    script = opamp.layout().script("x.gds")
+    assert script.count("sky130_fd_pr__cap_mim_m3_1") == kwargs["cc_units"]

@@ -11,6 +11,7 @@ from cistern_cells.blocks.bias import Bias
 from cistern_cells.blocks.input_array import InputArray
 from cistern_cells.blocks.opamp import Opamp
 from cistern_cells.blocks.vcm import Vcm
+from cistern_cells.blocks.vga import Vga
 from cistern_cells.primitives.capacitor import CapArray
 from cistern_cells.primitives.guard import GuardRing
 from cistern_cells.primitives.mos import Mirror, Pair, Row
@@ -32,6 +33,8 @@ MAKERS = {
     "bias":   lambda name: Bias(name),
     "array":  lambda name: InputArray(name),
     "vcm":    lambda name: Vcm(name),
+    "vga":    lambda name: Vga(name, Opamp("amp_cell"), Bias("bias_cell"),
+                               InputArray("array_cell"), Vcm("vcm_cell")),
 }
 
 BAD_NAMES = ["", "../x", "a/b", "1a", "a b", "../../victim", "a.b", "a-b", None, 7]

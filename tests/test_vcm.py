@@ -2,6 +2,7 @@
 # test_vcm.py              The VGA's mid-supply reference and its loop bench
 # =============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -229,6 +230,27 @@ def test_loop_benches_on_the_schematic(home):
     assert values["vp_err_mv"] <= 20 and values["out_err_mv"] <= 20
     # a constant feedback factor: f_H' the same at codes 1 and 15
     assert values["fh_khz_1"] == pytest.approx(values["fh_khz_15"], rel=0.02)
+
+    # f_H' at code 15 from a two-pole loop with the bench's crossover and
+    # a second pole that leaves the bench's margin
+    crossover = values["fc_hz"]
+    estimate = two_pole_fh(crossover, values["pm_deg_15"])
+    ideal = two_pole_fh(values["gb_mhz_15"] * 1e6 / 16, values["pm_deg_15"])
+    print(f"crossover {crossover / 1e3:.1f} kHz against GB/16 "
+          f"{values['gb_mhz_15'] * 1e3 / 16:.1f} kHz; two-pole f_H' {estimate / 1e3:.1f} kHz "
+          f"({ideal / 1e3:.1f} kHz from GB/16), bench {values['fh_khz_15']:.1f} kHz")
+    assert values["fh_khz_15"] * 1e3 == pytest.approx(estimate, rel=0.03)
+
+
+def two_pole_fh(crossover, margin):
+    """-3 dB frequency of T/(1 + T) for T = wc / (s (1 + s/p2)), with p2
+    placed for the margin at the crossover and wc for abs(T) = 1 there."""
+    p2 = crossover / math.tan(math.radians(90 - margin))
+    wc = 2 * math.pi * crossover * math.hypot(1, crossover / p2)
+    p2 *= 2 * math.pi
+    a = wc * p2
+    u = ((2 * a - p2 ** 2) + math.sqrt((2 * a - p2 ** 2) ** 2 + 4 * a ** 2)) / 2
+    return math.sqrt(u) / (2 * math.pi)
 
 
 # -----------------------------------------------------------------------------

@@ -311,62 +311,62 @@ N 3720 -30 3720 -50 {lab=vdd}
 C {lab_pin.sym} 3720 -50 0 1 {name=l47 lab=vdd}
 N 3720 0 3740 0 {lab=vdd}
 C {lab_pin.sym} 3740 0 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 0 0 0 {name=cc_C0
-model=cap_mim_m3_1
-W=22.4
-L=22.4
-MF=4
-spiceprefix=X
-}
-N 4000 -30 4000 -50 {lab=z}
-C {lab_pin.sym} 4000 -50 0 1 {name=l49 lab=z}
-N 4000 30 4000 50 {lab=out}
-C {lab_pin.sym} 4000 50 0 1 {name=l50 lab=out}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4300 0 0 0 {name=rz_R1
+C {sky130_fd_pr/res_high_po_0p35.sym} 4000 0 0 0 {name=rz_R1
 L=2.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-N 4300 -30 4300 -50 {lab=rz_t1}
-C {lab_pin.sym} 4300 -50 0 1 {name=l51 lab=rz_t1}
-N 4300 30 4300 50 {lab=o1}
-C {lab_pin.sym} 4300 50 0 1 {name=l52 lab=o1}
+N 4000 -30 4000 -50 {lab=rz_t1}
+C {lab_pin.sym} 4000 -50 0 1 {name=l49 lab=rz_t1}
+N 4000 30 4000 50 {lab=o1}
+C {lab_pin.sym} 4000 50 0 1 {name=l50 lab=o1}
+N 3980 0 3960 0 {lab=vss}
+C {lab_pin.sym} 3960 0 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4300 0 0 0 {name=rz_R2
+L=2.3
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+N 4300 -30 4300 -50 {lab=z}
+C {lab_pin.sym} 4300 -50 0 1 {name=l52 lab=z}
+N 4300 30 4300 50 {lab=rz_t1}
+C {lab_pin.sym} 4300 50 0 1 {name=l53 lab=rz_t1}
 N 4280 0 4260 0 {lab=vss}
-C {lab_pin.sym} 4260 0 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4600 0 0 0 {name=rz_R2
+C {lab_pin.sym} 4260 0 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4600 0 0 0 {name=rz_RD1
 L=2.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-N 4600 -30 4600 -50 {lab=z}
-C {lab_pin.sym} 4600 -50 0 1 {name=l54 lab=z}
-N 4600 30 4600 50 {lab=rz_t1}
-C {lab_pin.sym} 4600 50 0 1 {name=l55 lab=rz_t1}
+N 4600 -30 4600 -50 {lab=vss}
+C {lab_pin.sym} 4600 -50 0 1 {name=l55 lab=vss}
+N 4600 30 4600 50 {lab=vss}
+C {lab_pin.sym} 4600 50 0 1 {name=l56 lab=vss}
 N 4580 0 4560 0 {lab=vss}
-C {lab_pin.sym} 4560 0 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4900 0 0 0 {name=rz_RD1
+C {lab_pin.sym} 4560 0 0 0 {name=l57 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4900 0 0 0 {name=rz_RD2
 L=2.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 N 4900 -30 4900 -50 {lab=vss}
-C {lab_pin.sym} 4900 -50 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 4900 -50 0 1 {name=l58 lab=vss}
 N 4900 30 4900 50 {lab=vss}
-C {lab_pin.sym} 4900 50 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 4900 50 0 1 {name=l59 lab=vss}
 N 4880 0 4860 0 {lab=vss}
-C {lab_pin.sym} 4860 0 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5200 0 0 0 {name=rz_RD2
-L=2.3
-model=res_high_po_0p35
+C {lab_pin.sym} 4860 0 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 0 0 0 {name=cc_C0
+model=cap_mim_m3_1
+W=22.4
+L=22.4
+MF=4
 spiceprefix=X
-mult=1
 }
-N 5200 -30 5200 -50 {lab=vss}
-C {lab_pin.sym} 5200 -50 0 1 {name=l60 lab=vss}
-N 5200 30 5200 50 {lab=vss}
-C {lab_pin.sym} 5200 50 0 1 {name=l61 lab=vss}
-N 5180 0 5160 0 {lab=vss}
-C {lab_pin.sym} 5160 0 0 0 {name=l62 lab=vss}
+N 5200 -30 5200 -50 {lab=z}
+C {lab_pin.sym} 5200 -50 0 1 {name=l61 lab=z}
+N 5200 30 5200 50 {lab=out}
+C {lab_pin.sym} 5200 50 0 1 {name=l62 lab=out}

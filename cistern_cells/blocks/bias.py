@@ -6,7 +6,7 @@ from ..primitives.array import Stack
 from ..primitives.base import Port, Primitive, check_count
 from ..primitives.mos import Row
 from ..primitives.resistor import ResistorString
-from .parts import Part, place_string, string_ring_to, stub_to
+from .parts import Part, north_pins, place_string, string_ring_to, stub_to
 
 GAP = 3.0                  # column east edge to the resistor's ring
 
@@ -61,11 +61,12 @@ class Bias(Primitive):
         return devices
 
     def stack(self):
-        return Stack(self.name, [part.array(self.name) for part in self.parts], columns=("r",))
+        return Stack(self.name, [part.array(self.name) for part in self.parts], columns=("r", "ib"))
 
     def layout(self):
         stack = self.stack()
-        layout = stack.draw(self.ports())
+        layout = stack.draw([])
+        north_pins(layout, stack, self.ports())
         origin = place_string(layout, stack, self.r.primitive, GAP)
 
         # r to the first tap below the ring, vdd to the last one above it

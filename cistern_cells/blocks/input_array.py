@@ -7,7 +7,7 @@ from ..primitives.array import Stack
 from ..primitives.base import Port, Primitive, check_size
 from ..primitives.capacitor import CapArray
 from ..primitives.switch import PseudoResistor, SwitchBank
-from .parts import Part, column_to, down_to, wire4
+from .parts import Part, column_to, down_to, north_pins, wire4
 
 BITS = 4
 STAGES = 4
@@ -108,11 +108,12 @@ class InputArray(Primitive):
         for part in self.parts:
             arrays += part.arrays(self.name)
         plates = tuple(f"p{bit}" for bit in range(BITS))
-        return Stack(self.name, arrays, columns=plates + ("sum", "out"))
+        return Stack(self.name, arrays, columns=plates + ("sum", "out", "in", "vdd"))
 
     def layout(self):
         stack = self.stack()
-        layout = stack.draw(self.ports())
+        layout = stack.draw([])
+        north_pins(layout, stack, self.ports())
         west, south, east, north = stack.extent()
 
         # capacitor east of the columns, top flush with the stack's, and the

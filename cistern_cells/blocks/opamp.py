@@ -4,13 +4,16 @@
 
 from .. import tech
 from ..primitives.array import Stack
-from ..primitives.base import Port, Primitive, check_count
-from ..primitives.capacitor import CapArray
+from ..primitives.base import Capacitor, Port, Primitive, check_count, check_span
 from ..primitives.mos import Mirror, Pair, Row
 from ..primitives.resistor import ResistorString
-from .parts import Part, column_to, down_to, string_ring_to, wire4
+from .parts import (PLAIN_WEST, Part, PlainCap, column_to, down_to, north_pins, place_string,
+                    string_ring_to, wire4)
 
 GAP = 3.0                  # column east edge to the resistor's ring, ring to capacitor
+WIRE_OFFSET = 4.0          # out's wire under z's, both to the capacitor's lowest unit
+CC_UNITS_MAX = 16
+CC_UNIT_MIN = 10.0         # the two wires reach a unit inside its top plate
 
 
 class Opamp(Primitive):
@@ -30,7 +33,9 @@ class Opamp(Primitive):
         if rz_segments % 2:
             raise ValueError(f"rz_segments must be even, so that both ends of the nulling "
                              f"resistor leave below its ring, not {rz_segments}")
-        check_count("cc_units", cc_units)
+        check_count("cc_units", cc_units, most=CC_UNITS_MAX)
+        check_span("cc_unit", cc_unit, CC_UNIT_MIN, tech.MIM_SIDE_MAX,
+                   least_reason="the smallest unit that the wires reach")
         self.name = name
         w1, l1, units = pair
         w3, l3 = load
@@ -47,8 +52,8 @@ class Opamp(Primitive):
                                 fingers=1 + tail + source),
                  {"ref": "ib", "out1": "t", "out2": "out", "vdd": "vdd"}),
         ]
-        self.cc = Part("cc", CapArray(f"{name}_cc", cc_unit, (cc_units,)),
-                       {"top": "z", "b0": "out", "vss": "vss"})
+        # C_c holds no ratio, so its units stand in one column with no dummies
+        self.cc = PlainCap(cc_unit, cc_units, 1)
         self.rz = Part("rz", ResistorString(f"{name}_rz", rz_segments, rz_length),
                        {"t0": "o1", f"t{rz_segments}": "z", "vss": "vss"})
 
@@ -58,55 +63,55 @@ class Opamp(Primitive):
 
     def devices(self):
         devices = []
-        for part in self.parts + [self.cc, self.rz]:
+        for part in self.parts + [self.rz]:
             devices += part.devices()
+        devices.append(Capacitor("cc_C0", self.cc.side, self.cc.side, self.cc.units,
+                                 top="z", bottom="out"))
         return devices
 
     def stack(self):
-        return Stack(self.name, [part.array(self.name) for part in self.parts])
+        return Stack(self.name, [part.array(self.name) for part in self.parts],
+                     columns=("vn", "vp", "ib"))
 
     def layout(self):
         stack = self.stack()
-        layout = stack.draw(self.ports())
+        layout = stack.draw([])
+        north_pins(layout, stack, self.ports())
         west, south, east, north = stack.extent()
-        cap = self.cc.primitive
+        cap = self.cc
         string = self.rz.primitive
 
-        # capacitor: top flush with the stack's, west of it the resistor,
-        # whose first and last taps end level with the top-plate bus
+        # resistor east of the columns, both taps below its ring
+        origin = place_string(layout, stack, string, GAP)
+        rx, ry = origin
         ring = string.ring()
-        rx = tech.snap(east + GAP - ring[0] + tech.RING_TAP / 2)
-        cx = tech.snap(rx + ring[2] + tech.RING_TAP / 2 + GAP - cap.extent()[0])
-        cy = tech.snap(north - cap.extent()[3])
-        y_z = tech.snap(cy + cap.top_bus_y())
-        ry = tech.snap(y_z - string.stub_end(0)[1])
-
-        layout.origin = (cx, cy)
-        cap.draw(layout)
-        layout.origin = (rx, ry)
-        string.draw(layout)
-        layout.origin = (0.0, 0.0)
-
-        # o1 to the resistor's first tap, its last tap to the top plate
         first_x = rx + string.stub_end(0)[0]
         last_x = rx + string.stub_end(string.segments)[0]
-        tap_y = ry + string.stub_end(0)[1] + tech.VIA2_PAD / 2
+        tap_y = tech.snap(ry + string.stub_end(0)[1] + tech.VIA2_PAD / 2)
+
+        # capacitor east of the ring, its top row on the taps' level, or as
+        # near as keeps its top under the stack's
+        plate = cap.mim.plate
+        _, py = cap.pitch()
+        centre = min(tap_y, north - plate[3] / 2)
+        cx = tech.snap(rx + ring[2] + tech.RING_TAP / 2 + GAP + PLAIN_WEST)
+        cy = tech.snap(centre - plate[3] / 2 - (cap.rows - 1) * py)
+        top_west = cap.draw(layout, (cx, cy), "cc")
+
+        # o1 to the resistor's first tap, its last tap to the top plates
         x = column_to(layout, stack, self.rz.net("t0"), tap_y)
         wire4(layout, x, first_x, tap_y)
         down_to(layout, first_x, tap_y, "metal2")
         down_to(layout, last_x, tap_y, "metal2")
-        wire4(layout, last_x, cx + cap.extent()[0] + tech.VIA3_PAD / 2, tap_y)
+        wire4(layout, last_x, top_west + 1.0, tap_y)
 
-        # out to the bottom plate's bus, at its west end
-        bus_x = cx + cap.extent()[0] + tech.VIA3_PAD / 2
-        bus_y = cy + cap.bus_y(0)
-        x = column_to(layout, stack, "out", bus_y)
-        wire4(layout, x, bus_x, bus_y)
-        down_to(layout, bus_x, bus_y, "metal1")
+        # out to the bottom plates' metal3 west of the units
+        y = tech.snap(tap_y - WIRE_OFFSET)
+        x = column_to(layout, stack, "out", y)
+        bottom_x = tech.snap(cx - PLAIN_WEST / 2)
+        wire4(layout, x, bottom_x, y)
+        down_to(layout, bottom_x, y, "metal3")
 
-        # vss to the dummy ring's corner unit and to the resistor's ring
-        dummy_x, dummy_y = cap.top_centre(0, 0)
-        x = column_to(layout, stack, "vss", cy + dummy_y)
-        wire4(layout, x, cx + dummy_x, cy + dummy_y)
-        string_ring_to(layout, stack, string, (rx, ry))
+        # vss to the resistor's ring
+        string_ring_to(layout, stack, string, origin)
         return layout

@@ -5,6 +5,7 @@
 from dataclasses import replace
 
 from .. import tech
+from ..magic import microns
 from ..primitives.array import MosArray, Slot, via1, via2, via3
 from ..primitives.base import Capacitor, Device, Resistor
 from ..primitives.mos import rail
@@ -70,6 +71,9 @@ class Part:
 # Wires between parts
 # -----------------------------------------------------------------------------
 
+PIN_RISE = 1.0             # the stack's top edge to its ports' column ends
+PIN_SIZE = 0.4
+
 def wire4(layout, x0, x1, y):
     """A horizontal metal4 wire, ends on via3 pads' centres."""
     half = tech.WIRE4_WIDTH / 2
@@ -130,3 +134,88 @@ def stub_to(layout, stack, part, origin, k):
     column = column_to(layout, stack, part.net(f"t{k}"), y)
     wire4(layout, column, x, y)
     down_to(layout, x, y, "metal2")
+
+
+def north_pins(layout, stack, ports):
+    """Runs each port's met3 column up past the stack's top edge and labels
+    the port on its end, where the level above continues it; returns the
+    ends' y."""
+    top = tech.snap(stack.extent()[3] + PIN_RISE)
+    half = tech.RISER_WIDTH / 2
+    for port in ports:
+        if port.name not in stack.columns:
+            raise ValueError(f"{stack.cell}: port {port.name} has no column to bring out")
+        x = stack.columns[port.name]
+        low, _ = stack.span(port.name)
+        layout.paint("metal3", (x - half, low - tech.VIA2_PAD / 2, x + half, top))
+        layout.label(port.name, "metal3", (x - half, top - PIN_SIZE, x + half, top),
+                     direction=port.direction)
+    return top
+
+
+# -----------------------------------------------------------------------------
+# MIM units without dummies, for a capacitor that holds no ratio
+# -----------------------------------------------------------------------------
+
+PLAIN_WEST = 1.5           # metal3 of the bottom plate west of the first units
+PLAIN_GAP = 2.0            # plate to plate, both ways
+
+
+class PlainCap:
+    """cap_mim_m3_1 units in rows and columns, the bottom plates on one
+    metal3 shape and the top plates joined in metal4."""
+
+    def __init__(self, side, rows, cols):
+        self.side = side
+        self.rows = rows
+        self.cols = cols
+        self.mim = tech.MimUnit(side)
+
+    @property
+    def units(self):
+        return self.rows * self.cols
+
+    def pitch(self):
+        plate = self.mim.plate
+        return tech.snap(plate[2] + PLAIN_GAP), tech.snap(plate[3] + PLAIN_GAP)
+
+    def extent(self):
+        """The bottom plate's metal3, relative to the first unit's corner."""
+        px, py = self.pitch()
+        plate = self.mim.plate
+        return (-PLAIN_WEST, 0.0, tech.snap((self.cols - 1) * px + plate[2]),
+                tech.snap((self.rows - 1) * py + plate[3]))
+
+    def top_span(self, row):
+        """The y span of a row's top plates, relative to the first unit's corner."""
+        _, py = self.pitch()
+        return row * py + self.mim.top[1], row * py + self.mim.top[3]
+
+    def draw(self, layout, origin, prefix):
+        """Units at origin, named prefix<row>_<column>; returns the west
+        edge of the first column's top plates."""
+        x0, y0 = origin
+        px, py = self.pitch()
+        mim = self.mim
+        for r in range(self.rows):
+            for c in range(self.cols):
+                layout.gencell(f"{prefix}{r}_{c}", tech.MIM,
+                               f"w {microns(self.side)} l {microns(self.side)} nx 1 ny 1",
+                               (x0 + c * px, y0 + r * py))
+
+        # bottom plates, one metal3 shape under every unit and gap
+        west, south, east, north = self.extent()
+        layout.paint("metal3", (x0 + west, y0 + south, x0 + east, y0 + north))
+
+        # top plates: a strap up each column, and a bus along the channel
+        # above the lowest row, clear of the bottom plates' metal4 columns
+        strap = tech.CAP_STRAP_WIDTH / 2
+        centre_x = [tech.snap(x0 + c * px + (mim.top[0] + mim.top[2]) / 2)
+                    for c in range(self.cols)]
+        bus_y = tech.snap(y0 + mim.plate[3] + PLAIN_GAP / 2)
+        for x in centre_x:
+            top = max(y0 + (self.rows - 1) * py + mim.top[1] + 0.1, bus_y + strap)
+            layout.paint("metal4", (x - strap, y0 + mim.top[3] - 0.1, x + strap, top))
+        layout.paint("metal4", (centre_x[0] - strap, bus_y - strap,
+                                centre_x[-1] + strap, bus_y + strap))
+        return x0 + mim.top[0]

@@ -3,18 +3,16 @@
 # =============================================================================
 
 from .. import tech
-from ..magic import microns
 from ..primitives.array import Stack, via1
 from ..primitives.base import Capacitor, Port, Primitive, check_count, check_size, check_span
 from ..primitives.capacitor import grid_shape
 from ..primitives.mos import Row
 from ..primitives.resistor import ResistorString
 from ..primitives.switch import PseudoResistor
-from .parts import Part, column_to, down_to, place_string, string_ring_to, stub_to, wire4
+from .parts import (PLAIN_WEST, Part, PlainCap, column_to, down_to, north_pins, place_string,
+                    string_ring_to, stub_to, wire4)
 
 GAP = 3.0                  # column east edge to the resistor's ring, ring to capacitor
-CAP_WEST = 1.5             # metal3 of the capacitor west of its first plates
-CAP_GAP = 2.0              # plate to plate, both ways
 WIRE_OFFSET = 4.0          # vp and the capacitor's vss wire either side of the ring's middle
 CAP_UNITS_MAX = 16
 CAP_SIDE_MIN = 10.0        # the two wires reach the lowest unit inside its top plate
@@ -56,8 +54,7 @@ class Vcm(Primitive):
         self.tap = tap
         self.cap_units = cap_units
         self.cap_side = cap_side
-        self.cap_rows, self.cap_cols = grid_shape(cap_units)
-        self.mim = tech.MimUnit(cap_side)
+        self.cap = PlainCap(cap_side, *grid_shape(cap_units))
         self.pseudo = Part("pr", PseudoResistor(f"{name}_pr", *pseudo, reset_kind="p"), {
             "a": "tap", "b": "vp", "w": "tap", "rstn": "rstn"})
         self.parts = [
@@ -94,57 +91,13 @@ class Vcm(Primitive):
         return Stack(self.name, arrays, columns=("tap", "vp", "vss", "vdd"))
 
     # -------------------------------------------------------------------------
-    # Reference capacitor: units in rows and columns on one metal3 plate
-    # -------------------------------------------------------------------------
-
-    def cap_pitch(self):
-        plate = self.mim.plate
-        return tech.snap(plate[2] + CAP_GAP), tech.snap(plate[3] + CAP_GAP)
-
-    def cap_extent(self):
-        """The capacitor's metal3, relative to its first unit's corner."""
-        px, py = self.cap_pitch()
-        plate = self.mim.plate
-        return (-CAP_WEST, 0.0, tech.snap((self.cap_cols - 1) * px + plate[2]),
-                tech.snap((self.cap_rows - 1) * py + plate[3]))
-
-    def draw_cap(self, layout, origin):
-        """Units at origin, bottom plates on one metal3 shape, top plates
-        joined in metal4. Returns the metal4 top plate's west edge and the
-        y span of the lowest unit's top plate."""
-        x0, y0 = origin
-        px, py = self.cap_pitch()
-        mim = self.mim
-        for r in range(self.cap_rows):
-            for c in range(self.cap_cols):
-                layout.gencell(f"cr{r}_{c}", tech.MIM,
-                               f"w {microns(self.cap_side)} l {microns(self.cap_side)} nx 1 ny 1",
-                               (x0 + c * px, y0 + r * py))
-
-        # bottom plates: one metal3 shape under every unit and gap
-        west, south, east, north = self.cap_extent()
-        layout.paint("metal3", (x0 + west, y0 + south, x0 + east, y0 + north))
-
-        # top plates: a strap up each column, and a bus along the channel
-        # above the lowest row, clear of the bottom plates' metal4 columns
-        strap = tech.CAP_STRAP_WIDTH / 2
-        centre_x = [tech.snap(x0 + c * px + (mim.top[0] + mim.top[2]) / 2)
-                    for c in range(self.cap_cols)]
-        bus_y = tech.snap(y0 + mim.plate[3] + CAP_GAP / 2)
-        for x in centre_x:
-            top = max(y0 + (self.cap_rows - 1) * py + mim.top[1] + 0.1, bus_y + strap)
-            layout.paint("metal4", (x - strap, y0 + mim.top[3] - 0.1, x + strap, top))
-        layout.paint("metal4", (centre_x[0] - strap, bus_y - strap,
-                                centre_x[-1] + strap, bus_y + strap))
-        return x0 + mim.top[0], (y0 + mim.top[1], y0 + mim.top[3])
-
-    # -------------------------------------------------------------------------
     # Layout
     # -------------------------------------------------------------------------
 
     def layout(self):
         stack = self.stack()
-        layout = stack.draw(self.ports())
+        layout = stack.draw([])
+        north_pins(layout, stack, self.ports())
 
         # resistor east of the columns, the tap and vdd to their stubs on
         # opposite sides of its ring, and t0 to the ring where its stub
@@ -160,9 +113,9 @@ class Vcm(Primitive):
 
         # capacitor east of the ring, its lowest row centred on the ring
         middle = tech.snap(ry + (ring[1] + ring[3]) / 2)
-        cx = tech.snap(rx + ring[2] + tech.RING_TAP / 2 + GAP + CAP_WEST)
-        cy = tech.snap(middle - self.mim.plate[3] / 2)
-        top_west, _ = self.draw_cap(layout, (cx, cy))
+        cx = tech.snap(rx + ring[2] + tech.RING_TAP / 2 + GAP + PLAIN_WEST)
+        cy = tech.snap(middle - self.cap.mim.plate[3] / 2)
+        top_west = self.cap.draw(layout, (cx, cy), "cr")
 
         # vp to the first top plate, vss to the metal3 west of the plates
         y = tech.snap(middle + WIRE_OFFSET)
@@ -170,7 +123,7 @@ class Vcm(Primitive):
         wire4(layout, x, top_west + 1.0, y)
         y = tech.snap(middle - WIRE_OFFSET)
         x = column_to(layout, stack, "vss", y)
-        bottom_x = tech.snap(cx - CAP_WEST / 2)
+        bottom_x = tech.snap(cx - PLAIN_WEST / 2)
         wire4(layout, x, bottom_x, y)
         down_to(layout, bottom_x, y, "metal3")
 

@@ -67,6 +67,19 @@ class Resistor:
 
 
 @dataclass(frozen=True)
+class Instance:
+    """One of the project's own cells placed in a block, port by port."""
+    name: str
+    cell: object
+    pins: tuple       # (port, net) pairs in the cell's port order
+
+    kind = "x"
+
+    def nets(self):
+        return dict(self.pins)
+
+
+@dataclass(frozen=True)
 class Port:
     name: str
     direction: str    # in, out or inout

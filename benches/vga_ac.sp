@@ -1,0 +1,92 @@
+* vga_ac.sp  gain, band edges, loop gain and GB of the VGA at every code
+
+* gmin is 1e-10 S for the operating point, as in benches/vga_loop_dc.sp:
+* at 1e-12 S rounding across the MIM plates' milliohm wire resistors sets
+* vp's and out's DC level. The same gmin across the feedback string's
+* junctions then sets f_L' (fl_hz) more than the devices do.
+.option gmin=1e-10
+
+Vdd vdd 0 {vdd}
+Vhi hi 0 {vdd}
+Vrst rst 0 0
+Vin in 0 dc 0 ac 1
+Vg0 g0 0 0
+Vg1 g1 0 0
+Vg2 g2 0 0
+Vg3 g3 0 0
+Xdut in g0 g1 g2 g3 rst out vdd 0 vga
+Cl out 0 22p
+
+* a start at the designed level spares each operating point the gmin
+* stepping that it otherwise needs (0.6 s in place of about 3.5 s)
+.nodeset v(out)={0.45 * vdd} v(xdut.sum)={0.45 * vdd} v(xdut.vp)={0.45 * vdd}
+
+.control
+set nobreak
+set width = 120
+op
+let vhi = v(hi)
+set high = "$&vhi"
+set fh_max = 0
+set fh_min = 1e12
+
+* H = v(out)/v(in). X = H(f)/H(f_m) with f_m = 1 kHz, point 40 of the
+* sweep, and T = X/(1 - X), where 1e-30 keeps X = 1 there from dividing
+* by zero. The margin is folded into -180 to 180 degrees, whichever turn
+* the unwrapped phase started on. GB = abs(A(20 kHz)) x 20 kHz and A0 = abs(A(10 Hz)), with A the
+* op-amp's own gain v(out)/(v(vp) - v(sum)) from the same run.
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = $high * ($code - 2 * floor($code / 2))
+  set gate = "$&level"
+  alter @Vg0[dc] = $gate
+  let level = $high * (floor($code / 2) - 2 * floor($code / 4))
+  set gate = "$&level"
+  alter @Vg1[dc] = $gate
+  let level = $high * (floor($code / 4) - 2 * floor($code / 8))
+  set gate = "$&level"
+  alter @Vg2[dc] = $gate
+  let level = $high * floor($code / 8)
+  set gate = "$&level"
+  alter @Vg3[dc] = $gate
+  ac dec 10 0.1 10Meg
+  let h = v(out) / v(in)
+  let h_db = db(h)
+  let x = h / h[40]
+  let t = x / (1 - x + 1e-30)
+  let t_mag = mag(t)
+  let t_deg = 180 * cph(t) / pi
+  meas ac fc_hz when t_mag=1 fall=last
+  meas ac t_fc_deg find t_deg at=fc_hz
+  meas ac h10k_db find h_db at=10e3
+  let edge = h10k_db - 3
+  meas ac fh_hz when h_db=edge fall=last
+  meas ac fl_hz when h_db=edge rise=1
+  let a_db = db(v(out) / (v(xdut.vp) - v(xdut.sum)))
+  meas ac a20k_db find a_db at=20e3
+  meas ac a0_db find a_db at=10
+  let gain_err_db = abs(h10k_db - 20 * log10($code))
+  let gb_hz = 10 ^ (a20k_db / 20) * 20e3
+  let fh_khz = fh_hz / 1e3
+  let fh_over_gb = fh_hz / (gb_hz / 16)
+  let pm_deg = 180 + t_fc_deg - 360 * floor((t_fc_deg + 180) / 360)
+  let gb_mhz = gb_hz / 1e6
+  let fm_hz = frequency[40]
+  if fh_hz > $fh_max
+    set fh_max = "$&fh_hz"
+  end
+  if fh_hz < $fh_min
+    set fh_min = "$&fh_hz"
+  end
+  echo "code $code"
+  print fm_hz gain_err_db fh_khz fl_hz pm_deg fh_over_gb a0_db gb_mhz
+
+  * H for the Bode plot, read back by cistern_cells.bode
+  let h_deg = 180 * cph(h) / pi
+  echo "bode $code"
+  print h_db h_deg
+end
+let fh_spread_pct = 100 * ($fh_max / $fh_min - 1)
+print fh_spread_pct
+.endc
+
+.end
