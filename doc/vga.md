@@ -62,14 +62,14 @@ The bench benches/vga_array.sp runs on the extracted cell at every VGA corner, a
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| gain_err_db, every code, 30 samples at tt | at most 0.2 dB | 0.0249 worst | | | |
-| sum_par_pct, sum to vss, vdd and the wells against the sixteen units | at most 3% | 0.247 | 0.219 | 0.222 | 0.284 |
-| across_pct, sum to out beyond C_f against a mean input unit | at most 1.5% | 0.222 | 0.216 | 0.231 | 0.245 |
-| plate_rst_mv, rst high, in at +70 mV, worst group | at most 1 mV | 9.2e-7 | 2.0e-7 | 9.2e-5 | 2.3e-4 |
+| gain_err_db, every code, 30 samples at tt | at most 0.2 dB | 0.0286 worst | | | |
+| sum_par_pct, sum to vss, vdd and the wells against the sixteen units | at most 3% | 0.252 | 0.224 | 0.224 | 0.285 |
+| across_pct, sum to out beyond C_f against a mean input unit | at most 1.5% | 0.263 | 0.254 | 0.251 | 0.272 |
+| plate_rst_mv, rst high, in at +70 mV, worst group | at most 1 mV | 1.1e-6 | 3.1e-7 | 9.6e-5 | 2.4e-4 |
 | plate_run_mv, rst low, every group | 69.5 to 70.5 mV | 70.0 | 70.0 | 70.0 | 70.0 |
 | reset_mohm, sum to out, rst high, 10 mV | at least 1 MOhm | 2.82 | 3.74 | 4.55 | 2.55 |
-| discharge_us, C_f from 1 V to 10 mV | at most 100 us | 15.7 | 21.5 | 27.7 | 13.2 |
-| share_max_pct, worst stage's share of a 10 kHz swing | printed | 25.7 | 26.3 | 26.3 | 28.7 |
+| discharge_us, C_f from 1 V to 10 mV | at most 100 us | 15.7 | 21.6 | 27.8 | 13.2 |
+| share_max_pct, worst stage's share of a 10 kHz swing | printed | 25.6 | 26.4 | 26.3 | 28.6 |
 | unit_ff, mean input unit (printed) | | 1041 | 1165 | 1165 | 924 |
 
 The capacitances are Im(Y) / omega at 10 kHz with `sum` driven and `in` and `out` held at code 15, so that device junctions and gates count. The current into `in` is the 15 input units, the current into `out` is C_f with all that lies across it, and what remains of `sum`'s current goes to vss, vdd and the wells. The gain bench holds `sum` at vp, as an amplifier of infinite gain holds it, and takes the gain as the ratio of the input groups' admittance to the feedback admittance. An earlier version closed the loop with a VCVS of gain 1e5; its operating point needed every stepping method and took about 10 minutes a run, so the virtual-ground form replaced it. Magic's extraction adds about 4.3% of overlap capacitance to each unit (for example 356 fF from sum to p3), which scales every group alike and leaves the ratios, the gain and both parasitic figures unchanged.
@@ -127,10 +127,10 @@ The bench benches/vga_vcm.sp runs on the extracted cell at every VGA corner. The
 | figure | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | idd_ua, divider and reset drive, worst of rst low and rst high | at most 10 uA | 5.35 | 4.54 | 4.17 | 6.24 |
-| cap_pf, Im(Y) / omega at `vp` at 10 kHz, rst low | at least 5 pF | 6.64 | 7.42 | 7.42 | 5.91 |
+| cap_pf, Im(Y) / omega at `vp` at 10 kHz, rst low | at least 5 pF | 6.65 | 7.42 | 7.42 | 5.91 |
 | charge_us, `vp` from 0 V to 10 mV of the tap, rst high | at most 100 us | 7.4 | 17.0 | 10.0 | 4.9 |
 | tap_v, the divider's tap (printed) | | 1.4850 | 1.3500 | 1.3500 | 1.6201 |
-| vp_err_mv, `vp` against 0.45 vdd, rst low (printed) | | 0.63 | 0.57 | 0.52 | 0.57 |
+| vp_err_mv, `vp` against 0.45 vdd, rst low (printed) | | 0.08 | 0.08 | 0.08 | 0.06 |
 
 The bench takes `vp`'s operating point at gmin = 1e-10 S, for the reason given in section 5.2.
 
@@ -138,7 +138,7 @@ The bench takes `vp`'s operating point at gmin = 1e-10 S, for the reason given i
 
 - Tap: tests/test_vcm.py runs benches/vga_vcm.sp on the schematic netlist at tt (sky130.lib.spice) and reads 1.4850 V against 9/20 of 3.3 V, and 0.9900 V against 3/10 of 3.3 V on a cell of 10 segments tapped at t3. It holds both within 2 mV. A tap one segment off would be 165 or 330 mV away.
 - Divider current: 5.36 and 6.25 uA from the segments' resistance in section 4.2, against 5.35 and 6.24 uA on the extracted bench at tt and fast_hot.
-- Capacitance: 6.34 and 5.60 pF from the kit's model of the four units, against 6.64 and 5.91 pF on the extracted bench. The 5% beyond the model is Magic's overlap and wiring capacitance at `vp`, close to the 4.3% that it adds to each unit of the input array (section 3.3).
+- Capacitance: 6.34 and 5.60 pF from the kit's model of the four units, against 6.65 and 5.91 pF on the extracted bench. The 5% beyond the model is Magic's overlap and wiring capacitance at `vp`, close to the 4.3% that it adds to each unit of the input array (section 3.3).
 
 ### 4.5 Layout and weaknesses
 
@@ -166,7 +166,7 @@ vga_loop_dc.sp prints, with `rst` low at code 15, v(vp) against its designed tap
 
 `vp`, `sum` and the feedback string's inner nodes meet the rest of the circuit only through junctions at zero bias and channels that are off, about 1e-12 S each. On the extracted netlists the MIM plates on them carry wire resistors of a few milliohms. At ngspice's default gmin of 1e-12 S their operating point is then set by rounding in the solve. At tt and 1e-12 S, vga_loop_dc.sp read `vp` 66 mV under its tap and `out` 297 mV under `vp`. The same deck with every wire resistor under 1 Ohm set to 1 Ohm, which changes nothing at DC because no DC flows in them, read 0.33 and 0.99 mV. Both runs were made outside the project, with ngspice on the deck and extracted netlists that the signoff run of section 5.3 left in build/signoff/vga/spec/loop_dc/tt.
 
-The DC deck and the operating point of the band-edge runs therefore use gmin = 1e-10 S. Every junction on these nodes faces the node's own well, so the larger gmin pulls them towards the designed point, while a junction that faces a rail pulls 100 times harder than at 1e-12 S. At tt the DC deck then reads 0.65 and 5.75 mV, which leaves a few millivolts of rounding against the run with floored resistors. At tt the band-edge figures at 1e-10 S differ by 0.4 degrees (pm_deg_1) and 0.2% (fh_khz_1) from a run at 1e-12 S, whose operating point was the rounded one. With `rst` high and in the transient, the reset elements or the capacitors hold these nodes and the solve is well conditioned, so those runs keep 1e-12 S. At 1e-10 S the junctions across the feedback string would let C_f drift by about 80 mV a millisecond after release, which no device does.
+The DC deck and the operating point of the band-edge runs therefore use gmin = 1e-10 S. Every junction on these nodes faces the node's own well, so the larger gmin pulls them towards the designed point, while a junction that faces a rail pulls 100 times harder than at 1e-12 S. In the signoff run of section 5.3 the DC deck reads 0.10 and 4.99 mV at tt. The run with floored resistors was made on the layouts before the blocks' ports were brought out to their top edges, when the same deck read 0.65 and 5.75 mV at 1e-10 S, so a few millivolts of rounding remain. At tt the band-edge figures at 1e-10 S differ by 0.4 degrees (pm_deg_1) and 0.2% (fh_khz_1) from a run at 1e-12 S, whose operating point was the rounded one. With `rst` high and in the transient, the reset elements or the capacitors hold these nodes and the solve is well conditioned, so those runs keep 1e-12 S. At 1e-10 S the junctions across the feedback string would let C_f drift by about 80 mV a millisecond after release, which no device does.
 
 ### 5.3 Figures
 
@@ -174,18 +174,18 @@ The figures below come from `signoff run signoff/vga.toml` on 2026-12-24 (extrac
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| reset_pm_deg, `rst` high, broken at `oa` | at least 55 deg | 78.6 | 82.0 | 81.0 | 76.3 |
-| vp_err_mv, v(vp) against 0.45 vdd, `rst` low | at most 20 mV | 0.65 | 0.59 | 0.54 | 0.59 |
-| out_err_mv, v(out) - v(vp), `rst` low | at most 20 mV | 5.75 | 5.02 | 7.37 | 8.30 |
-| step_mv, 0.1 ms after `rst` falls | at most 25 mV | 7.52 | 5.45 | 8.60 | 12.26 |
-| reset_fc_khz, crossover with `rst` high (printed) | | 336 | 258 | 273 | 424 |
-| fh_khz at codes 1 and 15 (printed) | | 363.1, 363.2 | 270.2, 270.2 | 293.3, 293.3 | 481.1, 481.1 |
-| fh_over_gb at codes 1 and 15 (printed) | | 0.993, 0.993 | 0.982, 0.982 | 0.997, 0.997 | 1.011, 1.011 |
-| pm_deg at codes 1 and 15 (printed) | | 85.2, 85.2 | 86.8, 86.8 | 85.4, 85.4 | 83.1, 83.0 |
-| pm_broken_deg_15 (printed) | | 85.8 | 87.3 | 86.2 | 83.8 |
-| gb_mhz (printed) | | 5.85 | 4.40 | 4.71 | 7.61 |
+| reset_pm_deg, `rst` high, broken at `oa` | at least 55 deg | 78.6 | 82.0 | 81.0 | 76.2 |
+| vp_err_mv, v(vp) against 0.45 vdd, `rst` low | at most 20 mV | 0.10 | 0.08 | 0.09 | 0.09 |
+| out_err_mv, v(out) - v(vp), `rst` low | at most 20 mV | 4.99 | 4.41 | 6.69 | 7.35 |
+| step_mv, 0.1 ms after `rst` falls | at most 25 mV | 6.35 | 3.60 | 6.67 | 11.08 |
+| reset_fc_khz, crossover with `rst` high (printed) | | 335 | 257 | 272 | 423 |
+| fh_khz at codes 1 and 15 (printed) | | 361.9, 361.8 | 269.4, 269.3 | 292.4, 292.3 | 478.6, 478.3 |
+| fh_over_gb at codes 1 and 15 (printed) | | 0.990, 0.990 | 0.980, 0.980 | 0.995, 0.994 | 1.008, 1.007 |
+| pm_deg at codes 1 and 15 (printed) | | 85.3, 85.2 | 86.9, 86.8 | 85.4, 85.4 | 83.1, 83.1 |
+| pm_broken_deg_15 (printed) | | 85.8 | 87.4 | 86.3 | 83.9 |
+| gb_mhz (printed) | | 5.85 | 4.40 | 4.70 | 7.60 |
 
-f_H' is the same at codes 1 and 15 within 0.03%, as the constant feedback factor intends, and lies 1.8% under GB/16 at slow_cold and 1.1% over it at fast_hot. The reset margin of 76.3 to 82.0 degrees lies near the plan's 76 to 77 degrees for 3 MOhm (design review S4), as the reset elements read 2.55 to 4.55 MOhm (section 3.3). The double injection at code 15 reads 0.55 to 0.85 degrees above the closed-loop method, inside the plan's 2 degrees.
+f_H' is the same at codes 1 and 15 within 0.1%, as the constant feedback factor intends, and lies 2.0% under GB/16 at slow_cold and 0.8% over it at fast_hot. The reset margin of 76.2 to 82.0 degrees lies near the plan's 76 to 77 degrees for 3 MOhm (design review S4), as the reset elements read 2.55 to 4.55 MOhm (section 3.3). The double injection at code 15 reads 0.6 to 0.9 degrees above the closed-loop method, inside the plan's 2 degrees.
 
 ### 5.4 Checks against a second calculation
 

@@ -27,7 +27,7 @@ The devices are listed below. Every finger is nf = 1, and each row carries one d
 | load | `Mirror`, n, 1:1 | M3 diode on x, M4 on o1 | 12 / 20 | 1 + 1 |
 | stage | `Row`, n | M6, gate o1, drain out | 10 / 1 | 4 |
 | bias | `Mirror`, p, 1:6:18 | M8 diode on ib, M5 tail on t, M7 source on out | 4 / 2 | 1 + 6 + 18 |
-| cc | `CapArray`, one group of 4 | C_c from z (top plate) to out (bottom plate) | 22.4 x 22.4 units | 4 units and 12 dummies |
+| cc | cap_mim_m3_1 units in one column, no dummies | C_c from z (top plate) to out (bottom plate) | 22.4 x 22.4 units | 4 units |
 | rz | `ResistorString`, 2 segments | R_z from o1 to z | 0.35 / 2.3 each | 2 and 2 dummies |
 
 The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times its width with its source through R to vdd, share the gate vbp. The nfet mirror MN1/MN2 forces equal currents, so I R = Vsg1 - Vsg2 and the gm of MP1 is set by R alone. MN3 copies the current out through `ib`. The start-up branch is two long pfets in series (0.42 / 20 each, gates on vss), which pull node su high while vbn is low. MS4 then pulls vbp down and the loop starts. Once vbn is up, MS3 holds su low and MS4 off. The bias's devices are listed below.
@@ -72,9 +72,9 @@ The specification's input-noise row (18 nV/rtHz at code 15) is a stretch row. Th
 
 ## 5. Layout
 
-Each part's rows keep their own ring (the pair its closed n+ ring in its n-well) and are stacked 2 um apart, load, second stage, pair and bias mirror from the top. A net used by more than one row runs on a met3 column east of every ring, as in the primitives. East of the columns lies R_z and then the capacitor array, top edge level with the stack's. Four metal4 wires leave the columns eastwards: o1 to R_z's first tap, z from R_z's last tap to the top-plate bus, out to the bottom plate's metal1 bus below the array, and vss to the array's dummy ring and to R_z's ring. Each ends on stacked vias. The bias is laid out the same way, with its resistor east of the columns, r on a column of its own.
+Each part's rows keep their own ring (the pair its closed n+ ring in its n-well) and are stacked 2 um apart, load, second stage, pair and bias mirror from the top. A net used by more than one row, and every port, runs on a met3 column east of every ring, as in the primitives. The ports' columns run up past the stack's top edge, where each carries its port label and the VGA's top cell continues it. East of the columns lies R_z, and east of that C_c's four units in one column, top edge level with the stack's. C_c holds no ratio, so it has no dummy units, and its bottom plates share one metal3 shape. Four metal4 wires leave the columns eastwards: o1 to R_z's first tap, z from R_z's last tap to the top plates, out to the bottom plates' metal3 west of the units, and vss to R_z's ring. Each ends on stacked vias. The bias is laid out the same way, with its resistor east of the columns, r on a column of its own.
 
-The areas and wiring capacitances below come from `signoff run signoff/vga.toml` on 2026-12-24. The capacitor array with its dummy ring takes over half of the op-amp's area.
+The areas and wiring capacitances below come from `signoff run signoff/vga.toml` on 2026-12-24. C_c was first drawn as a capacitor array with a ring of 12 dummy units, and the op-amp then took 23809 um^2.
 
 | cell | area (um^2) | wiring (fF) |
 |---|---|---|
@@ -142,5 +142,4 @@ GB still moves by 1.75 to 1 across the corners. R and C_c move with their corner
 - The input-noise stretch row is expected to miss at slow_hot and fast_hot by about 3 nV/rtHz (section 4). A larger pair current lowers it at the cost of supply current, which is 129.8 uA of the 150 uA row at fast_hot already.
 - The slow_cold tail has 45 mV over its Vdsat at vp = vdd/2 (section 3).
 - The supply current at fast_hot (129.8 uA) is above the plan's target of 110 uA, because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
-- The capacitor array of C_c keeps its ring of 12 dummy units, which no ratio needs here. An array without dummies would halve the op-amp's area.
-- The rows of the VGA itself (gain, f_H', phase margin, supply, start-up) wait for vga_vcm and vga, and stand in signoff/pending.
+- The rows of the VGA itself are in doc/vga.md. The start-up row waits for the tran bench and stands in signoff/pending.
