@@ -16,12 +16,11 @@ project that covers it. The status shows whether that test or run exists yet.
 ===============================
 
 The findings are listed below, in the order of the design review of the VGA
-plan. At this stage the primitives, the netlist step and the VGA's four
-sub-blocks (op-amp, bias, input array and mid-supply reference) are built,
-with a loop bench of the four, but not the VGA's top cell. R6 is covered;
-R1 to R4 are covered as far as the sub-blocks and the loop bench go, and
-R7, R8, R10 and R11 as far as the op-amp goes. Every other row names the
-test or run that will cover it once its part exists.
+plan. At this stage the primitives, the netlist step, the VGA's four
+sub-blocks and the VGA's top cell with its ac and op benches are built, but
+not its start-up, noise and large-signal benches. R3 to R7 and R9 to R11
+are covered; R1 and R2 wait for the start-up bench and R8 for the noise
+bench. Every such row names the test or run that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +45,7 @@ test or run that will cover it once its part exists.
        benches/pseudo.sp reads over 1e6 GOhm at slow_cold, consistent
        with the finding. vga_vcm's reset pfet charges `vp` from 0 V to
        10 mV of its tap in at most 17.0 us (row vcm_charge, at slow_cold),
-       and the loop steps by at most 12.3 mV 0.1 ms after release (row
+       and the loop steps by at most 11.1 mV 0.1 ms after release (row
        loop_release). The startup row waits for the VGA (listed in
        signoff/pending).
    * - R2
@@ -72,12 +71,13 @@ test or run that will cover it once its part exists.
      - There is no `vcm` pin. The filtered node `vp` is internal and
        carries a label only (the plan, section 5.3 Sub-blocks).
      - op bench prints v(vp) - vdd/2 at every corner
-     - part covered: `vp` is a port of vga_vcm alone, which the top cell
-       will wire to the op-amp and label only. The loop's DC bench
-       (benches/vga_loop_dc.sp) holds v(vp) within 20 mV of its designed
-       tap of 0.45 vdd at every corner (row loop_vp_dc, worst 0.65 mV).
-       The top cell's op bench waits for the VGA (listed in
-       signoff/pending).
+     - covered: `vp` is a port of vga_vcm alone, which the top cell wires
+       to the op-amp and labels only (tests/test_vga.py,
+       test_pins_are_the_plans_and_sum_and_vp_only_labels). The top
+       cell's op bench holds v(vp) within 20 mV of its designed tap of
+       0.45 vdd at every code and corner (row op_vp_dc, worst 0.11 mV),
+       and the loop's DC bench does the same on the sub-blocks (row
+       loop_vp_dc, worst 0.10 mV).
    * - R4
      - Pseudo-resistor wells tied to VDD push junction current into `vp`
        and `sum` (ngspice's gmin alone gives 1.65 pA). Both nodes drift
@@ -88,7 +88,7 @@ test or run that will cover it once its part exists.
        this fix.
      - op bench prints v(vp) - vdd/2 and v(out) - v(vp), and LVS shows
        the well nets
-     - part covered: the pseudo-resistor's well is a port of its own,
+     - covered: the pseudo-resistor's well is a port of its own,
        strapped by its n+ ring, and LVS in ``signoff run
        signoff/primitives.toml`` holds it apart on all three signed-off
        elements. In vga_array every feedback stage's well is tied to its
@@ -99,10 +99,10 @@ test or run that will cover it once its part exists.
        reset share a well on the divider tap (tests/test_vcm.py,
        test_no_junction_on_vp_faces_a_rail). The loop's DC rows hold
        v(vp) and v(out) - v(vp) within 20 mV (loop_vp_dc and loop_out_dc,
-       worst 0.65 and 8.30 mV), and the fault loop_well_at_vdd, which ties
+       worst 0.10 and 7.35 mV), and the fault loop_well_at_vdd, which ties
        the first feedback stage's well to vdd, fails loop_out_dc at every
-       corner with 1334 to 1603 mV. The top cell's op bench waits for the
-       VGA (listed in signoff/pending).
+       corner with 1333 to 1602 mV. The top cell's op bench holds them at
+       every code (op_vp_dc and op_out_dc, worst 0.11 and 4.83 mV).
    * - R5
      - The floating-terminal fault changes the layout, after which only
        nets labelled in the top cell can be probed. A deck that reads
@@ -113,7 +113,10 @@ test or run that will cover it once its part exists.
        gain is taken from `in` and `out` alone.
      - the [[fault]] entry for the floating passive terminal, which must
        fail spec:fh_spread
-     - not built yet (listed in signoff/pending)
+     - covered: the fault floating_plate in signoff/vga.toml fails
+       fh_spread at every corner (100.8 to 106.8%), and the ac bench
+       probes `sum` and `vp` by their top-cell labels on the fault's own
+       extracted netlist
    * - R6
      - By default xschem writes the top cell as a comment (`**.subckt`),
        so LVS gets no port list for any cell.
@@ -134,12 +137,13 @@ test or run that will cover it once its part exists.
        Benches and figures).
      - hand calculation of gm1 / (2 pi C_c) compared with the bench's GB
        at tt
-     - part covered: benches/vga_opamp.sp prints gb_mhz as abs(A(20 kHz))
+     - covered: benches/vga_opamp.sp prints gb_mhz as abs(A(20 kHz))
        x 20 kHz at every VGA corner (row opamp_gb, at least 3.6 MHz;
        worst 4.32 MHz at slow_cold), and tests/test_blocks.py compares it
        at tt with gm1 / (2 pi C_c) from the operating point (5.78 against
-       5.96 MHz, held within 20%). The VGA's ac bench waits for the VGA
-       (listed in signoff/pending).
+       5.96 MHz, held within 20%). The VGA's ac bench takes GB the same way
+       at every code (4.40 MHz or more), and fh_over_gb reads 0.977 to
+       1.007 against its 0.8 to 1.6 (doc/vga.md, section 6.4).
    * - R8
      - At code 15 the four signal switches are fully-on nfet_g5v0d10v5,
        for which the PDK's .noise reads low or nan. The thermal noise
@@ -167,7 +171,10 @@ test or run that will cover it once its part exists.
        analysis.
      - 1-unit patch in tests/faults, listed in signoff/pending as a known
        miss
-     - not built yet (listed in signoff/pending)
+     - covered: floating_plate (8 units) fails fh_spread, and
+       floating_unit_plate runs as a [[fault]] and reads a spread of 6.6
+       to 7.0%, under the 10% limit. It stands in signoff/pending as
+       vga:faults:floating_unit_plate, a known miss of the specification.
    * - R10
      - The lowest f_H' (about 270 kHz) is at high passives and 125 C,
        because res_high_po has a positive tc1, and the plan had no corner
@@ -176,11 +183,11 @@ test or run that will cover it once its part exists.
      - slow_hot (ss, 3.0 V, 125 C, high R and C) is added to the VGA's
        locked corners (the plan, section 7 Specification and corners).
      - ``signoff run signoff/vga.toml`` at slow_hot
-     - part covered: the op-amp's rows run at slow_hot. With the
+     - covered: the op-amp's rows run at slow_hot. With the
        constant-gm bias the lowest GB is at slow_cold (4.32 MHz), where
        the weakly inverted bias current is lowest, and slow_hot reads
-       4.66 MHz. The VGA's rows wait for the VGA (listed in
-       signoff/pending).
+       4.65 MHz. The VGA's ac rows run at slow_hot too, where f_H' is
+       291.3 kHz or more, and the lowest f_H' is 268.6 kHz at slow_cold.
    * - R11
      - Finite loop gain takes about 0.2% of the gain error at A0 = 80 dB,
        not 0.1%. At 10 kHz the error is 1/(beta A0) + 1/(2 abs(T)^2) with
@@ -190,9 +197,9 @@ test or run that will cover it once its part exists.
      - The budget is corrected, and A0 must stay above about 62 dB at every
        corner (the plan, section 5.4 Sizing budget).
      - ac bench prints a0_db
-     - part covered: benches/vga_opamp.sp prints a0_db at every VGA
-       corner, row opamp_a0 at least 62 dB (worst 78.5 dB at slow_hot).
-       The VGA's ac bench waits for the VGA (listed in signoff/pending).
+     - covered: benches/vga_opamp.sp prints a0_db at every VGA corner, row
+       opamp_a0 at least 62 dB (worst 78.3 dB at slow_hot), and the VGA's
+       ac bench prints it at every code (77.6 dB or more).
 
 
 2. Cases from the second review
@@ -368,6 +375,11 @@ one unit of 10 um; 64 segments of 5 um tapped at t63 with 13 units of
 30 um; and minimum pseudo-resistor and logic devices. All 10 sets passed
 DRC, LVS and extraction.
 
+These draws were made before the blocks' ports were brought out to their
+top edges and before C_c became a column of units without dummies. The
+draws were not repeated after those changes; CI's sign-off holds only the
+default parameter sets of the VGA's cells.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 30 30
@@ -466,7 +478,7 @@ test or run of this project that covers it.
        MOhm at fast_hot) and array_discharge (C_f discharged within
        100 us, worst 27.7 us at slow_hot); row loop_reset_pm, the loop of
        the extracted sub-blocks with `rst` high broken at the op-amp's
-       output by double injection (at least 55 degrees, worst 76.3 at
+       output by double injection (at least 55 degrees, worst 76.2 at
        fast_hot), with its method held against the plan's ideal short and
        1 MOhm by tests/test_vcm.py (test_reset_margin_against_the_plan);
        the reset ripple waits for the tran bench
@@ -477,10 +489,10 @@ test or run of this project that covers it.
      - moderate
      - vga_vcm and the switch drive get 10 uA at fast_hot.
      - vcm bench and the VGA's op bench
-     - part covered: the divider is 20 segments of 30 um, 576 kOhm at
+     - covered: the divider is 20 segments of 30 um, 576 kOhm at
        fast_hot, and row vcm_supply holds vga_vcm's current at 10 uA or
-       less (worst 6.24 uA at fast_hot). The VGA's op bench waits for the
-       top cell (listed in signoff/pending).
+       less (worst 6.24 uA at fast_hot). The VGA's op bench holds
+       supply_current at every code (worst 137.1 uA at fast_hot).
    * - S6
      - With 0.5 pF on `sum` the loop reads 18.45 nV/rtHz at tt and up to
        21.46 nV/rtHz at slow_hot at code 15, so the noise stretch row
@@ -488,8 +500,8 @@ test or run of this project that covers it.
      - minor
      - The summing-node parasitic is kept as small as the layout allows,
        and the miss is printed.
-     - row array_sum_cap (41 to 42 fF at `sum` beyond the units, 0.22 to
-       0.28% of the sixteen units); the noise bench waits for the VGA
+     - row array_sum_cap (42 fF at `sum` beyond the units, 0.22 to
+       0.29% of the sixteen units); the noise bench waits for the VGA
      - part covered (the noise bench is listed in signoff/pending)
    * - T1
      - Junctions to VSS on `sum` or `vp` (an nfet reset switch, a well
@@ -505,12 +517,13 @@ test or run of this project that covers it.
        (test_no_junction_on_vp_faces_a_rail,
        test_reset_pfet_spans_the_pseudo_resistor_on_rstn); rows
        loop_vp_dc and loop_out_dc on the loop of the extracted
-       sub-blocks (worst 0.65 and 8.30 mV), and the fault
+       sub-blocks (worst 0.10 and 7.35 mV), rows op_vp_dc and op_out_dc
+       on the top cell (worst 0.11 and 4.83 mV), and the fault
        loop_well_at_vdd, which fails loop_out_dc. The DC point is taken
        at gmin = 1e-10 S, because at 1e-12 S rounding across the MIM
        plates' milliohm wire resistors sets it (doc/vga.md, section
-       5.2). The top cell's op bench waits for the VGA.
-     - part covered (the op bench is listed in signoff/pending)
+       5.2).
+     - covered
    * - T2
      - The first swing row failed a clean design and passed a pumping
        one. Well capacitance gives the end device 42 to 45% of the swing
@@ -531,10 +544,9 @@ test or run of this project that covers it.
      - A reference capacitor of 5 pF or more, and `sum`'s parasitic at
        most 3% of the sixteen units.
      - row array_sum_cap (worst 0.28% at fast_hot); row vcm_cap (at
-       least 5 pF at `vp`, worst 5.91 pF at fast_hot); the loop bench
-       prints fh_over_gb at codes 1 and 15 (0.982 to 1.011); the ac
-       bench waits for the top cell
-     - part covered (the ac bench is listed in signoff/pending)
+       least 5 pF at `vp`, worst 5.91 pF at fast_hot); row fh_over_gb on
+       the top cell, 0.977 to 1.007 at every code and corner
+     - covered
    * - T4
      - The reset-override check read the plates with `in` at 0 V, so a
        plate left on `in` also read 0 V and a missing override passed.
@@ -555,5 +567,7 @@ test or run of this project that covers it.
      - timed ``.ci/run`` under two cores. The array's gain bench was
        first a loop around a VCVS with 15 arrays in one deck (about 10
        minutes a run, every stepping method needed); one array with `sum`
-       held takes 6.5 s a run.
-     - part covered (the VGA's benches are listed in signoff/pending)
+       held takes 6.5 s a run. One extracted-VGA ac run of 15 codes took
+       103 s at first and 42 s once the sweep and the operating point's
+       start were set from it (doc/vga.md, section 6.3).
+     - part covered (the tran and noise benches are not built yet)

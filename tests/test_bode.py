@@ -45,7 +45,7 @@ def test_reads_every_code_against_the_formula():
 
 def test_reads_the_real_print_format():
     with pytest.raises(bode.BodeError, match=r"codes 1, 2, .*, 14$"):
-        bode.parse((CASES / "code15_head.log").read_text())
+        bode.parse((CASES / "code15_head.txt").read_text())
 
 
 def drop(index):

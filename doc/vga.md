@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The VGA is an inverting switched-input capacitive amplifier with a 4-bit gain code (|G| = 1 to 15) and a constant feedback factor of 1/16. Input groups of 1, 2, 4 and 8 unit capacitors are switched either to `in` or to vss, so the capacitance at the summing node does not change with the code. The op-amp and its bias are described in doc/vga_opamp.md, the input array in section 3, the mid-supply reference in section 4, and the loop of the four extracted sub-blocks in section 5 below. The top cell is not built yet, and its rows, benches and planted faults stand in signoff/pending.
+The VGA is an inverting switched-input capacitive amplifier with a 4-bit gain code (|G| = 1 to 15) and a constant feedback factor of 1/16. Input groups of 1, 2, 4 and 8 unit capacitors are switched either to `in` or to vss, so the capacitance at the summing node does not change with the code. The op-amp and its bias are described in doc/vga_opamp.md, the input array in section 3, the mid-supply reference in section 4, and the loop of the four extracted sub-blocks in section 5 below. The top cell, its ac and op benches and the rows of the specification that they measure are in section 6. The start-up, noise and large-signal benches are not built yet and stand in signoff/pending.
 
 ## 2. Parts and the rules they must keep
 
@@ -10,13 +10,13 @@ The parts are listed below with the rules that the design reviews add to them. E
 
 | part | rule | run that shows it |
 |---|---|---|
-| vga_opamp | A0 stays above 62 dB at every corner | ac bench prints a0_db |
+| vga_opamp | A0 stays above 62 dB at every corner | the ac bench prints a0_db (section 6.5) |
 | vga_opamp | the second stage sinks at least 36 uA at every corner, which covers (22 pF + 1 pF + C_c) x 1.32 V/us for a 1.05 V peak at 200 kHz | 200 kHz, 70 mV, code 15 transient with 22 pF at every corner, printing amplitude and distortion |
-| vga_vcm | `vp` has no pin on the VGA, and its pseudo-resistor's well is tied to the divider tap | the loop's DC bench holds v(vp) against its tap of 0.45 vdd (row loop_vp_dc, section 5); the top cell's op bench repeats it |
+| vga_vcm | `vp` has no pin on the VGA, and its pseudo-resistor's well is tied to the divider tap | the loop's DC bench and the top cell's op bench hold v(vp) against its tap of 0.45 vdd (rows loop_vp_dc and op_vp_dc, sections 5 and 6) |
 | pseudo-resistor | an n-well of its own, tied to the element's low-impedance end, and no junction that sees the whole output swing (for example several series devices in separate wells) | 70 mV, code 15, 10 kHz transient at every corner, printing mean output and distortion |
 | vga_array | while `rst` is high every input group is switched to vss, and the coded groups reach `in` only after the feedback reset switch has opened | startup bench repeated at code 15 with a 70 mV signal through the release |
-| vga_array | an unused group is switched to vss, never left open | fault floating passive terminal, which must fail spec:fh_spread |
-| vga | `sum` and `vp` are labelled on metal in the top cell | every extracted netlist, the planted faults' among them |
+| vga_array | an unused group is switched to vss, never left open | the fault floating_plate, which fails spec:fh_spread (section 6.7) |
+| vga | `sum` and `vp` are labelled on metal in the top cell | the ac and op benches probe them on every extracted netlist, the planted faults' among them (section 6) |
 
 The reasons are given in the design review table (doc/design_review.rst), whose second section holds the three cases of the second review.
 
@@ -82,7 +82,7 @@ The capacitances are Im(Y) / omega at 10 kHz with `sum` driven and `in` and `out
 
 ### 3.5 Layout and weaknesses
 
-The MOS rows are stacked as in the op-amp, the four feedback stages on top (each in its own ring and n-well), then the switch row and the two logic rows. Every shared net runs on a met3 column east of the rings. East of the columns lies the main capacitor array, top edge level with the stack's, and below it the grading array, west edges level. Metal4 wires run from the columns to the top-plate buses (sum, and out for the grading array) and to the west ends of the bottom-plate buses. The cell's area is 49682 um^2 by `signoff run signoff/vga.toml`, most of it the capacitor array with its dummy ring. That is more than the 0.028 mm^2 of the published Approach II chip for the whole VGA. A smaller unit was not tried in this issue.
+The MOS rows are stacked as in the op-amp, the four feedback stages on top (each in its own ring and n-well), then the switch row and the two logic rows. Every shared net runs on a met3 column east of the rings. East of the columns lies the main capacitor array, top edge level with the stack's, and below it the grading array, west edges level. Metal4 wires run from the columns to the top-plate buses (sum, and out for the grading array) and to the west ends of the bottom-plate buses. The cell's area is 50287 um^2 by `signoff run signoff/vga.toml`, most of it the capacitor array with its dummy ring. That is more than the 0.028 mm^2 of the published Approach II chip for the whole VGA. A smaller unit was not tried in this issue.
 
 The swing share is the ac division at 10 kHz. Whether a full 1.05 V peak at code 15 pumps the output through the wells is for the swing bench, which is not built yet (signoff/pending, unbuilt:case_well_swing). The grading ratio depends on the wells' capacitance, which moves with the process corner, so the worst share ranges from 25.7% at tt to 28.7% at fast_hot.
 
@@ -105,7 +105,7 @@ The pins are listed below. `vp` is a port of this cell, because the top cell wir
 
 ### 4.2 Circuit
 
-The divider is 20 equal segments of res_high_po_0p35, each 30 um long, from vss (t0) to vdd (t20). Its tap is t9, so vp sits at 9/20 = 0.45 vdd. At vdd/2 the op-amp's tail keeps 45 mV of margin at slow_cold, and at 0.45 vdd it keeps about 0.2 V while the output's negative peak at code 15 stays 0.12 V above the second stage's Vdsat (doc/vga_opamp.md, section 3). The op-amp and its bias take 129.8 uA of the 150 uA supply row at fast_hot, so the divider needs 360 kOhm or more at low resistance and 125 C (design review S5). One 30 um segment reads 30.8 kOhm at tt and 28.8 kOhm at fast_hot in the kit's combined models, so twenty give 616 and 576 kOhm, or 5.36 and 6.25 uA.
+The divider is 20 equal segments of res_high_po_0p35, each 30 um long, from vss (t0) to vdd (t20). Its tap is t9, so vp sits at 9/20 = 0.45 vdd. At vdd/2 the op-amp's tail keeps 45 mV of margin at slow_cold, and at 0.45 vdd it keeps about 0.2 V while the output's negative peak at code 15 stays 0.12 V above the second stage's Vdsat (doc/vga_opamp.md, section 3). The op-amp and its bias take about 130 uA of the 150 uA supply row at fast_hot, so the divider needs 360 kOhm or more at low resistance and 125 C (design review S5). One 30 um segment reads 30.8 kOhm at tt and 28.8 kOhm at fast_hot in the kit's combined models, so twenty give 616 and 576 kOhm, or 5.36 and 6.25 uA.
 
 The pseudo-resistor is two diode-connected pfets of 1 / 1 um back to back from the tap to `vp`, with a pfet of the same size across them whose gate is rstn. All three share one n-well, tied to the tap by its n+ ring. The only junctions on `vp` are the p+ diffusions of the second diode and of the reset pfet, which face the well at the tap and sit at zero bias at rest, so no junction on `vp` faces a rail (design review T1). An inverter of 1 / 0.5 um devices makes rstn from `rst` inside the cell. With `rst` high, rstn is at 0 V and the reset pfet conducts with a source-gate voltage equal to the tap's, 1.35 V at slow_cold. With `rst` low its gate is at vdd, 1.65 to 1.98 V above its source and drain.
 
@@ -193,3 +193,126 @@ f_H' is the same at codes 1 and 15 within 0.1%, as the constant feedback factor 
 - The whole loop on the schematic netlists: the same test file runs both decks on the four schematic netlists at tt (sky130.lib.spice). pm_deg_15 reads 84.69 degrees and pm_broken_deg_15 85.97, within the plan's 2 degrees. `vp` reads 0.00 mV from its tap and `out` 2.32 mV from `vp`, as no wire resistor rounds the solve there. The test holds both methods within 2 degrees and f_H' at codes 1 and 15 within 2%.
 - Tap against the segment count: section 4.4.
 - Planted case: the fault loop_well_at_vdd in signoff/vga.toml applies tests/faults/loop_well_at_vdd.patch, which ties the first feedback stage's n-well (from `sum` to f1) to vdd in place of f1 (design review R4, T1). In `signoff run signoff/vga.toml` it fails the row loop_out_dc at every corner, with `out` 1334 to 1603 mV from `vp` (faults: 3 of 3 caught).
+
+
+## 6. The VGA (vga)
+
+### 6.1 Function and pins
+
+vga is the whole amplifier: vga_bias, vga_opamp, vga_array and vga_vcm placed and wired as one cell. Its gain is -code at mid-band with a constant feedback factor, as section 1 describes. The cell is composed by cistern_cells/blocks/vga.py from the four signed-off cells, which it reads as subcells, and is signed off in signoff/vga.toml with DRC, LVS and RC extraction of the flattened layout.
+
+The pins are listed below, as the plan's section 5.2 Interface gives them. `sum` and `vp` are labelled on the top cell's metal4 tracks (labels, not pins), so that the benches probe them as v(xdut.sum) and v(xdut.vp) on every extracted netlist, the planted faults' among them.
+
+| pin | direction | description |
+|---|---|---|
+| in | input | signal referred to vss, DC 0 V, at most 70 mV peak |
+| g0, g1, g2, g3 | input | gain code, g<i> high puts the 2^i group on `in` |
+| rst | input | reset, active high: every group on vss, and both pseudo-resistors shorted by their reset pfets |
+| out | output | DC at vp, 0.45 vdd, drives 22 pF |
+| vdd, vss | supply | 3.0 to 3.6 V |
+
+The sub-blocks meet as the sketch below shows.
+
+```
+ in, g0..g3, rst                                       out
+      |                                                 ^
+ +----v-------------------+  sum  +-------------------+  |
+ | vga_array              |------>| vga_opamp  vn     |  |
+ | groups 1, 2, 4, 8, C_f |  out  |            out ---+--+
+ | feedback string, reset |<------|  vp      ib       |
+ +-----------^------------+       +--^--------^-------+
+             | rst                   | vp     | ib
+             |                +------+-----+ +-+---------+
+             +----------------| vga_vcm    | | vga_bias  |
+                              +------------+ +-----------+
+```
+
+### 6.2 Layout
+
+The sub-blocks stand in one row, vga_bias, vga_opamp, vga_array and vga_vcm from the west, 10 um apart. Each keeps its own guard rings and brings its ports out as met3 column ends along its top edge. A channel of met4 tracks above the row joins them. Each pin's column runs up to its net's track and meets it on a via, and crosses the other tracks without one. The tracks are, from the lowest, vss, sum, vss, vp, ib, vdd, out, rst, in and g0 to g3. sum lies between the two vss tracks, away from `in` and `out`. The supply tracks are 2 um wide and the others 0.5 um. The pins of the top cell are labels on the west ends of their tracks. The picture below was drawn by `python3 -m cistern_cells.floorplan build/gds/vga.gds --out doc/vga_floorplan.png` from the build of this section's run.
+
+![VGA floorplan](vga_floorplan.png)
+
+The areas below come from `signoff run signoff/vga.toml` on 2026-12-24. The cell takes 0.140 mm^2, five times the 0.028 mm^2 of the published Approach II chip for its whole VGA, and the sub-blocks alone take 0.078 mm^2. The rest is the row's unequal heights and the channel. No row of the specification holds the area.
+
+| cell | area (um^2) |
+|---|---|
+| vga_bias | 4720 |
+| vga_opamp | 15576 |
+| vga_array | 50287 |
+| vga_vcm | 6976 |
+| vga | 139585 |
+
+### 6.3 Benches
+
+benches/vga_ac.sp drives `in` with 22 pF on `out` and `rst` low, sets each code in turn with `alter`, and runs one .ac a code from 0.1 Hz to 10 MHz at 10 points a decade. It prints every figure of the plan's section 6 at every code: gain_err_db, fh_khz, fl_hz, pm_deg from X = H/H(f_m) with f_m = 1 kHz, fh_over_gb, and a0_db and gb_mhz from A = v(out)/(v(vp) - v(sum)) at 10 Hz and 20 kHz. fh_spread_pct is taken over the 15 codes of one run. The margin is folded into -180 to 180 degrees, whichever turn the unwrapped phase starts on. After each code it prints H's gain and phase for the Bode plot. benches/vga_op.sp prints, at every code with `rst` low, the current from vdd and the DC point of `vp` against its tap and of `out` against `vp`.
+
+Both benches find the operating point at gmin = 1e-10 S for the reason given in section 5.2, and start it from `out`, `sum` and `vp` at 0.45 vdd by a .nodeset. The same gmin across the feedback string's junctions then sets f_L', so fl_hz reads the simulator more than the pseudo-resistor's devices.
+
+The sweep was set from timed runs of `signoff sim signoff/vga.toml ac --corner tt --samples 0` on one core. At 20 points a decade from 0.1 Hz to 30 MHz, without the .nodeset, one run of the 15 codes took 103 s, because every operating point needed gmin stepping. At 10 points a decade to 10 MHz it took 67 s, and with the .nodeset 42 s. The gain_error row runs the deck 30 more times at tt for its mismatch samples. Against the run at 20 points a decade, f_H' moved by 0.03% or less and the margin by about 0.05 degrees.
+
+### 6.4 Rows
+
+The figures below come from `signoff run signoff/vga.toml` on 2026-12-24 (the flattened layout extracted with `parasitics = "rc"`, combined models, 22 pF on `out`). Each cell is the worst value over the 15 codes at that corner, and the margin is that of the worst corner. op_vp_dc and op_out_dc are rows of the project's own (design review T1), and fl_max is a stretch row.
+
+| row | limit | tt | slow_cold | slow_hot | fast_hot | margin |
+|---|---|---|---|---|---|---|
+| gain_error (dB) | at most 0.3 | 0.040 | 0.047 | 0.060 | 0.049 | 0.240 |
+| gain_error, 30 samples at tt (dB) | at most 0.3 | 0.043 | | | | 0.257 |
+| fh_spread (%) | at most 10 | 0.34 | 0.26 | 0.28 | 0.45 | 9.55 |
+| fh_min (kHz) | at least 200 | 360.3 | 268.6 | 291.3 | 475.9 | 68.6 |
+| phase_margin (deg) | at least 55 | 85.1 | 86.7 | 85.3 | 82.9 | 27.9 |
+| fh_over_gb | 0.8 to 1.6 | 0.986 to 0.990 | 0.977 to 0.980 | 0.991 to 0.994 | 1.003 to 1.007 | 0.177 |
+| supply_current (uA) | at most 150 | 94.6 | 68.6 | 102.1 | 137.1 | 12.9 |
+| op_vp_dc (mV) | at most 20 | 0.10 | 0.11 | 0.09 | 0.10 | 19.89 |
+| op_out_dc (mV) | at most 20 | 2.49 | 2.14 | 4.52 | 4.83 | 15.17 |
+| fl_max, stretch (Hz) | at most 10 | 7.66 | 6.93 | 7.17 | 8.92 | 1.08 |
+| a0_db, printed (dB) | | 88.3 | 83.5 | 77.6 | 81.6 | |
+| gb_mhz, printed (MHz) | | 5.85 | 4.40 | 4.70 | 7.59 | |
+
+The figures by code are listed below from the same run, as gain_err_db, fh_khz and pm_deg. The supply current moves with the code by less than 0.001 uA, and the DC points by at most 0.03 mV (`vp`) and 0.16 mV (`out`), both at fast_hot.
+
+| code | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| 1 | 0.038, 361.6, 85.2 | 0.046, 269.3, 86.8 | 0.059, 292.1, 85.4 | 0.047, 478.0, 83.0 |
+| 2 | 0.040, 361.6, 85.2 | 0.047, 269.2, 86.8 | 0.060, 292.1, 85.3 | 0.049, 478.0, 83.0 |
+| 3 | 0.039, 361.5, 85.1 | 0.046, 269.2, 86.8 | 0.060, 292.1, 85.3 | 0.049, 477.9, 83.0 |
+| 4 | 0.037, 361.5, 85.1 | 0.045, 269.2, 86.8 | 0.058, 292.0, 85.3 | 0.047, 477.8, 83.0 |
+| 5 | 0.037, 361.4, 85.1 | 0.045, 269.2, 86.8 | 0.058, 292.0, 85.3 | 0.047, 477.7, 83.0 |
+| 6 | 0.038, 361.3, 85.1 | 0.046, 269.1, 86.8 | 0.059, 292.0, 85.3 | 0.048, 477.6, 83.0 |
+| 7 | 0.038, 361.3, 85.1 | 0.046, 269.1, 86.8 | 0.059, 291.9, 85.3 | 0.048, 477.5, 83.0 |
+| 8 | 0.037, 361.1, 85.1 | 0.045, 269.0, 86.7 | 0.059, 291.8, 85.3 | 0.047, 477.3, 82.9 |
+| 9 | 0.037, 361.1, 85.1 | 0.045, 269.0, 86.7 | 0.059, 291.8, 85.3 | 0.047, 477.1, 82.9 |
+| 10 | 0.038, 361.0, 85.1 | 0.046, 268.9, 86.7 | 0.059, 291.7, 85.3 | 0.048, 476.9, 82.9 |
+| 11 | 0.038, 360.9, 85.1 | 0.046, 268.9, 86.7 | 0.059, 291.7, 85.3 | 0.048, 476.8, 83.0 |
+| 12 | 0.037, 360.7, 85.1 | 0.045, 268.8, 86.7 | 0.059, 291.6, 85.3 | 0.047, 476.5, 83.0 |
+| 13 | 0.038, 360.6, 85.1 | 0.045, 268.7, 86.7 | 0.059, 291.5, 85.3 | 0.047, 476.3, 83.0 |
+| 14 | 0.038, 360.5, 85.1 | 0.046, 268.6, 86.8 | 0.060, 291.4, 85.3 | 0.048, 476.1, 83.0 |
+| 15 | 0.038, 360.3, 85.1 | 0.046, 268.6, 86.8 | 0.060, 291.3, 85.3 | 0.048, 475.9, 83.0 |
+
+The gain error is nearly the same at every code, 0.04 to 0.06 dB low. That is the finite loop gain at 10 kHz, where abs(T) is about 33 at tt, with about 0.26% of capacitance across C_f (section 3.3). f_H' falls by 0.4% from code 1 to code 15.
+
+### 6.5 Bode plot
+
+The plot below shows H at every code at tt and at slow_cold, the corner with the least f_H' margin. It was drawn by `python3 -m cistern_cells.bode --out doc/vga_bode.png tt=build/signoff/vga/spec/ac/tt/run.log slow_cold=build/signoff/vga/spec/ac/slow_cold/run.log` from the bench's printed output of the run of section 6.4. `make bode`, part of `make all`, draws the same plot into build/vga_bode.png on every CI run.
+
+![Bode plot of the VGA](vga_bode.png)
+
+### 6.6 Checks against a second calculation
+
+- Loop-gain method: tests/test_vcm.py (test_loop_benches_on_the_schematic) runs benches/vga_loop.sp, the same loop on the four schematic netlists at tt, and reads 84.69 degrees at code 15 from X = H/H(f_m) and 85.97 degrees with the loop broken at the op-amp's output by double injection. It holds them within the plan's 2 degrees.
+- f_H' against a two-pole loop: the same test takes the loop's crossover (334.9 kHz) and margin at code 15 and places a second pole that leaves that margin. The closed loop's -3 dB frequency is then 370.6 kHz, against the bench's 365.3 kHz, and the test holds them within 3%. From GB/16 (365.7 kHz) in place of the crossover the estimate reads 404.5 kHz: the input pair's gate capacitance and the parasitics at `sum` make the feedback factor about 1/17.5 rather than 1/16.
+- Gain at code 15 against the extracted capacitances: the array bench reads 0.263% more capacitance across C_f than a mean input unit at tt (section 3.3), so the groups give 15 / 1.00263 = 14.961 (23.499 dB). The loop gain takes 1/(beta A0) = 0.07% at A0 = 88.3 dB and 1/(2 abs(T)^2) = 0.05% at abs(T) = 33, which leaves 23.489 dB. The ac bench reads 23.484 dB.
+- Second opinion on the DC rows: the loop benches of section 5 read the same DC point from the sub-blocks' own netlists, vp within 0.10 mV of its tap and out within 7.35 mV of vp.
+
+### 6.7 Planted cases
+
+The fault floating_plate applies tests/faults/floating_plate.patch, which draws the 8-unit group's ground switch as dummy fingers and leaves it out of the schematic. At codes 1 to 7 that plate floats, the feedback factor rises, and f_H' roughly doubles there. It fails fh_spread at every corner with a spread of 100.8 to 106.8% (`signoff run signoff/vga.toml`, faults: caught).
+
+The case floating_unit_plate does the same to the 1-unit group. Its plate floats at even codes, where f_H' rises by 6.5% at tt (385.0 against 361.6 kHz at codes 2 and 1). The spread reads 6.85, 6.63, 6.79 and 7.02% at tt, slow_cold, slow_hot and fast_hot, under fh_spread's 10%, so no row of the specification catches it. This is design review R9's known miss. It stays in signoff/pending as vga:faults:floating_unit_plate with that reason.
+
+### 6.8 Weaknesses
+
+- The row floorplan leaves the cell five times the published chip's area. Folding the op-amp and bias above the reference, and the input array's 36 MIM units of about 1 pF with their dummy ring, are where area could come from.
+- fl_hz is set by the simulator's gmin across the feedback string's junctions (section 6.3), not by the devices, so the stretch row fl_max says little about silicon.
+- The start-up, noise, swing, slew and start-up-with-signal benches are not built yet (signoff/pending).

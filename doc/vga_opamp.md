@@ -48,7 +48,7 @@ The design started from the plan's targets (cistern-cells architecture, section 
 - Second pole. The output node carries the 22 pF load, the feedback network (1 pF in series with 15 pF, 0.94 pF) and M7's and M6's drains, C2 = 23.00 pF. The first stage's output o1 carries M6's gate and the drains of M4 and M2, C1 = 209 fF. With gm6 = 648 uS at 56 uA, p2 = gm6 C_c / (2 pi (C1 C2 + C_c (C1 + C2))) = 4.23 MHz. The loop crossover is beta GB = 5.96 MHz / 16 = 372 kHz, so p2 lies 11 times above it.
 - Miller zero. R_z is two res_high_po_0p35 segments of 2.3 um. The kit's model gives 6.83 kOhm at tt in this run, against 1 / gm6 = 1.54 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 7.37 MHz. With the combined models that signoff simulates, R_z is 6.50 kOhm at tt, 7.00 kOhm at slow_cold, 7.50 kOhm at slow_hot and 6.03 kOhm at fast_hot. Those four values come from ngspice on the two segments alone, fed 10 uA, under the model and corner lines that signoff writes at the head of each corner's deck.
 - Load mirror. The diode M3 (gm3 = 30.2 uS) drives node x, which carries both load gates and the drains of M3 and M1, C_x = 1179 fF. The mirror's path therefore adds a pole at gm3 / (2 pi C_x) = 4.07 MHz and a zero at twice that, 8.15 MHz.
-- Phase margin. At the 372 kHz crossover, p2 takes 5.04 degrees, the zero gives back 2.89, and the doublet takes 5.22 and gives back 2.62. The margin is 90 - 5.04 + 2.89 - 5.22 + 2.62 = 85.25 degrees. The bench reads 85.50 degrees on the same schematic run and 85.2 degrees on the extracted netlists (section 7). Without the doublet the sum would be 87.9 degrees.
+- Phase margin. At the 372 kHz crossover, p2 takes 5.04 degrees, the zero gives back 2.89, and the doublet takes 5.22 and gives back 2.62. The margin is 90 - 5.04 + 2.89 - 5.22 + 2.62 = 85.25 degrees. The bench reads 85.50 degrees on the same schematic run and 85.3 degrees on the extracted netlists (section 7). Without the doublet the sum would be 87.9 degrees.
 - Slew. The second stage's source M7 carries 18 reference currents, 59.3 uA at tt and 42.4 uA at slow_cold on the extracted bench, over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (second review, case 3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), which sets the ratio of 18.
 - Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). The pair's Vsg is 1.264 V, so the tail's source-drain voltage is 3.0 - 1.5 - 1.264 = 0.236 V against a Vdsat of 0.191 V, 45 mV of margin (the extracted bench reads 0.252 V). The output can fall to M6's Vdsat of 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with 0.36 V to spare at the bottom and 0.26 V at the top.
 - Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). Vsg falls to 1.062 V and the tail's Vdsat rises to 0.342 V, leaving 0.438 V against 0.342 V (the extracted bench reads 0.461 V). M7's Vdsat is 0.342 V and M6's 0.178 V, so the output at 0.45 V to 2.55 V keeps 0.11 V at the top and 0.27 V at the bottom.
@@ -78,8 +78,8 @@ The areas and wiring capacitances below come from `signoff run signoff/vga.toml`
 
 | cell | area (um^2) | wiring (fF) |
 |---|---|---|
-| vga_opamp | 23809 | 1191 |
-| vga_bias | 4574 | 337 |
+| vga_opamp | 15576 | 1196 |
+| vga_bias | 4720 | 347 |
 
 ## 6. Benches and rows
 
@@ -116,18 +116,18 @@ The figures below come from `signoff run signoff/vga.toml` on 2026-12-24 (extrac
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| a0_db (dB) | 89.1 | 84.4 | 78.5 | 82.2 |
-| gb_mhz (MHz) | 5.78 | 4.32 | 4.66 | 7.54 |
-| pm_deg (deg) | 85.2 | 87.0 | 85.6 | 82.8 |
-| fh_khz (kHz) | 376.9 | 273.6 | 302.2 | 514.0 |
-| idd_ua, op-amp and bias (uA) | 88.5 | 63.1 | 96.9 | 129.8 |
-| ib_ua (uA) | 3.25 | 2.33 | 3.56 | 4.73 |
-| source_ua (uA) | 59.3 | 42.4 | 65.1 | 87.0 |
-| out - vp (mV) | -0.6 | -0.5 | -3.1 | -2.6 |
+| a0_db (dB) | 88.8 | 84.1 | 78.3 | 82.1 |
+| gb_mhz (MHz) | 5.78 | 4.32 | 4.65 | 7.53 |
+| pm_deg (deg) | 85.3 | 87.0 | 85.6 | 82.9 |
+| fh_khz (kHz) | 376.3 | 273.3 | 301.7 | 512.9 |
+| idd_ua, op-amp and bias (uA) | 88.6 | 63.2 | 97.1 | 130.1 |
+| ib_ua (uA) | 3.25 | 2.33 | 3.57 | 4.74 |
+| source_ua (uA) | 59.4 | 42.5 | 65.2 | 87.1 |
+| out - vp (mV) | -3.8 | -3.4 | -6.0 | -6.0 |
 | tail_vsd (V) | 0.48 | 0.25 | 0.46 | 0.75 |
-| vn_in_nv (nV/rtHz) | 17.96 | 17.50 | 20.88 | 19.67 |
-| start_1ms_pct (%) | 2.9e-5 | 5.9e-5 | 1.7e-6 | 6.6e-6 |
-| start_10ms_pct (%) | 3.3e-5 | 5.9e-5 | 1.7e-6 | 6.6e-6 |
+| vn_in_nv (nV/rtHz) | 17.96 | 17.50 | 20.89 | 19.67 |
+| start_1ms_pct (%) | 4.9e-5 | 5.6e-5 | 1.8e-5 | 2.7e-6 |
+| start_10ms_pct (%) | 8.0e-5 | 9.9e-5 | 1.8e-5 | 2.7e-6 |
 
 GB still moves by 1.75 to 1 across the corners. R and C_c move with their corners, and the pair and MP1 run at different inversion levels, so gm1 R is not held exactly. fast_hot, with low R and low C, gives the highest. The supply current follows the bias current, which goes as T / R.
 
@@ -139,7 +139,7 @@ GB still moves by 1.75 to 1 across the corners. R and C_c move with their corner
 
 ## 9. Open items and weaknesses
 
-- The input-noise stretch row is expected to miss at slow_hot and fast_hot by about 3 nV/rtHz (section 4). A larger pair current lowers it at the cost of supply current, which is 129.8 uA of the 150 uA row at fast_hot already.
+- The input-noise stretch row is expected to miss at slow_hot and fast_hot by about 3 nV/rtHz (section 4). A larger pair current lowers it at the cost of supply current, which is 130.1 uA of the 150 uA row at fast_hot already.
 - The slow_cold tail has 45 mV over its Vdsat at vp = vdd/2 (section 3).
-- The supply current at fast_hot (129.8 uA) is above the plan's target of 110 uA, because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
+- The supply current at fast_hot (130.1 uA) is above the plan's target of 110 uA, because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
 - The rows of the VGA itself are in doc/vga.md. The start-up row waits for the tran bench and stands in signoff/pending.
