@@ -106,11 +106,7 @@ class Opamp(Primitive):
         wire4(layout, last_x, top_west + 1.0, tap_y)
 
         # out to the bottom plates' metal3 west of the units
-        y = tech.snap(tap_y - WIRE_OFFSET)
-        x = column_to(layout, stack, "out", y)
-        bottom_x = tech.snap(cx - PLAIN_WEST / 2)
-        wire4(layout, x, bottom_x, y)
-        down_to(layout, bottom_x, y, "metal3")
+        cap.bottom_to(layout, stack, "out", (cx, cy), tech.snap(tap_y - WIRE_OFFSET))
 
         # vss to the resistor's ring
         string_ring_to(layout, stack, string, origin)

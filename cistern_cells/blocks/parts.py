@@ -219,3 +219,11 @@ class PlainCap:
         layout.paint("metal4", (centre_x[0] - strap, bus_y - strap,
                                 centre_x[-1] + strap, bus_y + strap))
         return x0 + mim.top[0]
+
+    def bottom_to(self, layout, stack, net, origin, y):
+        """Wires net's column at y to the bottom plates' metal3 west of the
+        units drawn at origin."""
+        x = column_to(layout, stack, net, y)
+        bottom_x = tech.snap(origin[0] - PLAIN_WEST / 2)
+        wire4(layout, x, bottom_x, y)
+        down_to(layout, bottom_x, y, "metal3")

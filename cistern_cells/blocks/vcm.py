@@ -9,7 +9,7 @@ from ..primitives.capacitor import grid_shape
 from ..primitives.mos import Row
 from ..primitives.resistor import ResistorString
 from ..primitives.switch import PseudoResistor
-from .parts import (PLAIN_WEST, Part, PlainCap, column_to, down_to, north_pins, place_string,
+from .parts import (PLAIN_WEST, Part, PlainCap, column_to, north_pins, place_string,
                     string_ring_to, stub_to, wire4)
 
 GAP = 3.0                  # column east edge to the resistor's ring, ring to capacitor
@@ -121,11 +121,7 @@ class Vcm(Primitive):
         y = tech.snap(middle + WIRE_OFFSET)
         x = column_to(layout, stack, "vp", y)
         wire4(layout, x, top_west + 1.0, y)
-        y = tech.snap(middle - WIRE_OFFSET)
-        x = column_to(layout, stack, "vss", y)
-        bottom_x = tech.snap(cx - PLAIN_WEST / 2)
-        wire4(layout, x, bottom_x, y)
-        down_to(layout, bottom_x, y, "metal3")
+        self.cap.bottom_to(layout, stack, "vss", (cx, cy), tech.snap(middle - WIRE_OFFSET))
 
         # the tap labelled on its column, so that benches can probe it
         half = tech.RISER_WIDTH / 2

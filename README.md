@@ -23,6 +23,7 @@ The VGA's cells built so far are listed below. Each is composed of the primitive
 | vga_bias | `Bias` | constant-gm pfet beta multiplier with a res_high_po resistor and a start-up branch; sinks the op-amp's reference current |
 | vga_array | `InputArray` | input groups of 1, 2, 4 and 8 units and C_f in one common-centroid MIM array, the 4-bit switch bank with its `rst` override to vss, and the feedback element of four pseudo-resistor stages in their own wells with pfet resets and grading capacitors |
 | vga_vcm | `Vcm` | mid-supply reference: a res_high_po divider tapped at 0.45 vdd, a pseudo-resistor and a pfet reset from the tap to `vp` in a well on the tap, and a 5 pF MIM capacitor from `vp` to vss |
+| vga | `Vga` | the VGA: the four cells above read as subcells in one row, their ports joined by met4 tracks in a channel above them, with `sum` and `vp` labelled |
 
 The datasheets are doc/primitives.md, doc/vga_opamp.md and doc/vga.md, and the design review table is doc/design_review.rst.
 
@@ -34,7 +35,7 @@ The two commands below do all set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, and runs `signoff run` on every configuration in signoff/ |
+| `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, runs `signoff run` on every configuration in signoff/, and draws the VGA's Bode plot from the ac bench's logs into build/vga_bode.png |
 | `make test` | installs the package with pytest and runs the tests |
 
 ## Python API

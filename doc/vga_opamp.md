@@ -141,5 +141,6 @@ GB still moves by 1.75 to 1 across the corners. R and C_c move with their corner
 
 - The input-noise stretch row is expected to miss at slow_hot and fast_hot by about 3 nV/rtHz (section 4). A larger pair current lowers it at the cost of supply current, which is 130.1 uA of the 150 uA row at fast_hot already.
 - The slow_cold tail has 45 mV over its Vdsat at vp = vdd/2 (section 3).
+- The stack's rows differ in width, the bias mirror's row being the widest, and the space east of the narrower rows is left empty. Dropping C_c's dummy units took the cell from 23809 to 15576 um^2, but the rows were not rearranged.
 - The supply current at fast_hot (130.1 uA) is above the plan's target of 110 uA, because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
 - The rows of the VGA itself are in doc/vga.md. The start-up row waits for the tran bench and stands in signoff/pending.
