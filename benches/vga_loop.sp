@@ -50,9 +50,10 @@ alter @Vrst[dc] = 0
 
 * H = v(out)/v(in); X = H(f)/H(f_m) with f_m = 1 kHz, the sweep's first
 * point; T = X/(1 - X), where 1e-30 keeps X = 1 there from dividing by
-* zero. GB = abs(A(20 kHz)) x 20 kHz with A the op-amp's own gain
-* v(out)/(v(vp) - v(sum)). These runs keep gmin = 1e-10 S for their
-* operating point.
+* zero. Margins are folded into -180 to 180 degrees, whichever turn the
+* unwrapped phase started on. GB = abs(A(20 kHz)) x 20 kHz with A the
+* op-amp's own gain v(out)/(v(vp) - v(sum)). These runs keep gmin = 1e-10 S
+* for their operating point.
 alter @Vin[acmag] = 1
 foreach code 1 15
   if $code = 1
@@ -81,7 +82,7 @@ foreach code 1 15
   let gb_hz = 10 ^ (a20k_db / 20) * 20e3
   let fh_khz = fh_hz / 1e3
   let fh_over_gb = fh_hz / (gb_hz / 16)
-  let pm_deg = 180 + tl_fc_deg
+  let pm_deg = 180 + tl_fc_deg - 360 * floor((tl_fc_deg + 180) / 360)
   let gb_mhz = gb_hz / 1e6
   echo "code $code"
   echo "fh_khz_$code = $&fh_khz"
@@ -119,7 +120,7 @@ foreach reset 0 1
   let t_deg = 180 * cph(t) / pi
   meas ac fb_hz when t_mag=1 fall=last
   meas ac t_fb_deg find t_deg at=fb_hz
-  let broken_deg = 180 + t_fb_deg
+  let broken_deg = 180 + t_fb_deg - 360 * floor((t_fb_deg + 180) / 360)
   let fb_khz = fb_hz / 1e3
   alter @Iinj[acmag] = 0
   if $reset = 1
