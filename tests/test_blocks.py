@@ -92,6 +92,22 @@ def test_stack_gives_a_named_net_a_column_of_its_own():
         Stack("cell", rows, columns=("nokit",))
 
 
+def test_stack_aligns_the_named_arrays_east():
+    rows = [Part("a", Mirror("a", "n", 2, 1, ratios=(3,), fingers=8), {"out1": "o"}).array("c"),
+            Part("b", Mirror("b", "n", 2, 1), {"out1": "o"}).array("c")]
+    wide, narrow = (row.plan().extent() for row in rows)
+    assert narrow[2] - narrow[0] < wide[2] - wide[0]
+    stack = Stack("c", rows, east=(1,))
+    (wx, _), (nx, _) = stack.origins
+    assert wx == 0.0 and nx > 0.0
+    assert nx + narrow[2] == pytest.approx(wx + wide[2])
+    # the narrow array's risers stay on the shared columns
+    assert rows[1].risers["o"] + nx == pytest.approx(stack.columns["o"])
+    assert Stack("c", rows).origins[1][0] == 0.0
+    with pytest.raises(ValueError, match="no array numbered"):
+        Stack("c", rows, east=(2,))
+
+
 # -----------------------------------------------------------------------------
 # Op-amp and bias
 # -----------------------------------------------------------------------------
@@ -115,6 +131,7 @@ def test_opamp_topology():
     assert (devices["cc_C0"].top, devices["cc_C0"].bottom) == ("z", "out")
     ends = {net for name in ("rz_R1", "rz_R2") for net in (devices[name].p, devices[name].m)}
     assert ends == {"o1", "rz_t1", "z"}
+    assert (devices["cc_C0"].mult, Opamp("amp").cc.cols) == (4, 2)
 
 
 def test_opamp_pair_sits_in_a_closed_ring():
@@ -285,13 +302,15 @@ def test_bias_refuses_no_degeneration():
     ({"cc_unit": 30.01}, "maximum"),
     ({"cc_units": 0}, "cc_units"),
     ({"cc_units": 17}, "cc_units"),
+    ({"cc_units": 5, "cc_cols": 2}, "do not fill 2 columns"),
+    ({"cc_cols": 0}, "cc_cols"),
 ])
 def test_opamp_refuses_a_miller_capacitor_it_cannot_wire(kwargs, message):
     with pytest.raises(ValueError, match=message):
         Opamp("amp", **kwargs)
 
 
-@pytest.mark.parametrize("kwargs", [{"cc_unit": 10.0, "cc_units": 1},
+@pytest.mark.parametrize("kwargs", [{"cc_unit": 10.0, "cc_units": 1, "cc_cols": 1},
                                     {"cc_unit": 30.0, "cc_units": 16}])
 def test_opamp_draws_its_miller_capacitor_just_inside_the_limits(kwargs):
     opamp = Opamp("amp", **kwargs)

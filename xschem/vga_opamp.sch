@@ -319,8 +319,8 @@ mult=1
 }
 N 4000 -30 4000 -50 {lab=rz_t1}
 C {lab_pin.sym} 4000 -50 0 1 {name=l49 lab=rz_t1}
-N 4000 30 4000 50 {lab=o1}
-C {lab_pin.sym} 4000 50 0 1 {name=l50 lab=o1}
+N 4000 30 4000 50 {lab=z}
+C {lab_pin.sym} 4000 50 0 1 {name=l50 lab=z}
 N 3980 0 3960 0 {lab=vss}
 C {lab_pin.sym} 3960 0 0 0 {name=l51 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4300 0 0 0 {name=rz_R2
@@ -329,8 +329,8 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-N 4300 -30 4300 -50 {lab=z}
-C {lab_pin.sym} 4300 -50 0 1 {name=l52 lab=z}
+N 4300 -30 4300 -50 {lab=o1}
+C {lab_pin.sym} 4300 -50 0 1 {name=l52 lab=o1}
 N 4300 30 4300 50 {lab=rz_t1}
 C {lab_pin.sym} 4300 50 0 1 {name=l53 lab=rz_t1}
 N 4280 0 4260 0 {lab=vss}

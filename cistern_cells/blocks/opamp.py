@@ -3,17 +3,18 @@
 # =============================================================================
 
 from .. import tech
-from ..primitives.array import Stack
+from ..primitives.array import STACK_GAP, Stack
 from ..primitives.base import Capacitor, Port, Primitive, check_count, check_span
 from ..primitives.mos import Mirror, Pair, Row
 from ..primitives.resistor import ResistorString
-from .parts import (PLAIN_WEST, Part, PlainCap, column_to, down_to, north_pins, place_string,
-                    string_ring_to, wire4)
+from .parts import PlainCap, Part, column_to, down_to, north_pins, wire4
 
-GAP = 3.0                  # column east edge to the resistor's ring, ring to capacitor
-WIRE_OFFSET = 4.0          # out's wire under z's, both to the capacitor's lowest unit
+CAP_GAP = 2.0              # the capacitor's and resistor's group to the rows east of it
+TAP_DROP = 2.0             # the resistor's taps to the capacitor's top edge
+TOP_REACH = 2.0            # the z wire inside the top plate's west edge
 CC_UNITS_MAX = 16
-CC_UNIT_MIN = 10.0         # the two wires reach a unit inside its top plate
+CC_UNIT_MIN = 10.0         # the smallest unit that the wires reach inside its top plate
+EAST = (1, 2)              # the stage and the pair share the stack's east edge
 
 
 class Opamp(Primitive):
@@ -23,10 +24,14 @@ class Opamp(Primitive):
 
     ib sinks the reference current from a diode-connected pfet, which the
     tail takes tail times and the second stage's source source times.
+
+    The rows stand one above another; the stage and the pair, narrower than
+    the load and the bias rows, share their east edge, and the resistor and
+    the capacitor fill the space west of them.
     """
 
     def __init__(self, name, pair=(20, 2, 12), load=(12, 20), stage=(10, 1, 4),
-                 mirror=(4, 2), tail=6, source=18, cc_unit=22.4, cc_units=4,
+                 mirror=(4, 2), tail=6, source=18, cc_unit=22.4, cc_units=4, cc_cols=2,
                  rz_segments=2, rz_length=2.3):
         # the resistor's first and last taps must both end below its ring
         check_count("rz_segments", rz_segments, least=2)
@@ -34,6 +39,10 @@ class Opamp(Primitive):
             raise ValueError(f"rz_segments must be even, so that both ends of the nulling "
                              f"resistor leave below its ring, not {rz_segments}")
         check_count("cc_units", cc_units, most=CC_UNITS_MAX)
+        check_count("cc_cols", cc_cols)
+        if cc_units % cc_cols:
+            raise ValueError(f"cc_units {cc_units} do not fill {cc_cols} columns of equal "
+                             f"height")
         check_span("cc_unit", cc_unit, CC_UNIT_MIN, tech.MIM_SIDE_MAX,
                    least_reason="the smallest unit that the wires reach")
         self.name = name
@@ -52,10 +61,11 @@ class Opamp(Primitive):
                                 fingers=1 + tail + source),
                  {"ref": "ib", "out1": "t", "out2": "out", "vdd": "vdd"}),
         ]
-        # C_c holds no ratio, so its units stand in one column with no dummies
-        self.cc = PlainCap(cc_unit, cc_units, 1)
+        # C_c holds no ratio, so its units stand with no dummies
+        self.cc = PlainCap(cc_unit, cc_units // cc_cols, cc_cols)
+        # t0, the west tap, goes down to the capacitor; the east tap meets o1
         self.rz = Part("rz", ResistorString(f"{name}_rz", rz_segments, rz_length),
-                       {"t0": "o1", f"t{rz_segments}": "z", "vss": "vss"})
+                       {"t0": "z", f"t{rz_segments}": "o1", "vss": "vss"})
 
     def ports(self):
         return [Port("vn", "in"), Port("vp", "in"), Port("out", "out"), Port("ib", "inout"),
@@ -71,43 +81,77 @@ class Opamp(Primitive):
 
     def stack(self):
         return Stack(self.name, [part.array(self.name) for part in self.parts],
-                     columns=("vn", "vp", "ib"))
+                     columns=("vn", "vp", "ib"), east=EAST)
+
+    def bands(self, stack):
+        """Each array's box in the cell's frame, top first."""
+        return [(ox + e[0], oy + e[1], ox + e[2], oy + e[3])
+                for array, (ox, oy) in zip(stack.arrays, stack.origins)
+                for e in [array.extent()]]
 
     def layout(self):
         stack = self.stack()
         layout = stack.draw([])
         north_pins(layout, stack, self.ports())
-        west, south, east, north = stack.extent()
+        bands = self.bands(stack)
         cap = self.cc
         string = self.rz.primitive
-
-        # resistor east of the columns, both taps below its ring
-        origin = place_string(layout, stack, string, GAP)
-        rx, ry = origin
         ring = string.ring()
-        first_x = rx + string.stub_end(0)[0]
-        last_x = rx + string.stub_end(string.segments)[0]
-        tap_y = tech.snap(ry + string.stub_end(0)[1] + tech.VIA2_PAD / 2)
+        outer = tech.RING_TAP / 2
+        first_x, stub_y = string.stub_end(0)
+        last_x = string.stub_end(string.segments)[0]
 
-        # capacitor east of the ring, its top row on the taps' level, or as
-        # near as keeps its top under the stack's
-        plate = cap.mim.plate
-        _, py = cap.pitch()
-        centre = min(tap_y, north - plate[3] / 2)
-        cx = tech.snap(rx + ring[2] + tech.RING_TAP / 2 + GAP + PLAIN_WEST)
-        cy = tech.snap(centre - plate[3] / 2 - (cap.rows - 1) * py)
-        top_west = cap.draw(layout, (cx, cy), "cc")
+        # heights: the resistor's ring just under the top row, its taps, the
+        # capacitor's top edge TAP_DROP under them, and the out wire in the
+        # first gap between rows under the capacitor, or under it
+        ry = tech.snap(bands[0][1] - STACK_GAP - ring[3] - outer)
+        tap_y = tech.snap(ry + stub_y + tech.VIA2_PAD / 2)
+        west, south, east, north = cap.extent()
+        cy = tech.snap(tap_y - tech.VIA3_PAD / 2 - TAP_DROP - north)
+        pad = tech.VIA3_PAD / 2
+        gaps = [(high[1] + low[3]) / 2 for high, low in zip(bands, bands[1:])]
+        under = [y for y in gaps if y < cy - pad]
+        out_y = tech.snap(max(under) if under else cy - 2 * pad)
 
-        # o1 to the resistor's first tap, its last tap to the top plates
-        x = column_to(layout, stack, self.rz.net("t0"), tap_y)
-        wire4(layout, x, first_x, tap_y)
-        down_to(layout, first_x, tap_y, "metal2")
-        down_to(layout, last_x, tap_y, "metal2")
-        wire4(layout, last_x, top_west + 1.0, tap_y)
+        # widths: the resistor over the first column's top plate, its west tap
+        # TOP_REACH inside the plate's west edge; the group's east edge
+        # CAP_GAP west of every row beside it
+        mim = cap.mim
+        dx = tech.snap(mim.top[0] + TOP_REACH - first_x)
+        group_east = max(east, dx + ring[2] + outer)
+        group_west = min(west, dx + ring[0] - outer)
+        top = ry + ring[3] + outer
+        bottom = out_y - pad
+        beside = [band[0] for band in bands if band[1] < top and band[3] > bottom]
+        cx = tech.snap(min(beside, default=bands[0][0]) - CAP_GAP - group_east)
+        rx = cx + dx
 
-        # out to the bottom plates' metal3 west of the units
-        cap.bottom_to(layout, stack, "out", (cx, cy), tech.snap(tap_y - WIRE_OFFSET))
+        # resistor and capacitor
+        layout.origin = (rx, ry)
+        string.draw(layout)
+        layout.origin = (0.0, 0.0)
+        cap.draw(layout, (cx, cy), "cc")
 
-        # vss to the resistor's ring
-        string_ring_to(layout, stack, string, origin)
+        # z: the west tap down into the top row's first top plate
+        z_x = rx + first_x
+        down_to(layout, z_x, tap_y, "metal2")
+        plate_top = cy + (cap.rows - 1) * cap.pitch()[1] + mim.top[3]
+        half = tech.WIRE4_WIDTH / 2
+        layout.paint("metal4", (z_x - half, plate_top - TOP_REACH, z_x + half,
+                                tap_y + pad))
+
+        # o1's column to the east tap
+        x = column_to(layout, stack, "o1", tap_y)
+        wire4(layout, x, rx + last_x, tap_y)
+        down_to(layout, rx + last_x, tap_y, "metal2")
+
+        # out's column to the bottom plates
+        cap.bottom_to(layout, stack, "out", (cx, cy), out_y)
+
+        # vss's column to the resistor's ring, at its west side's middle
+        ring_x = rx + ring[0]
+        ring_y = tech.snap(ry + (ring[1] + ring[3]) / 2)
+        x = column_to(layout, stack, "vss", ring_y)
+        wire4(layout, x, ring_x, ring_y)
+        down_to(layout, ring_x, ring_y, "metal1")
         return layout

@@ -186,11 +186,6 @@ class PlainCap:
         return (-PLAIN_WEST, 0.0, tech.snap((self.cols - 1) * px + plate[2]),
                 tech.snap((self.rows - 1) * py + plate[3]))
 
-    def top_span(self, row):
-        """The y span of a row's top plates, relative to the first unit's corner."""
-        _, py = self.pitch()
-        return row * py + self.mim.top[1], row * py + self.mim.top[3]
-
     def draw(self, layout, origin, prefix):
         """Units at origin, named prefix<row>_<column>; returns the west
         edge of the first column's top plates."""
@@ -222,8 +217,15 @@ class PlainCap:
 
     def bottom_to(self, layout, stack, net, origin, y):
         """Wires net's column at y to the bottom plates' metal3 west of the
-        units drawn at origin."""
+        units drawn at origin; a y beyond the plates' span stretches that
+        metal3's west strip to it."""
         x = column_to(layout, stack, net, y)
+        west, south, _, north = self.extent()
         bottom_x = tech.snap(origin[0] - PLAIN_WEST / 2)
+        pad = tech.VIA3_PAD / 2
+        low, high = origin[1] + south, origin[1] + north
+        if not low + pad <= y <= high - pad:
+            layout.paint("metal3", (origin[0] + west, min(low, y - pad), origin[0],
+                                    max(high, y + pad)))
         wire4(layout, x, bottom_x, y)
         down_to(layout, bottom_x, y, "metal3")

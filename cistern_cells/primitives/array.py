@@ -402,7 +402,7 @@ class Stack:
     column east of every ring and meets each of its tracks there.
     """
 
-    def __init__(self, cell, arrays, columns=()):
+    def __init__(self, cell, arrays, columns=(), east=()):
         self.cell = cell
         self.arrays = arrays
         first = 0
@@ -424,17 +424,24 @@ class Stack:
         for array in arrays:
             array.risers = {net: 0.0 for net in self.shared if net in array.nets()}
             array.plan()
-        east = max(array.extent()[2] for array in arrays)
-        self.columns = {net: tech.snap(east + COLUMN_CLEARANCE + k * tech.RISER_PITCH)
+        edge = max(array.extent()[2] for array in arrays)
+        self.columns = {net: tech.snap(edge + COLUMN_CLEARANCE + k * tech.RISER_PITCH)
                         for k, net in enumerate(self.shared)}
-        for array in arrays:
-            array.risers = {net: self.columns[net] for net in array.risers}
 
-        # the first array's frame is the cell's, the others go below it
-        self.origins = [(0.0, 0.0)]
-        for above, below in zip(arrays, arrays[1:]):
+        # the arrays numbered in east share the widest one's east edge, which
+        # leaves the space west of them free for the level above; the others
+        # keep the cell's x frame. Each array goes below the one before.
+        bad = [index for index in east if index not in range(len(arrays))]
+        if bad:
+            raise ValueError(f"{cell}: no array numbered {bad} to align east")
+        shift = [tech.snap(edge - array.extent()[2]) if index in east else 0.0
+                 for index, array in enumerate(arrays)]
+        for array, dx in zip(arrays, shift):
+            array.risers = {net: tech.snap(self.columns[net] - dx) for net in array.risers}
+        self.origins = [(shift[0], 0.0)]
+        for above, below, dx in zip(arrays, arrays[1:], shift[1:]):
             y = self.origins[-1][1] + above.extent()[1] - STACK_GAP - below.extent()[3]
-            self.origins.append((0.0, tech.snap(y)))
+            self.origins.append((dx, tech.snap(y)))
 
     def extent(self):
         """Outer box of every ring, well and shared column."""

@@ -72,13 +72,15 @@ The specification's input-noise row (18 nV/rtHz at code 15) is a stretch row. Th
 
 ## 5. Layout
 
-Each part's rows keep their own ring (the pair its closed n+ ring in its n-well) and are stacked 2 um apart, load, second stage, pair and bias mirror from the top. A net used by more than one row, and every port, runs on a met3 column east of every ring, as in the primitives. The ports' columns run up past the stack's top edge, where each carries its port label and the VGA's top cell continues it. East of the columns lies R_z, and east of that C_c's four units in one column, top edge level with the stack's. C_c holds no ratio, so it has no dummy units, and its bottom plates share one metal3 shape. Four metal4 wires leave the columns eastwards: o1 to R_z's first tap, z from R_z's last tap to the top plates, out to the bottom plates' metal3 west of the units, and vss to R_z's ring. Each ends on stacked vias. The bias is laid out the same way, with its resistor east of the columns, r on a column of its own.
+Each part's rows keep their own ring (the pair its closed n+ ring in its n-well) and are stacked 2 um apart, load, second stage, pair and bias mirror from the top. A net used by more than one row, and every port, runs on a met3 column east of every ring, as in the primitives. The ports' columns run up past the stack's top edge, where each carries its port label and the VGA's top cell continues it. The load and the bias mirror are the widest rows, 90 um each, the load because of its 20 um channels and the mirror because of its 25 fingers. The second stage and the pair are drawn against the stack's east edge, so their tracks to the columns stay short and the space west of them stays free.
 
-The areas and wiring capacitances below come from `signoff run signoff/vga.toml` on 2026-12-24. C_c was first drawn as a capacitor array with a ring of 12 dummy units, and the op-amp then took 23809 um^2.
+R_z and C_c fill that space. R_z lies under the load, and C_c's four units stand 2 by 2 below R_z, 2 um west of the pair. C_c holds no ratio, so it has no dummy units, and its bottom plates share one metal3 shape. Four metal4 wires join them. o1 runs from its column to R_z's east tap, and z drops from R_z's west tap onto the top row's first top plate. out runs along the 2 um gap between the pair and the bias mirror to the west strip of the bottom plates' metal3, and vss reaches R_z's ring at its west side. Each ends on stacked vias. None of the four crosses the pair's tracks, so no signal wire lies over vn or vp. The bias is laid out as before, with its resistor east of the columns and r on a column of its own.
+
+The areas and wiring capacitances below come from `signoff run signoff/vga.toml` on 2026-12-24. C_c was first drawn as a capacitor array with a ring of 12 dummy units, and the op-amp then took 23809 um^2. Without the dummies, in one column east of R_z, it took 15576 um^2. A draw of 6 random parameter sets and 4 edge sets of `Opamp` (seed 20261226, among them 16 units of 30 um in 2 columns with R_z of 64 segments of 50 um, and every device at its minimum size), built and checked by `signoff run --only drc,lvs` outside the repository, passed DRC and LVS.
 
 | cell | area (um^2) | wiring (fF) |
 |---|---|---|
-| vga_opamp | 15576 | 1196 |
+| vga_opamp | 11858 | 1147 |
 | vga_bias | 4720 | 347 |
 
 ## 6. Benches and rows
@@ -112,22 +114,22 @@ The rows below are the project's own in signoff/vga.toml and hold at every VGA c
 
 ## 7. Figures
 
-The figures below come from `signoff run signoff/vga.toml` on 2026-12-24 (extracted netlists, combined models) and `signoff sim signoff/vga.toml opamp --corner CORNER` for the figures that no row reads.
+The figures below come from `signoff run signoff/vga.toml` on 2026-12-24 (extracted netlists, combined models), those that no row reads from the same run's logs of benches/vga_opamp.sp and benches/vga_bias.sp.
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| a0_db (dB) | 88.8 | 84.1 | 78.3 | 82.1 |
+| a0_db (dB) | 89.0 | 84.2 | 78.4 | 82.1 |
 | gb_mhz (MHz) | 5.78 | 4.32 | 4.65 | 7.53 |
-| pm_deg (deg) | 85.3 | 87.0 | 85.6 | 82.9 |
-| fh_khz (kHz) | 376.3 | 273.3 | 301.7 | 512.9 |
+| pm_deg (deg) | 85.4 | 87.1 | 85.7 | 83.0 |
+| fh_khz (kHz) | 375.7 | 273.0 | 301.3 | 511.6 |
 | idd_ua, op-amp and bias (uA) | 88.6 | 63.2 | 97.1 | 130.1 |
 | ib_ua (uA) | 3.25 | 2.33 | 3.57 | 4.74 |
 | source_ua (uA) | 59.4 | 42.5 | 65.2 | 87.1 |
-| out - vp (mV) | -3.8 | -3.4 | -6.0 | -6.0 |
+| out - vp (mV) | -3.1 | -2.8 | -5.3 | -5.3 |
 | tail_vsd (V) | 0.48 | 0.25 | 0.46 | 0.75 |
-| vn_in_nv (nV/rtHz) | 17.96 | 17.50 | 20.89 | 19.67 |
-| start_1ms_pct (%) | 4.9e-5 | 5.6e-5 | 1.8e-5 | 2.7e-6 |
-| start_10ms_pct (%) | 8.0e-5 | 9.9e-5 | 1.8e-5 | 2.7e-6 |
+| vn_in_nv (nV/rtHz) | 17.94 | 17.49 | 20.87 | 19.66 |
+| start_1ms_pct (%) | 3.7e-5 | 6.8e-5 | 3.1e-6 | 9.7e-6 |
+| start_10ms_pct (%) | 6.8e-5 | 1.1e-4 | 3.1e-6 | 9.7e-6 |
 
 GB still moves by 1.75 to 1 across the corners. R and C_c move with their corners, and the pair and MP1 run at different inversion levels, so gm1 R is not held exactly. fast_hot, with low R and low C, gives the highest. The supply current follows the bias current, which goes as T / R.
 
@@ -141,6 +143,6 @@ GB still moves by 1.75 to 1 across the corners. R and C_c move with their corner
 
 - The input-noise stretch row is expected to miss at slow_hot and fast_hot by about 3 nV/rtHz (section 4). A larger pair current lowers it at the cost of supply current, which is 130.1 uA of the 150 uA row at fast_hot already.
 - The slow_cold tail has 45 mV over its Vdsat at vp = vdd/2 (section 3).
-- The stack's rows differ in width, the bias mirror's row being the widest, and the space east of the narrower rows is left empty. Dropping C_c's dummy units took the cell from 23809 to 15576 um^2, but the rows were not rearranged.
+- Some space is still empty: the band beside the second stage, about 70 by 16 um, holds only R_z, and a strip about 14 um high lies under C_c beside the pair's lower half. The load's row, 90 um wide for two 20 um channels and its two dummies, sets the cell's width.
 - The supply current at fast_hot (130.1 uA) is above the plan's target of 110 uA, because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
-- The rows of the VGA itself are in doc/vga.md. The start-up row waits for the tran bench and stands in signoff/pending.
+- The rows of the VGA itself are in doc/vga.md. The start-up and slew rows are measured on the top cell (doc/vga.md, section 7).
