@@ -8,9 +8,9 @@ CONFIGS := primitives vga comparator
 CELLS    = $(shell $(PYTHON) -m cistern_cells.cli list)
 EXAMPLE := doc/example
 
-.PHONY: all install build views example guard signoff bode test clean
+.PHONY: all install build views example guard signoff bode waves swing-twin test clean
 
-all: install build example guard signoff bode
+all: install build example guard signoff bode waves
 
 install:
 	$(PYTHON) -m pip install --quiet '.[test,plot]'
@@ -68,6 +68,43 @@ BODE_LOGS = $(BUILD)/signoff/vga/spec/ac
 bode:
 	$(PYTHON) -m cistern_cells.bode --out $(BUILD)/vga_bode.png \
 	  tt=$(BODE_LOGS)/tt/run.log slow_cold=$(BODE_LOGS)/slow_cold/run.log
+
+# -----------------------------------------------------------------------------
+# The datasheet's start-up and swing plots, from the last sign-off's logs
+# -----------------------------------------------------------------------------
+
+WAVE_LOGS = $(BUILD)/signoff/vga/spec
+
+waves:
+	$(PYTHON) -m cistern_cells.waves startup --out $(BUILD)/vga_startup.png \
+	  tt=$(WAVE_LOGS)/tran/tt/run.log fast_hot=$(WAVE_LOGS)/tran/fast_hot/run.log
+	$(PYTHON) -m cistern_cells.waves swing --out $(BUILD)/vga_swing.png \
+	  $(foreach corner,tt slow_cold slow_hot fast_hot,$(corner)=$(WAVE_LOGS)/swing/$(corner)/run.log)
+
+# -----------------------------------------------------------------------------
+# The swing bench's twin method with no signal in either run, from the
+# extracted netlists of the last sign-off; mean_shift_mv must read under 1 mV
+# -----------------------------------------------------------------------------
+
+SWING_RUNS = $(BUILD)/signoff/vga/spec/swing
+SWING_TWIN = $(BUILD)/swing_twin
+
+swing-twin:
+	rm -rf $(SWING_TWIN)
+	for corner in tt slow_cold slow_hot fast_hot; do \
+	  mkdir -p $(SWING_TWIN)/$$corner; \
+	  cp $(SWING_RUNS)/$$corner/cells.spice $(SWING_TWIN)/$$corner/; \
+	  sed 's/^\.param amp = 70m$$/.param amp = 0/' $(SWING_RUNS)/$$corner/run.sp \
+	    > $(SWING_TWIN)/$$corner/run.sp; \
+	  grep -q '^\.param amp = 0$$' $(SWING_TWIN)/$$corner/run.sp || exit 1; \
+	done
+	for corner in tt slow_cold slow_hot fast_hot; do \
+	  (cd $(SWING_TWIN)/$$corner && ngspice -b run.sp > run.log 2>&1) & \
+	done; \
+	wait
+	for corner in tt slow_cold slow_hot fast_hot; do \
+	  grep -H '^mean_shift_mv' $(SWING_TWIN)/$$corner/run.log || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Tests

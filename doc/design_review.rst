@@ -17,10 +17,11 @@ project that covers it. The status shows whether that test or run exists yet.
 
 The findings are listed below, in the order of the design review of the VGA
 plan. At this stage the primitives, the netlist step, the VGA's four
-sub-blocks and the VGA's top cell with its ac and op benches are built, but
-not its start-up, noise and large-signal benches. R3 to R7 and R9 to R11
-are covered; R1 and R2 wait for the start-up bench and R8 for the noise
-bench. Every such row names the test or run that will cover it.
+sub-blocks and the VGA's top cell with its ac, op, start-up and
+large-signal benches are built, but not its noise bench. R1 and R3 to R7
+and R9 to R11 are covered; R2 waits for the overload case of the crossing
+study and R8 for the noise bench. Every such row names the test or run
+that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -40,14 +41,15 @@ bench. Every such row names the test or run that will cover it.
      - The `rst` input closes an nfet_g5v0d10v5 switch across each
        pseudo-resistor during power-up (the plan, section 5.1 Operation).
      - tran bench, startup row (settle_mv at most 50 mV) at every corner
-     - part covered: the pseudo-resistor primitive carries the reset nfet
+     - covered: the pseudo-resistor primitive carries the reset nfet
        (pseudo_1x4_rst and edge_pseudo_min pass LVS with it), and
        benches/pseudo.sp reads over 1e6 GOhm at slow_cold, consistent
        with the finding. vga_vcm's reset pfet charges `vp` from 0 V to
-       10 mV of its tap in at most 17.0 us (row vcm_charge, at slow_cold),
-       and the loop steps by at most 11.1 mV 0.1 ms after release (row
-       loop_release). The startup row waits for the VGA (listed in
-       signoff/pending).
+       10 mV of its tap in at most 17.0 us (row vcm_charge, at slow_cold).
+       On the top cell, benches/vga_tran.sp ramps the supply with `rst`
+       high and leaves `out` at most 13.4 mV from `vp` 2 ms after release
+       at every corner (row startup, at most 50 mV; doc/vga.md,
+       section 7).
    * - R2
      - After power-up or an overload, `out` returns to vp only as C_f
        discharges through the feedback pseudo-resistor. At slow_cold it is
@@ -59,9 +61,9 @@ bench. Every such row names the test or run that will cover it.
        input followed by 10 mV) in the crossing study
      - part covered: the reset switch exists in the pseudo-resistor
        primitive (see R1), and vga_array's feedback element discharges C_f
-       from 1 V to 10 mV in at most 27.7 us (row array_discharge). The
-       startup row and the overload case wait for the VGA (listed in
-       signoff/pending).
+       from 1 V to 10 mV in at most 31.1 us (row array_discharge). The
+       startup row holds at every corner (see R1). The overload case waits
+       for the crossing study, which is not built yet (section 4).
    * - R3
      - A bypass capacitor on a `vcm` pin leaks (about 5 GOhm for a 100 nF
        X7R part), and the whole leakage flows through the reference
@@ -75,9 +77,9 @@ bench. Every such row names the test or run that will cover it.
        to the op-amp and labels only (tests/test_vga.py,
        test_pins_are_the_plans_and_sum_and_vp_only_labels). The top
        cell's op bench holds v(vp) within 20 mV of its designed tap of
-       0.45 vdd at every code and corner (row op_vp_dc, worst 0.11 mV),
+       0.45 vdd at every code and corner (row op_vp_dc, worst 0.12 mV),
        and the loop's DC bench does the same on the sub-blocks (row
-       loop_vp_dc, worst 0.10 mV).
+       loop_vp_dc, worst 0.09 mV).
    * - R4
      - Pseudo-resistor wells tied to VDD push junction current into `vp`
        and `sum` (ngspice's gmin alone gives 1.65 pA). Both nodes drift
@@ -92,17 +94,19 @@ bench. Every such row names the test or run that will cover it.
        strapped by its n+ ring, and LVS in ``signoff run
        signoff/primitives.toml`` holds it apart on all three signed-off
        elements. In vga_array every feedback stage's well is tied to its
-       node towards `out` and none to vdd, held by
-       tests/test_input_array.py (test_each_feedback_stage_has_its_own_well_towards_out,
+       middle node (chosen on the swing bench, section 2.1) and none to
+       vdd, held by tests/test_input_array.py
+       (test_each_feedback_stage_has_its_well_on_its_middle_node,
        test_no_junction_on_sum_faces_a_rail) and by LVS of vga_array in
        ``signoff run signoff/vga.toml``. vga_vcm's pseudo-resistor and
        reset share a well on the divider tap (tests/test_vcm.py,
        test_no_junction_on_vp_faces_a_rail). The loop's DC rows hold
        v(vp) and v(out) - v(vp) within 20 mV (loop_vp_dc and loop_out_dc,
-       worst 0.10 and 7.35 mV), and the fault loop_well_at_vdd, which ties
-       the first feedback stage's well to vdd, fails loop_out_dc at every
-       corner with 1333 to 1602 mV. The top cell's op bench holds them at
-       every code (op_vp_dc and op_out_dc, worst 0.11 and 4.83 mV).
+       worst 0.09 and 10.14 mV), and the fault loop_well_at_vdd, which
+       ties the first feedback stage's well to vdd, fails loop_out_dc at
+       every corner with 1336 to 1606 mV. The top cell's op bench holds
+       them at every code (op_vp_dc and op_out_dc, worst 0.12 and 5.61
+       mV).
    * - R5
      - The floating-terminal fault changes the layout, after which only
        nets labelled in the top cell can be probed. A deck that reads
@@ -114,7 +118,7 @@ bench. Every such row names the test or run that will cover it.
      - the [[fault]] entry for the floating passive terminal, which must
        fail spec:fh_spread
      - covered: the fault floating_plate in signoff/vga.toml fails
-       fh_spread at every corner (100.8 to 106.8%), and the ac bench
+       fh_spread at every corner (100.5 to 106.4%), and the ac bench
        probes `sum` and `vp` by their top-cell labels on the fault's own
        extracted netlist
    * - R6
@@ -143,7 +147,7 @@ bench. Every such row names the test or run that will cover it.
        at tt with gm1 / (2 pi C_c) from the operating point (5.78 against
        5.96 MHz, held within 20%). The VGA's ac bench takes GB the same way
        at every code (4.40 MHz or more), and fh_over_gb reads 0.977 to
-       1.007 against its 0.8 to 1.6 (doc/vga.md, section 6.4).
+       1.006 against its 0.8 to 1.6 (doc/vga.md, section 6.4).
    * - R8
      - At code 15 the four signal switches are fully-on nfet_g5v0d10v5,
        for which the PDK's .noise reads low or nan. The thermal noise
@@ -157,9 +161,11 @@ bench. Every such row names the test or run that will cover it.
      - part covered: the input pair is a pfet pair, chosen on
        benches/pair_choice.sp (17.5 to 20.9 nV/rtHz against 27.0 to 34.9
        nV/rtHz for an nfet pair of the same area, in the VGA's loop at
-       code 15 without switches; doc/vga_opamp.md, section 4). The VGA's
-       noise bench and the switch term wait for the VGA (listed in
-       signoff/pending).
+       code 15 without switches; doc/vga_opamp.md, section 4). A trial
+       .noise of the extracted top cell at code 15, made outside the
+       project, read 23 of its 185 transistor terms as not a number, as
+       the finding says. The noise bench and the switch term are not
+       built yet (listed in signoff/pending).
    * - R9
      - A floating 1-unit plate raises f_H' by about 8% at even codes and
        passes every row (a spread of 7.8% against the 10% limit). The 1.0
@@ -187,7 +193,7 @@ bench. Every such row names the test or run that will cover it.
        constant-gm bias the lowest GB is at slow_cold (4.32 MHz), where
        the weakly inverted bias current is lowest, and slow_hot reads
        4.65 MHz. The VGA's ac rows run at slow_hot too, where f_H' is
-       291.3 kHz or more, and the lowest f_H' is 268.6 kHz at slow_cold.
+       291.0 kHz or more, and the lowest f_H' is 268.4 kHz at slow_cold.
    * - R11
      - Finite loop gain takes about 0.2% of the gain error at A0 = 80 dB,
        not 0.1%. At 10 kHz the error is 1/(beta A0) + 1/(2 abs(T)^2) with
@@ -205,10 +211,10 @@ bench. Every such row names the test or run that will cover it.
 2. Cases from the second review
 ===============================
 
-Three further cases were found by reading the plan. Nothing was simulated for
-them, and every figure below is a hand calculation. None of the parts involved
-is built yet, so each rule is recorded here for the part's description and
-applies when the part is built. The cases are listed below.
+Three further cases were found by reading the plan, each with a hand
+calculation, before the parts involved were built. The rules they set apply to
+those parts, and the status column names the runs that now cover them. The
+cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -222,11 +228,16 @@ applies when the part is built. The cases are listed below.
      - well junction of the feedback pseudo-resistor conducts on normal
        output swings
      - pseudo-resistor string of the VGA's feedback element
-     - part covered: vga_array's element is four stages, each in its
-       own well (tests/test_input_array.py), with grading capacitors that
-       bring the worst stage's share of a 10 kHz swing from 90% to 25.7
-       to 28.7% (benches/vga_array.sp, share_max_pct); the swing run is
-       not built yet (listed in signoff/pending)
+     - covered: vga_array's element is four stages, each in its own
+       well on its middle node (tests/test_input_array.py), with grading
+       capacitors that put 29.9 to 36.6% of a 10 kHz swing on the worst
+       stage (benches/vga_array.sp, share_max_pct). The swing bench at
+       code 15, 70 mV and 10 kHz holds the mean output within 1.7 mV of
+       its twin without signal and the distortion under 0.11% at every
+       corner (rows swing_shift and swing_thd, doc/vga.md, section 7).
+       It first failed: with the wells on each stage's end towards
+       `out`, the mean rose by 148.8 and 170.3 mV at slow_hot and
+       fast_hot
    * - 2.2
      - release of `rst` with a signal present stores an output offset
      - VGA array and reset sequencing
@@ -234,15 +245,19 @@ applies when the part is built. The cases are listed below.
        (rows array_plate_reset and array_plate_control, and the fault
        array_no_rst_gating, in signoff/vga.toml;
        tests/test_input_array.py,
-       test_every_group_switch_is_gated_through_the_override); the startup
-       run with a signal is not built yet (listed in signoff/pending)
+       test_every_group_switch_is_gated_through_the_override), and the
+       startup_signal bench, released on a 70 mV peak at code 15, leaves
+       the mean output within 18.8 mV of `vp` at every corner (row
+       startup_signal, at most 50 mV)
    * - 2.3
      - output sink cannot slew a full-scale signal at the top of the
        passband
      - op-amp output stage
-     - part covered: the op-amp's slow edge is held by the row
-       opamp_source (at least 36 uA, worst 42.4 uA at slow_cold); the
-       slew run waits for the VGA (listed in signoff/pending)
+     - covered: the op-amp's slow edge is held by the row opamp_source
+       (at least 36 uA, worst 42.5 uA at slow_cold), and the slew bench
+       at code 15, 70 mV and 200 kHz reads the gain within 0.094 dB of
+       the 1 mV gain and the distortion at most 0.97% at every corner
+       (rows slew_amplitude and slew_thd)
 
 
 2.1 Forward-biased well of the feedback pseudo-resistor
@@ -266,6 +281,16 @@ is several series devices in separate wells, each junction then seeing only a
 fraction of the swing. The rule of R4 still holds, so no well may push current
 into `sum` at rest. A transient at code 15 with a 70 mV peak input at 10 kHz
 is run at every corner and prints the mean output and the distortion.
+
+As built, four stages with their wells on each stage's end towards `out`
+kept every junction to a quarter of the swing or so, but at 125 C the
+stages still rectified it: the mean output rose by 148.8 mV at slow_hot and
+170.3 mV at fast_hot in 200 periods. With the well on the end, the device
+that is off sees a forward body bias, and the far end's junction conducts,
+only while that end is the higher, so a stage conducts more one way than
+the other. Tying each well to its stage's middle node makes the stage
+symmetric, and the same bench then reads 1.7 mV or less (doc/vga.md,
+sections 3.2 and 7).
 
 
 2.2 Reset released with a signal present
@@ -476,13 +501,14 @@ test or run of this project that covers it.
      - The feedback reset element is 1 MOhm or more at every corner.
      - row array_reset_r in signoff/vga.toml (at least 1 MOhm, worst 2.55
        MOhm at fast_hot) and array_discharge (C_f discharged within
-       100 us, worst 27.7 us at slow_hot); row loop_reset_pm, the loop of
+       100 us, worst 31.1 us at slow_hot); row loop_reset_pm, the loop of
        the extracted sub-blocks with `rst` high broken at the op-amp's
-       output by double injection (at least 55 degrees, worst 76.2 at
+       output by double injection (at least 55 degrees, worst 76.1 at
        fast_hot), with its method held against the plan's ideal short and
        1 MOhm by tests/test_vcm.py (test_reset_margin_against_the_plan);
-       the reset ripple waits for the tran bench
-     - part covered (the tran bench is listed in signoff/pending)
+       row reset_ripple, the tran bench's peak-to-peak of `out` over the
+       last 0.1 ms of reset on the whole VGA (at most 1 mV, worst 2 uV)
+     - covered
    * - S5
      - Op-amp and bias take 129.8 uA of the 150 uA row at fast_hot, so a
        100 kOhm divider would fail the row.
@@ -500,8 +526,8 @@ test or run of this project that covers it.
      - minor
      - The summing-node parasitic is kept as small as the layout allows,
        and the miss is printed.
-     - row array_sum_cap (42 fF at `sum` beyond the units, 0.22 to
-       0.29% of the sixteen units); the noise bench waits for the VGA
+     - row array_sum_cap (about 43 fF at `sum` beyond the units, 0.23 to
+       0.31% of the sixteen units); the noise bench is not built yet
      - part covered (the noise bench is listed in signoff/pending)
    * - T1
      - Junctions to VSS on `sum` or `vp` (an nfet reset switch, a well
@@ -517,8 +543,8 @@ test or run of this project that covers it.
        (test_no_junction_on_vp_faces_a_rail,
        test_reset_pfet_spans_the_pseudo_resistor_on_rstn); rows
        loop_vp_dc and loop_out_dc on the loop of the extracted
-       sub-blocks (worst 0.10 and 7.35 mV), rows op_vp_dc and op_out_dc
-       on the top cell (worst 0.11 and 4.83 mV), and the fault
+       sub-blocks (worst 0.09 and 10.14 mV), rows op_vp_dc and op_out_dc
+       on the top cell (worst 0.12 and 5.61 mV), and the fault
        loop_well_at_vdd, which fails loop_out_dc. The DC point is taken
        at gmin = 1e-10 S, because at 1e-12 S rounding across the MIM
        plates' milliohm wire resistors sets it (doc/vga.md, section
@@ -532,10 +558,14 @@ test or run of this project that covers it.
      - The mean shift is taken against a twin run without signal, the
        worst stage's share is printed on the array, and the stages'
        number and orientation are chosen on the swing bench.
-     - benches/vga_array.sp prints share_max_pct at every corner. The
-       wells as drawn gave 90%, and grading capacitors bring it to 25.7 to
-       28.7%. The swing bench waits for the top cell.
-     - part covered (listed in signoff/pending)
+     - benches/vga_array.sp prints share_max_pct at every corner, 29.9
+       to 36.6%. The swing bench (benches/vga_swing.sp) takes the mean
+       shift against its twin at every corner, and its twin method reads
+       under 1 mV with no signal in either run (``make swing-twin``).
+       On that bench the wells on each stage's end towards `out` failed
+       at 125 C (section 2.1), and the wells were moved to the stages'
+       middle nodes, which hold the shift to 1.7 mV or less.
+     - covered
    * - T3
      - The input pair couples about 0.2 pF from `sum` to `vp`, and a
        small reference capacitor with 0.5 pF on `sum` takes fh_over_gb
@@ -543,9 +573,9 @@ test or run of this project that covers it.
      - serious
      - A reference capacitor of 5 pF or more, and `sum`'s parasitic at
        most 3% of the sixteen units.
-     - row array_sum_cap (worst 0.28% at fast_hot); row vcm_cap (at
+     - row array_sum_cap (worst 0.31% at fast_hot); row vcm_cap (at
        least 5 pF at `vp`, worst 5.91 pF at fast_hot); row fh_over_gb on
-       the top cell, 0.977 to 1.007 at every code and corner
+       the top cell, 0.977 to 1.006 at every code and corner
      - covered
    * - T4
      - The reset-override check read the plates with `in` at 0 V, so a

@@ -34,12 +34,13 @@ def test_no_junction_on_sum_faces_a_rail():
         assert device.kind == "p" and device.b not in RAILS, device
 
 
-def test_each_feedback_stage_has_its_own_well_towards_out():
+def test_each_feedback_stage_has_its_well_on_its_middle_node():
     array = CELLS["vga_array"]
-    nodes = ["sum", "f1", "f2", "f3", "out"]
     for k, part in enumerate(array.feedback):
-        wells = {device.b for device in part.devices() if device.kind == "p"}
-        assert wells == {nodes[k + 1]}
+        devices = [device for device in part.devices() if device.kind == "p"]
+        middle = {device.d for device in devices if device.d == device.g}
+        assert middle == {f"f{k + 1}_m"}
+        assert {device.b for device in devices} == middle
     assert array.stages == 4
 
 

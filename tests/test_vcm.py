@@ -264,4 +264,4 @@ def test_fault_patch_applies_and_ties_the_first_well_to_vdd():
     done = subprocess.run(["patch", "--dry-run", "-p1", "-i", str(patch)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert '+        wells = ["vdd"] + nodes[2:]' in text
+    assert '+        wells = ["vdd"] + [f"f{k + 1}_m" for k in range(1, STAGES)]' in text

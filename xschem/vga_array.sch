@@ -38,8 +38,8 @@ N 380 0 360 0 {lab=f1_m}
 C {lab_pin.sym} 360 0 0 0 {name=l2 lab=f1_m}
 N 420 -30 420 -50 {lab=sum}
 C {lab_pin.sym} 420 -50 0 1 {name=l3 lab=sum}
-N 420 0 440 0 {lab=f1}
-C {lab_pin.sym} 440 0 0 1 {name=l4 lab=f1}
+N 420 0 440 0 {lab=f1_m}
+C {lab_pin.sym} 440 0 0 1 {name=l4 lab=f1_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=f1_MB
 W=0.42
 L=8
@@ -63,8 +63,8 @@ N 680 0 660 0 {lab=f1_m}
 C {lab_pin.sym} 660 0 0 0 {name=l6 lab=f1_m}
 N 720 -30 720 -50 {lab=f1}
 C {lab_pin.sym} 720 -50 0 1 {name=l7 lab=f1}
-N 720 0 740 0 {lab=f1}
-C {lab_pin.sym} 740 0 0 1 {name=l8 lab=f1}
+N 720 0 740 0 {lab=f1_m}
+C {lab_pin.sym} 740 0 0 1 {name=l8 lab=f1_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=f1_MD
 W=0.42
 L=8
@@ -82,14 +82,14 @@ sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 1020 30 1020 50 {lab=f1}
-C {lab_pin.sym} 1020 50 0 1 {name=l9 lab=f1}
-N 980 0 960 0 {lab=f1}
-C {lab_pin.sym} 960 0 0 0 {name=l10 lab=f1}
-N 1020 -30 1020 -50 {lab=f1}
-C {lab_pin.sym} 1020 -50 0 1 {name=l11 lab=f1}
-N 1020 0 1040 0 {lab=f1}
-C {lab_pin.sym} 1040 0 0 1 {name=l12 lab=f1}
+N 1020 30 1020 50 {lab=f1_m}
+C {lab_pin.sym} 1020 50 0 1 {name=l9 lab=f1_m}
+N 980 0 960 0 {lab=f1_m}
+C {lab_pin.sym} 960 0 0 0 {name=l10 lab=f1_m}
+N 1020 -30 1020 -50 {lab=f1_m}
+C {lab_pin.sym} 1020 -50 0 1 {name=l11 lab=f1_m}
+N 1020 0 1040 0 {lab=f1_m}
+C {lab_pin.sym} 1040 0 0 1 {name=l12 lab=f1_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 0 0 0 {name=f1_MR
 W=0.42
 L=8
@@ -113,8 +113,8 @@ N 1280 0 1260 0 {lab=rstn}
 C {lab_pin.sym} 1260 0 0 0 {name=l14 lab=rstn}
 N 1320 -30 1320 -50 {lab=f1}
 C {lab_pin.sym} 1320 -50 0 1 {name=l15 lab=f1}
-N 1320 0 1340 0 {lab=f1}
-C {lab_pin.sym} 1340 0 0 1 {name=l16 lab=f1}
+N 1320 0 1340 0 {lab=f1_m}
+C {lab_pin.sym} 1340 0 0 1 {name=l16 lab=f1_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=f2_MA
 W=0.42
 L=8
@@ -138,8 +138,8 @@ N 1580 0 1560 0 {lab=f2_m}
 C {lab_pin.sym} 1560 0 0 0 {name=l18 lab=f2_m}
 N 1620 -30 1620 -50 {lab=f1}
 C {lab_pin.sym} 1620 -50 0 1 {name=l19 lab=f1}
-N 1620 0 1640 0 {lab=f2}
-C {lab_pin.sym} 1640 0 0 1 {name=l20 lab=f2}
+N 1620 0 1640 0 {lab=f2_m}
+C {lab_pin.sym} 1640 0 0 1 {name=l20 lab=f2_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 0 0 0 {name=f2_MB
 W=0.42
 L=8
@@ -163,8 +163,8 @@ N 1880 0 1860 0 {lab=f2_m}
 C {lab_pin.sym} 1860 0 0 0 {name=l22 lab=f2_m}
 N 1920 -30 1920 -50 {lab=f2}
 C {lab_pin.sym} 1920 -50 0 1 {name=l23 lab=f2}
-N 1920 0 1940 0 {lab=f2}
-C {lab_pin.sym} 1940 0 0 1 {name=l24 lab=f2}
+N 1920 0 1940 0 {lab=f2_m}
+C {lab_pin.sym} 1940 0 0 1 {name=l24 lab=f2_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=f2_MD
 W=0.42
 L=8
@@ -182,14 +182,14 @@ sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 2220 30 2220 50 {lab=f2}
-C {lab_pin.sym} 2220 50 0 1 {name=l25 lab=f2}
-N 2180 0 2160 0 {lab=f2}
-C {lab_pin.sym} 2160 0 0 0 {name=l26 lab=f2}
-N 2220 -30 2220 -50 {lab=f2}
-C {lab_pin.sym} 2220 -50 0 1 {name=l27 lab=f2}
-N 2220 0 2240 0 {lab=f2}
-C {lab_pin.sym} 2240 0 0 1 {name=l28 lab=f2}
+N 2220 30 2220 50 {lab=f2_m}
+C {lab_pin.sym} 2220 50 0 1 {name=l25 lab=f2_m}
+N 2180 0 2160 0 {lab=f2_m}
+C {lab_pin.sym} 2160 0 0 0 {name=l26 lab=f2_m}
+N 2220 -30 2220 -50 {lab=f2_m}
+C {lab_pin.sym} 2220 -50 0 1 {name=l27 lab=f2_m}
+N 2220 0 2240 0 {lab=f2_m}
+C {lab_pin.sym} 2240 0 0 1 {name=l28 lab=f2_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 0 0 0 {name=f2_MR
 W=0.42
 L=8
@@ -213,8 +213,8 @@ N 2480 0 2460 0 {lab=rstn}
 C {lab_pin.sym} 2460 0 0 0 {name=l30 lab=rstn}
 N 2520 -30 2520 -50 {lab=f2}
 C {lab_pin.sym} 2520 -50 0 1 {name=l31 lab=f2}
-N 2520 0 2540 0 {lab=f2}
-C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=f2}
+N 2520 0 2540 0 {lab=f2_m}
+C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=f2_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 0 0 0 {name=f3_MA
 W=0.42
 L=8
@@ -238,8 +238,8 @@ N 2780 0 2760 0 {lab=f3_m}
 C {lab_pin.sym} 2760 0 0 0 {name=l34 lab=f3_m}
 N 2820 -30 2820 -50 {lab=f2}
 C {lab_pin.sym} 2820 -50 0 1 {name=l35 lab=f2}
-N 2820 0 2840 0 {lab=f3}
-C {lab_pin.sym} 2840 0 0 1 {name=l36 lab=f3}
+N 2820 0 2840 0 {lab=f3_m}
+C {lab_pin.sym} 2840 0 0 1 {name=l36 lab=f3_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 0 0 0 {name=f3_MB
 W=0.42
 L=8
@@ -263,8 +263,8 @@ N 3080 0 3060 0 {lab=f3_m}
 C {lab_pin.sym} 3060 0 0 0 {name=l38 lab=f3_m}
 N 3120 -30 3120 -50 {lab=f3}
 C {lab_pin.sym} 3120 -50 0 1 {name=l39 lab=f3}
-N 3120 0 3140 0 {lab=f3}
-C {lab_pin.sym} 3140 0 0 1 {name=l40 lab=f3}
+N 3120 0 3140 0 {lab=f3_m}
+C {lab_pin.sym} 3140 0 0 1 {name=l40 lab=f3_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 0 0 0 {name=f3_MD
 W=0.42
 L=8
@@ -282,14 +282,14 @@ sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 3420 30 3420 50 {lab=f3}
-C {lab_pin.sym} 3420 50 0 1 {name=l41 lab=f3}
-N 3380 0 3360 0 {lab=f3}
-C {lab_pin.sym} 3360 0 0 0 {name=l42 lab=f3}
-N 3420 -30 3420 -50 {lab=f3}
-C {lab_pin.sym} 3420 -50 0 1 {name=l43 lab=f3}
-N 3420 0 3440 0 {lab=f3}
-C {lab_pin.sym} 3440 0 0 1 {name=l44 lab=f3}
+N 3420 30 3420 50 {lab=f3_m}
+C {lab_pin.sym} 3420 50 0 1 {name=l41 lab=f3_m}
+N 3380 0 3360 0 {lab=f3_m}
+C {lab_pin.sym} 3360 0 0 0 {name=l42 lab=f3_m}
+N 3420 -30 3420 -50 {lab=f3_m}
+C {lab_pin.sym} 3420 -50 0 1 {name=l43 lab=f3_m}
+N 3420 0 3440 0 {lab=f3_m}
+C {lab_pin.sym} 3440 0 0 1 {name=l44 lab=f3_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 0 0 0 {name=f3_MR
 W=0.42
 L=8
@@ -313,8 +313,8 @@ N 3680 0 3660 0 {lab=rstn}
 C {lab_pin.sym} 3660 0 0 0 {name=l46 lab=rstn}
 N 3720 -30 3720 -50 {lab=f3}
 C {lab_pin.sym} 3720 -50 0 1 {name=l47 lab=f3}
-N 3720 0 3740 0 {lab=f3}
-C {lab_pin.sym} 3740 0 0 1 {name=l48 lab=f3}
+N 3720 0 3740 0 {lab=f3_m}
+C {lab_pin.sym} 3740 0 0 1 {name=l48 lab=f3_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 0 0 0 {name=f4_MA
 W=0.42
 L=8
@@ -338,8 +338,8 @@ N 3980 0 3960 0 {lab=f4_m}
 C {lab_pin.sym} 3960 0 0 0 {name=l50 lab=f4_m}
 N 4020 -30 4020 -50 {lab=f3}
 C {lab_pin.sym} 4020 -50 0 1 {name=l51 lab=f3}
-N 4020 0 4040 0 {lab=out}
-C {lab_pin.sym} 4040 0 0 1 {name=l52 lab=out}
+N 4020 0 4040 0 {lab=f4_m}
+C {lab_pin.sym} 4040 0 0 1 {name=l52 lab=f4_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 0 0 0 {name=f4_MB
 W=0.42
 L=8
@@ -363,8 +363,8 @@ N 4280 0 4260 0 {lab=f4_m}
 C {lab_pin.sym} 4260 0 0 0 {name=l54 lab=f4_m}
 N 4320 -30 4320 -50 {lab=out}
 C {lab_pin.sym} 4320 -50 0 1 {name=l55 lab=out}
-N 4320 0 4340 0 {lab=out}
-C {lab_pin.sym} 4340 0 0 1 {name=l56 lab=out}
+N 4320 0 4340 0 {lab=f4_m}
+C {lab_pin.sym} 4340 0 0 1 {name=l56 lab=f4_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4600 0 0 0 {name=f4_MD
 W=0.42
 L=8
@@ -382,14 +382,14 @@ sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-N 4620 30 4620 50 {lab=out}
-C {lab_pin.sym} 4620 50 0 1 {name=l57 lab=out}
-N 4580 0 4560 0 {lab=out}
-C {lab_pin.sym} 4560 0 0 0 {name=l58 lab=out}
-N 4620 -30 4620 -50 {lab=out}
-C {lab_pin.sym} 4620 -50 0 1 {name=l59 lab=out}
-N 4620 0 4640 0 {lab=out}
-C {lab_pin.sym} 4640 0 0 1 {name=l60 lab=out}
+N 4620 30 4620 50 {lab=f4_m}
+C {lab_pin.sym} 4620 50 0 1 {name=l57 lab=f4_m}
+N 4580 0 4560 0 {lab=f4_m}
+C {lab_pin.sym} 4560 0 0 0 {name=l58 lab=f4_m}
+N 4620 -30 4620 -50 {lab=f4_m}
+C {lab_pin.sym} 4620 -50 0 1 {name=l59 lab=f4_m}
+N 4620 0 4640 0 {lab=f4_m}
+C {lab_pin.sym} 4640 0 0 1 {name=l60 lab=f4_m}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 0 0 0 {name=f4_MR
 W=0.42
 L=8
@@ -413,8 +413,8 @@ N 4880 0 4860 0 {lab=rstn}
 C {lab_pin.sym} 4860 0 0 0 {name=l62 lab=rstn}
 N 4920 -30 4920 -50 {lab=out}
 C {lab_pin.sym} 4920 -50 0 1 {name=l63 lab=out}
-N 4920 0 4940 0 {lab=out}
-C {lab_pin.sym} 4940 0 0 1 {name=l64 lab=out}
+N 4920 0 4940 0 {lab=f4_m}
+C {lab_pin.sym} 4940 0 0 1 {name=l64 lab=f4_m}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 0 0 0 {name=sw_MNR
 W=1
 L=0.5
@@ -1397,8 +1397,8 @@ N 17500 30 17500 50 {lab=out}
 C {lab_pin.sym} 17500 50 0 1 {name=l222 lab=out}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 17800 0 0 0 {name=grade_C0
 model=cap_mim_m3_1
-W=3.4
-L=3.4
+W=2
+L=2
 MF=1
 spiceprefix=X
 }
@@ -1408,8 +1408,8 @@ N 17800 30 17800 50 {lab=f1}
 C {lab_pin.sym} 17800 50 0 1 {name=l224 lab=f1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 18100 0 0 0 {name=grade_C1
 model=cap_mim_m3_1
-W=3.4
-L=3.4
+W=2
+L=2
 MF=3
 spiceprefix=X
 }
@@ -1419,8 +1419,8 @@ N 18100 30 18100 50 {lab=f2}
 C {lab_pin.sym} 18100 50 0 1 {name=l226 lab=f2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 18400 0 0 0 {name=grade_C2
 model=cap_mim_m3_1
-W=3.4
-L=3.4
+W=2
+L=2
 MF=12
 spiceprefix=X
 }

@@ -13,12 +13,12 @@ BITS = 4
 STAGES = 4
 GAP = 3.0                  # shared columns' east edge to the capacitor arrays
 
-# Each inner node of the feedback string carries its well's capacitance to
-# the substrate, which holds it near ac ground and leaves 90% of the output
-# swing on the stage next to out. Grading capacitors from out to the inner
-# nodes f1, f2 and f3 divide the swing into near-equal parts. k/(4 - k)
-# times the well load gives 1:3:9; 1:3:12 was chosen on the array bench,
-# because the plates' own capacitance to the substrate loads f3 too.
+# The wells load each stage's middle node, and the inner nodes f1, f2 and
+# f3 carry their junctions and wiring to the substrate. Grading capacitors
+# from out to the inner nodes divide the swing into near-equal parts. The
+# ratio 1:3:12 and the unit were chosen on the array bench at fast_hot:
+# units of 2.0, 2.6 and 3.4 um put 29.9, 38.2 and 47.7% of the swing on the
+# worst stage, the larger units pulling f1 too close to out.
 GRADING = (1, 3, 12)
 
 
@@ -58,13 +58,18 @@ class InputArray(Primitive):
     common-centroid array whose top plate is sum. Group i's bottom plate is
     on in while g<i> is high and rst low, and on vss otherwise. Between sum
     and out lie stages of two back-to-back diode-connected pfets, each stage
-    in its own n-well tied to its node towards out, with a pfet across it
-    in the same well that rstn (low while rst is high) turns on. Grading
-    capacitors from out share the swing evenly among the stages.
+    with a pfet across it that rstn (low while rst is high) turns on.
+    Grading capacitors from out share the swing evenly among the stages.
+
+    Each stage's n-well is tied to its middle node, where both gates and
+    drains meet. Both devices then see the same body bias whichever end is
+    higher, so the stage conducts alike in both directions. With the well
+    on the stage's end towards out, a 1.05 V swing at code 15 moved out's
+    mean by 170 mV in 20 ms at 125 C.
     """
 
     def __init__(self, name, unit=22.17, switch=(2, 1), logic=(1, 0.5), feedback=(0.42, 8),
-                 grading_unit=3.4):
+                 grading_unit=2.0):
         check_size(*switch)
         check_size(*logic)
         check_size(*feedback)
@@ -82,7 +87,7 @@ class InputArray(Primitive):
         nodes = ["sum"] + [f"f{k}" for k in range(1, STAGES)] + ["out"]
         self.feedback = [
             Part(f"f{k + 1}", PseudoResistor(f"{name}_f{k + 1}", *feedback, reset_kind="p"), {
-                "a": nodes[k], "b": nodes[k + 1], "w": nodes[k + 1], "rstn": "rstn"})
+                "a": nodes[k], "b": nodes[k + 1], "w": f"f{k + 1}_m", "rstn": "rstn"})
             for k in range(STAGES)]
         self.grading = Part("grade", CapArray(f"{name}_grade", grading_unit, GRADING), {
             "top": "out", **{f"b{k}": nodes[k + 1] for k in range(len(GRADING))},
@@ -108,7 +113,8 @@ class InputArray(Primitive):
         for part in self.parts:
             arrays += part.arrays(self.name)
         plates = tuple(f"p{bit}" for bit in range(BITS))
-        return Stack(self.name, arrays, columns=plates + ("sum", "out", "in", "vdd"))
+        middles = tuple(f"f{k + 1}_m" for k in range(self.stages))
+        return Stack(self.name, arrays, columns=plates + ("sum", "out", "in", "vdd") + middles)
 
     def layout(self):
         stack = self.stack()

@@ -21,7 +21,7 @@ The VGA's cells built so far are listed below. Each is composed of the primitive
 |---|---|---|
 | vga_opamp | `Opamp` | two-stage Miller op-amp: pfet common-centroid input pair in its ring, nfet mirror load, pfet tail, nfet common-source second stage with a pfet source, MIM Miller capacitor and res_high_po nulling resistor |
 | vga_bias | `Bias` | constant-gm pfet beta multiplier with a res_high_po resistor and a start-up branch; sinks the op-amp's reference current |
-| vga_array | `InputArray` | input groups of 1, 2, 4 and 8 units and C_f in one common-centroid MIM array, the 4-bit switch bank with its `rst` override to vss, and the feedback element of four pseudo-resistor stages in their own wells with pfet resets and grading capacitors |
+| vga_array | `InputArray` | input groups of 1, 2, 4 and 8 units and C_f in one common-centroid MIM array, the 4-bit switch bank with its `rst` override to vss, and the feedback element of four pseudo-resistor stages, each in its own well on its middle node, with pfet resets and grading capacitors |
 | vga_vcm | `Vcm` | mid-supply reference: a res_high_po divider tapped at 0.45 vdd, a pseudo-resistor and a pfet reset from the tap to `vp` in a well on the tap, and a 5 pF MIM capacitor from `vp` to vss |
 | vga | `Vga` | the VGA: the four cells above read as subcells in one row, their ports joined by met4 tracks in a channel above them, with `sum` and `vp` labelled |
 
@@ -35,8 +35,10 @@ The two commands below do all set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, runs `signoff run` on every configuration in signoff/, and draws the VGA's Bode plot from the ac bench's logs into build/vga_bode.png |
+| `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, runs `signoff run` on every configuration in signoff/, and draws the VGA's Bode plot, start-up plot and swing plot from the benches' logs into build/vga_bode.png, build/vga_startup.png and build/vga_swing.png |
 | `make test` | installs the package with pytest and runs the tests |
+
+After `make all`, `make swing-twin` reruns the swing bench at every corner with no signal in either of its twin runs, on the extracted netlists of that sign-off, and prints mean_shift_mv, which must read under 1 mV (doc/vga.md, section 7).
 
 ## Python API
 

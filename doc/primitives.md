@@ -209,7 +209,7 @@ The bench decided the unit size. A 4-bit bank of 5/0.5 units, built and judged i
 
 ## 7. Pseudo-resistor
 
-A pseudo-resistor is two diode-connected pfet_g5v0d10v5 in series from `a` to `b`, the gate and drain of both at the middle node, in an n-well of its own whose tap ring is the port `w`. The user ties `w` to the element's low-impedance end, so that no junction current flows into the high-impedance one (design review R4). An nfet_g5v0d10v5 across `a` and `b`, gated by `rst`, is drawn when `reset` is set (design review R1 and R2). It sits in a p+ ring of its own, below the well, and `a` and `b` reach it on met3 columns as in the switch bank.
+A pseudo-resistor is two diode-connected pfet_g5v0d10v5 in series from `a` to `b`, the gate and drain of both at the middle node, in an n-well of its own whose tap ring is the port `w`. The user ties `w` to the element's low-impedance end, so that no junction current flows into the high-impedance one (design review R4), or, in a string of such elements, to each element's middle node, as the VGA's feedback element does (doc/vga.md, section 3.2). An nfet_g5v0d10v5 across `a` and `b`, gated by `rst`, is drawn when `reset` is set (design review R1 and R2). It sits in a p+ ring of its own, below the well, and `a` and `b` reach it on met3 columns as in the switch bank.
 
 The ports are listed below.
 
