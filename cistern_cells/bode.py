@@ -107,6 +107,20 @@ def plot(runs, out):
     pyplot.close(figure)
 
 
+def titled_logs(entries, parse, error):
+    """(title, parse(text)) for each TITLE=LOG entry, raising error for an
+    entry of another form or a log that is missing."""
+    runs = []
+    for entry in entries:
+        title, separator, path = entry.partition("=")
+        if not separator or not title or not path:
+            raise error(f"{entry!r} is not TITLE=LOG")
+        if not Path(path).is_file():
+            raise error(f"no log at {path}")
+        runs.append((title, parse(Path(path).read_text())))
+    return runs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cistern_cells.bode",
                                      description="Bode plot from benches/vga_ac.sp logs")
@@ -114,15 +128,8 @@ def main(argv=None):
     parser.add_argument("logs", nargs="+", metavar="TITLE=LOG",
                         help="a panel's title and the ac bench's run.log")
     arguments = parser.parse_args(argv)
-    runs = []
     try:
-        for entry in arguments.logs:
-            title, separator, path = entry.partition("=")
-            if not separator or not title or not path:
-                raise BodeError(f"{entry!r} is not TITLE=LOG")
-            if not Path(path).is_file():
-                raise BodeError(f"no log at {path}")
-            runs.append((title, parse(Path(path).read_text())))
+        runs = titled_logs(arguments.logs, parse, BodeError)
     except BodeError as error:
         print(f"bode: {error}", file=sys.stderr)
         return 2

@@ -6,7 +6,8 @@ import argparse
 import math
 import re
 import sys
-from pathlib import Path
+
+from .bode import titled_logs
 
 WAVE = re.compile(r"^wave (\S+) (.*)$")
 
@@ -52,7 +53,7 @@ def parse(text, waves):
     return found
 
 
-def plot_startup(runs, out, pyplot):
+def plot_startup(runs, pyplot):
     figure, axes = pyplot.subplots(1, len(runs), figsize=(4.2 * len(runs), 3.4),
                                    squeeze=False)
     for axis, (title, waves) in zip(axes[0], runs):
@@ -71,7 +72,7 @@ def plot_startup(runs, out, pyplot):
     return figure
 
 
-def plot_swing(runs, out, pyplot):
+def plot_swing(runs, pyplot):
     figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
     for index, (title, waves) in enumerate(runs):
         colour = pyplot.cm.tab10(index)
@@ -93,7 +94,7 @@ def plot(kind, runs, out):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure = (plot_startup if kind == "startup" else plot_swing)(runs, out, pyplot)
+    figure = (plot_startup if kind == "startup" else plot_swing)(runs, pyplot)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
     pyplot.close(figure)
@@ -107,15 +108,9 @@ def main(argv=None):
     parser.add_argument("logs", nargs="+", metavar="TITLE=LOG",
                         help="a trace's title and the bench's run.log")
     arguments = parser.parse_args(argv)
-    runs = []
+    waves = PLOTS[arguments.kind]
     try:
-        for entry in arguments.logs:
-            title, separator, path = entry.partition("=")
-            if not separator or not title or not path:
-                raise WaveError(f"{entry!r} is not TITLE=LOG")
-            if not Path(path).is_file():
-                raise WaveError(f"no log at {path}")
-            runs.append((title, parse(Path(path).read_text(), PLOTS[arguments.kind])))
+        runs = titled_logs(arguments.logs, lambda text: parse(text, waves), WaveError)
     except WaveError as error:
         print(f"waves: {error}", file=sys.stderr)
         return 2

@@ -106,7 +106,7 @@ class Opamp(Primitive):
         # first gap between rows under the capacitor, or under it
         ry = tech.snap(bands[0][1] - STACK_GAP - ring[3] - outer)
         tap_y = tech.snap(ry + stub_y + tech.VIA2_PAD / 2)
-        west, south, east, north = cap.extent()
+        _, _, east, north = cap.extent()
         cy = tech.snap(tap_y - tech.VIA3_PAD / 2 - TAP_DROP - north)
         pad = tech.VIA3_PAD / 2
         gaps = [(high[1] + low[3]) / 2 for high, low in zip(bands, bands[1:])]
@@ -119,7 +119,6 @@ class Opamp(Primitive):
         mim = cap.mim
         dx = tech.snap(mim.top[0] + TOP_REACH - first_x)
         group_east = max(east, dx + ring[2] + outer)
-        group_west = min(west, dx + ring[0] - outer)
         top = ry + ring[3] + outer
         bottom = out_y - pad
         beside = [band[0] for band in bands if band[1] < top and band[3] > bottom]

@@ -84,7 +84,7 @@ The capacitances are Im(Y) / omega at 10 kHz with `sum` driven and `in` and `out
 
 ### 3.5 Layout and weaknesses
 
-The MOS rows are stacked as in the op-amp, the four feedback stages on top (each in its own ring and n-well), then the switch row and the two logic rows. Every shared net runs on a met3 column east of the rings. East of the columns lies the main capacitor array, top edge level with the stack's, and below it the grading array, west edges level. Metal4 wires run from the columns to the top-plate buses (sum, and out for the grading array) and to the west ends of the bottom-plate buses. The cell's area is 48716 um^2 by `signoff run signoff/vga.toml`, most of it the capacitor array with its dummy ring. That is more than the 0.028 mm^2 of the published Approach II chip for the whole VGA. A smaller unit has not been tried.
+The MOS rows are stacked as in the op-amp, the four feedback stages on top (each in its own ring and n-well), then the switch row and the two logic rows. Every shared net runs on a met3 column east of the rings. East of the columns lies the main capacitor array, top edge level with the stack's, and below it the grading array, west edges level. Metal4 wires run from the columns to the top-plate buses (sum, and out for the grading array) and to the west ends of the bottom-plate buses. The cell's area is 48716 um^2 by `signoff run signoff/vga.toml`, most of it the capacitor array with its dummy ring. That is more than the 0.028 mm^2 of the published Approach II chip for the whole VGA. A smaller unit has not been tried. After the wells moved to the stages' middle nodes, a draw of 5 random parameter sets and 3 edge sets of `InputArray` (seed 20261227, among them units of 30 um, every device at its minimum size, and grading units of 2 and 10 um), built and checked by `signoff run --only drc,lvs` outside the repository, passed DRC and LVS.
 
 The swing share is the ac division at 10 kHz, printed by the array bench. The grading ratio depends on the junctions' and wells' capacitance, which moves with the process corner, so the worst share ranges from 29.9% at fast_hot to 36.6% at slow_cold. The swing bench (section 7) holds the output's mean on a full swing at every corner, whatever the share.
 
@@ -146,7 +146,7 @@ The bench takes `vp`'s operating point at gmin = 1e-10 S, for the reason given i
 
 Three rows are stacked as in the other cells, the pseudo-resistor row in its n-well on the tap at the top and the inverter's pfet and nfet rows below it, each in its own ring. Every shared net runs on a met3 column east of the rings. East of the columns lies the divider in its p+ ring, whose t0 stub is tied to the ring with a via where it crosses it, and east of that the capacitor's 2 x 2 units. Metal4 wires run from the columns to the tap's and vdd's stubs on opposite sides of the divider's ring, to the first unit's top plate, and to the capacitor's metal3 west of the plates. The cell's area is 6976 um^2 by `signoff run signoff/vga.toml`, most of it the capacitor.
 
-The constructor refuses a tap and a segment count of the same parity (the tap's stub and vdd's would leave on the same side, where the wire to the farther one crosses the nearer one's via), a tap outside 1 to segments - 1, segments shorter than 5 um, units under 10 um and more than 16 units. Below those sizes the wires to `vp` and to the capacitor's vss, 4 um either side of the divider's middle, would leave the lowest unit's top plate or meet a stub's via. A draw of 6 random parameter sets and 4 sets at those edges, made outside the project on 2026-12-24, passed DRC, LVS and extraction (doc/design_review.rst, section 3).
+The constructor refuses a tap and a segment count of the same parity (the tap's stub and vdd's would leave on the same side, where the wire to the farther one crosses the nearer one's via), a tap outside 1 to segments - 1, segments shorter than 5 um, units under 10 um and more than 16 units. Below those sizes the wires to `vp` and to the capacitor's vss, 4 um either side of the divider's middle, would leave the lowest unit's top plate or meet a stub's via. A draw of 6 random parameter sets and 4 sets at those edges, made outside the project on 2026-12-24, passed DRC, LVS and extraction (doc/design_review.rst, section 3). After the ports moved to the cell's top edge, 4 more random sets (seed 20261227) passed DRC and LVS in the draw of section 3.5.
 
 The pseudo-resistor's conductance at zero bias is far below that of ngspice's default gmin across its junctions, so `vp`'s DC level in any deck rests on the simulator's gmin and on rounding (section 5.2). On silicon it rests on the junctions' own leakage, which on `vp` flows only to the well at the tap. The divider's n-well leakage to the substrate flows into the tap, which the divider holds.
 
