@@ -599,6 +599,8 @@ test or run of this project that covers it.
        minutes a run, every stepping method needed); one array with `sum`
        held takes 6.5 s a run. One extracted-VGA ac run of 15 codes took
        103 s at first and 42 s once the sweep and the operating point's
-       start were set from it, and a whole ``.ci/run`` on two cores took
-       39 min 47 s (doc/vga.md, section 6.3).
-     - part covered (the tran and noise benches are not built yet)
+       start were set from it. ngspice's KLU solver took that run to 24 s
+       and the transients to about a third of their time. With the four
+       transient benches at every corner, a whole ``.ci/run`` on two
+       cores took 37 min 28 s (doc/vga.md, section 6.3).
+     - part covered (the noise bench is not built yet)

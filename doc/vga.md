@@ -251,7 +251,7 @@ benches/vga_ac.sp drives `in` with 22 pF on `out` and `rst` low, sets each code 
 
 Both benches find the operating point at gmin = 1e-10 S for the reason given in section 5.2, and start it from `out`, `sum` and `vp` at 0.45 vdd by a .nodeset. The same gmin across the feedback string's junctions then sets f_L', so fl_hz reads the simulator more than the pseudo-resistor's devices.
 
-The sweep was set from timed runs of `signoff sim signoff/vga.toml ac --corner tt --samples 0` on one core. At 20 points a decade from 0.1 Hz to 30 MHz, without the .nodeset, one run of the 15 codes took 103 s, because every operating point needed gmin stepping. At 10 points a decade to 10 MHz it took 67 s, and with the .nodeset 42 s. ngspice's KLU solver (`.option klu`) then took it to 24 s, with f_H' within 0.02% and the gain error within 1e-5 dB of the Sparse 1.3 run. The gain_error row runs the deck 30 more times at tt for its mismatch samples. Against the run at 20 points a decade, f_H' moved by 0.03% or less and the margin by about 0.05 degrees. A whole `bash .ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 39 min 47 s on 2026-12-24 (commit 6c09fe8). The tests took 287 s, and in the VGA's sign-off the rows took 1473 s and the planted faults 393 s, against the plan's budget of 45 minutes.
+The sweep was set from timed runs of `signoff sim signoff/vga.toml ac --corner tt --samples 0` on one core. At 20 points a decade from 0.1 Hz to 30 MHz, without the .nodeset, one run of the 15 codes took 103 s, because every operating point needed gmin stepping. At 10 points a decade to 10 MHz it took 67 s, and with the .nodeset 42 s. ngspice's KLU solver (`.option klu`) then took it to 24 s, with f_H' within 0.02% and the gain error within 1e-5 dB of the Sparse 1.3 run. The gain_error row runs the deck 30 more times at tt for its mismatch samples. Against the run at 20 points a decade, f_H' moved by 0.03% or less and the margin by about 0.05 degrees. A whole `bash .ci/run` on a clean clone, on two cores (`taskset -c 0,1`) with an empty HOME, took 39 min 47 s on 2026-12-24 (commit 6c09fe8), before the transient benches of section 7 and the KLU solver. With both (commit caabb5c) it took 37 min 28 s. The tests took 267 s, and in the VGA's sign-off the rows took 1518 s and the planted faults 227 s, against the plan's budget of 45 minutes.
 
 ### 6.4 Rows
 
