@@ -8,9 +8,9 @@ CONFIGS := primitives vga comparator
 CELLS    = $(shell $(PYTHON) -m cistern_cells.cli list)
 EXAMPLE := doc/example
 
-.PHONY: all install build views example guard signoff bode waves swing-twin test clean
+.PHONY: all install build views example guard signoff bode waves noise-table swing-twin test clean
 
-all: install build example guard signoff bode waves
+all: install build example guard signoff bode waves noise-table
 
 install:
 	$(PYTHON) -m pip install --quiet '.[test,plot]'
@@ -80,6 +80,18 @@ waves:
 	  tt=$(WAVE_LOGS)/tran/tt/run.log fast_hot=$(WAVE_LOGS)/tran/fast_hot/run.log
 	$(PYTHON) -m cistern_cells.waves swing --out $(BUILD)/vga_swing.png \
 	  $(foreach corner,tt slow_cold slow_hot fast_hot,$(corner)=$(WAVE_LOGS)/swing/$(corner)/run.log)
+
+# -----------------------------------------------------------------------------
+# The datasheet's noise table, from the noise bench's logs of the last sign-off
+# -----------------------------------------------------------------------------
+
+NOISE_LOGS = $(BUILD)/signoff/vga/spec/noise
+
+noise-table:
+	$(PYTHON) -m cistern_cells.noise table \
+	  $(foreach corner,tt slow_cold slow_hot fast_hot,$(corner)=$(NOISE_LOGS)/$(corner)/command.log) \
+	  > $(BUILD)/vga_noise.md
+	cat $(BUILD)/vga_noise.md
 
 # -----------------------------------------------------------------------------
 # The swing bench's twin method with no signal in either run, from the

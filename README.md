@@ -35,7 +35,7 @@ The two commands below do all set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, runs `signoff run` on every configuration in signoff/, and draws the VGA's Bode plot, start-up plot and swing plot from the benches' logs into build/vga_bode.png, build/vga_startup.png and build/vga_swing.png |
+| `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, runs `signoff run` on every configuration in signoff/, draws the VGA's Bode plot, start-up plot and swing plot from the benches' logs into build/vga_bode.png, build/vga_startup.png and build/vga_swing.png, and writes the noise bench's figures by corner into build/vga_noise.md |
 | `make test` | installs the package with pytest and runs the tests |
 
 After `make all`, `make swing-twin` reruns the swing bench at every corner with no signal in either of its twin runs, on the extracted netlists of that sign-off, and prints mean_shift_mv, which must read under 1 mV (doc/vga.md, section 7).
