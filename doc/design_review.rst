@@ -17,11 +17,10 @@ project that covers it. The status shows whether that test or run exists yet.
 
 The findings are listed below, in the order of the design review of the VGA
 plan. At this stage the primitives, the netlist step, the VGA's four
-sub-blocks and the VGA's top cell with its ac, op, start-up and
-large-signal benches are built, but not its noise bench. R1 and R3 to R7
-and R9 to R11 are covered; R2 waits for the overload case of the crossing
-study and R8 for the noise bench. Every such row names the test or run
-that will cover it.
+sub-blocks and the VGA's top cell with its ac, op, start-up,
+large-signal and noise benches are built. R1 and R3 to R11 are covered.
+R2 waits for the overload case of the crossing study, and its row names
+the test or run that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -158,14 +157,16 @@ that will cover it.
        for every conducting switch and reports the row unmet where a term
        is negative or nan. The noise budget is written into the plan.
      - noise bench, and a hand calculation of the switch term
-     - part covered: the input pair is a pfet pair, chosen on
-       benches/pair_choice.sp (17.5 to 20.9 nV/rtHz against 27.0 to 34.9
-       nV/rtHz for an nfet pair of the same area, in the VGA's loop at
-       code 15 without switches; doc/vga_opamp.md, section 4). A trial
-       .noise of the extracted top cell at code 15, made outside the
-       project, read 23 of its 185 transistor terms as not a number, as
-       the finding says. The noise bench and the switch term are not
-       built yet (listed in signoff/pending).
+     - covered: the noise bench (benches/vga_noise.sp, run by
+       cistern_cells.noise in ``signoff run signoff/vga.toml``) prints
+       every transistor's term at code 15 and 10 kHz, replaces the channel
+       term of each of the 95 zero-bias transistors by 4kT gds through a
+       probe across it, and prints vn_in_nv unmet where a term stays
+       negative or not a number (doc/vga.md, section 7.5). The switch
+       terms are set against 4kT r_ch / 15 in doc/vga.md, section 7.6,
+       and tests/test_noise.py runs the command on a single kit switch.
+       The pfet input pair was chosen on benches/pair_choice.sp
+       (doc/vga_opamp.md, section 4).
    * - R9
      - A floating 1-unit plate raises f_H' by about 8% at even codes and
        passes every row (a spread of 7.8% against the 10% limit). The 1.0
@@ -527,8 +528,13 @@ test or run of this project that covers it.
      - The summing-node parasitic is kept as small as the layout allows,
        and the miss is printed.
      - row array_sum_cap (about 43 fF at `sum` beyond the units, 0.23 to
-       0.31% of the sixteen units); the noise bench is not built yet
-     - part covered (the noise bench is listed in signoff/pending)
+       0.31% of the sixteen units), and the noise bench with the stretch
+       row input_noise
+     - covered: the miss is printed. input_noise misses at slow_hot and
+       fast_hot and stands in signoff/pending as
+       ``unmet:vga_input_noise`` with its figures (doc/vga.md, section
+       7.5). The first stage's pair and mirror load give almost all of
+       it, and the summing node's parasitic is already small.
    * - T1
      - Junctions to VSS on `sum` or `vp` (an nfet reset switch, a well
        tied to its own source at `sum`) let ngspice's gmin set the DC

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The VGA is an inverting switched-input capacitive amplifier with a 4-bit gain code (|G| = 1 to 15) and a constant feedback factor of 1/16. Input groups of 1, 2, 4 and 8 unit capacitors are switched either to `in` or to vss, so the capacitance at the summing node does not change with the code. The op-amp and its bias are described in doc/vga_opamp.md, the input array in section 3, the mid-supply reference in section 4, and the loop of the four extracted sub-blocks in section 5 below. The top cell, its ac and op benches and the rows of the specification that they measure are in section 6. The start-up and large-signal benches are in section 7. The noise bench is not built yet and stands in signoff/pending.
+The VGA is an inverting switched-input capacitive amplifier with a 4-bit gain code (|G| = 1 to 15) and a constant feedback factor of 1/16. Input groups of 1, 2, 4 and 8 unit capacitors are switched either to `in` or to vss, so the capacitance at the summing node does not change with the code. The op-amp and its bias are described in doc/vga_opamp.md, the input array in section 3, the mid-supply reference in section 4, and the loop of the four extracted sub-blocks in section 5 below. The top cell, its ac and op benches and the rows of the specification that they measure are in section 6. The start-up and large-signal benches are in section 7, and the input noise in section 7.5.
 
 ## 2. Parts and the rules they must keep
 
@@ -317,7 +317,7 @@ The case floating_unit_plate does the same to the 1-unit group. Its plate floats
 
 - The row floorplan leaves the cell 4.6 times the published chip's area. Folding the op-amp and bias above the reference, and the input array's 36 MIM units of about 1 pF with their dummy ring, are where area could come from.
 - fl_hz is set by the simulator's gmin across the feedback string's junctions (section 6.3), not by the devices, so the stretch row fl_max says little about silicon.
-- The noise bench is not built yet (signoff/pending, section 7.5).
+- The input noise misses the specification's stretch row of 18 nV/rtHz at slow_hot and fast_hot (section 7.5).
 
 
 ## 7. Start-up and large signals
@@ -382,4 +382,27 @@ The plot below shows the mean of `out` over each period of the swing bench, at e
 
 ### 7.5 Noise
 
-The noise bench is not built yet and stands in signoff/pending. A trial .noise of the extracted top cell at code 15, made outside the project on the build with the wells at the stages' ends, gave 17.4 nV/rtHz at 10 kHz and tt, but 23 of its 185 transistor terms read not a number, the fully-on nfet_g5v0d10v5 switches among them (design review R8), so that figure is not reported. .noise does not run under KLU, so the noise deck will keep Sparse 1.3.
+benches/vga_noise.sp holds the extracted top cell at code 15 with `rst` low and 22 pF on `out`, and runs one .noise point at 10 kHz from `in` to `out` at every VGA corner. It is run by `python3 -m cistern_cells.noise benches/vga_noise.sp vga`, the noise bench's command in signoff/vga.toml. The command adds the corner's header and the extracted cells, prints the operating point of every transistor after the op, and places a 1 TOhm resistor across each transistor's drain and source. The probes add 1e-12 S each, a hundredth of the deck's gmin. The operating point is found at gmin = 1e-10 S from a .nodeset at 0.45 vdd, as in the ac bench (section 6.3). .noise does not run under KLU, so the deck keeps Sparse 1.3. It takes about 12 s a corner on one core.
+
+The kit gives an nfet_g5v0d10v5 at zero drain-source voltage a negative channel term. A conducting signal switch finger at tt reads about -6e-19 V^2/Hz at `out`, against 3.4e-17 to 3.7e-17 V^2/Hz for 4kT gds, so ngspice's sum reads low (design review R8). At zero drain-source voltage the channel is in equilibrium and its noise current is 4kT gds, whether the device is on or off. The command takes every transistor with abs(vds) under 1 mV as zero-bias and replaces its channel term by its probe's term times gds times 1 TOhm, which is 4kT gds times the squared transfer from a current between its terminals to `out`. It checks that ngspice's terms add to its total within 1e-6, removes the probes' own terms, and refers the result to the input through abs(H) = sqrt(onoise/inoise). Where a term that remains is negative or not a number, it prints `vn_in_nv unmet` with the count of such terms and gives no figure. tests/test_noise.py holds those refusals and a probe case just either side of 1 mV.
+
+The probe sits on the transistor's terminals, outside the model's drain and source resistance R_sd. The term put in is therefore 4kT R_on^2 / r_ch (r_ch = 1/gds, R_on = r_ch + R_sd), above 4kT r_ch by (R_on / r_ch)^2, so the figure errs high. For the signal switches at tt that is 7% of their power (section 7.6), under 0.01 nV/rtHz of the total.
+
+The log, build/signoff/vga/spec/noise/CORNER/command.log, lists every transistor with its nodes, vds, r_on for the zero-bias ones, input-referred term and share of the noise power, and the ten largest other sources. At every corner 95 of the 185 transistors are at zero bias, the 15 signal switch fingers among them. Their largest abs(vds) is 0.34 mV (fast_hot), and the smallest of the other transistors' is 15.6 mV (slow_hot).
+
+The table below was written by `make noise-table` from the run of `bash .ci/run` on a clean clone at commit ddfe2fa (`signoff run signoff/vga.toml`, the flattened layout extracted with `parasitics = "rc"`, combined models). input_noise is a stretch row of at most 18 nV/rtHz.
+
+| figure | unit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| input noise (vn_in_nv) | nV/rtHz | 17.47 | 16.95 | 19.87 | 18.47 |
+| with the kit's own channel terms (kit_vn_in_nv) | nV/rtHz | 17.40 | 16.87 | 19.81 | 18.32 |
+| zero-bias channel terms together (zero_bias_vn_in_nv) | nV/rtHz | 1.53 | 1.24 | 2.35 | 2.64 |
+| gain at 10 kHz (gain_db) | dB | 23.49 | 23.48 | 23.47 | 23.48 |
+| transistors at zero bias (zero_bias_count) |  | 95 | 95 | 95 | 95 |
+
+The row is met at tt and slow_cold and missed at slow_hot and fast_hot, and it stands in signoff/pending as `unmet:vga_input_noise`. The op-amp's first stage sets the noise. By the shares printed at tt, the 24 input pair fingers give 57% of the power (2.3 to 2.5% each), and the two nfets of the first stage's mirror load 20% and 19%. The second stage's nfets give 0.4%, the 15 signal switch fingers 0.75%, and the sources other than transistors, mostly the extraction's wire resistors, 2%. At slow_hot the pair gives 61% and the load 35%. At fast_hot the pseudo-resistor of vga_vcm, a zero-bias pfet, adds 0.8%, because its resistance falls at 125 C and its noise current into the 5 pF at `vp` grows. A lower figure needs a quieter first stage: a mirror load of lower gm for its current and a larger input pair for the flicker term.
+
+### 7.6 Noise against a second calculation
+
+- Switches: the 2^k fingers of group k, r_ch / 2^k in parallel, drive its 2^k units, and the feedback capacitor is one unit, so their noise reaches `out` with a gain of 2^k against the signal's 15. Input-referred, the four groups give 4kT r_ch (1 + 2 + 4 + 8) / 15^2 = 4kT r_ch / 15, which is 1.478 nV/rtHz at tt for the r_ch of 1977 Ohm in the log of section 7.5. The bench's zero-bias terms together read 1.53 nV/rtHz at tt, 7% more power, which is the (R_on / r_ch)^2 of section 7.5 for about 69 Ohm of R_sd. A factor of 2 in the replaced power would read 2.09 nV/rtHz.
+- Replacement: tests/test_noise.py runs the same command on a kit nfet_g5v0d10v5 switch of 1/0.5 um with 1 kOhm from the source and 100 Ohm plus 1 kOhm to ground, under the combined tt models. The replaced term matches 4kT R_on^2 / r_ch within 0.2%, with R_on taken from the gain, and the total lies between the loop's resistor terms with and without 4kT R_sd.
