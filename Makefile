@@ -7,8 +7,10 @@ BUILD   ?= build
 CONFIGS := primitives vga comparator
 CELLS    = $(shell $(PYTHON) -m cistern_cells.cli list)
 EXAMPLE := doc/example
+DESIGN  := cistern_cells benches signoff
 
-.PHONY: all install build views example guard signoff bode waves noise-table swing-twin test clean
+.PHONY: all install build views example guard signoff bode waves noise-table swing-twin \
+        opamp-cm pair-choice datasheet test clean
 
 all: install build example guard signoff bode waves noise-table
 
@@ -51,7 +53,16 @@ guard:
 # Sign-off, every configuration whole
 # -----------------------------------------------------------------------------
 
+# signoff.commit names the tree that ran, for make datasheet; a tree with
+# changes to the design is written as not-committed
 signoff:
+	mkdir -p $(BUILD)
+	if git rev-parse --git-dir > /dev/null 2>&1 && \
+	   [ -z "$$(git status --porcelain -- $(DESIGN))" ]; then \
+	  git rev-parse --short=7 HEAD; \
+	else \
+	  echo not-committed; \
+	fi > $(BUILD)/signoff.commit
 	status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml || status=1; \
@@ -117,6 +128,36 @@ swing-twin:
 	for corner in tt slow_cold slow_hot fast_hot; do \
 	  grep -H '^mean_shift_mv' $(SWING_TWIN)/$$corner/run.log || exit 1; \
 	done
+
+# -----------------------------------------------------------------------------
+# The op-amp's input common-mode range, its bench with vp from 0.40 to 0.60
+# of vdd, on the extracted netlists of the last sign-off
+# -----------------------------------------------------------------------------
+
+opamp-cm:
+	signoff sim signoff/vga.toml opamp --at vp_frac=0.4,0.45,0.5,0.55,0.6
+
+# the input pair's type was chosen on this bench, which no row reads
+pair-choice:
+	signoff sim signoff/vga.toml pair_choice
+
+# -----------------------------------------------------------------------------
+# The datasheets' tables and pictures, from the last sign-off of a committed
+# tree; run after make all, then commit doc/
+# -----------------------------------------------------------------------------
+
+RUN_NOTE = signoff run signoff/vga.toml at commit $(shell cat $(BUILD)/signoff.commit)
+
+datasheet: swing-twin opamp-cm pair-choice
+	$(PYTHON) -m cistern_cells.datasheet $(BUILD) doc/vga.md doc/vga_opamp.md doc/primitives.md
+	$(PYTHON) -m cistern_cells.bode --note "$(RUN_NOTE)" --out doc/vga_bode.png \
+	  tt=$(BODE_LOGS)/tt/run.log slow_cold=$(BODE_LOGS)/slow_cold/run.log
+	$(PYTHON) -m cistern_cells.waves startup --note "$(RUN_NOTE)" --out doc/vga_startup.png \
+	  tt=$(WAVE_LOGS)/tran/tt/run.log fast_hot=$(WAVE_LOGS)/tran/fast_hot/run.log
+	$(PYTHON) -m cistern_cells.waves swing --note "$(RUN_NOTE)" --out doc/vga_swing.png \
+	  $(foreach corner,tt slow_cold slow_hot fast_hot,$(corner)=$(WAVE_LOGS)/swing/$(corner)/run.log)
+	$(PYTHON) -m cistern_cells.floorplan --note "$(RUN_NOTE)" --out doc/vga_floorplan.png \
+	  $(BUILD)/gds/vga.gds
 
 # -----------------------------------------------------------------------------
 # Tests

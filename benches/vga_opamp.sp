@@ -7,9 +7,11 @@
 * 15 pF in and 1 pF back give the VGA's feedback factor of 1/16, and
 * 22 pF is the VGA's load. 10 TOhm across the feedback capacitor sets
 * the DC level; its corner lies at 0.016 Hz, so beta is 1/16 from 1 Hz up.
+* vp_frac sets vp as a share of vdd; make opamp-cm sweeps it
+.param vp_frac = 0.5
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
-Vp vp 0 {vdd / 2}
+Vp vp 0 {vp_frac * vdd}
 Vin in 0 dc 0 ac 1
 Cin in vn 15p
 Cf out vn 1p
@@ -27,8 +29,8 @@ Xa vn vp out ib vdda 0 vga_opamp
 * pfet source's current flows into Vhold: the current that slews the
 * output upwards.
 Vddc vddc 0 {vdd}
-Vnlow vnlow 0 {vdd / 2 - 0.2}
-Vhold hold 0 {vdd / 2}
+Vnlow vnlow 0 {vp_frac * vdd - 0.2}
+Vhold hold 0 {vp_frac * vdd}
 Xbs ibs vddc 0 vga_bias
 Xs vnlow vp hold ibs vddc 0 vga_opamp
 

@@ -13,6 +13,10 @@ ROW = re.compile(r"^(\d+)\t(\S+)\t(\S+)\t(\S+)\s*$")
 # the header and rule lines that ngspice's print puts above its rows
 HEADER = re.compile(r"^(\s*\*.*|\s*AC Analysis.*|-+|Index\s+frequency\s+h_db\s+h_deg\s*)$")
 
+DPI = 90
+NOTE_HELP = "small text for the picture's corner, such as the run's configuration and commit"
+NOTE_POINTS = 6
+
 
 class BodeError(ValueError):
     pass
@@ -78,7 +82,7 @@ def parse(text):
     return curves
 
 
-def plot(runs, out):
+def plot(runs, out, note=None):
     """One column of gain and phase for each (title, curves), every code."""
     import matplotlib
     matplotlib.use("Agg")
@@ -102,9 +106,21 @@ def plot(runs, out):
             axis.tick_params(labelsize=7)
     figure.suptitle("H = v(out)/v(in), codes 1 (dark) to 15 (light), 22 pF on out",
                     fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    finish(figure, out, note)
     pyplot.close(figure)
+
+
+def finish(figure, out, note=None):
+    """Lays the figure out and writes it, with the note in its lower right
+    corner on a strip kept free of the axes."""
+    if not note:
+        figure.tight_layout()
+    else:
+        strip = 2.2 * NOTE_POINTS / 72 / figure.get_figheight()
+        figure.tight_layout(rect=(0, strip, 1, 1))
+        figure.text(0.995, 0.4 * strip, note, ha="right", va="bottom",
+                    fontsize=NOTE_POINTS, color="0.35")
+    figure.savefig(out, dpi=DPI)
 
 
 def titled_logs(entries, parse, error):
@@ -125,6 +141,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cistern_cells.bode",
                                      description="Bode plot from benches/vga_ac.sp logs")
     parser.add_argument("--out", required=True, help="PNG to write")
+    parser.add_argument("--note", help=NOTE_HELP)
     parser.add_argument("logs", nargs="+", metavar="TITLE=LOG",
                         help="a panel's title and the ac bench's run.log")
     arguments = parser.parse_args(argv)
@@ -133,7 +150,7 @@ def main(argv=None):
     except BodeError as error:
         print(f"bode: {error}", file=sys.stderr)
         return 2
-    plot(runs, arguments.out)
+    plot(runs, arguments.out, arguments.note)
     return 0
 
 

@@ -7,7 +7,7 @@ import math
 import re
 import sys
 
-from .bode import titled_logs
+from .bode import NOTE_HELP, finish, titled_logs
 
 WAVE = re.compile(r"^wave (\S+) (.*)$")
 
@@ -54,20 +54,30 @@ def parse(text, waves):
 
 
 def plot_startup(runs, pyplot):
-    figure, axes = pyplot.subplots(1, len(runs), figsize=(4.2 * len(runs), 3.4),
-                                   squeeze=False)
-    for axis, (title, waves) in zip(axes[0], runs):
+    """rst has a panel of its own, as it ramps on top of vdd."""
+    figure, axes = pyplot.subplots(2, len(runs), figsize=(4.2 * len(runs), 4.2),
+                                   sharex="col", squeeze=False,
+                                   gridspec_kw={"height_ratios": (3, 1)})
+    for column, (title, waves) in enumerate(runs):
+        levels, reset = axes[0][column], axes[1][column]
         time, vdd, rst, out_v, vp = zip(*waves["startup"])
         ms = [t * 1e3 for t in time]
-        for values, label, style in ((vdd, "vdd", ":"), (rst, "rst", "--"),
-                                     (out_v, "out", "-"), (vp, "vp", "-.")):
-            axis.plot(ms, values, style, label=label, linewidth=0.9)
-        axis.set_title(title, fontsize=9)
-        axis.set_xlabel("time (ms)", fontsize=8)
-        axis.set_ylabel("V", fontsize=8)
-        axis.legend(fontsize=7)
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=7)
+
+        for values, label, style, colour in ((vdd, "vdd", ":", "C0"),
+                                             (out_v, "out", "-", "C2"),
+                                             (vp, "vp", "-.", "C3")):
+            levels.plot(ms, values, style, color=colour, label=label, linewidth=0.9)
+        levels.set_title(title, fontsize=9)
+        levels.set_ylabel("V", fontsize=8)
+        levels.legend(fontsize=7)
+
+        reset.plot(ms, rst, "--", color="C1", linewidth=0.9)
+        reset.set_ylabel("rst (V)", fontsize=8)
+        reset.set_xlabel("time (ms)", fontsize=8)
+
+        for axis in (levels, reset):
+            axis.grid(True, linewidth=0.3)
+            axis.tick_params(labelsize=7)
     figure.suptitle("start-up, code 15, in at 0 V, 22 pF on out", fontsize=9)
     return figure
 
@@ -89,14 +99,13 @@ def plot_swing(runs, pyplot):
     return figure
 
 
-def plot(kind, runs, out):
+def plot(kind, runs, out, note=None):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure = (plot_startup if kind == "startup" else plot_swing)(runs, pyplot)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
+    finish(figure, out, note)
     pyplot.close(figure)
 
 
@@ -105,6 +114,7 @@ def main(argv=None):
                                      description="start-up or swing plot from bench logs")
     parser.add_argument("kind", choices=sorted(PLOTS))
     parser.add_argument("--out", required=True, help="PNG to write")
+    parser.add_argument("--note", help=NOTE_HELP)
     parser.add_argument("logs", nargs="+", metavar="TITLE=LOG",
                         help="a trace's title and the bench's run.log")
     arguments = parser.parse_args(argv)
@@ -114,7 +124,7 @@ def main(argv=None):
     except WaveError as error:
         print(f"waves: {error}", file=sys.stderr)
         return 2
-    plot(arguments.kind, runs, arguments.out)
+    plot(arguments.kind, runs, arguments.out, arguments.note)
     return 0
 
 

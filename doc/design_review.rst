@@ -6,10 +6,12 @@
 Design review
 =============
 
-This document holds the findings of the design review of the plan
-(cistern-cells architecture). Each finding is given with its failing case,
+This document holds the findings of "Design review of the VGA plan" on the
+plan "cistern-cells architecture". Each finding is given with its failing case,
 its severity, the fix taken into the design and the test or run of this
 project that covers it. The status shows whether that test or run exists yet.
+The figures of the runs stand in the datasheets' tables, which this document
+names rather than repeats.
 
 
 1. Findings of the first review
@@ -37,18 +39,18 @@ the test or run that will cover it.
        pseudo-resistor, which passes about 5e-17 A at 0.5 V. Its 10 pF
        takes about 1.5 hours to reach the 1.0 V the input pair needs.
      - serious
-     - The `rst` input closes an nfet_g5v0d10v5 switch across each
-       pseudo-resistor during power-up (the plan, section 5.1 Operation).
+     - The `rst` input closes a switch across each pseudo-resistor during
+       power-up (cistern-cells architecture, section 5.1 Operation). The
+       plan's nfet switch is a pfet in vga_array and vga_vcm, so that no
+       junction on `sum` or `vp` faces vss (T1).
      - tran bench, startup row (settle_mv at most 50 mV) at every corner
-     - covered: the pseudo-resistor primitive carries the reset nfet
-       (pseudo_1x4_rst and edge_pseudo_min pass LVS with it), and
-       benches/pseudo.sp reads over 1e6 GOhm at slow_cold, consistent
-       with the finding. vga_vcm's reset pfet charges `vp` from 0 V to
-       10 mV of its tap in at most 17.0 us (row vcm_charge, at slow_cold).
-       On the top cell, benches/vga_tran.sp ramps the supply with `rst`
-       high and leaves `out` at most 13.4 mV from `vp` 2 ms after release
-       at every corner (row startup, at most 50 mV; doc/vga.md,
-       section 7).
+     - covered: the pseudo-resistor primitive carries a reset nfet or
+       pfet (pseudo_1x4_rst and edge_pseudo_min pass LVS with the nfet),
+       and benches/pseudo.sp reads over 1e6 GOhm at slow_cold, consistent
+       with the finding. vga_vcm's reset pfet charges `vp` to its tap
+       within row vcm_charge (doc/vga.md, section 4.3). On the top cell,
+       benches/vga_tran.sp ramps the supply with `rst` high and holds
+       row startup at every corner (doc/vga.md, section 7.2).
    * - R2
      - After power-up or an overload, `out` returns to vp only as C_f
        discharges through the feedback pseudo-resistor. At slow_cold it is
@@ -60,8 +62,8 @@ the test or run that will cover it.
        input followed by 10 mV) in the crossing study
      - part covered: the reset switch exists in the pseudo-resistor
        primitive (see R1), and vga_array's feedback element discharges C_f
-       from 1 V to 10 mV in at most 31.1 us (row array_discharge). The
-       startup row holds at every corner (see R1). The overload case waits
+       from 1 V to 10 mV within row array_discharge (doc/vga.md, section
+       3.3). The startup row holds at every corner (see R1). The overload case waits
        for the crossing study, which is not built yet (section 4).
    * - R3
      - A bypass capacitor on a `vcm` pin leaks (about 5 GOhm for a 100 nF
@@ -70,15 +72,16 @@ the test or run that will cover it.
        input range at slow_cold.
      - serious
      - There is no `vcm` pin. The filtered node `vp` is internal and
-       carries a label only (the plan, section 5.3 Sub-blocks).
+       carries a label only (cistern-cells architecture, section 5.3
+       Sub-blocks).
      - op bench prints v(vp) - vdd/2 at every corner
      - covered: `vp` is a port of vga_vcm alone, which the top cell wires
        to the op-amp and labels only (tests/test_vga.py,
        test_pins_are_the_plans_and_sum_and_vp_only_labels). The top
        cell's op bench holds v(vp) within 20 mV of its designed tap of
-       0.45 vdd at every code and corner (row op_vp_dc, worst 0.12 mV),
-       and the loop's DC bench does the same on the sub-blocks (row
-       loop_vp_dc, worst 0.09 mV).
+       0.45 vdd at every code and corner (row op_vp_dc, doc/vga.md,
+       section 6.4), and the loop's DC bench does the same on the
+       sub-blocks (row loop_vp_dc, section 5.3).
    * - R4
      - Pseudo-resistor wells tied to VDD push junction current into `vp`
        and `sum` (ngspice's gmin alone gives 1.65 pA). Both nodes drift
@@ -101,11 +104,10 @@ the test or run that will cover it.
        reset share a well on the divider tap (tests/test_vcm.py,
        test_no_junction_on_vp_faces_a_rail). The loop's DC rows hold
        v(vp) and v(out) - v(vp) within 20 mV (loop_vp_dc and loop_out_dc,
-       worst 0.09 and 10.14 mV), and the fault loop_well_at_vdd, which
-       ties the first feedback stage's well to vdd, fails loop_out_dc at
-       every corner with 1336 to 1606 mV. The top cell's op bench holds
-       them at every code (op_vp_dc and op_out_dc, worst 0.12 and 5.61
-       mV).
+       doc/vga.md, section 5.3), and the fault loop_well_at_vdd, which
+       ties the first feedback stage's well to vdd, fails loop_out_dc
+       (section 6.7). The top cell's op bench holds them at every code
+       (op_vp_dc and op_out_dc, section 6.4).
    * - R5
      - The floating-terminal fault changes the layout, after which only
        nets labelled in the top cell can be probed. A deck that reads
@@ -117,7 +119,7 @@ the test or run that will cover it.
      - the [[fault]] entry for the floating passive terminal, which must
        fail spec:fh_spread
      - covered: the fault floating_plate in signoff/vga.toml fails
-       fh_spread at every corner (100.5 to 106.4%), and the ac bench
+       fh_spread (doc/vga.md, section 6.7), and the ac bench
        probes `sum` and `vp` by their top-cell labels on the fault's own
        extracted netlist
    * - R6
@@ -125,7 +127,8 @@ the test or run that will cover it.
        so LVS gets no port list for any cell.
      - moderate
      - The netlist step sets top_is_subckt and fails when the netlist has
-       no `.subckt` line for the cell (the plan, section 2 Flow).
+       no `.subckt` line for the cell (cistern-cells architecture,
+       section 2 Flow).
      - unit test tests/test_xschem.py (the netlist step refuses a netlist
        without a `.subckt` line, and top_is_subckt is set), and LVS in
        ``signoff run signoff/primitives.toml``
@@ -136,17 +139,16 @@ the test or run that will cover it.
        approaches 1 and the op-amp's common-mode gain distorts A.
        fh_over_gb then reads 1.77 and fails a correct design.
      - moderate
-     - GB is taken as abs(A(20 kHz)) x 20 kHz (the plan, section 6
-       Benches and figures).
+     - GB is taken as abs(A(20 kHz)) x 20 kHz (cistern-cells
+       architecture, section 6 Benches and figures).
      - hand calculation of gm1 / (2 pi C_c) compared with the bench's GB
        at tt
      - covered: benches/vga_opamp.sp prints gb_mhz as abs(A(20 kHz))
-       x 20 kHz at every VGA corner (row opamp_gb, at least 3.6 MHz;
-       worst 4.32 MHz at slow_cold), and tests/test_blocks.py compares it
-       at tt with gm1 / (2 pi C_c) from the operating point (5.78 against
-       5.96 MHz, held within 20%). The VGA's ac bench takes GB the same way
-       at every code (4.40 MHz or more), and fh_over_gb reads 0.977 to
-       1.006 against its 0.8 to 1.6 (doc/vga.md, section 6.4).
+       x 20 kHz at every VGA corner (row opamp_gb, doc/vga_opamp.md,
+       section 7), and tests/test_blocks.py compares it at tt with
+       gm1 / (2 pi C_c) from the operating point, held within 20%. The
+       VGA's ac bench takes GB the same way at every code, and
+       fh_over_gb holds its 0.8 to 1.6 (doc/vga.md, section 6.4).
    * - R8
      - At code 15 the four signal switches are fully-on nfet_g5v0d10v5,
        for which the PDK's .noise reads low or nan. The thermal noise
@@ -155,7 +157,8 @@ the test or run that will cover it.
      - moderate
      - The noise bench prints each device's contribution, adds 4kT R_on
        for every conducting switch and reports the row unmet where a term
-       is negative or nan. The noise budget is written into the plan.
+       is negative or nan. The noise budget is written into
+       cistern-cells architecture (section 5.4 Sizing budget).
      - noise bench, and a hand calculation of the switch term
      - covered: the noise bench (benches/vga_noise.sp, run by
        cistern_cells.noise in ``signoff run signoff/vga.toml``) prints
@@ -170,31 +173,33 @@ the test or run that will cover it.
    * - R9
      - A floating 1-unit plate raises f_H' by about 8% at even codes and
        passes every row (a spread of 7.8% against the 10% limit). The 1.0
-       to 1.45 factor on f_H' was also credited to the paper, which gives
+       to 1.45 factor on f_H' was also credited to "An Op-amp Approach
+       for Bandpass VGAs with Constant Bandwidth", which gives
        f_H' = beta GB with no factor.
      - moderate
-     - The 8-unit patch stays the gate and the 1-unit patch is kept as a
-       listed miss. The factor is credited to the project's own two-pole
-       analysis.
-     - 1-unit patch in tests/faults, listed in signoff/pending as a known
-       miss
+     - The 8-unit patch stays the specification's gate. The project's own
+       row fh_spread_tight holds the spread at 3%, which the VGA clears by
+       a wide margin and the 1-unit patch fails. The factor is credited to
+       the project's own two-pole analysis.
+     - faults floating_plate and floating_unit_plate in
+       ``signoff run signoff/vga.toml``
      - covered: floating_plate (8 units) fails fh_spread, and
-       floating_unit_plate runs as a [[fault]] and reads a spread of 6.6
-       to 7.0%, under the 10% limit. It stands in signoff/pending as
-       vga:faults:floating_unit_plate, a known miss of the specification.
+       floating_unit_plate fails fh_spread_tight (doc/vga.md, section
+       6.7).
    * - R10
      - The lowest f_H' (about 270 kHz) is at high passives and 125 C,
-       because res_high_po has a positive tc1, and the plan had no corner
-       there.
+       because res_high_po has a positive tc1, and cistern-cells
+       architecture had no corner there.
      - moderate
      - slow_hot (ss, 3.0 V, 125 C, high R and C) is added to the VGA's
-       locked corners (the plan, section 7 Specification and corners).
+       locked corners (cistern-cells architecture, section 7
+       Specification and corners).
      - ``signoff run signoff/vga.toml`` at slow_hot
      - covered: the op-amp's rows run at slow_hot. With the
-       constant-gm bias the lowest GB is at slow_cold (4.32 MHz), where
-       the weakly inverted bias current is lowest, and slow_hot reads
-       4.65 MHz. The VGA's ac rows run at slow_hot too, where f_H' is
-       291.0 kHz or more, and the lowest f_H' is 268.4 kHz at slow_cold.
+       constant-gm bias the lowest GB is at slow_cold, where the weakly
+       inverted bias current is lowest (doc/vga_opamp.md, section 7). The
+       VGA's ac rows run at slow_hot too, and the lowest f_H' is at
+       slow_cold (doc/vga.md, section 6.4).
    * - R11
      - Finite loop gain takes about 0.2% of the gain error at A0 = 80 dB,
        not 0.1%. At 10 kHz the error is 1/(beta A0) + 1/(2 abs(T)^2) with
@@ -202,17 +207,18 @@ the test or run that will cover it.
        first term uses up what the 3.5% budget leaves.
      - minor
      - The budget is corrected, and A0 must stay above about 62 dB at every
-       corner (the plan, section 5.4 Sizing budget).
-     - ac bench prints a0_db
-     - covered: benches/vga_opamp.sp prints a0_db at every VGA corner, row
-       opamp_a0 at least 62 dB (worst 78.3 dB at slow_hot), and the VGA's
-       ac bench prints it at every code (77.6 dB or more).
+       corner (cistern-cells architecture, section 5.4 Sizing budget).
+     - row opamp_a0 on the op-amp bench
+     - covered: benches/vga_opamp.sp prints a0_db at every VGA corner, and
+       row opamp_a0 holds it at 62 dB or more (doc/vga_opamp.md, section
+       7). The VGA's ac bench prints it at every code (doc/vga.md, section
+       6.4).
 
 
 2. Cases from the second review
 ===============================
 
-Three further cases were found by reading the plan, each with a hand
+Three further cases were found by reading cistern-cells architecture, each with a hand
 calculation, before the parts involved were built. The rules they set apply to
 those parts, and the status column names the runs that now cover them. The
 cases are listed below.
@@ -231,14 +237,12 @@ cases are listed below.
      - pseudo-resistor string of the VGA's feedback element
      - covered: vga_array's element is four stages, each in its own
        well on its middle node (tests/test_input_array.py), with grading
-       capacitors that put 29.9 to 36.6% of a 10 kHz swing on the worst
-       stage (benches/vga_array.sp, share_max_pct). The swing bench at
-       code 15, 70 mV and 10 kHz holds the mean output within 1.7 mV of
-       its twin without signal and the distortion under 0.11% at every
-       corner (rows swing_shift and swing_thd, doc/vga.md, section 7).
-       It first failed: with the wells on each stage's end towards
-       `out`, the mean rose by 148.8 and 170.3 mV at slow_hot and
-       fast_hot
+       capacitors that share a 10 kHz swing among the stages
+       (share_max_pct, doc/vga.md, section 3.3). The swing bench at code
+       15, 70 mV and 10 kHz holds the mean output against its twin
+       without signal and the distortion at every corner (rows
+       swing_shift and swing_thd, doc/vga.md, section 7.2). It first
+       failed, with the wells on each stage's end (section 2.1)
    * - 2.2
      - release of `rst` with a signal present stores an output offset
      - VGA array and reset sequencing
@@ -247,18 +251,16 @@ cases are listed below.
        array_no_rst_gating, in signoff/vga.toml;
        tests/test_input_array.py,
        test_every_group_switch_is_gated_through_the_override), and the
-       startup_signal bench, released on a 70 mV peak at code 15, leaves
-       the mean output within 18.8 mV of `vp` at every corner (row
-       startup_signal, at most 50 mV)
+       startup_signal bench, released on a 70 mV peak at code 15, holds
+       row startup_signal at every corner (doc/vga.md, section 7.2)
    * - 2.3
      - output sink cannot slew a full-scale signal at the top of the
        passband
      - op-amp output stage
      - covered: the op-amp's slow edge is held by the row opamp_source
-       (at least 36 uA, worst 42.5 uA at slow_cold), and the slew bench
-       at code 15, 70 mV and 200 kHz reads the gain within 0.094 dB of
-       the 1 mV gain and the distortion at most 0.97% at every corner
-       (rows slew_amplitude and slew_thd)
+       (at least 36 uA, doc/vga_opamp.md, section 7), and the slew bench
+       at code 15, 70 mV and 200 kHz holds the rows slew_amplitude and
+       slew_thd at every corner (doc/vga.md, section 7.2)
 
 
 2.1 Forward-biased well of the feedback pseudo-resistor
@@ -283,15 +285,18 @@ fraction of the swing. The rule of R4 still holds, so no well may push current
 into `sum` at rest. A transient at code 15 with a 70 mV peak input at 10 kHz
 is run at every corner and prints the mean output and the distortion.
 
-As built, four stages with their wells on each stage's end towards `out`
-kept every junction to a quarter of the swing or so, but at 125 C the
-stages still rectified it: the mean output rose by 148.8 mV at slow_hot and
-170.3 mV at fast_hot in 200 periods. With the well on the end, the device
-that is off sees a forward body bias, and the far end's junction conducts,
-only while that end is the higher, so a stage conducts more one way than
-the other. Tying each well to its stage's middle node makes the stage
-symmetric, and the same bench then reads 1.7 mV or less (doc/vga.md,
-sections 3.2 and 7).
+As first built, four stages with their wells on each stage's end towards
+`out` kept every junction to a quarter of the swing or so, but at 125 C the
+stages still rectified it. The mean output rose by 148.8 mV at slow_hot and
+170.3 mV at fast_hot in 200 periods of the swing bench. At fast_hot the
+shift grew from 3.0 to 11.3 to 170.3 mV for peaks of 17.5, 35 and 70 mV, as
+a junction's exponential would (``signoff sim signoff/vga.toml swing`` on
+that build, with ``--at amp=0.0175,0.035`` for the smaller peaks). With the
+well on the end, the device that is off sees a forward body bias, and the
+far end's junction conducts, only while that end is the higher, so a stage
+conducts more one way than the other. Tying each well to its stage's middle
+node makes the stage symmetric, and the same bench then holds row
+swing_shift with a wide margin (doc/vga.md, section 7.2).
 
 
 2.2 Reset released with a signal present
@@ -326,8 +331,8 @@ current of the Miller capacitor (C_c = 4 pF) also passes through the second
 stage, because the gate of the second stage barely moves while the output
 swings. On a falling edge only the NMOS sink pulls the node down. The load
 and C_f alone need 23 pF x 1.32 V/us = 30 uA, and with C_c the sink needs
-27 pF x 1.32 V/us = 36 uA. The planned sink of about 20 uA (the plan,
-section 5.4 Sizing budget) gives 20 uA / 27 pF = 0.74 V/us, so a full-scale
+27 pF x 1.32 V/us = 36 uA. The planned sink of about 20 uA (cistern-cells
+architecture, section 5.4 Sizing budget) gives 20 uA / 27 pF = 0.74 V/us, so a full-scale
 signal slews above about 110 kHz. Leaving C_c out gives 0.87 V/us and about
 130 kHz.
 
@@ -401,10 +406,19 @@ one unit of 10 um; 64 segments of 5 um tapped at t63 with 13 units of
 30 um; and minimum pseudo-resistor and logic devices. All 10 sets passed
 DRC, LVS and extraction.
 
-These draws were made before the blocks' ports were brought out to their
-top edges and before C_c became a column of units without dummies. The
-draws were not repeated after those changes; CI's sign-off holds only the
-default parameter sets of the VGA's cells.
+These draws were made with scripts outside the project, which are not kept,
+so they cannot be rerun, and the ranges above are those of their day. They
+were made before the blocks' ports were brought out to their top edges and
+before C_c became a column of units without dummies. The present Opamp
+constructor refuses C_c units under 10 um, so the units under that size in
+both op-amp draws are no longer valid parameters. CI's sign-off holds only
+the default parameter sets of the VGA's cells.
+
+After the ports moved to the cells' top edges and the feedback wells to the
+stages' middle nodes, a draw of 5 random and 3 edge sets of InputArray
+(units of 30 um, every device at its minimum size, grading units of 2 and
+10 um) and of 4 random sets of Vcm (seed 20261227) passed DRC and LVS,
+made in the same way with ``signoff run --only drc,lvs``.
 
 .. list-table::
    :header-rows: 1
@@ -449,8 +463,9 @@ default parameter sets of the VGA's cells.
 4. The project's own checks
 ===========================
 
-The plan names two checks outside signoff, the guard-ring check and the
-crossing study, and one fault that only the first can catch. Their state is
+cistern-cells architecture names two checks outside signoff, the
+guard-ring check and the crossing study, and one fault that only the first
+can catch. Their state is
 listed below.
 
 .. list-table::
@@ -465,22 +480,22 @@ listed below.
        type, at most 15 um from it (``cistern-cells check-guard``,
        doc/primitives.md, section 10)
      - tests/test_guard.py on the cases of tests/cases/guard and a hand
-       measurement of mirror_n_1to1; ``make guard`` on the 50 built cells
-       with closed rings in CI; the fault missing_guard_ring in
+       measurement of mirror_n_1to1; ``make guard`` on every built cell
+       with closed rings in CI (``cistern-cells list --guarded``); the fault missing_guard_ring in
        signoff/vga.toml, which opens the ring of the op-amp's input pair
        and must print "missing guard ring"
    * - crossing study
-     - the corner crossings that CI does not run (the plan, section 7
-       Specification and corners)
+     - the corner crossings that CI does not run (cistern-cells
+       architecture, section 7 Specification and corners)
      - not built yet; it needs the VGA
 
 
 5. Cases from the op-amp review and the work-item review
 ========================================================
 
-The later reviews of the plan added the cases below (cistern-cells design
-review, sections "Review of the op-amp in the planned loop" and "Review of the
-VGA work items"). Each is given with the fix taken into the design and the
+The later sections of "Design review of the VGA plan" ("Review of the op-amp
+in the planned loop" and "Review of the VGA work items") added the cases
+below. Each is given with the fix taken into the design and the
 test or run of this project that covers it.
 
 .. list-table::
@@ -500,15 +515,15 @@ test or run of this project that covers it.
        degrees. 1 MOhm gives 59 to 65 degrees.
      - serious
      - The feedback reset element is 1 MOhm or more at every corner.
-     - row array_reset_r in signoff/vga.toml (at least 1 MOhm, worst 2.55
-       MOhm at fast_hot) and array_discharge (C_f discharged within
-       100 us, worst 31.1 us at slow_hot); row loop_reset_pm, the loop of
-       the extracted sub-blocks with `rst` high broken at the op-amp's
-       output by double injection (at least 55 degrees, worst 76.1 at
-       fast_hot), with its method held against the plan's ideal short and
-       1 MOhm by tests/test_vcm.py (test_reset_margin_against_the_plan);
-       row reset_ripple, the tran bench's peak-to-peak of `out` over the
-       last 0.1 ms of reset on the whole VGA (at most 1 mV, worst 2 uV)
+     - rows array_reset_r (at least 1 MOhm) and array_discharge (C_f
+       discharged within 100 us) in doc/vga.md, section 3.3. Row
+       loop_reset_pm, the loop of the extracted sub-blocks with `rst` high
+       broken at the op-amp's output by double injection (at least 55
+       degrees, section 5.3), with its method held against the review's
+       ideal short and 1 MOhm by tests/test_vcm.py
+       (test_reset_margin_against_the_plan). Row reset_ripple, the tran
+       bench's peak-to-peak of `out` over the last 0.1 ms of reset on the
+       whole VGA (at most 1 mV, section 7.2)
      - covered
    * - S5
      - Op-amp and bias take 129.8 uA of the 150 uA row at fast_hot, so a
@@ -518,8 +533,8 @@ test or run of this project that covers it.
      - vcm bench and the VGA's op bench
      - covered: the divider is 20 segments of 30 um, 576 kOhm at
        fast_hot, and row vcm_supply holds vga_vcm's current at 10 uA or
-       less (worst 6.24 uA at fast_hot). The VGA's op bench holds
-       supply_current at every code (worst 137.1 uA at fast_hot).
+       less (doc/vga.md, section 4.3). The VGA's op bench holds
+       supply_current at every code (section 6.4).
    * - S6
      - With 0.5 pF on `sum` the loop reads 18.45 nV/rtHz at tt and up to
        21.46 nV/rtHz at slow_hot at code 15, so the noise stretch row
@@ -527,9 +542,8 @@ test or run of this project that covers it.
      - minor
      - The summing-node parasitic is kept as small as the layout allows,
        and the miss is printed.
-     - row array_sum_cap (about 43 fF at `sum` beyond the units, 0.23 to
-       0.31% of the sixteen units), and the noise bench with the stretch
-       row input_noise
+     - row array_sum_cap (doc/vga.md, section 3.3), and the noise bench
+       with the stretch row input_noise
      - covered: the miss is printed. input_noise misses at slow_hot and
        fast_hot and stands in signoff/pending as
        ``unmet:vga_input_noise`` with its figures (doc/vga.md, section
@@ -547,11 +561,11 @@ test or run of this project that covers it.
      - tests/test_input_array.py (test_no_junction_on_sum_faces_a_rail,
        test_each_stage_has_a_pfet_reset_on_rstn), tests/test_vcm.py
        (test_no_junction_on_vp_faces_a_rail,
-       test_reset_pfet_spans_the_pseudo_resistor_on_rstn); rows
+       test_reset_pfet_spans_the_pseudo_resistor_on_rstn). Rows
        loop_vp_dc and loop_out_dc on the loop of the extracted
-       sub-blocks (worst 0.09 and 10.14 mV), rows op_vp_dc and op_out_dc
-       on the top cell (worst 0.12 and 5.61 mV), and the fault
-       loop_well_at_vdd, which fails loop_out_dc. The DC point is taken
+       sub-blocks (doc/vga.md, section 5.3), rows op_vp_dc and op_out_dc
+       on the top cell (section 6.4), and the fault loop_well_at_vdd,
+       which fails loop_out_dc. The DC point is taken
        at gmin = 1e-10 S, because at 1e-12 S rounding across the MIM
        plates' milliohm wire resistors sets it (doc/vga.md, section
        5.2).
@@ -564,13 +578,13 @@ test or run of this project that covers it.
      - The mean shift is taken against a twin run without signal, the
        worst stage's share is printed on the array, and the stages'
        number and orientation are chosen on the swing bench.
-     - benches/vga_array.sp prints share_max_pct at every corner, 29.9
-       to 36.6%. The swing bench (benches/vga_swing.sp) takes the mean
-       shift against its twin at every corner, and its twin method reads
-       under 1 mV with no signal in either run (``make swing-twin``).
-       On that bench the wells on each stage's end towards `out` failed
-       at 125 C (section 2.1), and the wells were moved to the stages'
-       middle nodes, which hold the shift to 1.7 mV or less.
+     - benches/vga_array.sp prints share_max_pct at every corner
+       (doc/vga.md, section 3.3). The swing bench (benches/vga_swing.sp)
+       takes the mean shift against its twin at every corner, and its
+       twin method reads under 1 mV with no signal in either run
+       (``make swing-twin``, section 7.2). On that bench the wells on
+       each stage's end towards `out` failed at 125 C (section 2.1), and
+       the wells were moved to the stages' middle nodes.
      - covered
    * - T3
      - The input pair couples about 0.2 pF from `sum` to `vp`, and a
@@ -579,9 +593,9 @@ test or run of this project that covers it.
      - serious
      - A reference capacitor of 5 pF or more, and `sum`'s parasitic at
        most 3% of the sixteen units.
-     - row array_sum_cap (worst 0.31% at fast_hot); row vcm_cap (at
-       least 5 pF at `vp`, worst 5.91 pF at fast_hot); row fh_over_gb on
-       the top cell, 0.977 to 1.006 at every code and corner
+     - rows array_sum_cap and vcm_cap (at least 5 pF at `vp`), in
+       doc/vga.md, sections 3.3 and 4.3, and row fh_over_gb on the top
+       cell at every code and corner (section 6.4)
      - covered
    * - T4
      - The reset-override check read the plates with `in` at 0 V, so a
@@ -589,8 +603,8 @@ test or run of this project that covers it.
      - serious
      - `in` is held at +70 mV during the check, with a `rst` low control
        that must read 70 mV.
-     - rows array_plate_reset (at most 1 mV, worst 2.3e-4 mV) and
-       array_plate_control (69.5 to 70.5 mV), and the fault
+     - rows array_plate_reset (at most 1 mV) and array_plate_control
+       (69.5 to 70.5 mV) in doc/vga.md, section 3.3, and the fault
        array_no_rst_gating, which fails array_plate_reset in
        ``signoff run signoff/vga.toml``
      - covered
@@ -600,13 +614,69 @@ test or run of this project that covers it.
      - serious
      - One budget, 45 minutes on two cores, with sweep points and
        transient lengths set from a timed run.
-     - timed ``.ci/run`` under two cores. The array's gain bench was
-       first a loop around a VCVS with 15 arrays in one deck (about 10
-       minutes a run, every stepping method needed); one array with `sum`
-       held takes 6.5 s a run. One extracted-VGA ac run of 15 codes took
-       103 s at first and 42 s once the sweep and the operating point's
-       start were set from it. ngspice's KLU solver took that run to 24 s
-       and the transients to about a third of their time. With the four
-       transient benches at every corner, a whole ``.ci/run`` on two
-       cores took 37 min 28 s (doc/vga.md, section 6.3).
-     - part covered (the noise bench is not built yet)
+     - timed ``.ci/run`` under two cores, with the trials of section 6
+     - covered: the timings stand in section 6
+
+
+6. Choices made on trial runs
+=============================
+
+Some choices of the design were made on trial runs whose decks or builds are
+not kept. They are listed below with what each run read, so that the
+datasheets can give the design as it is.
+
+- Feedback wells: section 2.1.
+- Grading capacitors: the unit was chosen on the array bench at fast_hot,
+  from builds made outside the repository. Units of 2.0, 2.6 and 3.4 um put
+  29.9, 38.2 and 47.7% of a 10 kHz swing on the worst stage, the larger
+  units pulling f1 too close to `out`. With the wells at the stages' ends,
+  1:3:12 units of 3.4 um had given 28.7%.
+- gmin: at tt and gmin = 1e-12 S, benches/vga_loop_dc.sp read `vp` 66 mV
+  under its tap and `out` 297 mV under `vp`. The same deck with every wire
+  resistor under 1 Ohm set to 1 Ohm, which changes nothing at DC because no
+  DC flows in them, read 0.33 and 0.99 mV. Both runs were made outside the
+  project with ngspice on the deck and extracted netlists that a sign-off
+  left in build/signoff/vga/spec/loop_dc/tt, on the layouts before the
+  blocks' ports were brought out to their top edges, when the same deck
+  read 0.65 and 5.75 mV at 1e-10 S. At tt the band-edge figures at
+  1e-10 S differed by 0.4 degrees (pm_deg_1) and 0.2% (fh_khz_1) from a
+  run at 1e-12 S, whose operating point was the rounded one.
+- Op-amp's pair and load: single devices at 6.5 uA were compared first, at
+  schematic level and tt. A 160 / 4 nfet read 17.8 nV/rtHz at 10 kHz and a
+  160 / 2 pfet 10.1 nV/rtHz, close to its thermal floor of 10.2 nV/rtHz.
+  The first load tried, 4 / 4 nfets, gave 46.8 nV/rtHz in the loop, of
+  which the load made 44 nV/rtHz, so the load became 12 / 20.
+- Op-amp's C_c: it was first drawn as a capacitor array with a ring of 12
+  dummy units, and the op-amp then took 23809 um^2. Without the dummies, in
+  one column east of R_z, it took 15576 um^2, before the units moved to
+  2 by 2 beside the pair.
+- Bias start-up: at schematic level (kit sky130.lib.spice, outside CI),
+  with MS4 taken out of the bias, the reference current after a 1 ms ramp
+  at slow_cold stayed at 25 pA against 2.6 uA, and at tt it was still at
+  26 pA halfway up the ramp and started later through leakage. With MS4 it
+  was within 1e-4% at tt, slow_cold and fast_hot.
+- Swing twin: with the signal run first, the twin's mean at tt read 3.6 mV
+  away from the same twin run on its own, so the twin runs first and
+  ngspice's ``reset`` clears its solution.
+- Input array's gain bench: it was first a loop around a VCVS of gain 1e5
+  with 15 arrays in one deck, whose operating point needed every stepping
+  method and took about 10 minutes a run. One array with `sum` held at vp
+  takes 6.5 s a run.
+- ac sweep: timed with ``signoff sim signoff/vga.toml ac --corner tt
+  --samples 0`` on one core. At 20 points a decade from 0.1 Hz to 30 MHz
+  without the .nodeset, one run of the 15 codes took 103 s, because every
+  operating point needed gmin stepping. At 10 points a decade to 10 MHz it
+  took 67 s, and with the .nodeset 42 s. ngspice's KLU solver took it to
+  24 s, with f_H' within 0.02% and the gain error within 1e-5 dB of the
+  Sparse 1.3 run. Against the run at 20 points a decade, f_H' moved by
+  0.03% or less and the margin by about 0.05 degrees.
+- Transients: KLU ran the tran bench at tt in 43 s against about 125 s with
+  Sparse 1.3 (steps of at most 1 us, one core), with settle_mv the same
+  within 3 uV.
+- CI time: a whole ``bash .ci/run`` on a clean clone, on two cores
+  (``taskset -c 0,1``) with an empty HOME, took 39 min 47 s at commit
+  6c09fe8, before the transient benches and the KLU solver, and 37 min 28 s
+  at commit caabb5c with both. The tests took 267 s of the latter, and in
+  the VGA's sign-off the rows took 1518 s and the planted faults 227 s,
+  against the budget of 45 minutes in cistern-cells architecture (section
+  10 Budgets).

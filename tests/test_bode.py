@@ -7,8 +7,11 @@ import math
 from pathlib import Path
 
 import pytest
+from matplotlib import pyplot
 
 from cistern_cells import bode
+
+pyplot.switch_backend("Agg")
 
 CASES = Path(__file__).parent / "cases" / "bode"
 HEAD = ["                                                * run at tt, 3.3 v, 27 c",
@@ -84,8 +87,31 @@ def test_draws_a_small_png(tmp_path):
     assert out.stat().st_size < 300_000
 
 
+def test_finish_writes_the_note_in_the_lower_right_corner(tmp_path):
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
+    axis.plot([0, 1], [0, 1])
+    bode.finish(figure, tmp_path / "noted.png", "signoff run signoff/vga.toml at commit abc1234")
+    note = figure.texts[-1]
+    assert note.get_text() == "signoff run signoff/vga.toml at commit abc1234"
+    x, y = note.get_position()
+    assert x > 0.9 and y < 0.05
+    # the axes stand above the note's strip
+    assert axis.get_position().y0 > y
+    pyplot.close(figure)
+
+
+def test_draws_with_and_without_a_note(tmp_path):
+    path = tmp_path / "log"
+    path.write_text(log())
+    plain, noted = tmp_path / "plain.png", tmp_path / "noted.png"
+    assert bode.main(["--out", str(plain), f"tt={path}"]) == 0
+    assert bode.main(["--note", "run at commit abc1234", "--out", str(noted), f"tt={path}"]) == 0
+    assert noted.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert noted.read_bytes() != plain.read_bytes()
+
+
 @pytest.mark.parametrize("argument", ["tt", "=x", "tt=/nonexistent/run.log"])
 def test_refuses_a_missing_log_or_title(tmp_path, argument, capsys):
-    assert bode.main(["--out", str(tmp_path / "x.png"), argument]) == 2
+    assert bode.main(["--note", "run", "--out", str(tmp_path / "x.png"), argument]) == 2
     assert "bode:" in capsys.readouterr().err
     assert not (tmp_path / "x.png").exists()

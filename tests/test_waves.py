@@ -5,8 +5,11 @@
 from pathlib import Path
 
 import pytest
+from matplotlib import pyplot
 
 from cistern_cells import waves
+
+pyplot.switch_backend("Agg")
 
 CASES = Path(__file__).parent / "cases" / "waves"
 SWING = waves.PLOTS["swing"]
@@ -70,7 +73,37 @@ def test_draws_both_plots(tmp_path):
     assert (tmp_path / "startup.png").stat().st_size > 1000
 
 
+def test_rst_has_a_panel_of_its_own():
+    found = waves.parse((CASES / "startup_head.txt").read_text(), STARTUP)
+    figure = waves.plot_startup([("tt", found)], pyplot)
+    levels, reset = figure.axes
+    assert [line.get_label() for line in levels.lines] == ["vdd", "out", "vp"]
+    assert len(reset.lines) == 1
+    assert list(reset.lines[0].get_ydata()) == [0, 0.132, 0.264, 0.396]
+    pyplot.close(figure)
+
+
+def test_swing_plot_keeps_every_period():
+    figure = waves.plot_swing([("tt", waves.parse(swing_log(), SWING))], pyplot)
+    signal, quiet = figure.axes[0].lines
+    assert list(signal.get_xdata()) == [0, 1, 2, 3, 4]
+    assert list(quiet.get_ydata()) == [0, 0.1, 0.2, 0.3, 0.4]
+    pyplot.close(figure)
+
+
+def test_draws_the_swing_plot_with_a_note(tmp_path):
+    swing = tmp_path / "swing.log"
+    swing.write_text(swing_log())
+    plain, noted = tmp_path / "plain.png", tmp_path / "noted.png"
+    assert waves.main(["swing", "--out", str(plain), f"tt={swing}"]) == 0
+    assert waves.main(["swing", "--note", "signoff run signoff/vga.toml at commit abc1234",
+                       "--out", str(noted), f"tt={swing}"]) == 0
+    assert noted.read_bytes() != plain.read_bytes()
+
+
 def test_fails_without_a_log(tmp_path, capsys):
     assert waves.main(["swing", "--out", str(tmp_path / "x.png"), f"tt={tmp_path}/none"]) == 2
     assert "no log at" in capsys.readouterr().err
     assert waves.main(["swing", "--out", str(tmp_path / "x.png"), "tt"]) == 2
+    assert waves.main(["swing", "--note", "run", "--out", str(tmp_path / "x.png"), "tt"]) == 2
+    assert not (tmp_path / "x.png").exists()

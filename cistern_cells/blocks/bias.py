@@ -2,8 +2,9 @@
 # bias.py                  Constant-gm reference of the VGA
 # =============================================================================
 
+from .. import tech
 from ..primitives.array import Stack
-from ..primitives.base import Port, Primitive, check_count
+from ..primitives.base import Port, Primitive, check_count, check_fields, check_size, check_span
 from ..primitives.mos import Row
 from ..primitives.resistor import ResistorString
 from .parts import Part, north_pins, place_string, string_ring_to, stub_to
@@ -24,17 +25,28 @@ class Bias(Primitive):
 
     def __init__(self, name, diode=(10, 1, 2), k=4, mirror=(4, 4, 2), weak=(0.42, 20),
                  r_segments=3, r_length=5.5):
+        # rows
+        wp, lp, unit = check_fields("diode", diode, ("w", "l", "fingers"))
+        check_size(wp, lp, ("diode w", "diode l"))
+        check_count("diode fingers", unit)
+        wn, ln, fingers = check_fields("mirror", mirror, ("w", "l", "fingers"))
+        check_size(wn, ln, ("mirror w", "mirror l"))
+        check_count("mirror fingers", fingers)
+        ww, lw = check_fields("weak", weak, ("w", "l"))
+        check_size(ww, lw, ("weak w", "weak l"))
+
         # k = 1 leaves no degeneration, so no current but zero is stable
         check_count("k", k, least=2)
+
         # the resistor's first tap leaves below its ring and its last above
-        check_count("r_segments", r_segments, least=3)
+        check_count("r_segments", r_segments, least=3, most=tech.STRING_SEGMENTS_MAX)
         if r_segments % 2 == 0:
             raise ValueError(f"r_segments must be odd, so that the resistor's ends leave on "
                              f"opposite sides of its ring, not {r_segments}")
+        check_span("r_length", r_length, tech.RESISTOR_L_MIN, tech.RESISTOR_L_MAX,
+                   "the longest segment signed off")
+
         self.name = name
-        wp, lp, unit = diode
-        wn, ln, fingers = mirror
-        ww, lw = weak
         self.parts = [
             Part("p", Row(f"{name}_p", "p", wp, lp, {
                 "MP1": (unit, "vbp", "vbp", "vdd"), "MP2": (k * unit, "vbn", "vbp", "r")}),

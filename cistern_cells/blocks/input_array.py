@@ -4,7 +4,7 @@
 
 from .. import tech
 from ..primitives.array import Stack
-from ..primitives.base import Port, Primitive, check_size
+from ..primitives.base import Port, Primitive, check_fields, check_size, check_span
 from ..primitives.capacitor import CapArray
 from ..primitives.switch import PseudoResistor, SwitchBank
 from .parts import Part, column_to, down_to, north_pins, wire4
@@ -70,9 +70,11 @@ class InputArray(Primitive):
 
     def __init__(self, name, unit=22.17, switch=(2, 1), logic=(1, 0.5), feedback=(0.42, 8),
                  grading_unit=2.0):
-        check_size(*switch)
-        check_size(*logic)
-        check_size(*feedback)
+        for label, size in (("switch", switch), ("logic", logic), ("feedback", feedback)):
+            w, l = check_fields(label, size, ("w", "l"))
+            check_size(w, l, (f"{label} w", f"{label} l"))
+        check_span("unit", unit, tech.MIM_SIDE_MIN, tech.MIM_SIDE_MAX)
+        check_span("grading_unit", grading_unit, tech.MIM_SIDE_MIN, tech.MIM_SIDE_MAX)
         self.name = name
         self.bits = BITS
         self.stages = STAGES

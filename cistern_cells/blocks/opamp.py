@@ -4,7 +4,8 @@
 
 from .. import tech
 from ..primitives.array import STACK_GAP, Stack
-from ..primitives.base import Capacitor, Port, Primitive, check_count, check_span
+from ..primitives.base import (Capacitor, Port, Primitive, check_count, check_fields,
+                               check_size, check_span)
 from ..primitives.mos import Mirror, Pair, Row
 from ..primitives.resistor import ResistorString
 from .parts import PlainCap, Part, column_to, down_to, north_pins, wire4
@@ -33,11 +34,29 @@ class Opamp(Primitive):
     def __init__(self, name, pair=(20, 2, 12), load=(12, 20), stage=(10, 1, 4),
                  mirror=(4, 2), tail=6, source=18, cc_unit=22.4, cc_units=4, cc_cols=2,
                  rz_segments=2, rz_length=2.3):
+        # rows
+        w1, l1, units = check_fields("pair", pair, ("w", "l", "units"))
+        check_size(w1, l1, ("pair w", "pair l"))
+        check_count("pair units", units, least=2, most=tech.PAIR_UNITS_MAX)
+        w3, l3 = check_fields("load", load, ("w", "l"))
+        check_size(w3, l3, ("load w", "load l"))
+        w6, l6, fingers = check_fields("stage", stage, ("w", "l", "fingers"))
+        check_size(w6, l6, ("stage w", "stage l"))
+        check_count("stage fingers", fingers, most=tech.MIRROR_FINGERS_MAX)
+        wb, lb = check_fields("mirror", mirror, ("w", "l"))
+        check_size(wb, lb, ("mirror w", "mirror l"))
+        check_count("tail", tail)
+        check_count("source", source)
+
         # the resistor's first and last taps must both end below its ring
-        check_count("rz_segments", rz_segments, least=2)
+        check_count("rz_segments", rz_segments, least=2, most=tech.STRING_SEGMENTS_MAX)
         if rz_segments % 2:
             raise ValueError(f"rz_segments must be even, so that both ends of the nulling "
                              f"resistor leave below its ring, not {rz_segments}")
+        check_span("rz_length", rz_length, tech.RESISTOR_L_MIN, tech.RESISTOR_L_MAX,
+                   "the longest segment signed off")
+
+        # Miller capacitor
         check_count("cc_units", cc_units, most=CC_UNITS_MAX)
         check_count("cc_cols", cc_cols)
         if cc_units % cc_cols:
@@ -45,11 +64,8 @@ class Opamp(Primitive):
                              f"height")
         check_span("cc_unit", cc_unit, CC_UNIT_MIN, tech.MIM_SIDE_MAX,
                    least_reason="the smallest unit that the wires reach")
+
         self.name = name
-        w1, l1, units = pair
-        w3, l3 = load
-        w6, l6, fingers = stage
-        wb, lb = mirror
         self.parts = [
             Part("load", Mirror(f"{name}_load", "n", w3, l3, ratios=(1,), fingers=2),
                  {"ref": "x", "out1": "o1", "vss": "vss"}),

@@ -4,7 +4,8 @@
 
 from .. import tech
 from ..primitives.array import Stack, via1
-from ..primitives.base import Capacitor, Port, Primitive, check_count, check_size, check_span
+from ..primitives.base import (Capacitor, Port, Primitive, check_count, check_fields,
+                               check_size, check_span)
 from ..primitives.capacitor import grid_shape
 from ..primitives.mos import Row
 from ..primitives.resistor import ResistorString
@@ -35,8 +36,9 @@ class Vcm(Primitive):
 
     def __init__(self, name, segments=20, tap=9, length=30.0, pseudo=(1.0, 1.0),
                  logic=(1.0, 0.5), cap_units=4, cap_side=28.0):
-        check_size(*pseudo)
-        check_size(*logic)
+        for label, size in (("pseudo", pseudo), ("logic", logic)):
+            w, l = check_fields(label, size, ("w", "l"))
+            check_size(w, l, (f"{label} w", f"{label} l"))
         check_count("segments", segments, least=2, most=tech.STRING_SEGMENTS_MAX)
         check_span("length", length, LENGTH_MIN, tech.RESISTOR_L_MAX,
                    "the longest segment signed off", "the shortest that the wires cross")

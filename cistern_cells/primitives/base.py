@@ -2,6 +2,7 @@
 # base.py                  Devices, ports and the primitive base class
 # =============================================================================
 
+import math
 import re
 from dataclasses import dataclass
 
@@ -93,22 +94,40 @@ def check_name(name):
 
 
 def check_kind(kind):
-    if kind not in tech.DEVICES:
+    if not isinstance(kind, str) or kind not in tech.DEVICES:
         raise ValueError(f"device kind must be 'n' or 'p', not {kind!r}")
 
 
-def check_size(w, l):
-    if not isinstance(w, (int, float)) or not isinstance(l, (int, float)):
-        raise ValueError("w and l must be numbers in um")
+# -----------------------------------------------------------------------------
+# Sizes and counts
+# -----------------------------------------------------------------------------
+
+# No range check refuses NaN, since every comparison with it is false, and
+# True is an int to Python, so each check takes the value's type first.
+
+def check_microns(label, value):
+    """A finite int or float, never a bool."""
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or isinstance(value, float) and not math.isfinite(value)):
+        raise ValueError(f"{label} must be a number in um, not {value!r}")
+
+
+def check_size(w, l, labels=("w", "l")):
+    """A finger's width and length in um, labelled by the parameters they came from."""
+    w_label, l_label = labels
+    check_microns(w_label, w)
+    check_microns(l_label, l)
     if w < tech.W_MIN - 1e-9:
-        raise ValueError(f"w = {w} um is under the device minimum of {tech.W_MIN} um")
+        raise ValueError(f"{w_label} = {w} um is under the device minimum of {tech.W_MIN} um")
     if l < tech.L_MIN - 1e-9:
-        raise ValueError(f"l = {l} um is under the device minimum of {tech.L_MIN} um")
-    if w > tech.W_MAX or l > tech.L_MAX:
-        raise ValueError(f"w = {w} um, l = {l} um is over the generator's range")
+        raise ValueError(f"{l_label} = {l} um is under the device minimum of {tech.L_MIN} um")
+    if w > tech.W_MAX:
+        raise ValueError(f"{w_label} = {w} um is over the generator's maximum of {tech.W_MAX} um")
+    if l > tech.L_MAX:
+        raise ValueError(f"{l_label} = {l} um is over the generator's maximum of {tech.L_MAX} um")
     if abs(tech.snap(w) - w) > 1e-9 or abs(tech.snap(l) - l) > 1e-9:
-        raise ValueError(f"w and l must lie on the {tech.GRID} um grid")
-    for label, value in (("w", w), ("l", l)):
+        raise ValueError(f"{w_label} and {l_label} must lie on the {tech.GRID} um grid")
+    for label, value in ((w_label, w), (l_label, l)):
         steps = value / tech.SIZE_GRID
         if abs(steps - round(steps)) > 1e-6:
             drawn = tech.snap(value + tech.GRID)
@@ -121,8 +140,7 @@ def check_size(w, l):
 def check_span(label, value, least, most, most_reason="the generator's maximum",
                least_reason="the generator's minimum"):
     """A length in um between least and most, on the 0.01 um size grid."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"{label} must be a number in um, not {value!r}")
+    check_microns(label, value)
     if value < least - 1e-9:
         raise ValueError(f"{label} = {value} um is under {least_reason} of {least} um")
     if value > most + 1e-9:
@@ -134,13 +152,31 @@ def check_span(label, value, least, most, most_reason="the generator's maximum",
                          f"grid")
 
 
-def check_count(name, value, least=1, most=None):
-    if not isinstance(value, int) or isinstance(value, bool):
-        raise ValueError(f"{name} must be a whole number, not {value!r}")
+def check_count(label, value, least=1, most=None, within=""):
+    """A whole number from least to most; within names the parameter that
+    holds it, where that is a list."""
+    where = f", in {within}" if within else ""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{label} must be a whole number, not {value!r}{where}")
     if value < least:
-        raise ValueError(f"{name} must be at least {least}, not {value}")
+        raise ValueError(f"{label} must be at least {least}, not {value}{where}")
     if most is not None and value > most:
-        raise ValueError(f"{name} must be at most {most}, not {value}")
+        raise ValueError(f"{label} must be at most {most}, not {value}{where}")
+
+
+def check_counts(label, values, each):
+    """A non-empty tuple or list of whole numbers of at least 1."""
+    if not isinstance(values, (tuple, list)) or not values:
+        raise ValueError(f"{label} must be a non-empty list of whole numbers, not {values!r}")
+    for value in values:
+        check_count(f"each {each}", value, within=f"{label} {tuple(values)!r}")
+
+
+def check_fields(label, value, fields):
+    """A block's tuple parameter, one entry for each of fields, returned as a tuple."""
+    if not isinstance(value, (tuple, list)) or len(value) != len(fields):
+        raise ValueError(f"{label} must be ({', '.join(fields)}), not {value!r}")
+    return tuple(value)
 
 
 class Primitive:

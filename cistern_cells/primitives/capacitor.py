@@ -7,7 +7,7 @@ import math
 from .. import tech
 from ..magic import Layout, microns
 from .array import via1, via2
-from .base import Capacitor, Port, Primitive, check_count, check_span
+from .base import Capacitor, Port, Primitive, check_counts, check_span
 
 DUMMY = -1
 
@@ -85,10 +85,7 @@ class CapArray(Primitive):
 
     def __init__(self, name, unit, weights):
         check_span("unit", unit, tech.MIM_SIDE_MIN, tech.MIM_SIDE_MAX)
-        if not isinstance(weights, (tuple, list)) or not weights:
-            raise ValueError(f"weights must be a non-empty list of whole numbers, not {weights!r}")
-        for weight in weights:
-            check_count("each weight", weight)
+        check_counts("weights", weights, "weight")
         total = sum(weights)
         if total > tech.CAP_UNITS_MAX:
             raise ValueError(f"weights {tuple(weights)} need {total} units, over the "

@@ -5,7 +5,7 @@
 from .. import tech
 from ..magic import Layout
 from .array import draw_ring
-from .base import Port, Primitive
+from .base import Port, Primitive, check_microns
 from .mos import rail
 
 
@@ -17,7 +17,8 @@ class GuardRing(Primitive):
             raise ValueError(f"ring kind must be 'n' (p+ ring) or 'p' (n+ ring), not {kind!r}")
         least = 2 * 0.65
         for label, value in (("width", width), ("height", height)):
-            if not isinstance(value, (int, float)) or value < least:
+            check_microns(label, value)
+            if value < least:
                 raise ValueError(f"ring {label} must be at least {least} um, not {value!r}")
         self.name = name
         self.kind = kind

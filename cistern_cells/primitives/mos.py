@@ -4,7 +4,7 @@
 
 from .. import tech
 from .array import MosArray, Slot
-from .base import Device, Port, Primitive, check_count, check_kind, check_size
+from .base import Device, Port, Primitive, check_count, check_counts, check_kind, check_size
 
 
 def rail(kind):
@@ -43,10 +43,7 @@ class Mirror(ArrayPrimitive):
     def __init__(self, name, kind, w, l, ratios=(1,), fingers=2, guard=True):
         check_kind(kind)
         check_size(w, l)
-        if not ratios:
-            raise ValueError("a mirror needs at least one output ratio")
-        for ratio in ratios:
-            check_count("each output ratio", ratio)
+        check_counts("ratios", ratios, "output ratio")
         check_count("fingers", fingers, least=2, most=tech.MIRROR_FINGERS_MAX)
         weight = 1 + sum(ratios)
         if fingers % weight:
@@ -153,13 +150,13 @@ class Row(ArrayPrimitive):
         check_kind(kind)
         check_size(w, l)
         if not isinstance(devices, dict) or not devices:
-            raise ValueError("a row needs at least one device")
-        body = rail(kind)
+            raise ValueError(f"devices must hold at least one device, not {devices!r}")
         for device, entry in devices.items():
             if not isinstance(entry, tuple) or len(entry) != 4:
-                raise ValueError(f"device {device} must be (fingers, drain, gate, source)")
+                raise ValueError(f"device {device} in devices must be (fingers, drain, gate, "
+                                 f"source), not {entry!r}")
             fingers, *nets = entry
-            check_count(f"fingers of {device}", fingers)
+            check_count(f"fingers of {device}", fingers, within="devices")
             for net in nets:
                 if not isinstance(net, str) or not net.isidentifier():
                     raise ValueError(f"device {device} has net {net!r}, not a plain name")

@@ -27,7 +27,7 @@ class SwitchBank(Primitive):
         check_count("bits", bits, most=BITS_MAX)
         check_size(w, l)
         check_count("fingers for each unit", unit, most=UNIT_FINGERS_MAX)
-        check_size(inverter_w, inverter_l)
+        check_size(inverter_w, inverter_l, ("inverter_w", "inverter_l"))
         fingers = 2 * (2 ** bits - 1) * unit
         if fingers > SWITCH_FINGERS_MAX:
             raise ValueError(f"{bits} bits of {unit} fingers a unit need {fingers} switch "
@@ -145,7 +145,7 @@ class PseudoResistor(Primitive):
             raise ValueError(f"reset must be True or False, not {reset!r}")
         if reset_kind not in ("n", "p"):
             raise ValueError(f"reset_kind must be 'n' or 'p', not {reset_kind!r}")
-        check_size(reset_w, reset_l)
+        check_size(reset_w, reset_l, ("reset_w", "reset_l"))
         self.name = name
         self.w = w
         self.l = l

@@ -1,0 +1,550 @@
+# =============================================================================
+# datasheet.py             Datasheet tables from one sign-off run
+# =============================================================================
+
+import csv
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import noise
+from .measure import MeasureError
+
+CODES = range(1, 16)
+TRACKED = ("cistern_cells", "benches", "signoff")
+START = re.compile(r"^<!-- datasheet (\w+) -->$")
+END = "<!-- end datasheet -->"
+COMMIT = re.compile(r"at commit ([0-9a-f]{7,40})")
+VALUE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+# -----------------------------------------------------------------------------
+# Lines of a table
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Row:
+    """A row of the specification or of the project's own, worst by corner."""
+    name: str
+    label: str
+    form: str = "{:.3g}"
+
+
+@dataclass(frozen=True)
+class Samples:
+    """A row's worst over its mismatch samples at tt."""
+    name: str
+    label: str
+    form: str = "{:.3g}"
+
+
+@dataclass(frozen=True)
+class Printed:
+    """A figure that a bench prints and no row reads. pick is 'only' for a
+    figure printed once a run, or 'max', 'min' or 'ends' (first and last)
+    over its prints."""
+    bench: str
+    figure: str
+    label: str
+    form: str = "{:.3g}"
+    pick: str = "only"
+    log: str = "{build}/signoff/{config}/spec/{bench}/{corner}/run.log"
+
+
+@dataclass(frozen=True)
+class Codes:
+    """Figures of a bench by gain code, each corner's as a list."""
+    bench: str
+    figures: tuple
+    forms: tuple
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """Figures of a bench run by signoff sim over one parameter's values,
+    each corner's as a list."""
+    bench: str
+    parameter: str
+    values: tuple
+    figures: tuple
+    forms: tuple
+    log: str = "{build}/signoff/{config}.sim.{bench}/spec/{bench}/{corner}_{parameter}_{value}/run.log"
+
+
+@dataclass(frozen=True)
+class Noise:
+    """The noise bench's table, written by cistern_cells.noise."""
+    bench: str = "noise"
+
+
+@dataclass(frozen=True)
+class Areas:
+    """Cell areas from the run's report, the top cell against its parts."""
+    parts: tuple
+    top: str
+
+
+@dataclass(frozen=True)
+class Faults:
+    """Each planted fault of the run and what it failed."""
+
+
+ARRAY = [
+    Samples("array_gain", "gain_err_db, every code, 30 samples at tt (dB)", "{:.4f}"),
+    Row("array_sum_cap", "sum_par_pct, `sum` to vss, vdd and the wells against the "
+        "sixteen units (%)"),
+    Row("array_across_cf", "across_pct, `sum` to `out` beyond C_f against a mean input "
+        "unit (%)"),
+    Row("array_plate_reset", "plate_rst_mv, rst high, `in` at +70 mV, worst group (mV)",
+        "{:.2g}"),
+    Row("array_plate_control", "plate_run_mv, rst low, every group (mV)", "{:.2f}"),
+    Row("array_reset_r", "reset_mohm, `sum` to `out`, rst high, 10 mV (MOhm)"),
+    Row("array_discharge", "discharge_us, C_f from 1 V to 10 mV (us)"),
+    Printed("array", "share_max_pct", "share_max_pct, worst stage's share of a 10 kHz "
+            "swing (%)"),
+    Printed("array", "unit_ff", "unit_ff, mean input unit (fF)", "{:.0f}"),
+]
+
+VCM = [
+    Row("vcm_supply", "idd_ua, divider and reset drive, worst of rst low and rst high "
+        "(uA)"),
+    Row("vcm_cap", "cap_pf, Im(Y) / omega at `vp` at 10 kHz, rst low (pF)"),
+    Row("vcm_charge", "charge_us, `vp` from 0 V to 10 mV of the tap, rst high (us)"),
+    Printed("vcm", "tap_v", "tap_v, the divider's tap (V)", "{:.4f}"),
+    Printed("vcm", "vp_err_mv", "vp_err_mv, `vp` against 0.45 vdd, rst low (mV)", "{:.2f}"),
+]
+
+LOOP = [
+    Row("loop_reset_pm", "reset_pm_deg, `rst` high, broken at `oa` (deg)"),
+    Row("loop_vp_dc", "vp_err_mv, v(vp) against 0.45 vdd, `rst` low (mV)", "{:.2f}"),
+    Row("loop_out_dc", "out_err_mv, v(out) - v(vp), `rst` low (mV)"),
+    Row("loop_release", "step_mv, 0.1 ms after `rst` falls (mV)"),
+    Printed("loop", "reset_fc_khz", "reset_fc_khz, crossover with `rst` high (kHz)"),
+    Printed("loop", "fh_khz_1", "fh_khz at code 1 (kHz)", "{:.1f}"),
+    Printed("loop", "fh_khz_15", "fh_khz at code 15 (kHz)", "{:.1f}"),
+    Printed("loop", "fh_over_gb_15", "fh_over_gb at code 15", "{:.3f}"),
+    Printed("loop", "pm_deg_15", "pm_deg at code 15 (deg)", "{:.1f}"),
+    Printed("loop", "pm_broken_deg_15", "pm_broken_deg at code 15 (deg)", "{:.1f}"),
+]
+
+VGA = [
+    Samples("gain_error", "gain_error, 30 samples at tt (dB)", "{:.3f}"),
+    Printed("ac", "gain_err_db", "gain_err_db at each corner, worst code (dB)", "{:.3f}",
+            "max"),
+    Row("fh_spread", "fh_spread (%)", "{:.2f}"),
+    Row("fh_spread_tight", "fh_spread_tight (%)", "{:.2f}"),
+    Row("fh_min", "fh_min (kHz)", "{:.1f}"),
+    Row("phase_margin", "phase_margin (deg)", "{:.1f}"),
+    Row("fh_over_gb", "fh_over_gb", "{:.3f}"),
+    Row("supply_current", "supply_current (uA)", "{:.1f}"),
+    Row("op_vp_dc", "op_vp_dc (mV)", "{:.2f}"),
+    Row("op_out_dc", "op_out_dc (mV)", "{:.2f}"),
+    Row("fl_max", "fl_max, stretch (Hz)", "{:.2f}"),
+    Printed("ac", "a0_db", "a0_db, least over the codes (dB)", "{:.1f}", "min"),
+    Printed("ac", "gb_mhz", "gb_mhz, least over the codes (MHz)", "{:.2f}", "min"),
+]
+
+VGA_CODES = Codes("ac", ("gain_err_db", "fh_khz", "pm_deg"), ("{:.3f}", "{:.1f}", "{:.1f}"))
+
+LARGE = [
+    Row("startup", "startup, tran.settle_mv (mV)", "{:.2f}"),
+    Row("reset_ripple", "reset_ripple, tran.reset_ripple_mv (mV)", "{:.3f}"),
+    Row("startup_signal", "startup_signal, startup_signal.settle_mv (mV)", "{:.2f}"),
+    Row("swing_shift", "swing_shift, swing.mean_shift_mv (mV)", "{:.2f}"),
+    Row("swing_thd", "swing_thd, swing.thd_pct (%)", "{:.3f}"),
+    Row("slew_amplitude", "slew_amplitude, slew.amp_err_db (dB)", "{:.3f}"),
+    Row("slew_thd", "slew_thd, slew.thd_pct (%)", "{:.2f}"),
+]
+
+TWIN = [
+    Printed("swing", "mean_shift_mv", "mean_shift_mv, no signal in either run (mV)",
+            "{:.3f}", log="{build}/swing_twin/{corner}/run.log"),
+]
+
+OPAMP = [
+    Row("opamp_a0", "a0_db (dB)", "{:.1f}"),
+    Row("opamp_gb", "gb_mhz (MHz)", "{:.2f}"),
+    Row("opamp_pm", "pm_deg (deg)", "{:.1f}"),
+    Row("opamp_supply", "idd_ua, op-amp and bias (uA)", "{:.1f}"),
+    Row("opamp_source", "source_ua (uA)", "{:.1f}"),
+    Row("bias_startup", "start_1ms_pct (%)", "{:.2g}"),
+    Row("bias_startup_slow", "start_10ms_pct (%)", "{:.2g}"),
+    Printed("opamp", "fh_khz", "fh_khz (kHz)", "{:.1f}"),
+    Printed("bias", "ib_ua", "ib_ua (uA)", "{:.2f}"),
+    Printed("opamp", "out_offset_mv", "out - vp (mV)", "{:.1f}"),
+    Printed("opamp", "tail_vsd", "tail_vsd (V)", "{:.2f}"),
+    Printed("opamp", "vn_in_nv", "vn_in_nv, in the bench's loop (nV/rtHz)", "{:.2f}"),
+]
+
+PRIMITIVES = [
+    Row("mirror_ratio", "mirror_ratio, worst output of every mirror (%)", "{:.3f}"),
+    Row("switch_rc", "switch_rc, worst side of every bank (%)", "{:.2f}"),
+    Row("string_inl", "string_inl, worst string (%)", "{:.4f}"),
+    Samples("cap_ratio", "cap_ratio, 30 samples at tt, worst group (%)", "{:.4f}"),
+]
+
+SIM = "{build}/signoff/{config}.sim.{bench}/spec/{bench}/{corner}/run.log"
+
+PAIR = [
+    Printed("pair_choice", "p_vn_in_nv", "vga_opamp, pfet pair (nV/rtHz)", "{:.2f}", log=SIM),
+    Printed("pair_choice", "n_vn_in_nv", "nfet pair of the same area (nV/rtHz)", "{:.2f}",
+            log=SIM),
+]
+
+COMMON_MODE = Sweep("opamp", "vp_frac", ("0.4", "0.45", "0.5", "0.55", "0.6"),
+                    ("gb_mhz", "tail_vsd"), ("{:.2f}", "{:.2f}"))
+
+TABLES = {
+    "vga_areas":   ("signoff/vga.toml", Areas(("vga_bias", "vga_opamp", "vga_array", "vga_vcm"), "vga")),
+    "vga_faults":  ("signoff/vga.toml", Faults()),
+    "vga_array":   ("signoff/vga.toml", ARRAY),
+    "vga_vcm":     ("signoff/vga.toml", VCM),
+    "vga_loop":    ("signoff/vga.toml", LOOP),
+    "vga_rows":    ("signoff/vga.toml", VGA),
+    "vga_codes":   ("signoff/vga.toml", VGA_CODES),
+    "vga_large":   ("signoff/vga.toml", LARGE),
+    "vga_twin":    ("signoff/vga.toml", TWIN),
+    "vga_noise":   ("signoff/vga.toml", Noise()),
+    "opamp_rows":  ("signoff/vga.toml", OPAMP),
+    "opamp_pair":  ("signoff/vga.toml", PAIR, "signoff sim signoff/vga.toml pair_choice"),
+    "opamp_cm":    ("signoff/vga.toml", COMMON_MODE, "make opamp-cm"),
+    "primitives":  ("signoff/primitives.toml", PRIMITIVES),
+}
+
+
+# -----------------------------------------------------------------------------
+# Sources: limits, values.csv and the benches' logs
+# -----------------------------------------------------------------------------
+
+def corner_names(config):
+    """The corners of a configuration's limits file, in its order."""
+    path = Path(config)
+    source = path.with_name(path.stem + ".limits.toml")
+    names = [corner["name"] for corner in tomllib.loads(source.read_text()).get("corner", [])]
+    if not names:
+        raise MeasureError(f"{source} names no corner")
+    return names
+
+
+def limits(config):
+    """{row: (min, max, unit)} from a configuration and its limits file."""
+    found = {}
+    path = Path(config)
+    for source in (path.with_name(path.stem + ".limits.toml"), path):
+        for spec in tomllib.loads(source.read_text()).get("spec", []):
+            found[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
+    return found
+
+
+def read_values(path):
+    """{row: [(where, value)]} from a sign-off run's values.csv."""
+    found = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path} has no row, where and value columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise MeasureError(f"{path}: {line['row']} at {line['where']} reads "
+                                   f"{line['value']!r}") from None
+            found.setdefault(line["row"], []).append((line["where"], value))
+    return found
+
+
+def prints(path, figure):
+    """Every value of 'figure = value' in a log, in order."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        match = VALUE.match(line.strip())
+        if match and match[1] == figure:
+            try:
+                found.append(float(match[2]))
+            except ValueError:
+                raise MeasureError(f"{path}: {figure} = {match[2]!r}") from None
+    if not found:
+        raise MeasureError(f"{path} prints no {figure}")
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def limit_text(low, high, unit):
+    unit = {"": "", "ratio": "", "%": "%"}.get(unit, f" {unit}")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    return f"at least {low:g}{unit}" if low is not None else f"at most {high:g}{unit}"
+
+
+def worst(values, low, high, form):
+    """The cell for a set of values: the worst against the limit, or the
+    least and greatest where the row has both bounds."""
+    if low is not None and high is not None:
+        return f"{form.format(min(values))} to {form.format(max(values))}"
+    return form.format(max(values) if low is None else min(values))
+
+
+def margin(values, low, high):
+    gaps = []
+    if low is not None:
+        gaps.append(min(values) - low)
+    if high is not None:
+        gaps.append(high - max(values))
+    return min(gaps)
+
+
+def row_line(line, values, bounds, corners):
+    if line.name not in bounds:
+        raise MeasureError(f"no row {line.name} in the configuration")
+    if line.name not in values:
+        raise MeasureError(f"values.csv holds no {line.name}")
+    low, high, unit = bounds[line.name]
+    if isinstance(line, Samples):
+        chosen = [[value for where, value in values[line.name]
+                   if where.startswith("tt sample ")]]
+        if not chosen[0]:
+            raise MeasureError(f"values.csv holds no sample of {line.name}")
+        cells = [worst(chosen[0], low, high, line.form)] + [""] * (len(corners) - 1)
+    else:
+        chosen = []
+        for corner in corners:
+            found = [value for where, value in values[line.name] if where == corner]
+            if not found:
+                raise MeasureError(f"values.csv holds no {line.name} at {corner}")
+            chosen.append(found)
+        cells = [worst(found, low, high, line.form) for found in chosen]
+    everything = [value for found in chosen for value in found]
+    gap = f"{margin(everything, low, high):.3g}"
+    return f"| {line.label} | {limit_text(low, high, unit)} | " + " | ".join(cells) \
+        + f" | {gap} |"
+
+
+def printed_line(line, build, config, corners):
+    cells = []
+    for corner in corners:
+        path = line.log.format(build=build, config=config, bench=line.bench, corner=corner)
+        found = prints(path, line.figure)
+        if line.pick == "only":
+            if len(found) != 1:
+                raise MeasureError(f"{path} prints {line.figure} {len(found)} times")
+            cells.append(line.form.format(found[0]))
+        elif line.pick == "ends":
+            cells.append(f"{line.form.format(found[0])}, {line.form.format(found[-1])}")
+        else:
+            cells.append(line.form.format(max(found) if line.pick == "max" else min(found)))
+    return f"| {line.label} | printed | " + " | ".join(cells) + " | |"
+
+
+def codes_table(table, build, config, corners):
+    columns = []
+    for corner in corners:
+        path = f"{build}/signoff/{config}/spec/{table.bench}/{corner}/run.log"
+        series = [prints(path, figure) for figure in table.figures]
+        if any(len(found) != len(CODES) for found in series):
+            raise MeasureError(f"{path} prints {[len(found) for found in series]} values, "
+                               f"not {len(CODES)} of each")
+        columns.append([", ".join(form.format(found[k]) for form, found
+                                  in zip(table.forms, series)) for k in range(len(CODES))])
+    lines = ["| code | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for k, code in enumerate(CODES):
+        lines.append(f"| {code} | " + " | ".join(column[k] for column in columns) + " |")
+    return lines
+
+
+def report(build, config):
+    path = Path(build) / "signoff" / config / "report.json"
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def areas_table(content, build, config):
+    figures = report(build, config).get("figures", {})
+    found = {}
+    for cell in (*content.parts, content.top):
+        key = f"{cell}.area_um2"
+        if not isinstance(figures.get(key), (int, float)):
+            raise MeasureError(f"the run's report gives no {key}")
+        found[cell] = figures[key]
+    parts = sum(found[cell] for cell in content.parts)
+    lines = ["| cell | area (um^2) |", "|---|---|"]
+    lines += [f"| {cell} | {found[cell]:.0f} |" for cell in content.parts]
+    lines += [f"| the {len(content.parts)} sub-blocks together | {parts:.0f} |",
+              f"| {content.top} | {found[content.top]:.0f} |",
+              f"| {content.top} against its sub-blocks | {found[content.top] / parts:.2f} |"]
+    return lines
+
+
+def faults_table(build, config):
+    items = report(build, config).get("checks", {}).get("faults", {}).get("items")
+    if not items:
+        raise MeasureError("the run's report gives no planted fault")
+    lines = ["| fault | result |", "|---|---|"]
+    for item in items:
+        text = item["text"].replace("|", "/")
+        if item["status"] != "pass":
+            text = f"not caught: {text}"
+        lines.append(f"| {item['name']} | {text} |")
+    return lines
+
+
+def sweep_table(sweep, build, config, corners):
+    lines = [f"| {sweep.parameter} | " + " | ".join(corners) + " |",
+             "|---" * (len(corners) + 1) + "|"]
+    for value in sweep.values:
+        cells = []
+        for corner in corners:
+            path = sweep.log.format(build=build, config=config, bench=sweep.bench,
+                                    corner=corner, parameter=sweep.parameter, value=value)
+            found = [prints(path, figure) for figure in sweep.figures]
+            if any(len(series) != 1 for series in found):
+                raise MeasureError(f"{path} prints {sweep.figures} more than once")
+            cells.append(", ".join(form.format(series[0])
+                                   for form, series in zip(sweep.forms, found)))
+        lines.append(f"| {value} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def table(name, build, commit):
+    """The lines of one named table, its source sentence first."""
+    config_path, content, *command = TABLES[name]
+    config = Path(config_path).stem
+    command = command[0] if command else f"signoff run {config_path}"
+    source = f"Generated by `make datasheet` from `{command}` at commit {commit}."
+    corners = corner_names(config_path)
+    if isinstance(content, Noise):
+        logs = [(corner, f"{build}/signoff/{config}/spec/{content.bench}/{corner}/command.log")
+                for corner in corners]
+        return [source, ""] + noise.table(logs)
+    if isinstance(content, Codes):
+        return [source, ""] + codes_table(content, build, config, corners)
+    if isinstance(content, Sweep):
+        return [source, ""] + sweep_table(content, build, config, corners)
+    if isinstance(content, Areas):
+        return [source, ""] + areas_table(content, build, config)
+    if isinstance(content, Faults):
+        return [source, ""] + faults_table(build, config)
+    values = read_values(f"{build}/signoff/{config}/spec/values.csv")
+    bounds = limits(config_path)
+    lines = [source, "", "| figure | limit | " + " | ".join(corners) + " | margin |",
+             "|---" * (len(corners) + 3) + "|"]
+    for line in content:
+        if isinstance(line, Printed):
+            lines.append(printed_line(line, build, config, corners))
+        else:
+            lines.append(row_line(line, values, bounds, corners))
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Documents
+# -----------------------------------------------------------------------------
+
+def run_commit(build):
+    """The commit of the tree that the sign-off ran on, from the file that
+    make signoff writes; a tree with changes to the design is refused."""
+    path = Path(build) / "signoff.commit"
+    if not path.is_file():
+        raise MeasureError(f"no {path}; make signoff writes it")
+    words = path.read_text().split()
+    if len(words) != 1 or not re.fullmatch(r"[0-9a-f]{7,40}", words[0]):
+        raise MeasureError(f"{path} reads {' '.join(words)!r}: the run was not made on a "
+                           "committed tree")
+    return words[0]
+
+
+def blocks(text):
+    """(line index, name) of each datasheet block's start, its markers checked."""
+    found, inside = [], None
+    for index, line in enumerate(text.splitlines()):
+        start = START.match(line)
+        if start:
+            if inside:
+                raise MeasureError(f"datasheet {start[1]} opens inside {inside}")
+            inside = start[1]
+            if inside not in TABLES:
+                raise MeasureError(f"no datasheet table {inside}")
+            found.append((index, inside))
+        elif line == END:
+            if not inside:
+                raise MeasureError("a datasheet block ends that never opened")
+            inside = None
+    if inside:
+        raise MeasureError(f"datasheet {inside} never ends")
+    return found
+
+
+def fill(text, build, commit):
+    """The document with every datasheet block rewritten."""
+    starts = dict(blocks(text))
+    out, inside = [], False
+    for index, line in enumerate(text.splitlines()):
+        if index in starts:
+            out.append(line)
+            out += table(starts[index], build, commit)
+            inside = True
+        elif line == END:
+            out.append(line)
+            inside = False
+        elif not inside:
+            out.append(line)
+    return "\n".join(out) + "\n", list(starts.values())
+
+
+def named_commits(text):
+    """The commits that a document's datasheet blocks name."""
+    commits, inside = set(), False
+    for line in text.splitlines():
+        if START.match(line):
+            inside = True
+        elif line == END:
+            inside = False
+        elif inside:
+            commits.update(COMMIT.findall(line))
+    return commits
+
+
+def changed_since(commit, root="."):
+    """Files under the design's folders that differ from commit."""
+    done = subprocess.run(["git", "diff", "--name-only", commit, "--", *TRACKED], cwd=root,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasureError(f"git diff against {commit} failed: {done.stderr.strip()}")
+    return done.stdout.split()
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        print("usage: python3 -m cistern_cells.datasheet BUILD DOC ...", file=sys.stderr)
+        return 2
+    build, documents = argv[0], argv[1:]
+    try:
+        commit = run_commit(build)
+        filled = []
+        for document in documents:
+            text, found = fill(Path(document).read_text(), build, commit)
+            if not found:
+                raise MeasureError(f"{document} holds no datasheet block")
+            filled.append((document, text, found))
+
+        # written only once every table of every document is made
+        for document, text, found in filled:
+            Path(document).write_text(text)
+            print(f"{document}: {', '.join(found)} at {commit}")
+    except (MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

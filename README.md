@@ -4,26 +4,28 @@ cistern-cells generates parameterised SKY130 analog primitives for the 5 V devic
 
 The primitives built so far are listed below.
 
-| primitive | class | structure |
-|---|---|---|
-| mirror | `Mirror` | reference and outputs of integer ratio interleaved in one row, a dummy finger at each end, common gate, guard ring, tap columns in long rows |
-| pair | `Pair` | two-row common-centroid placement (ABBA over BAAB), dummies at both row ends, shared source, guard ring, tap columns in long rows |
-| device row | `Row` | devices of one finger size interleaved in one row, each with its own gate, source and drain, dummies at both ends, guard ring |
-| guard ring | `GuardRing` | closed p+ tap ring (to vss), or n+ tap ring in n-well (to vdd), strapped in li and met1 |
-| resistor string | `ResistorString` | equal res_high_po_0p35 segments in series, every tap brought out on met2, a dummy segment at each end, p+ guard ring |
-| switch bank | `SwitchBank` | per bit an nfet from the plate to `in` and one to `vss`, 2^i units each, a local inverter for the complement |
-| pseudo-resistor | `PseudoResistor` | two diode-connected pfets in series in an n-well of their own with the well as a port, optional nfet reset switch |
-| capacitor array | `CapArray` | equal cap_mim_m3_1 units in groups of integer weight, common-centroid, a ring of dummy units on vss, common top plate on met4 |
+| primitive | class | module | structure |
+|---|---|---|---|
+| mirror | `Mirror` | `cistern_cells.primitives.mos` | reference and outputs of integer ratio interleaved in one row, a dummy finger at each end, common gate, guard ring, tap columns in long rows |
+| pair | `Pair` | `cistern_cells.primitives.mos` | two-row common-centroid placement (ABBA over BAAB), dummies at both row ends, shared source, guard ring, tap columns in long rows |
+| device row | `Row` | `cistern_cells.primitives.mos` | devices of one finger size interleaved in one row, each with its own gate, source and drain, dummies at both ends, guard ring |
+| guard ring | `GuardRing` | `cistern_cells.primitives.guard` | closed p+ tap ring (to vss), or n+ tap ring in n-well (to vdd), strapped in li and met1 |
+| resistor string | `ResistorString` | `cistern_cells.primitives.resistor` | equal res_high_po_0p35 segments in series, every tap brought out on met2, a dummy segment at each end, p+ guard ring |
+| switch bank | `SwitchBank` | `cistern_cells.primitives.switch` | per bit an nfet from the plate to `in` and one to `vss`, 2^i units each, a local inverter for the complement |
+| pseudo-resistor | `PseudoResistor` | `cistern_cells.primitives.switch` | two diode-connected pfets in series in an n-well of their own with the well as a port, optional nfet reset switch |
+| capacitor array | `CapArray` | `cistern_cells.primitives.capacitor` | equal cap_mim_m3_1 units in groups of integer weight, common-centroid, a ring of dummy units on vss, common top plate on met4 |
 
 The VGA's cells built so far are listed below. Each is composed of the primitives above, and signed off in signoff/vga.toml.
 
-| cell | class | content |
-|---|---|---|
-| vga_opamp | `Opamp` | two-stage Miller op-amp: pfet common-centroid input pair in its ring, nfet mirror load, pfet tail, nfet common-source second stage with a pfet source, MIM Miller capacitor and res_high_po nulling resistor |
-| vga_bias | `Bias` | constant-gm pfet beta multiplier with a res_high_po resistor and a start-up branch; sinks the op-amp's reference current |
-| vga_array | `InputArray` | input groups of 1, 2, 4 and 8 units and C_f in one common-centroid MIM array, the 4-bit switch bank with its `rst` override to vss, and the feedback element of four pseudo-resistor stages, each in its own well on its middle node, with pfet resets and grading capacitors |
-| vga_vcm | `Vcm` | mid-supply reference: a res_high_po divider tapped at 0.45 vdd, a pseudo-resistor and a pfet reset from the tap to `vp` in a well on the tap, and a 5 pF MIM capacitor from `vp` to vss |
-| vga | `Vga` | the VGA: the four cells above read as subcells in one row, their ports joined by met4 tracks in a channel above them, with `sum` and `vp` labelled |
+| cell | class | module | content |
+|---|---|---|---|
+| vga_opamp | `Opamp` | `cistern_cells.blocks.opamp` | two-stage Miller op-amp: pfet common-centroid input pair in its ring, nfet mirror load, pfet tail, nfet common-source second stage with a pfet source, MIM Miller capacitor and res_high_po nulling resistor |
+| vga_bias | `Bias` | `cistern_cells.blocks.bias` | constant-gm pfet beta multiplier with a res_high_po resistor and a start-up branch; sinks the op-amp's reference current |
+| vga_array | `InputArray` | `cistern_cells.blocks.input_array` | input groups of 1, 2, 4 and 8 units and C_f in one common-centroid MIM array, the 4-bit switch bank with its `rst` override to vss, and the feedback element of four pseudo-resistor stages, each in its own well on its middle node, with pfet resets and grading capacitors |
+| vga_vcm | `Vcm` | `cistern_cells.blocks.vcm` | mid-supply reference: a res_high_po divider tapped at 0.45 vdd, a pseudo-resistor and a pfet reset from the tap to `vp` in a well on the tap, and a 5 pF MIM capacitor from `vp` to vss |
+| vga | `Vga` | `cistern_cells.blocks.vga` | the VGA: the four cells above read as subcells in one row, their ports joined by met4 tracks in a channel above them, with `sum` and `vp` labelled |
+
+The VGA's device sizes are parameters of its sub-cells' classes. The op-amp's are those of the `Opamp` constructor in cistern_cells/blocks/opamp.py, listed element by element in doc/vga_opamp.md, section 2. cistern_cells/cells.py makes vga_opamp and the other VGA cells from these classes with their default sizes, and a cell of other sizes is made there by passing the sizes to its constructor.
 
 The datasheets are doc/primitives.md, doc/vga_opamp.md and doc/vga.md, and the design review table is doc/design_review.rst.
 
@@ -37,6 +39,8 @@ The two commands below do all set-up on a fresh machine.
 |---|---|
 | `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, runs `signoff run` on every configuration in signoff/, draws the VGA's Bode plot, start-up plot and swing plot from the benches' logs into build/vga_bode.png, build/vga_startup.png and build/vga_swing.png, and writes the noise bench's figures by corner into build/vga_noise.md |
 | `make test` | installs the package with pytest and runs the tests |
+
+After `make all` on a committed tree, `make datasheet` rewrites every table between the datasheet markers of doc/vga.md, doc/vga_opamp.md and doc/primitives.md from that sign-off's output, each with the command and the commit of its run, and redraws the pictures in doc/. It refuses a sign-off made on a tree with changes under cistern_cells/, benches/ or signoff/. tests/test_datasheet.py fails once one of those folders differs from the commit that the tables name, so every change to the design is followed by `make all` and `make datasheet`. `make opamp-cm` and `make pair-choice`, which `make datasheet` runs, print the op-amp's common-mode sweep and the input pair's noise comparison.
 
 After `make all`, `make swing-twin` reruns the swing bench at every corner with no signal in either of its twin runs, on the extracted netlists of that sign-off, and prints mean_shift_mv, which must read under 1 mV (doc/vga.md, section 7).
 
@@ -105,7 +109,7 @@ The GDS is build/example/gds/my_mirror_n_1to4.gds, and the netlist that LVS comp
 
 ## Command line
 
-The cells that the project signs off are named in cistern_cells/cells.py.
+The cells that the project signs off are named in cistern_cells/cells.py. `cistern-cells` is the script that pyproject.toml's entry point makes for `cistern_cells.cli:main`, so `python3 -m cistern_cells.cli` is the same command with the same arguments, for a machine where the script is not on the PATH.
 
 ```sh
 cistern-cells list

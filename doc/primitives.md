@@ -42,7 +42,12 @@ A mirror row is placed symmetrically about its centre. Half of each device's fin
 
 ## 3. Signed-off instances
 
-The cells below are signed off by `signoff run signoff/primitives.toml` (kind analog, corners tt, slow_cold and fast_hot, `parasitics = "rc"`). DRC (KLayout deck and Magic's full rules, latch-up included), LVS (Magic and netgen) and RC extraction pass on all 33 mirrors and pairs and on the two device rows. Area and wiring capacitance come from that run on 2026-12-24, and the tap columns are those that the generator placed (both rows of a pair counted).
+The cells below are signed off by `signoff run signoff/primitives.toml` (kind analog, corners tt, slow_cold and fast_hot, `parasitics = "rc"`). DRC (KLayout deck and Magic's full rules, latch-up included), LVS (Magic and netgen) and RC extraction pass on all 33 mirrors and pairs and on the two device rows. The specification's rows over every signed-off primitive are listed below, each with its worst value at each corner, from the run that the table names. Sections 4, 6, 8 and 9 describe their benches.
+
+<!-- datasheet primitives -->
+<!-- end datasheet -->
+
+In the tables of this datasheet that no make target writes, the figures come from runs on 2026-12-24 whose commit was not recorded, of the same cells. Area and wiring capacitance below come from such a run, and the tap columns are those that the generator placed (both rows of a pair counted).
 
 The library's own instances are listed below.
 
@@ -105,15 +110,9 @@ The guard ring is signed off inside each of these cells, at 33 ring sizes of bot
 
 ## 4. Mirror ratio
 
-The specification's row mirror_ratio limits abs(I_out / (k I_ref) - 1) to 1% for every output of every signed-off mirror, with the output drain held at the reference's drain voltage. The testbench benches/mirror.sp is generated from the cell list by `cistern-cells bench` and held equal to the committed copy by signoff's rebuilt check. It drives each reference from an ideal current source of 5 uA (n) or 2.5 uA (p) for each square of reference gate, and holds each output at v(ref) through a voltage-controlled source. The worst figures of `signoff run signoff/primitives.toml` on the RC-extracted netlists are listed below. All three are draw_mirror_1's out2 (18 fingers against 3 of reference, l = 1.1 um).
+The specification's row mirror_ratio limits abs(I_out / (k I_ref) - 1) to 1% for every output of every signed-off mirror, with the output drain held at the reference's drain voltage. The testbench benches/mirror.sp is generated from the cell list by `cistern-cells bench` and held equal to the committed copy by signoff's rebuilt check. It drives each reference from an ideal current source of 5 uA (n) or 2.5 uA (p) for each square of reference gate, and holds each output at v(ref) through a voltage-controlled source. The row's worst figure at each corner is in section 3. On the RC-extracted netlists of a run of 2026-12-24, all three were draw_mirror_1's out2 (18 fingers against 3 of reference, l = 1.1 um).
 
-| corner | worst ratio error (%) |
-|---|---|
-| tt | 0.110 |
-| slow_cold | 0.132 |
-| fast_hot | 0.090 |
-
-The row holds no mismatch samples, so these figures are the systematic error of the extracted layout. On the schematics (`signoff sim signoff/primitives.toml mirror --corner tt --schematic`) every output is under 1e-9%. Device mismatch is far larger at most of these sizes. The rms and worst errors over 30 fixed-seed samples at tt, from `signoff sim signoff/primitives.toml mirror --corner tt --samples 30`, are listed below.
+The row holds no mismatch samples, so its figures are the systematic error of the extracted layout. On the schematics (`signoff sim signoff/primitives.toml mirror --corner tt --schematic`) every output is under 1e-9%. Device mismatch is far larger at most of these sizes. The rms and worst errors over 30 fixed-seed samples at tt, from `signoff sim signoff/primitives.toml mirror --corner tt --samples 30`, are listed below.
 
 | cell, output | rms (%) | worst of 30 (%) |
 |---|---|---|
@@ -398,7 +397,7 @@ The unit of cap_1_2_4_8_1_u1p is sized for 1 pF from camimc w l + cpmimc 2 (w + 
 
 The specification's row cap_ratio limits abs(C_group / (weight C_unit) - 1) to 0.5% for every group of every signed-off array, over 30 mismatch samples at tt on the extracted netlists. C_unit is the sum of the array's group capacitances divided by the sum of its weights. The testbench benches/capacitor.sp is generated from the cell list by `cistern-cells bench` and held equal to the committed copy by signoff's rebuilt check. It drives each array's `top` from a 1 V ac source, holds every bottom terminal and `vss` at 0 V through its own source, and takes C = imag(I) / (2 pi f) at 100 kHz. The deck's arithmetic is checked in tests/test_capacitor.py against a hand calculation on ideal capacitors of 1.00 pF and 2.02 pF.
 
-The row is met with a worst of 0.0520% (cap_1_2_4_8_1_u1p b4, sample 13) in `signoff run signoff/primitives.toml`, and `signoff sim signoff/primitives.toml capacitor --corner tt --samples 30` gives the same figure. Each group's nominal capacitance and ratio error on the RC-extracted netlist (`signoff sim signoff/primitives.toml capacitor --corner tt --samples 0`) and its rms and worst error over the 30 samples of the `signoff run` are listed below.
+The row's worst over its samples is in section 3. In a run of 2026-12-24 it was cap_1_2_4_8_1_u1p's b4 in sample 13, and `signoff sim signoff/primitives.toml capacitor --corner tt --samples 30` gave the same figure. Each group's nominal capacitance and ratio error on the RC-extracted netlist (`signoff sim signoff/primitives.toml capacitor --corner tt --samples 0`) and its rms and worst error over the 30 samples of the `signoff run` are listed below.
 
 | cell, group | weight | C extracted, tt (pF) | nominal error (%) | rms of 30 (%) | worst of 30 (%) |
 |---|---|---|---|---|---|
@@ -441,13 +440,13 @@ The array draws no substrate tap. Extraction leaves the substrate as a floating 
 
 The command prints each device that fails with its place in um, then "missing guard ring" and the count, and exits with 1. A cell that passes gets one line with its device count and its farthest device, and exit 0. A cell with no MOS device passes and says so. A missing, empty or unreadable GDS, a file with no cell, a cell with no shape, an unknown cell name or several top cells with no name given exit with 2 and a message, and are never a pass. The check does not see whether a ring is strapped to its rail, which LVS judges.
 
-`make guard`, which `make all` and so CI run, applies it to every built cell whose MOS rows are all drawn with closed rings (`cistern-cells list --guarded`), which leaves out only mirror_p_1to2_tap with its tap strips. In the run of 2026-12-24 every one of those 50 cells passed, 8 of them (strings, capacitor arrays and lone rings) with no MOS device. The farthest device of each of the other 42 lay 2.50 um (mirror_n_1to1 among others) to 5.74 um (edge_switch_5b) from its ring, and vga_opamp's lay 3.82 um from it. tests/test_guard.py draws the small cases of tests/cases/guard (text, turned into GDS at test time) and builds mirror_n_1to1 to compare its farthest distance with a hand measurement of the same layout. An inner finger's channel top lies 0.155 + 0.235 + 0.45 um under its lower gate track, which is one 0.70 um pitch under the upper one, whose edge (0.16 um) lies 0.80 um from the ring's inner edge, 2.50 um in all. The check reads 2.500 um.
+`make guard`, which `make all` and so CI run, applies it to every built cell whose MOS rows are all drawn with closed rings (`cistern-cells list --guarded`), which leaves out only mirror_p_1to2_tap with its tap strips. Each cell's line in the log of `make guard` gives its farthest device, and the cells with no MOS device (strings, capacitor arrays and lone rings) pass and say so. tests/test_guard.py draws the small cases of tests/cases/guard (text, turned into GDS at test time) and builds mirror_n_1to1 to compare its farthest distance with a hand measurement of the same layout. An inner finger's channel top lies 0.155 + 0.235 + 0.45 um under its lower gate track, which is one 0.70 um pitch under the upper one, whose edge (0.16 um) lies 0.80 um from the ring's inner edge, 2.50 um in all. The check reads 2.500 um.
 
 The fault missing_guard_ring in signoff/vga.toml applies tests/faults/missing_guard_ring.patch, which draws the op-amp's input pair without its ring (only the west and east tap strips remain), rebuilds vga_opamp and runs the check. The check then reports 28 of 65 devices (the 24 pair fingers and their 4 dummies) and "missing guard ring".
 
 ## 11. Build
 
-`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell, prints its wall time, and writes the generated testbenches build/benches/mirror.sp, capacitor.sp, switch.sp, pseudo.sp and string.sp. In a run of .ci/run on a clean clone under `taskset -c 0,1` (2 cores, 2026-12-24), each of the 51 cells (49 primitives, vga_opamp and vga_bias) took 0.5 to 2.2 s to build and all of them 43 s. The whole of .ci/run, tests, the guard-ring check and the three sign-off runs included, took 5 min 50 s.
+`make build` writes build/tcl, build/mag/CELL, build/gds, build/xschem and build/netlist for every cell that `cistern-cells list` names, prints its wall time, and writes the generated testbenches build/benches/mirror.sp, capacitor.sp, switch.sp, pseudo.sp, string.sp and vga_array_gain.sp. The time of a whole .ci/run is given in doc/design_review.rst, section 6.
 
 ## 12. Open items
 

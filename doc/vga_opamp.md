@@ -12,12 +12,12 @@ The pins are listed below.
 | vga_opamp | vp | input | non-inverting input (the VGA's filtered mid-supply) |
 | vga_opamp | out | output | drives 22 pF and the feedback network |
 | vga_opamp | ib | inout | reference current, sunk from the op-amp's diode-connected pfet |
-| vga_bias | ib | inout | sinks the reference current, about 3.2 uA at tt |
+| vga_bias | ib | inout | sinks the reference current (ib_ua, section 7) |
 | both | vdd, vss | supply | 3.0 to 3.6 V |
 
 ## 2. Circuit
 
-The op-amp has a pfet input pair, an nfet mirror load, a pfet tail, an nfet common-source second stage with a pfet current source, and a MIM Miller capacitor in series with a res_high_po nulling resistor. The pfet input pair replaces the nfet pair of the plan (cistern-cells architecture, section 5.3 Sub-blocks), for the noise figures of section 4. The plan leaves that choice to a noise bench (section 5.4 Sizing budget).
+The op-amp has a pfet input pair, an nfet mirror load, a pfet tail, an nfet common-source second stage with a pfet current source, and a MIM Miller capacitor in series with a res_high_po nulling resistor. The pfet input pair replaces the nfet pair of cistern-cells architecture (section 5.3 Sub-blocks), for the noise figures of section 4. The same document leaves that choice to a noise bench (section 5.4 Sizing budget).
 
 The devices are listed below. Every finger is nf = 1, and each row carries one dummy finger at each end.
 
@@ -27,8 +27,35 @@ The devices are listed below. Every finger is nf = 1, and each row carries one d
 | load | `Mirror`, n, 1:1 | M3 diode on x, M4 on o1 | 12 / 20 | 1 + 1 |
 | stage | `Row`, n | M6, gate o1, drain out | 10 / 1 | 4 |
 | bias | `Mirror`, p, 1:6:18 | M8 diode on ib, M5 tail on t, M7 source on out | 4 / 2 | 1 + 6 + 18 |
-| cc | cap_mim_m3_1 units in one column, no dummies | C_c from z (top plate) to out (bottom plate) | 22.4 x 22.4 units | 4 units |
+| cc | cap_mim_m3_1 units, 2 by 2, no dummies | C_c from z (top plate) to out (bottom plate) | 22.4 x 22.4 units | 4 units |
 | rz | `ResistorString`, 2 segments | R_z from o1 to z | 0.35 / 2.3 each | 2 and 2 dummies |
+
+These sizes are the parameters of the `Opamp` constructor in cistern_cells/blocks/opamp.py, and cistern_cells/cells.py builds vga_opamp with their default values. The four tuple parameters are listed below, one row for each element in the order of the tuple. A width is that of one finger. Every width lies from 0.42 to 100 um and every length from 0.5 to 20 um, both on a 0.01 um grid.
+
+| parameter | element | meaning | unit | value |
+|---|---|---|---|---|
+| pair | w | width of each finger of M1 and M2 | um | 20 |
+| pair | l | channel length of M1 and M2 | um | 2 |
+| pair | units | fingers of each side, an even number up to 32 | fingers | 12 |
+| load | w | width of M3 and M4, one finger each | um | 12 |
+| load | l | channel length of M3 and M4 | um | 20 |
+| stage | w | width of each finger of M6 | um | 10 |
+| stage | l | channel length of M6 | um | 1 |
+| stage | fingers | fingers of M6, up to 64 | fingers | 4 |
+| mirror | w | width of each finger of M8, M5 and M7 | um | 4 |
+| mirror | l | channel length of M8, M5 and M7 | um | 2 |
+
+The other parameters each hold one number and are listed below. M8 is one finger, so the bias row holds 1 + tail + source fingers, which may not pass 64.
+
+| parameter | meaning | unit | value |
+|---|---|---|---|
+| tail | fingers of the tail M5, each carrying one reference current | fingers | 6 |
+| source | fingers of the second stage's source M7 | fingers | 18 |
+| cc_unit | side of each square C_c unit, from 10 to 30 um | um | 22.4 |
+| cc_units | C_c units, up to 16 and a multiple of cc_cols | units | 4 |
+| cc_cols | columns of C_c units | columns | 2 |
+| rz_segments | R_z segments in series, an even number | segments | 2 |
+| rz_length | length of each R_z segment, from 0.51 to 50 um | um | 2.3 |
 
 The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times its width with its source through R to vdd, share the gate vbp. The nfet mirror MN1/MN2 forces equal currents, so I R = Vsg1 - Vsg2 and the gm of MP1 is set by R alone. MN3 copies the current out through `ib`. The start-up branch is two long pfets in series (0.42 / 20 each, gates on vss), which pull node su high while vbn is low. MS4 then pulls vbp down and the loop starts. Once vbn is up, MS3 holds su low and MS4 off. The bias's devices are listed below.
 
@@ -41,47 +68,41 @@ The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times it
 
 ## 3. Hand calculation
 
-The design started from the plan's targets (cistern-cells architecture, section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C). They are printed by the two bench tests of tests/test_blocks.py, test_bench_gb_against_gm_over_cc and test_hand_phase_margin_against_the_bench (`python3 -m pytest -s tests/test_blocks.py -k bench`). The extracted figures follow in section 7.
+The design started from the targets of cistern-cells architecture (section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C). They are printed by the two bench tests of tests/test_blocks.py, test_bench_gb_against_gm_over_cc and test_hand_phase_margin_against_the_bench (`python3 -m pytest -s tests/test_blocks.py -k bench`). The extracted figures follow in section 7.
 
 - gm1. GB = 5 MHz with C_c = 4 pF needs gm1 = 2 pi x 5 MHz x 4.08 pF = 128 uS. The pfet pair runs in moderate inversion (gm/Id about 17 at 0.7 uA a finger), so it needs about 7.5 uA a side. The tail takes 6 reference currents, and the operating point gives gm1 = 152.8 uS at 8.8 uA a side.
-- GB. gm1 / (2 pi C_c) = 152.8 uS / (2 pi x 4.08 pF) = 5.96 MHz, where C_c is four units of camimc w l + cpmimc 2 (w + l) at 22.4 um. The bench reads 5.78 MHz on the same schematic (3% lower) and 5.78 MHz on the extracted netlist.
+- GB. gm1 / (2 pi C_c) = 152.8 uS / (2 pi x 4.08 pF) = 5.96 MHz, where C_c is four units of camimc w l + cpmimc 2 (w + l) at 22.4 um. The bench reads 5.78 MHz on the same schematic, 3% lower.
 - Second pole. The output node carries the 22 pF load, the feedback network (1 pF in series with 15 pF, 0.94 pF) and M7's and M6's drains, C2 = 23.00 pF. The first stage's output o1 carries M6's gate and the drains of M4 and M2, C1 = 209 fF. With gm6 = 648 uS at 56 uA, p2 = gm6 C_c / (2 pi (C1 C2 + C_c (C1 + C2))) = 4.23 MHz. The loop crossover is beta GB = 5.96 MHz / 16 = 372 kHz, so p2 lies 11 times above it.
 - Miller zero. R_z is two res_high_po_0p35 segments of 2.3 um. The kit's model gives 6.83 kOhm at tt in this run, against 1 / gm6 = 1.54 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 7.37 MHz. With the combined models that signoff simulates, R_z is 6.50 kOhm at tt, 7.00 kOhm at slow_cold, 7.50 kOhm at slow_hot and 6.03 kOhm at fast_hot. Those four values come from ngspice on the two segments alone, fed 10 uA, under the model and corner lines that signoff writes at the head of each corner's deck.
 - Load mirror. The diode M3 (gm3 = 30.2 uS) drives node x, which carries both load gates and the drains of M3 and M1, C_x = 1179 fF. The mirror's path therefore adds a pole at gm3 / (2 pi C_x) = 4.07 MHz and a zero at twice that, 8.15 MHz.
-- Phase margin. At the 372 kHz crossover, p2 takes 5.04 degrees, the zero gives back 2.89, and the doublet takes 5.22 and gives back 2.62. The margin is 90 - 5.04 + 2.89 - 5.22 + 2.62 = 85.25 degrees. The bench reads 85.50 degrees on the same schematic run and 85.3 degrees on the extracted netlists (section 7). Without the doublet the sum would be 87.9 degrees.
-- Slew. The second stage's source M7 carries 18 reference currents, 59.3 uA at tt and 42.4 uA at slow_cold on the extracted bench, over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (second review, case 3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), which sets the ratio of 18.
-- Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). The pair's Vsg is 1.264 V, so the tail's source-drain voltage is 3.0 - 1.5 - 1.264 = 0.236 V against a Vdsat of 0.191 V, 45 mV of margin (the extracted bench reads 0.252 V). The output can fall to M6's Vdsat of 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with 0.36 V to spare at the bottom and 0.26 V at the top.
-- Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). Vsg falls to 1.062 V and the tail's Vdsat rises to 0.342 V, leaving 0.438 V against 0.342 V (the extracted bench reads 0.461 V). M7's Vdsat is 0.342 V and M6's 0.178 V, so the output at 0.45 V to 2.55 V keeps 0.11 V at the top and 0.27 V at the bottom.
+- Phase margin. At the 372 kHz crossover, p2 takes 5.04 degrees, the zero gives back 2.89, and the doublet takes 5.22 and gives back 2.62. The margin is 90 - 5.04 + 2.89 - 5.22 + 2.62 = 85.25 degrees. The bench reads 85.50 degrees on the same schematic run. Without the doublet the sum would be 87.9 degrees.
+- Slew. The second stage's source M7 carries 18 reference currents (source_ua, section 7), over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (design review, section 2.3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), which sets the ratio of 18.
+- Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). The pair's Vsg is 1.264 V, so the tail's source-drain voltage is 3.0 - 1.5 - 1.264 = 0.236 V against a Vdsat of 0.191 V, 45 mV of margin (tail_vsd on the extracted netlists, section 7). The output can fall to M6's Vdsat of 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with 0.36 V to spare at the bottom and 0.26 V at the top.
+- Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). Vsg falls to 1.062 V and the tail's Vdsat rises to 0.342 V, leaving 0.438 V against 0.342 V. M7's Vdsat is 0.342 V and M6's 0.178 V, so the output at 0.45 V to 2.55 V keeps 0.11 V at the top and 0.27 V at the bottom.
 
-The input common-mode range was swept once at slow_cold and slow_hot, outside CI, with benches/vga_opamp.sp with vp and the held output at 0.40 to 0.60 of vdd, on the schematic netlists with the kit's combined models. At slow_cold, GB was 4.66 MHz at 0.40 vdd, 4.55 MHz at 0.50 vdd, 4.09 MHz at 0.55 vdd and 2.27 MHz at 0.60 vdd, where the tail leaves saturation, and at slow_hot it stayed within 11% up to 0.60 vdd. vp at vdd/2 therefore works at every corner with about 150 mV of margin at slow_cold. A vga_vcm tap at 0.45 vdd would give the tail 0.2 V of margin and still leave the output 0.12 V above M6's Vdsat at its negative peak. That choice belongs to the vga_vcm cell.
+`make opamp-cm` runs benches/vga_opamp.sp on the extracted netlists of the last sign-off at slow_cold and slow_hot, with vp and the held output at 0.40 to 0.60 of vdd (the deck's vp_frac), and prints every figure of each run. The table below gives GB in MHz and the tail's source-drain voltage in V at each vp_frac and corner. GB falls where the tail leaves saturation, at the highest vp at slow_cold. The VGA's reference sits at 0.45 vdd (doc/vga.md, section 4.2).
+
+<!-- datasheet opamp_cm -->
+<!-- end datasheet -->
 
 ## 4. Choice of the input pair
 
-The pair type was chosen on benches/pair_choice.sp, which puts two op-amps in the VGA's loop at code 15 (15 pF in, 1 pF back, 22 pF load) and prints the noise at `out` referred to `in` at 10 kHz. One is vga_opamp (extracted), and the other an nfet-input op-amp of kit devices with the same pair area (12 fingers of 20 / 2 a side), currents, C_c and R_z and a 10 / 10 pfet load, fed from its own vga_bias through a pfet 1:1 mirror. The figures below come from `signoff sim signoff/vga.toml pair_choice --corner CORNER` at each corner on 2026-12-24.
+The pair type was chosen on benches/pair_choice.sp, which puts two op-amps in the VGA's loop at code 15 (15 pF in, 1 pF back, 22 pF load) and prints the noise at `out` referred to `in` at 10 kHz. One is vga_opamp (extracted), and the other an nfet-input op-amp of kit devices with the same pair area (12 fingers of 20 / 2 a side), currents, C_c and R_z and a 10 / 10 pfet load, fed from its own vga_bias through a pfet 1:1 mirror. The table below gives the noise of both op-amps at each corner, referred to `in` at 10 kHz.
 
-| corner | pfet pair (nV/rtHz) | nfet pair (nV/rtHz) |
-|---|---|---|
-| tt | 17.96 | 29.85 |
-| slow_cold | 17.50 | 27.04 |
-| slow_hot | 20.88 | 34.87 |
-| fast_hot | 19.67 | 33.26 |
+<!-- datasheet opamp_pair -->
+<!-- end datasheet -->
 
-Flicker noise decides it. Single devices at 6.5 uA were compared first (schematic level, tt): a 160 / 4 nfet reads 17.8 nV/rtHz at 10 kHz and a 160 / 2 pfet 10.1 nV/rtHz, close to its thermal floor of 10.2 nV/rtHz. The first load tried, 4 / 4 nfets, gave 46.8 nV/rtHz in the loop, of which the load made 44 nV/rtHz: the load's share falls as 1 / L^2 at a given current, so the load is 12 / 20.
+Flicker noise decides it. At the same area and current the pfet's flicker term lies far under the nfet's, and the pfet comes close to its thermal floor at 10 kHz. The load's share falls as 1 / L^2 at a given current, so the load is 12 / 20. The trials behind both choices are in doc/design_review.rst, section 6.
 
-The specification's input-noise row (18 nV/rtHz at code 15) is a stretch row. The loop on this bench is the VGA's at code 15 without the switches, which add about 1.5 nV/rtHz in quadrature (4kT R_on of the four signal switches, 2 kOhm for the unit), so the VGA is expected near 18 nV/rtHz at tt and slow_cold and about 21 nV/rtHz at slow_hot. With the nfet pair the row would miss by more than half again at every corner.
+The specification's input-noise row (18 nV/rtHz at code 15) is a stretch row. The loop on this bench is the VGA's at code 15 without the switches, which add about 1.5 nV/rtHz in quadrature (4kT r_ch / 15 for fingers of about 2 kOhm). The VGA's own figures are in doc/vga.md, section 7.5. With the nfet pair the row would miss by more than half again at every corner.
 
 ## 5. Layout
 
 Each part's rows keep their own ring (the pair its closed n+ ring in its n-well) and are stacked 2 um apart, load, second stage, pair and bias mirror from the top. A net used by more than one row, and every port, runs on a met3 column east of every ring, as in the primitives. The ports' columns run up past the stack's top edge, where each carries its port label and the VGA's top cell continues it. The load and the bias mirror are the widest rows, 90 um each, the load because of its 20 um channels and the mirror because of its 25 fingers. The second stage and the pair are drawn against the stack's east edge, so their tracks to the columns stay short and the space west of them stays free.
 
-R_z and C_c fill that space. R_z lies under the load, and C_c's four units stand 2 by 2 below R_z, 2 um west of the pair. C_c holds no ratio, so it has no dummy units, and its bottom plates share one metal3 shape. Four metal4 wires join them. o1 runs from its column to R_z's east tap, and z drops from R_z's west tap onto the top row's first top plate. out runs along the 2 um gap between the pair and the bias mirror to the west strip of the bottom plates' metal3, and vss reaches R_z's ring at its west side. Each ends on stacked vias. None of the four crosses the pair's tracks, so no signal wire lies over vn or vp. The bias is laid out as before, with its resistor east of the columns and r on a column of its own.
+R_z and C_c fill that space. R_z lies under the load, and C_c's four units stand 2 by 2 below R_z, 2 um west of the pair. C_c holds no ratio, so it has no dummy units, and its bottom plates share one metal3 shape. Four metal4 wires join them. o1 runs from its column to R_z's east tap, and z drops from R_z's west tap onto the top row's first top plate. out runs along the 2 um gap between the pair and the bias mirror to the west strip of the bottom plates' metal3, and vss reaches R_z's ring at its west side. Each ends on stacked vias. None of the four crosses the pair's tracks, so no signal wire lies over vn or vp. The bias's rows are stacked in the same way, with its resistor east of the columns and r on a column of its own.
 
-The areas and wiring capacitances below come from `signoff run signoff/vga.toml` on 2026-12-24. C_c was first drawn as a capacitor array with a ring of 12 dummy units, and the op-amp then took 23809 um^2. Without the dummies, in one column east of R_z, it took 15576 um^2. A draw of 6 random parameter sets and 4 edge sets of `Opamp` (seed 20261226, among them 16 units of 30 um in 2 columns with R_z of 64 segments of 50 um, and every device at its minimum size), built and checked by `signoff run --only drc,lvs` outside the repository, passed DRC and LVS.
-
-| cell | area (um^2) | wiring (fF) |
-|---|---|---|
-| vga_opamp | 11858 | 1147 |
-| vga_bias | 4720 | 347 |
+The areas of both cells are in doc/vga.md, section 6.2. The history of C_c's placement and the draws of random parameter sets are in doc/design_review.rst, sections 3 and 6.
 
 ## 6. Benches and rows
 
@@ -108,41 +129,29 @@ The rows below are the project's own in signoff/vga.toml and hold at every VGA c
 | opamp_gb | opamp.gb_mhz | at least 3.6 MHz | GB / 16 then clears fh_min's 200 kHz by 12% |
 | opamp_pm | opamp.pm_deg | at least 60 deg | 5 degrees over phase_margin's 55, for the VGA's added parasitics |
 | opamp_supply | opamp.idd_ua | at most 140 uA | supply_current's 150 uA less 10 uA for the rest of the VGA |
-| opamp_source | opamp.source_ua | at least 36 uA | second review, case 3 |
-| bias_startup | bias.start_1ms_pct | at most 5% | the issue's start-up bench, 1 ms ramp |
+| opamp_source | opamp.source_ua | at least 36 uA | design review, section 2.3 |
+| bias_startup | bias.start_1ms_pct | at most 5% | the bias's start-up, 1 ms ramp |
 | bias_startup_slow | bias.start_10ms_pct | at most 5% | the same on a 10 ms ramp, at every corner (asked at slow_cold) |
 
 ## 7. Figures
 
-The figures below come from `signoff run signoff/vga.toml` on 2026-12-24 (extracted netlists, combined models), those that no row reads from the same run's logs of benches/vga_opamp.sp and benches/vga_bias.sp.
+The table below gives the rows of section 6 and the figures that no row reads, from the benches' logs of the run that it names, on the extracted netlists with the kit's combined models.
 
-| figure | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| a0_db (dB) | 89.0 | 84.2 | 78.4 | 82.1 |
-| gb_mhz (MHz) | 5.78 | 4.32 | 4.65 | 7.53 |
-| pm_deg (deg) | 85.4 | 87.1 | 85.7 | 83.0 |
-| fh_khz (kHz) | 375.7 | 273.0 | 301.3 | 511.6 |
-| idd_ua, op-amp and bias (uA) | 88.6 | 63.2 | 97.1 | 130.1 |
-| ib_ua (uA) | 3.25 | 2.33 | 3.57 | 4.74 |
-| source_ua (uA) | 59.4 | 42.5 | 65.2 | 87.1 |
-| out - vp (mV) | -3.1 | -2.8 | -5.3 | -5.3 |
-| tail_vsd (V) | 0.48 | 0.25 | 0.46 | 0.75 |
-| vn_in_nv (nV/rtHz) | 17.94 | 17.49 | 20.87 | 19.66 |
-| start_1ms_pct (%) | 3.7e-5 | 6.8e-5 | 3.1e-6 | 9.7e-6 |
-| start_10ms_pct (%) | 6.8e-5 | 1.1e-4 | 3.1e-6 | 9.7e-6 |
+<!-- datasheet opamp_rows -->
+<!-- end datasheet -->
 
-GB still moves by 1.75 to 1 across the corners. R and C_c move with their corners, and the pair and MP1 run at different inversion levels, so gm1 R is not held exactly. fast_hot, with low R and low C, gives the highest. The supply current follows the bias current, which goes as T / R.
+GB still moves by about 1.75 to 1 across the corners. R and C_c move with their corners, and the pair and MP1 run at different inversion levels, so gm1 R is not held exactly. fast_hot, with low R and low C, gives the highest. The supply current follows the bias current, which goes as T / R.
 
 ## 8. Checks against a second calculation
 
 - Phase margin: tests/test_blocks.py reads gm, cgg, capbd and cgdo of M1 to M7 and the resistance of R_z's two segments at the bench's operating point, and sums the terms of section 3 (p2, the Miller zero and the load mirror's doublet at GB / 16). It holds the sum, 85.25 degrees, within 1.5 degrees of the bench's 85.50. Leaving out the doublet (2.6 degrees) or turning the zero into a right half-plane one (5.8 degrees) would break it.
 - GB: tests/test_blocks.py builds the schematic netlists, runs benches/vga_opamp.sp on them at tt and reads gm of the pair's side B at the operating point. gm1 / (2 pi C_c) is 5.96 MHz (gm1 = 152.8 uS, C_c = 4.082 pF) and the bench's GB 5.78 MHz. The test holds them within 20%, which a factor of 2 or a wrong C_c would break.
-- Start-up: at schematic level (kit sky130.lib.spice, outside CI), with MS4 taken out of the bias, the reference current after a 1 ms ramp at slow_cold stayed at 25 pA against 2.6 uA, and at tt it was still at 26 pA halfway up the ramp and started later through leakage. With MS4 it was within 1e-4% at tt, slow_cold and fast_hot. The bench's reference is a twin's operating point, so a stuck bias reads 100%.
+- Start-up: the bench's reference is a twin's operating point, so a stuck bias reads 100%. A trial without the start-up device MS4 is in doc/design_review.rst, section 6.
 
 ## 9. Open items and weaknesses
 
-- The input-noise stretch row is expected to miss at slow_hot and fast_hot by about 3 nV/rtHz (section 4). A larger pair current lowers it at the cost of supply current, which is 130.1 uA of the 150 uA row at fast_hot already.
+- The input-noise stretch row misses at slow_hot and fast_hot (doc/vga.md, section 7.5). A larger pair current lowers it at the cost of supply current, which is near the 140 uA of row opamp_supply at fast_hot already (section 7).
 - The slow_cold tail has 45 mV over its Vdsat at vp = vdd/2 (section 3).
 - Some space is still empty: the band beside the second stage, about 70 by 16 um, holds only R_z, and a strip about 14 um high lies under C_c beside the pair's lower half. The load's row, 90 um wide for two 20 um channels and its two dummies, sets the cell's width.
-- The supply current at fast_hot (130.1 uA) is above the plan's target of 110 uA, because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
+- The supply current at fast_hot (section 7) is above the target of 110 uA in cistern-cells architecture (section 5.4 Sizing budget), because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
 - The rows of the VGA itself are in doc/vga.md. The start-up and slew rows are measured on the top cell (doc/vga.md, section 7).
