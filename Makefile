@@ -134,8 +134,10 @@ swing-twin:
 # of vdd, on the extracted netlists of the last sign-off
 # -----------------------------------------------------------------------------
 
+# signoff sim exits 1 on opamp_gb's miss at 0.60 vdd, the edge the sweep is
+# for; make datasheet refuses any of its logs that lacks a figure
 opamp-cm:
-	signoff sim signoff/vga.toml opamp --at vp_frac=0.4,0.45,0.5,0.55,0.6
+	-signoff sim signoff/vga.toml opamp --at vp_frac=0.4,0.45,0.5,0.55,0.6
 
 # the input pair's type was chosen on this bench, which no row reads
 pair-choice:

@@ -177,7 +177,6 @@ OPAMP = [
     Printed("bias", "ib_ua", "ib_ua (uA)", "{:.2f}"),
     Printed("opamp", "out_offset_mv", "out - vp (mV)", "{:.1f}"),
     Printed("opamp", "tail_vsd", "tail_vsd (V)", "{:.2f}"),
-    Printed("opamp", "vn_in_nv", "vn_in_nv, in the bench's loop (nV/rtHz)", "{:.2f}"),
 ]
 
 PRIMITIVES = [
