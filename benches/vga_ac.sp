@@ -6,8 +6,7 @@
 * junctions then sets f_L' (fl_hz) more than the devices do.
 .option gmin=1e-10
 
-* KLU runs the 15 sweeps in 24 s in place of Sparse 1.3's 42 s, figures
-* within 0.02%
+* KLU in place of Sparse 1.3 for run time (doc/design_review.rst, section 6)
 .option klu
 
 Vdd vdd 0 {vdd}
@@ -22,7 +21,7 @@ Xdut in g0 g1 g2 g3 rst out vdd 0 vga
 Cl out 0 22p
 
 * a start at the designed level spares each operating point the gmin
-* stepping that it otherwise needs (0.6 s in place of about 3.5 s)
+* stepping that it otherwise needs
 .nodeset v(out)={0.45 * vdd} v(xdut.sum)={0.45 * vdd} v(xdut.vp)={0.45 * vdd}
 
 .control

@@ -7,10 +7,8 @@
 * nodes meet the rest of the circuit only through junctions at zero bias
 * and channels that are off, about 1e-12 S each, while the extracted MIM
 * plates on them hold wire resistors of a few milliohms. At 1e-12 S their
-* operating point is then set by rounding: at tt vp read 66 mV under its
-* tap and out 297 mV under vp, and flooring the wire resistors at 1 Ohm,
-* which carry no DC, brought vp to 0.33 mV of its tap and out to 0.99 mV
-* of vp. Every junction on these nodes faces the node's own well, so the
+* operating point is then set by rounding (doc/design_review.rst,
+* section 6). Every junction on these nodes faces the node's own well, so the
 * larger gmin pulls towards the designed point, while a junction facing a
 * rail pulls 100 times harder than at 1e-12 S.
 .option gmin=1e-10

@@ -8,7 +8,7 @@
 * and no gain. The post script prints amp_err_db, the 70 mV gain against
 * the 1 mV one, and thd_pct of the 70 mV run.
 
-* KLU runs the extracted VGA's transient in about a third of Sparse 1.3's time
+* KLU in place of Sparse 1.3 for run time (doc/design_review.rst, section 6)
 .option klu
 
 Vdd vdd 0 {vdd}

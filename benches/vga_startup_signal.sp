@@ -5,7 +5,7 @@
 * (second review, case S2). settle_mv is the mean of out - vp over the
 * period that starts 2 ms after release.
 
-* KLU runs the extracted VGA's transient in about a third of Sparse 1.3's time
+* KLU in place of Sparse 1.3 for run time (doc/design_review.rst, section 6)
 .option klu
 
 Vdd vdd 0 pwl(0 0 1m {vdd})

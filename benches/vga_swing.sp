@@ -13,7 +13,7 @@
 * reading. gmin stays at 1e-12 S, as in benches/vga_tran.sp. amp is a
 * parameter, so that the check of the twin method can run with amp = 0.
 
-* KLU runs the extracted VGA's transient in about a third of Sparse 1.3's time
+* KLU in place of Sparse 1.3 for run time (doc/design_review.rst, section 6)
 .option klu
 
 .param amp = 70m

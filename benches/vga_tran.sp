@@ -7,7 +7,7 @@
 * at 1e-12 S: at 1e-10 S the feedback string's junctions would let C_f
 * drift by about 80 mV a millisecond after release (benches/vga_loop.sp).
 
-* KLU runs the extracted VGA's transient in about a third of Sparse 1.3's time
+* KLU in place of Sparse 1.3 for run time (doc/design_review.rst, section 6)
 .option klu
 
 Vdd vdd 0 pwl(0 0 1m {vdd})

@@ -16,9 +16,8 @@ GAP = 3.0                  # shared columns' east edge to the capacitor arrays
 # The wells load each stage's middle node, and the inner nodes f1, f2 and
 # f3 carry their junctions and wiring to the substrate. Grading capacitors
 # from out to the inner nodes divide the swing into near-equal parts. The
-# ratio 1:3:12 and the unit were chosen on the array bench at fast_hot:
-# units of 2.0, 2.6 and 3.4 um put 29.9, 38.2 and 47.7% of the swing on the
-# worst stage, the larger units pulling f1 too close to out.
+# ratio and the unit were chosen on the array bench at fast_hot, where a
+# larger unit pulls f1 too close to out (doc/design_review.rst, section 6).
 GRADING = (1, 3, 12)
 
 
