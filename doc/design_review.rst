@@ -677,6 +677,9 @@ datasheets can give the design as it is.
   (``taskset -c 0,1``) with an empty HOME, took 39 min 47 s at commit
   6c09fe8, before the transient benches and the KLU solver, and 37 min 28 s
   at commit caabb5c with both. The tests took 267 s of the latter, and in
-  the VGA's sign-off the rows took 1518 s and the planted faults 227 s,
-  against the budget of 45 minutes in cistern-cells architecture (section
-  10 Budgets).
+  the VGA's sign-off the rows took 1518 s and the planted faults 227 s.
+  With the noise bench (commit ddfe2fa) it took 28 min 58 s, with the VGA's
+  rows at 1141 s and its planted faults at 202 s, while the other six cores
+  of the machine ran other work. The budget is 45 minutes in cistern-cells
+  architecture (section 10 Budgets). 8 of them are kept for the
+  comparator, so the run is held to 37 minutes today.
