@@ -10,7 +10,7 @@ EXAMPLE := doc/example
 DESIGN  := cistern_cells benches signoff
 
 .PHONY: all install build views example guard signoff bode waves noise-table swing-twin \
-        opamp-cm pair-choice datasheet test clean
+        opamp-cm pair-choice floorplan datasheet test clean
 
 all: install build example guard signoff bode waves noise-table
 
@@ -76,8 +76,11 @@ signoff:
 
 BODE_LOGS = $(BUILD)/signoff/vga/spec/ac
 
+# each picture names the sign-off run it was drawn from
+RUN_NOTE = signoff run signoff/vga.toml at commit $(shell cat $(BUILD)/signoff.commit)
+
 bode:
-	$(PYTHON) -m cistern_cells.bode --out $(BUILD)/vga_bode.png \
+	$(PYTHON) -m cistern_cells.bode --note "$(RUN_NOTE)" --out $(BUILD)/vga_bode.png \
 	  tt=$(BODE_LOGS)/tt/run.log slow_cold=$(BODE_LOGS)/slow_cold/run.log
 
 # -----------------------------------------------------------------------------
@@ -87,9 +90,9 @@ bode:
 WAVE_LOGS = $(BUILD)/signoff/vga/spec
 
 waves:
-	$(PYTHON) -m cistern_cells.waves startup --out $(BUILD)/vga_startup.png \
+	$(PYTHON) -m cistern_cells.waves startup --note "$(RUN_NOTE)" --out $(BUILD)/vga_startup.png \
 	  tt=$(WAVE_LOGS)/tran/tt/run.log fast_hot=$(WAVE_LOGS)/tran/fast_hot/run.log
-	$(PYTHON) -m cistern_cells.waves swing --out $(BUILD)/vga_swing.png \
+	$(PYTHON) -m cistern_cells.waves swing --note "$(RUN_NOTE)" --out $(BUILD)/vga_swing.png \
 	  $(foreach corner,tt slow_cold slow_hot fast_hot,$(corner)=$(WAVE_LOGS)/swing/$(corner)/run.log)
 
 # -----------------------------------------------------------------------------
@@ -148,18 +151,14 @@ pair-choice:
 # tree; run after make all, then commit doc/
 # -----------------------------------------------------------------------------
 
-RUN_NOTE = signoff run signoff/vga.toml at commit $(shell cat $(BUILD)/signoff.commit)
-
-datasheet: swing-twin opamp-cm pair-choice
-	$(PYTHON) -m cistern_cells.datasheet $(BUILD) doc/vga.md doc/vga_opamp.md doc/primitives.md
-	$(PYTHON) -m cistern_cells.bode --note "$(RUN_NOTE)" --out doc/vga_bode.png \
-	  tt=$(BODE_LOGS)/tt/run.log slow_cold=$(BODE_LOGS)/slow_cold/run.log
-	$(PYTHON) -m cistern_cells.waves startup --note "$(RUN_NOTE)" --out doc/vga_startup.png \
-	  tt=$(WAVE_LOGS)/tran/tt/run.log fast_hot=$(WAVE_LOGS)/tran/fast_hot/run.log
-	$(PYTHON) -m cistern_cells.waves swing --note "$(RUN_NOTE)" --out doc/vga_swing.png \
-	  $(foreach corner,tt slow_cold slow_hot fast_hot,$(corner)=$(WAVE_LOGS)/swing/$(corner)/run.log)
-	$(PYTHON) -m cistern_cells.floorplan --note "$(RUN_NOTE)" --out doc/vga_floorplan.png \
+floorplan:
+	$(PYTHON) -m cistern_cells.floorplan --note "$(RUN_NOTE)" --out $(BUILD)/vga_floorplan.png \
 	  $(BUILD)/gds/vga.gds
+
+datasheet: swing-twin opamp-cm pair-choice bode waves floorplan
+	$(PYTHON) -m cistern_cells.datasheet $(BUILD) doc/vga.md doc/vga_opamp.md doc/primitives.md
+	cp $(BUILD)/vga_bode.png $(BUILD)/vga_startup.png $(BUILD)/vga_swing.png \
+	  $(BUILD)/vga_floorplan.png doc/
 
 # -----------------------------------------------------------------------------
 # Tests

@@ -151,7 +151,7 @@ def values(text):
 
 
 def operating_points(text, circuit):
-    """(vds, gds, id) of every transistor, from the first run's log."""
+    """(vds, gds, id) of every transistor, from the noise run's log."""
     found = values(text)
     points = {}
     for device in circuit.devices:
