@@ -7,10 +7,10 @@ BUILD   ?= build
 CONFIGS := primitives vga comparator
 CELLS    = $(shell $(PYTHON) -m cistern_cells.cli list)
 EXAMPLE := doc/example
-DESIGN  := cistern_cells benches signoff
+DESIGN  := cistern_cells benches signoff ranges
 
 .PHONY: all install build views example guard signoff bode waves noise-table swing-twin \
-        opamp-cm pair-choice floorplan datasheet test clean
+        opamp-cm pair-choice primitive-sims ranges draw floorplan datasheet test clean
 
 all: install build example guard signoff bode waves noise-table
 
@@ -147,6 +147,74 @@ pair-choice:
 	signoff sim signoff/vga.toml pair_choice
 
 # -----------------------------------------------------------------------------
+# The primitives' runs that no row reads: mismatch samples, the schematics,
+# the nominal capacitor ratios and the pseudo-resistor
+# -----------------------------------------------------------------------------
+
+PRIMITIVE_SIMS = $(BUILD)/primitive_sims
+
+# a run's folder is moved to a name of its own, since a bench's next run
+# empties it; the mirror's samples miss mirror_ratio, so each sim's status
+# is left to make datasheet, which refuses a log that lacks a figure
+define primitive_sim
+signoff sim signoff/primitives.toml $(2) $(3) > $(PRIMITIVE_SIMS)/$(1).out 2>&1; \
+  mv $(BUILD)/signoff/primitives.sim.$(2) $(PRIMITIVE_SIMS)/$(1)
+endef
+
+primitive-sims:
+	rm -rf $(PRIMITIVE_SIMS) $(BUILD)/signoff/primitives.sim.*
+	mkdir -p $(PRIMITIVE_SIMS)
+	($(call primitive_sim,mirror_samples,mirror,--corner tt --samples 30); \
+	 $(call primitive_sim,mirror_schematic,mirror,--corner tt --schematic)) & \
+	($(call primitive_sim,string_samples,string,--corner tt --samples 30); \
+	 $(call primitive_sim,string_schematic,string,--corner tt --schematic)) & \
+	($(call primitive_sim,capacitor_nominal,capacitor,--corner tt --samples 0); \
+	 $(call primitive_sim,capacitor_schematic,capacitor,--corner tt --schematic --samples 0)) & \
+	($(call primitive_sim,pair_samples,pair,--corner tt --samples 30); \
+	 $(call primitive_sim,pair_nominal,pair,--corner tt --samples 0)) & \
+	$(call primitive_sim,switch_schematic,switch,--corner tt --schematic) & \
+	$(call primitive_sim,pseudo,pseudo,) & \
+	wait
+
+# -----------------------------------------------------------------------------
+# Cells at the ends of the generators' ranges, too large or too slow for CI:
+# layout checks only, and the capacitor arrays' nominal ratios
+# -----------------------------------------------------------------------------
+
+RANGES := caps largest
+
+ranges:
+	for range in $(RANGES); do \
+	  rm -rf $(BUILD)/ranges/$$range; \
+	  $(PYTHON) -m cistern_cells.cli build --from ranges/$$range.py \
+	    --out $(BUILD)/ranges/$$range || exit 1; \
+	  $(PYTHON) -m cistern_cells.cli bench --from ranges/$$range.py \
+	    --out $(BUILD)/ranges/$$range/benches || exit 1; \
+	done
+	for range in $(RANGES); do \
+	  signoff run ranges/$$range.toml --only drc,lvs,pex > $(BUILD)/ranges/$$range.out 2>&1 & \
+	done; \
+	wait; \
+	tail -n 1 $(BUILD)/ranges/*.out
+	-signoff sim ranges/caps.toml capacitor --corner tt --samples 0
+
+# -----------------------------------------------------------------------------
+# A generator review's random draw, judged on layout only:
+# make draw SEED=N COUNT=K KINDS="mirror pair ..."
+# -----------------------------------------------------------------------------
+
+DRAW = $(BUILD)/draw/$(SEED)
+
+draw:
+	@if [ -z "$(SEED)" ] || [ -z "$(COUNT)" ] || [ -z "$(KINDS)" ]; then \
+	  echo "make draw needs SEED, COUNT and KINDS" >&2; exit 2; \
+	fi
+	rm -rf $(DRAW)
+	$(PYTHON) -m cistern_cells.draw --seed $(SEED) --count $(COUNT) --out $(DRAW) $(KINDS)
+	$(PYTHON) -m cistern_cells.cli build --from $(DRAW)/cells.py --out $(DRAW)
+	signoff run $(DRAW)/draw.toml --only drc,lvs,pex
+
+# -----------------------------------------------------------------------------
 # The datasheets' tables and pictures, from the last sign-off of a committed
 # tree; run after make all, then commit doc/
 # -----------------------------------------------------------------------------
@@ -155,7 +223,7 @@ floorplan:
 	$(PYTHON) -m cistern_cells.floorplan --note "$(RUN_NOTE)" --out $(BUILD)/vga_floorplan.png \
 	  $(BUILD)/gds/vga.gds
 
-datasheet: swing-twin opamp-cm pair-choice bode waves floorplan
+datasheet: swing-twin opamp-cm pair-choice primitive-sims ranges bode waves floorplan
 	$(PYTHON) -m cistern_cells.datasheet $(BUILD) doc/vga.md doc/vga_opamp.md doc/primitives.md
 	cp $(BUILD)/vga_bode.png $(BUILD)/vga_startup.png $(BUILD)/vga_swing.png \
 	  $(BUILD)/vga_floorplan.png doc/

@@ -36,13 +36,16 @@ let off3 = 1000 * abs(v(a3) - v(b3))
 let off4 = 1000 * abs(v(a4) - v(b4))
 let vov1 = v(a1)
 let vov3 = v(vdd) - v(a3)
-echo "pair_n_x2, pair_n_x4, pair_p_x2, pair_p_x4"
+echo "pair_n_x2"
 echo "offset_mv = $&off1"
+echo "vgs_v = $&vov1"
+echo "pair_n_x4"
 echo "offset_mv = $&off2"
+echo "pair_p_x2"
 echo "offset_mv = $&off3"
+echo "vsg_v = $&vov3"
+echo "pair_p_x4"
 echo "offset_mv = $&off4"
-echo "vgs_n_x2_v = $&vov1"
-echo "vsg_p_x2_v = $&vov3"
 .endc
 
 .end

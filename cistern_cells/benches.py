@@ -323,16 +323,22 @@ def array_gain_deck(array):
 
 
 def write_benches(cells, folder):
+    """Write each deck that the cells have members for."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = list(cells)
-    decks = {
-        "mirror.sp": mirror_deck([cell for cell in cells if isinstance(cell, Mirror)]),
-        "capacitor.sp": capacitor_deck([cell for cell in cells if isinstance(cell, CapArray)]),
-        "switch.sp": switch_deck([cell for cell in cells if isinstance(cell, SwitchBank)]),
-        "pseudo.sp": pseudo_deck([cell for cell in cells if isinstance(cell, PseudoResistor)]),
-        "string.sp": string_deck([cell for cell in cells if isinstance(cell, ResistorString)]),
+    makers = {
+        "mirror.sp": (mirror_deck, Mirror),
+        "capacitor.sp": (capacitor_deck, CapArray),
+        "switch.sp": (switch_deck, SwitchBank),
+        "pseudo.sp": (pseudo_deck, PseudoResistor),
+        "string.sp": (string_deck, ResistorString),
     }
+    decks = {}
+    for name, (maker, kind) in makers.items():
+        members = [cell for cell in cells if isinstance(cell, kind)]
+        if members:
+            decks[name] = maker(members)
     for cell in cells:
         if isinstance(cell, InputArray):
             decks["vga_array_gain.sp"] = array_gain_deck(cell)

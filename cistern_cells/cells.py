@@ -82,6 +82,8 @@ SWITCHES = [
     SwitchBank("switch_4b", 4, w=2, l=1),
     SwitchBank("switch_2b_u2", 2, w=2, l=1, unit=2, inverter_w=2, inverter_l=1),
     SwitchBank("edge_switch_5b", 5, w=0.42, l=0.5, inverter_w=0.42, inverter_l=0.5),
+    # from draw 101 of make draw: one signal finger once left `in` unlabelled
+    SwitchBank("draw_switch_1", 1, w=3.46, l=1.97, inverter_w=1.26, inverter_l=1.49),
 ]
 
 PSEUDOS = [

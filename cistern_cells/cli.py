@@ -33,6 +33,8 @@ def main(argv=None):
                        help="largest gate to ring distance in um")
     decks = commands.add_parser("bench", help="write the generated testbench decks")
     decks.add_argument("--out", default="build/benches")
+    decks.add_argument("--from", dest="source", metavar="FILE.py",
+                       help="a Python file whose list CELLS holds the cells")
     args = parser.parse_args(argv)
 
     try:
@@ -57,7 +59,7 @@ def main(argv=None):
         return status
 
     if args.command == "bench":
-        for path in benches.write_benches(cells.CELLS.values(), args.out):
+        for path in benches.write_benches(known.values(), args.out):
             print(f"wrote {path}")
         return 0
 

@@ -362,63 +362,44 @@ ranges, builds them and runs `signoff run` on DRC and LVS. The findings of
 the first draw, and one found by the project's own wider draw with the same
 method, are listed below.
 
-The switch bank, pseudo-resistor, capacitor array and resistor string had no
-review draw yet. Two draws of the same kind were made for them outside the
-project on 2026-12-24, built from the generator and judged with
-``signoff run --only drc,lvs`` on a configuration holding only the drawn
-cells. The first (seed 20261224) held 10 switch banks (1 to 5 bits, 1 to 4
-fingers a unit, switch w 0.42 to 12 um and l 0.5 to 4 um, inverter w 0.42 to
-6 um and l 0.5 to 3 um) and 10 pseudo-resistors (w 0.42 to 20 um, l 0.5 to
-20 um, 6 of them with a reset switch). The second (seed 20261225) held 8
-capacitor arrays (1 to 6 groups of weight 1 to 12, units of 7.16 to 26.33 um)
-and 8 resistor strings (5 to 61 segments of 3.97 to 42.05 um). All 36 sets
-passed DRC and LVS, so there is no finding to list for them.
+The project's own draws are made with ``make draw SEED=N COUNT=K
+KINDS="..."``, which writes the parameter sets with cistern_cells.draw from
+the seed, builds them with ``cistern-cells build --from`` and judges them with
+``signoff run --only drc,lvs,pex``. The bounds of each kind are the table at
+the top of cistern_cells/draw.py. A set that its constructor refuses is drawn
+again, and the count of such sets is printed. The draws made so far are
+listed below, each rerun from its seed with that command. Draw 101 found G3.
 
-The op-amp and bias generators (cistern_cells/blocks) had no review draw
-either. Two draws of 6 op-amps and 6 biases each were made outside the
-project on 2026-12-24 in the same way, with ``signoff run --only
-drc,lvs,pex``. The first (seed 20261226) drew pairs of 0.42 to 20 um by 0.5
-to 4 um with 2 to 16 fingers a side, loads of 1 to 20 um by 0.5 to 20 um,
-C_c of 1 to 9 units of 5 to 30 um and 2 to 8 resistor segments of 0.51 to
-10 um; the biases had 1 to 4 diode fingers, k of 2 to 8, 3 to 9 resistor
-segments of 0.51 to 20 um and start-up pfets of l 0.5 to 20 um. The second
-(seed 20261227) widened the pairs to 40 um by 10 um with up to 32 fingers,
-C_c to 16 units of 2 to 30 um and the resistor segments to 50 um. All 24
-sets passed DRC, LVS and extraction.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 12 38
 
-The input array generator (InputArray, cistern_cells/blocks/input_array.py)
-had one draw of 6 sets outside the project on 2026-12-24 (seed 20261228),
-built with ``cistern-cells build --from`` and judged with ``signoff run
---only drc,lvs,pex``. It drew units of 2 to 30 um, switches of 0.42 to 6 um
-by 0.5 to 3 um, logic devices of 0.42 to 4 um by 0.5 to 2 um, feedback
-devices of 0.42 to 3 um by 0.5 to 20 um and grading units of 2 to 10 um. All
-6 sets passed DRC, LVS and extraction.
+   * - seed
+     - kinds and count
+     - cells
+     - result
+   * - 101
+     - mirror, pair, row, switch, pseudo, string and cap, 6 of each
+     - 42
+     - draw_switch_101_3 failed LVS (G3). All 42 pass DRC, LVS and
+       extraction after the fix.
+   * - 102
+     - opamp, bias, input_array and vcm, 4 of each
+     - 16
+     - all pass DRC, LVS and extraction
+   * - 103
+     - mirror, pair, row, switch, pseudo, string and cap, 10 of each
+     - 70
+     - all pass DRC, LVS and extraction
+   * - 104
+     - opamp, bias, input_array and vcm, 6 of each
+     - 24
+     - all pass DRC, LVS and extraction
 
-The mid-supply reference generator (Vcm, cistern_cells/blocks/vcm.py) had
-one draw of 6 sets outside the project on 2026-12-24 (seed 20261229), built
-in the same way and judged with ``signoff run --only drc,lvs,pex``. It drew
-2 to 40 segments with a tap of the other parity, segments of 5 to 50 um,
-pseudo-resistor devices of 0.42 to 4 um by 0.5 to 10 um, logic devices of
-0.42 to 3 um by 0.5 to 2 um and 1 to 16 capacitor units of 10 to 30 um.
-Four sets at the constructor's edges went with it: 2 segments of 5 um and
-one unit of 10 um; 64 segments of 5 um tapped at t63 with 13 units of
-10 um in one row; 21 segments of 50 um tapped at t10 with 16 units of
-30 um; and minimum pseudo-resistor and logic devices. All 10 sets passed
-DRC, LVS and extraction.
-
-These draws were made with scripts outside the project, which are not kept,
-so they cannot be rerun, and the ranges above are those of their day. They
-were made before the blocks' ports were brought out to their top edges and
-before C_c became a column of units without dummies. The present Opamp
-constructor refuses C_c units under 10 um, so the units under that size in
-both op-amp draws are no longer valid parameters. CI's sign-off holds only
-the default parameter sets of the VGA's cells.
-
-After the ports moved to the cells' top edges and the feedback wells to the
-stages' middle nodes, a draw of 5 random and 3 edge sets of InputArray
-(units of 30 um, every device at its minimum size, grading units of 2 and
-10 um) and of 4 random sets of Vcm (seed 20261227) passed DRC and LVS,
-made in the same way with ``signoff run --only drc,lvs``.
+Earlier draws of the switch bank, pseudo-resistor, capacitor array, resistor
+string, op-amp, bias, input array and mid-supply reference were made with
+scripts that were not kept, so they cannot be rerun. The draws above take
+their place.
 
 .. list-table::
    :header-rows: 1
@@ -458,6 +439,16 @@ made in the same way with ``signoff run --only drc,lvs``.
        reach), and the edge cells
        edge_mirror_n_row, edge_pair_p_row, edge_mirror_p_finger and
        edge_pair_n_finger in signoff/primitives.toml
+   * - G3
+     - Draw 101: a switch bank of one bit and one finger a unit
+       (draw_switch_101_3) failed LVS. Its signal switch is a single
+       finger, so the `in` track is one via long, and the port label,
+       placed 0.6 um in from the track's west end, lay past its east end.
+       The port never reached the switch.
+     - A west label is placed no further in than the middle of its track.
+     - tests/test_switch.py (every port label of a one-finger bank lies on
+       its metal), and the regression cell draw_switch_1 in
+       signoff/primitives.toml
 
 
 4. The project's own checks
@@ -626,6 +617,10 @@ not kept. They are listed below with what each run read, so that the
 datasheets can give the design as it is.
 
 - Feedback wells: section 2.1.
+- Pseudo-resistor bench's gmin: 1e-17 S was the least at which the
+  operating point of benches/pseudo.sp still converged at tt, and halving
+  it to 5e-18 S moved no reading by more than 1.5%. Both runs were made on
+  2026-12-24 with the deck edited outside the project.
 - Grading capacitors: the unit was chosen on the array bench at fast_hot,
   from builds made outside the repository. Units of 2.0, 2.6 and 3.4 um put
   29.9, 38.2 and 47.7% of a 10 kHz swing on the worst stage, the larger

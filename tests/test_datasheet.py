@@ -230,3 +230,107 @@ def test_changed_since_lists_a_change(tmp_path):
     assert datasheet.changed_since(head, tmp_path) == []
     (tmp_path / "benches" / "a.sp").write_text("* b\n")
     assert datasheet.changed_since(head, tmp_path) == ["benches/a.sp"]
+
+
+# -----------------------------------------------------------------------------
+# Primitives: figures under their cell's label
+# -----------------------------------------------------------------------------
+
+def test_labelled_figures_take_the_line_before_them(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\n\ncap_a b0\nc_pf = 1.0\nratio_err_pct = 0.1\n"
+                   "cap_a b1\nc_pf = 2.0\nratio_err_pct = 0.3\n")
+    assert datasheet.labelled(log, "ratio_err_pct") == {"cap_a b0": [0.1], "cap_a b1": [0.3]}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("x = 1\n", "no label before it"),
+    ("cell\n\nx = 1\n", "no label before it"),
+    ("cell\nx = 1v\n", "x = '1v'"),
+    ("cell\ny = 1\n", "prints no x"),
+])
+def test_labelled_refuses_a_figure_it_cannot_place(tmp_path, text, message):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        datasheet.labelled(log, "x")
+
+
+def samples_of(tmp_path, series):
+    logs = []
+    for k, values in enumerate(series, 1):
+        log = tmp_path / f"tt_sample_{k}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("".join(f"{label}\nx = {value}\n" for label, value in values.items()))
+        logs.append(log)
+    return logs
+
+
+def test_samples_give_rms_and_worst_in_either_order(tmp_path):
+    series = datasheet.over_samples(samples_of(tmp_path, [{"a": 3.0, "b": 1.0},
+                                                          {"a": 4.0, "b": 2.0}]), "x")
+    assert series == {"a": [3.0, 4.0], "b": [1.0, 2.0]}
+    assert datasheet.rms(series["a"]) == pytest.approx(3.5355, rel=1e-4)
+    assert datasheet.rms([4.0, 3.0]) == datasheet.rms([3.0, 4.0])
+    assert datasheet.sigma_pct([99.0, 101.0]) == pytest.approx(1.4142, rel=1e-4)
+
+
+def test_samples_refuse_a_label_missing_from_one(tmp_path):
+    logs = samples_of(tmp_path, [{"a": 3.0, "b": 1.0}, {"a": 4.0}])
+    with pytest.raises(MeasureError, match="b is missing"):
+        datasheet.over_samples(logs, "x")
+
+
+def test_samples_refuse_a_missing_log(tmp_path):
+    run = tmp_path / "primitive_sims" / "r" / "spec" / "b"
+    samples_of(run, [{"a": 1.0}] * 29)
+    with pytest.raises(MeasureError, match="tt_sample_30"):
+        datasheet.sample_logs(tmp_path, "r", "b")
+
+
+def test_unit_switch_is_the_weight_one_line(tmp_path):
+    ron = tmp_path / "ron.txt"
+    ron.write_text("bank signal 1 2000\nbank signal 2 1010\nbank ground 1 1990\n")
+    assert datasheet.unit_resistance(ron) == {("bank", "signal"): 2000.0,
+                                              ("bank", "ground"): 1990.0}
+    ron.write_text("bank signal 1 2000\nbank signal two 1010\n")
+    with pytest.raises(MeasureError, match="unparsed line"):
+        datasheet.unit_resistance(ron)
+    ron.write_text("bank signal 2 1010\n")
+    with pytest.raises(MeasureError, match="no unit switch"):
+        datasheet.unit_resistance(ron)
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    (4.5, 1.5, "4.50 (ground side, slow_cold)"), (1.5, 4.5, "4.50 (signal side, fast_hot)")])
+def test_switch_table_takes_the_worst_side_and_corner_in_either_order(tmp_path, first, second,
+                                                                       worst):
+    corners = ("tt", "slow_cold", "fast_hot")
+    values = {("ground", "slow_cold"): first, ("signal", "fast_hot"): second}
+    for corner in corners:
+        folder = tmp_path / "signoff" / "toy" / "spec" / "switch" / corner
+        folder.mkdir(parents=True)
+        folder.joinpath("post.log").write_text("".join(
+            f"switch_4b {side}\nrc_spread_pct = {values.get((side, corner), 1.0)}\n"
+            for side in ("signal", "ground")))
+    report = {"figures": {"switch_4b.area_um2": 3308.9, "switch_4b.wiring_fF": 236.2}}
+    (tmp_path / "signoff" / "toy" / "report.json").write_text(json.dumps(report))
+    lines = datasheet.switch_cells(("switch_4b",))(tmp_path, "toy", corners)
+    assert lines[2] == f"| switch_4b | 4 | 1 x 2/1 | 1/0.5 | 3308.9 | 236.2 | {worst} |"
+
+
+def test_layout_checks_refuse_a_cell_not_judged_by_every_group(tmp_path):
+    folder = tmp_path / "signoff" / "toy"
+    folder.mkdir(parents=True)
+    checks = {group: {"items": [{"name": "a", "status": "pass", "text": ""}]}
+              for group in ("drc", "lvs", "pex")}
+    (folder / "report.json").write_text(json.dumps({"checks": checks}))
+    assert datasheet.layout_checks(tmp_path, "toy") == {"a": ("pass", "pass", "pass")}
+    checks["pex"]["items"] = [{"name": "b", "status": "fail", "text": ""}]
+    (folder / "report.json").write_text(json.dumps({"checks": checks}))
+    with pytest.raises(MeasureError, match="judged a by"):
+        datasheet.layout_checks(tmp_path, "toy")
+    del checks["lvs"]
+    (folder / "report.json").write_text(json.dumps({"checks": checks}))
+    with pytest.raises(MeasureError, match="no lvs items"):
+        datasheet.layout_checks(tmp_path, "toy")

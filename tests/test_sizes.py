@@ -269,6 +269,36 @@ def test_a_count_out_of_range_is_refused_by_its_name(maker, parameter, place, va
     assert message in refused(lambda: make(maker, parameter, place, value), sandbox)
 
 
+# Counts that a block passes on to one row, refused by the block's own names
+@pytest.mark.parametrize("maker, changes, message", [
+    ("opamp", {"tail": 6, "source": 58}, "tail 6 and source 58 need 65 fingers in the bias row"),
+    ("opamp", {"tail": 58, "source": 6}, "tail 58 and source 6 need 65 fingers in the bias row"),
+    ("bias",  {"k": 32, "diode": (10, 1, 2)}, "k 32 and diode fingers 2 need 66 fingers"),
+    ("bias",  {"mirror": (4, 4, 16)}, "mirror fingers 16 need 65 fingers in the nfet row"),
+])
+def test_a_block_refuses_a_row_past_its_length_by_its_own_names(maker, changes, message,
+                                                                sandbox):
+    kind, _ = MAKERS[maker]
+    assert message in refused(lambda: kind(**{**arguments(maker), **changes}), sandbox)
+
+
+@pytest.mark.parametrize("maker, changes", [
+    ("opamp", {"tail": 6, "source": 57}),
+    ("bias",  {"k": 31, "diode": (10, 1, 2)}),
+    ("bias",  {"mirror": (4, 4, 15)}),
+])
+def test_a_block_takes_a_row_at_its_full_length(maker, changes, sandbox):
+    kind, _ = MAKERS[maker]
+    assert kind(**{**arguments(maker), **changes}).name == MAKERS[maker][1]["name"]
+
+
+@pytest.mark.parametrize("maker", ["mirror", "pair", "row"])
+@pytest.mark.parametrize("value", [2, 0, "yes", None])
+def test_a_guard_that_is_not_true_or_false_is_refused(maker, value, sandbox):
+    message = refused(lambda: make(maker, "guard", (), value), sandbox)
+    assert message == f"guard must be True or False, not {value!r}"
+
+
 # -----------------------------------------------------------------------------
 # Tuples
 # -----------------------------------------------------------------------------

@@ -193,3 +193,22 @@ def test_pseudo_deck_reads_a_known_resistor(tmp_path):
     values = [float(line.split("=")[1]) for line in run.stdout.splitlines()
               if line.startswith(("r_10mv_gohm", "r_200mv_gohm"))]
     assert values == [pytest.approx(10.0, rel=1e-3)] * 2
+
+
+@pytest.mark.parametrize("bits, unit, override", [(1, 1, False), (1, 1, True), (3, 2, False)])
+def test_every_port_label_lies_on_its_metal(bits, unit, override):
+    # draw_switch_1's lone signal finger left the west label of `in` past its
+    # track's end, so the port never reached the switch
+    layout = SwitchBank("s", bits, w=3.46, l=1.97, unit=unit, override=override).layout()
+    boxes = {}
+    box = None
+    for command in layout.commands:
+        words = command.split()
+        if words[:2] == ["box", "values"]:
+            box = tuple(float(word) for word in words[2:])
+        elif words[0] == "label":
+            boxes[words[1]] = (words[3], box)
+    assert set(boxes) >= {"in", "vss", "vdd"}
+    for name, (layer, (x0, y0, x1, y1)) in boxes.items():
+        assert any(shape_layer == layer and a <= x0 and b <= y0 and x1 <= c and y1 <= d
+                   for shape_layer, (a, b, c, d) in layout.shapes), name

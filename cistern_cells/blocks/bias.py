@@ -37,6 +37,12 @@ class Bias(Primitive):
 
         # k = 1 leaves no degeneration, so no current but zero is stable
         check_count("k", k, least=2)
+        if (1 + k) * unit > tech.MIRROR_FINGERS_MAX:
+            raise ValueError(f"k {k} and diode fingers {unit} need {(1 + k) * unit} fingers "
+                             f"in the pfet row, over its {tech.MIRROR_FINGERS_MAX}")
+        if 4 * fingers + 1 > tech.MIRROR_FINGERS_MAX:
+            raise ValueError(f"mirror fingers {fingers} need {4 * fingers + 1} fingers in the "
+                             f"nfet row, over its {tech.MIRROR_FINGERS_MAX}")
 
         # the resistor's first tap leaves below its ring and its last above
         check_count("r_segments", r_segments, least=3, most=tech.STRING_SEGMENTS_MAX)

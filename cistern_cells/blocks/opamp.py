@@ -47,6 +47,9 @@ class Opamp(Primitive):
         check_size(wb, lb, ("mirror w", "mirror l"))
         check_count("tail", tail)
         check_count("source", source)
+        if 1 + tail + source > tech.MIRROR_FINGERS_MAX:
+            raise ValueError(f"tail {tail} and source {source} need {1 + tail + source} "
+                             f"fingers in the bias row, over its {tech.MIRROR_FINGERS_MAX}")
 
         # the resistor's first and last taps must both end below its ring
         check_count("rz_segments", rz_segments, least=2, most=tech.STRING_SEGMENTS_MAX)

@@ -382,7 +382,9 @@ class MosArray:
     def label(self, layout, port):
         track = next(t for t in self.tracks if t.net == port.name)
         half = tech.TRACK_WIDTH / 2
-        x = track.x0 + 0.6 if port.name in self.west else (track.x0 + track.x1) / 2
+        middle = (track.x0 + track.x1) / 2
+        # a track of one finger is shorter than the west label's inset
+        x = min(track.x0 + 0.6, middle) if port.name in self.west else middle
         layout.label(port.name, "metal2", (x - 0.15, track.y - half, x + 0.15, track.y + half),
                      direction=port.direction)
 

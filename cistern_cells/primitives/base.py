@@ -164,6 +164,12 @@ def check_count(label, value, least=1, most=None, within=""):
         raise ValueError(f"{label} must be at most {most}, not {value}{where}")
 
 
+def check_flag(label, value):
+    """True or False, and nothing that merely tests as one."""
+    if not isinstance(value, bool):
+        raise ValueError(f"{label} must be True or False, not {value!r}")
+
+
 def check_counts(label, values, each):
     """A non-empty tuple or list of whole numbers of at least 1."""
     if not isinstance(values, (tuple, list)) or not values:

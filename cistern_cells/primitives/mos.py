@@ -4,7 +4,8 @@
 
 from .. import tech
 from .array import MosArray, Slot
-from .base import Device, Port, Primitive, check_count, check_counts, check_kind, check_size
+from .base import (Device, Port, Primitive, check_count, check_counts, check_flag, check_kind,
+                   check_size)
 
 
 def rail(kind):
@@ -45,6 +46,7 @@ class Mirror(ArrayPrimitive):
         check_size(w, l)
         check_counts("ratios", ratios, "output ratio")
         check_count("fingers", fingers, least=2, most=tech.MIRROR_FINGERS_MAX)
+        check_flag("guard", guard)
         weight = 1 + sum(ratios)
         if fingers % weight:
             raise ValueError(
@@ -99,6 +101,7 @@ class Pair(ArrayPrimitive):
         check_kind(kind)
         check_size(w, l)
         check_count("units", units, least=2, most=tech.PAIR_UNITS_MAX)
+        check_flag("guard", guard)
         if units % 2:
             raise ValueError(f"a common-centroid pair needs an even unit count, not {units}")
         self.name = name
@@ -165,6 +168,7 @@ class Row(ArrayPrimitive):
                                  f"{nets[0]}")
         total = sum(entry[0] for entry in devices.values())
         check_count("fingers in the row", total, most=tech.MIRROR_FINGERS_MAX)
+        check_flag("guard", guard)
         self.name = name
         self.kind = kind
         self.w = w

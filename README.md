@@ -40,7 +40,16 @@ The two commands below do all set-up on a fresh machine.
 | `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, runs `signoff run` on every configuration in signoff/, draws the VGA's Bode plot, start-up plot and swing plot from the benches' logs into build/vga_bode.png, build/vga_startup.png and build/vga_swing.png, and writes the noise bench's figures by corner into build/vga_noise.md |
 | `make test` | installs the package with pytest and runs the tests |
 
-After `make all` on a committed tree, `make datasheet` rewrites every table between the datasheet markers of doc/vga.md, doc/vga_opamp.md and doc/primitives.md from that sign-off's output, each with the command and the commit of its run, and redraws the pictures in doc/. It refuses a sign-off made on a tree with changes under cistern_cells/, benches/ or signoff/. tests/test_datasheet.py fails once one of those folders differs from the commit that the tables name, so every change to the design is followed by `make all` and `make datasheet`. `make opamp-cm` and `make pair-choice`, which `make datasheet` runs, print the op-amp's common-mode sweep and the input pair's noise comparison.
+After `make all` on a committed tree, `make datasheet` rewrites every table between the datasheet markers of doc/vga.md, doc/vga_opamp.md and doc/primitives.md from that sign-off's output, each with the command and the commit of its run, and redraws the pictures in doc/. It refuses a sign-off made on a tree with changes under cistern_cells/, benches/, signoff/ or ranges/. tests/test_datasheet.py fails once one of those folders differs from the commit that the tables name, so every change to the design is followed by `make all` and `make datasheet`. `make datasheet` also runs the targets below, whose output only the datasheets read.
+
+| command | what it does |
+|---|---|
+| `make opamp-cm` | the op-amp's bench with `vp` from 0.40 to 0.60 of vdd |
+| `make pair-choice` | the input pair's noise against an nfet pair of the same area |
+| `make primitive-sims` | the primitives' mismatch samples and schematic runs, into build/primitive_sims |
+| `make ranges` | builds the cells of ranges/ (the largest MOS cells and the capacitor arrays at the ends of the range), judges DRC, LVS and extraction, and runs the capacitor bench on the arrays |
+
+A generator review's random draw is `make draw SEED=N COUNT=K KINDS="mirror pair ..."`. It writes build/draw/N/cells.py and build/draw/N/draw.toml with cistern_cells.draw, builds the cells and judges DRC, LVS and extraction. The kinds are mirror, pair, row, switch, pseudo, string, cap, opamp, bias, input_array and vcm, and the bounds of each are a table at the top of cistern_cells/draw.py.
 
 After `make all`, `make swing-twin` reruns the swing bench at every corner with no signal in either of its twin runs, on the extracted netlists of that sign-off, and prints mean_shift_mv, which must read under 1 mV (doc/vga.md, section 7).
 
