@@ -376,16 +376,19 @@ def switch_cells(names):
             cell = cells.CELLS[name]
             by_place = [(value, side, corner) for (bank, side), values in spreads.items()
                         if bank == name for corner, value in values.items()]
-            if len(by_place) != 2 * len(corners):
+            expected = 2 * len(corners) if cell.bits > 1 else 0
+            if len(by_place) != expected:
                 raise MeasureError(f"the switch runs give {len(by_place)} spreads of {name}, "
-                                   f"not {2 * len(corners)}")
-            value, side, corner = max(by_place)
+                                   f"not {expected}")
+            worst = "none, one bit"
+            if by_place:
+                value, side, corner = max(by_place)
+                worst = f"{value:.2f} ({side} side, {corner})"
             out.append(f"| {name} | {cell.bits} | {cell.unit} x {microns(cell.w)}/"
                        f"{microns(cell.l)} | {microns(cell.inverter_w)}/"
                        f"{microns(cell.inverter_l)} | "
                        f"{cell_figure(found, name, 'area_um2', '{:.1f}')} | "
-                       f"{cell_figure(found, name, 'wiring_fF', '{:.1f}')} | "
-                       f"{value:.2f} ({side} side, {corner}) |")
+                       f"{cell_figure(found, name, 'wiring_fF', '{:.1f}')} | {worst} |")
         return out
     return lines
 

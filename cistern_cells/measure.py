@@ -72,13 +72,26 @@ def number(text, where):
 
 
 def switch_figures(path):
-    """rc_spread_pct of every bank and side, from rows 'bank side weight r_on'."""
+    """rc_spread_pct of every bank and side, from rows 'bank side weight r_on'.
+    Each side must hold the weights 1, 2, 4 ... once each; a bank of one bit
+    has no spread and is passed over."""
     groups = {}
     for bank, side, weight, resistance in read_rows(path, 4):
         where = f"{bank} {side}"
         groups.setdefault((bank, side), []).append(
-            number(weight, where) * number(resistance, where))
-    return [(f"{bank} {side}", spread_pct(values)) for (bank, side), values in groups.items()]
+            (number(weight, where), number(resistance, where)))
+    figures = []
+    for (bank, side), rows in groups.items():
+        weights = sorted(weight for weight, _ in rows)
+        if weights != [2.0 ** bit for bit in range(len(rows))]:
+            raise MeasureError(f"{bank} {side} gives the weights {weights}, not 1, 2, 4 ... "
+                               f"once each")
+        if len(rows) > 1:
+            figures.append((f"{bank} {side}",
+                            spread_pct(weight * resistance for weight, resistance in rows)))
+    if not figures:
+        raise MeasureError(f"{path} holds no bank of two bits or more")
+    return figures
 
 
 def string_figures(path):

@@ -334,3 +334,17 @@ def test_layout_checks_refuse_a_cell_not_judged_by_every_group(tmp_path):
     (folder / "report.json").write_text(json.dumps({"checks": checks}))
     with pytest.raises(MeasureError, match="no lvs items"):
         datasheet.layout_checks(tmp_path, "toy")
+
+
+def test_switch_table_gives_a_bank_of_one_bit_no_spread(tmp_path):
+    corners = ("tt",)
+    folder = tmp_path / "signoff" / "toy" / "spec" / "switch" / "tt"
+    folder.mkdir(parents=True)
+    folder.joinpath("post.log").write_text("switch_4b signal\nrc_spread_pct = 1.0\n")
+    report = {"figures": {"draw_switch_1.area_um2": 900.0, "draw_switch_1.wiring_fF": 50.0}}
+    (tmp_path / "signoff" / "toy" / "report.json").write_text(json.dumps(report))
+    lines = datasheet.switch_cells(("draw_switch_1",))(tmp_path, "toy", corners)
+    assert lines[2].endswith("| 900.0 | 50.0 | none, one bit |")
+    folder.joinpath("post.log").write_text("draw_switch_1 signal\nrc_spread_pct = 1.0\n")
+    with pytest.raises(MeasureError, match="1 spreads of draw_switch_1, not 0"):
+        datasheet.switch_cells(("draw_switch_1",))(tmp_path, "toy", corners)

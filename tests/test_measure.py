@@ -81,9 +81,19 @@ def test_string_file_gives_one_inl_per_string(tmp_path):
     assert measure.string_figures(data) == [("s", pytest.approx(0.2))]
 
 
+def test_switch_file_passes_over_a_bank_of_one_bit(tmp_path):
+    data = tmp_path / "ron.txt"
+    data.write_text("one signal 1 2000\none ground 1 1990\nbank signal 1 1000\n"
+                    "bank signal 2 520\n")
+    assert measure.switch_figures(data) == [("bank signal", pytest.approx(4.0))]
+
+
 @pytest.mark.parametrize("text", ["", "bank signal 1\n", "bank signal one 1000\nbank signal 2 500\n",
                                   "bank signal 1 nan\nbank signal 2 500\n",
-                                  "bank signal 1 1000\n"])
+                                  "bank signal 1 1000\n",
+                                  "bank signal 1 1000\nbank signal 4 250\n",
+                                  "bank signal 1 1000\nbank signal 2 500\nbank signal 2 500\n",
+                                  "bank signal 2 500\nbank signal 4 250\n"])
 def test_garbled_switch_data_fails(tmp_path, text):
     data = tmp_path / "ron.txt"
     data.write_text(text)
