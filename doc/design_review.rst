@@ -617,6 +617,11 @@ not kept. They are listed below with what each run read, so that the
 datasheets can give the design as it is.
 
 - Feedback wells: section 2.1.
+- Switch bank's unit: a 4-bit bank of 5/0.5 units, built and judged in a
+  configuration outside the project, read a ground-side spread of 12.2% at
+  tt. Its widest switch is about 80 Ohm. At 2/1 the widest switch is about
+  290 Ohm and the same `vss` track costs under 4%, so the signed-off banks
+  use 2/1 units.
 - Pseudo-resistor bench's gmin: 1e-17 S was the least at which the
   operating point of benches/pseudo.sp still converged at tt, and halving
   it to 5e-18 S moved no reading by more than 1.5%. Both runs were made on
