@@ -266,8 +266,29 @@ def sigma_pct(values):
 
 
 def figures(build, config):
-    found = report(build, config).get("figures", {})
-    return found
+    return report(build, config).get("figures", {})
+
+
+def cell_table(names, heads, describe, area="{:.1f}", wiring=True, tail=None):
+    """A table of cells, each described from its generator and followed by
+    the run's area and wiring; tail(cell, build, config, corners) gives
+    more columns after them."""
+    def lines(build, config, corners):
+        found = figures(build, config)
+        columns = ["cell", *heads, "area (um^2)"] + (["wiring (fF)"] if wiring else [])
+        if tail:
+            columns.append(tail.head)
+        out = ["| " + " | ".join(columns) + " |", "|---" * len(columns) + "|"]
+        for name in names:
+            cell = cells.CELLS[name]
+            row = [name, *describe(cell), cell_figure(found, name, "area_um2", area)]
+            if wiring:
+                row.append(cell_figure(found, name, "wiring_fF", "{:.1f}"))
+            if tail:
+                row.append(tail(cell, build, config, corners))
+            out.append("| " + " | ".join(row) + " |")
+        return out
+    return lines
 
 
 def cell_figure(found, cell, key, form):
@@ -297,37 +318,26 @@ def tap_columns(cell):
     return len(array.taps)
 
 
+def ring(cell):
+    return "closed" if cell.guard else "tap strips"
+
+
 def mos_cells(names):
-    def lines(build, config, corners):
-        found = figures(build, config)
-        out = ["| cell | kind | w x l (um) | structure | ring | tap columns | area (um^2) "
-               "| wiring (fF) |", "|---|---|---|---|---|---|---|---|"]
-        for name in names:
-            cell = cells.CELLS[name]
-            out.append(f"| {name} | {cell.kind} | {microns(cell.w)} x {microns(cell.l)} | "
-                       f"{structure(cell)} | {'closed' if cell.guard else 'tap strips'} | "
-                       f"{tap_columns(cell)} | {cell_figure(found, name, 'area_um2', '{:.1f}')} | "
-                       f"{cell_figure(found, name, 'wiring_fF', '{:.1f}')} |")
-        return out
-    return lines
+    return cell_table(names, ("kind", "w x l (um)", "structure", "ring", "tap columns"),
+                      lambda cell: (cell.kind, f"{microns(cell.w)} x {microns(cell.l)}",
+                                    structure(cell), ring(cell), str(tap_columns(cell))))
+
+
+def row_devices(cell):
+    return ", ".join(f"{device} {fingers} ({drain}, {gate}, {source})"
+                     for device, (fingers, drain, gate, source) in cell.devices_by_name.items())
 
 
 def row_cells(names):
-    def lines(build, config, corners):
-        found = figures(build, config)
-        out = ["| cell | kind | w x l (um) | devices, fingers (drain, gate, source) | ring "
-               "| area (um^2) | wiring (fF) |", "|---|---|---|---|---|---|---|"]
-        for name in names:
-            cell = cells.CELLS[name]
-            devices = ", ".join(f"{device} {fingers} ({drain}, {gate}, {source})"
-                                for device, (fingers, drain, gate, source)
-                                in cell.devices_by_name.items())
-            out.append(f"| {name} | {cell.kind} | {microns(cell.w)} x {microns(cell.l)} | "
-                       f"{devices} | {'closed' if cell.guard else 'tap strips'} | "
-                       f"{cell_figure(found, name, 'area_um2', '{:.1f}')} | "
-                       f"{cell_figure(found, name, 'wiring_fF', '{:.1f}')} |")
-        return out
-    return lines
+    return cell_table(names, ("kind", "w x l (um)", "devices, fingers (drain, gate, source)",
+                              "ring"),
+                      lambda cell: (cell.kind, f"{microns(cell.w)} x {microns(cell.l)}",
+                                    row_devices(cell), ring(cell)))
 
 
 def mirror_samples(build, config, corners):
@@ -366,31 +376,30 @@ def bank_spreads(build, config, corners):
     return spreads
 
 
+def worst_spread(cell, build, config, corners):
+    """A bank's worst spread over both sides and every corner, with where."""
+    spreads = bank_spreads(build, config, corners)
+    by_place = [(value, side, corner) for (bank, side), values in spreads.items()
+                if bank == cell.name for corner, value in values.items()]
+    expected = 2 * len(corners) if cell.bits > 1 else 0
+    if len(by_place) != expected:
+        raise MeasureError(f"the switch runs give {len(by_place)} spreads of {cell.name}, "
+                           f"not {expected}")
+    if not by_place:
+        return "none, one bit"
+    value, side, corner = max(by_place)
+    return f"{value:.2f} ({side} side, {corner})"
+
+
+worst_spread.head = "worst spread (%)"
+
+
 def switch_cells(names):
-    def lines(build, config, corners):
-        found = figures(build, config)
-        spreads = bank_spreads(build, config, corners)
-        out = ["| cell | bits | switch unit | inverter | area (um^2) | wiring (fF) "
-               "| worst spread (%) |", "|---|---|---|---|---|---|---|"]
-        for name in names:
-            cell = cells.CELLS[name]
-            by_place = [(value, side, corner) for (bank, side), values in spreads.items()
-                        if bank == name for corner, value in values.items()]
-            expected = 2 * len(corners) if cell.bits > 1 else 0
-            if len(by_place) != expected:
-                raise MeasureError(f"the switch runs give {len(by_place)} spreads of {name}, "
-                                   f"not {expected}")
-            worst = "none, one bit"
-            if by_place:
-                value, side, corner = max(by_place)
-                worst = f"{value:.2f} ({side} side, {corner})"
-            out.append(f"| {name} | {cell.bits} | {cell.unit} x {microns(cell.w)}/"
-                       f"{microns(cell.l)} | {microns(cell.inverter_w)}/"
-                       f"{microns(cell.inverter_l)} | "
-                       f"{cell_figure(found, name, 'area_um2', '{:.1f}')} | "
-                       f"{cell_figure(found, name, 'wiring_fF', '{:.1f}')} | {worst} |")
-        return out
-    return lines
+    return cell_table(names, ("bits", "switch unit", "inverter"),
+                      lambda cell: (str(cell.bits),
+                                    f"{cell.unit} x {microns(cell.w)}/{microns(cell.l)}",
+                                    f"{microns(cell.inverter_w)}/{microns(cell.inverter_l)}"),
+                      tail=worst_spread)
 
 
 def unit_resistance(path):
@@ -426,18 +435,16 @@ def switch_resistance(build, config, corners):
     return out
 
 
+def reset_text(cell):
+    if not cell.reset:
+        return "none"
+    return f"{cell.reset_kind}fet {microns(cell.reset_w)}/{microns(cell.reset_l)}"
+
+
 def pseudo_cells(names):
-    def lines(build, config, corners):
-        found = figures(build, config)
-        out = ["| cell | w x l (um) | reset | area (um^2) |", "|---|---|---|---|"]
-        for name in names:
-            cell = cells.CELLS[name]
-            reset = (f"{cell.reset_kind}fet {microns(cell.reset_w)}/{microns(cell.reset_l)}"
-                     if cell.reset else "none")
-            out.append(f"| {name} | {microns(cell.w)} x {microns(cell.l)} | {reset} | "
-                       f"{cell_figure(found, name, 'area_um2', '{:.1f}')} |")
-        return out
-    return lines
+    return cell_table(names, ("w x l (um)", "reset"),
+                      lambda cell: (f"{microns(cell.w)} x {microns(cell.l)}", reset_text(cell)),
+                      wiring=False)
 
 
 def pseudo_resistance(build, config, corners):
@@ -460,17 +467,8 @@ def pseudo_resistance(build, config, corners):
 
 
 def string_cells(names):
-    def lines(build, config, corners):
-        found = figures(build, config)
-        out = ["| cell | segments x length (um) | area (um^2) | wiring (fF) |",
-               "|---|---|---|---|"]
-        for name in names:
-            cell = cells.CELLS[name]
-            out.append(f"| {name} | {cell.segments} x {microns(cell.length)} | "
-                       f"{cell_figure(found, name, 'area_um2', '{:.1f}')} | "
-                       f"{cell_figure(found, name, 'wiring_fF', '{:.1f}')} |")
-        return out
-    return lines
+    return cell_table(names, ("segments x length (um)",),
+                      lambda cell: (f"{cell.segments} x {microns(cell.length)}",))
 
 
 def by_corner(build, config, corners, bench, name, figure):
@@ -521,19 +519,11 @@ def string_samples(build, config, corners):
 
 
 def cap_cells(names):
-    def lines(build, config, corners):
-        found = figures(build, config)
-        out = ["| cell | unit (um) | weights | active units | units with ring | area (um^2) "
-               "| wiring (fF) |", "|---|---|---|---|---|---|---|"]
-        for name in names:
-            cell = cells.CELLS[name]
-            out.append(f"| {name} | {microns(cell.unit)} | "
-                       f"{', '.join(str(w) for w in cell.weights)} | {cell.rows} x {cell.cols} | "
-                       f"{cell.rows + 2} x {cell.cols + 2} | "
-                       f"{cell_figure(found, name, 'area_um2', '{:.0f}')} | "
-                       f"{cell_figure(found, name, 'wiring_fF', '{:.1f}')} |")
-        return out
-    return lines
+    return cell_table(names, ("unit (um)", "weights", "active units", "units with ring"),
+                      lambda cell: (microns(cell.unit), ", ".join(map(str, cell.weights)),
+                                    f"{cell.rows} x {cell.cols}",
+                                    f"{cell.rows + 2} x {cell.cols + 2}"),
+                      area="{:.0f}")
 
 
 def cap_groups(build, config, corners):
