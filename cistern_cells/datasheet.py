@@ -202,26 +202,33 @@ RES_CONTACTS = 589.99
 RES_SHEET = 1112.41
 
 
-def labelled(path, figure):
-    """{label: [values]} of 'figure = value' in a log, each value under the
-    last line that is not a figure, with only figures between."""
-    found, label = {}, None
+def scan(path, figure):
+    """(label, value) of every 'figure = value' in a log, in order. The label
+    is the last line before it that is not a figure, with only figures
+    between, or None."""
+    found, label = [], None
     for line in Path(path).read_text().splitlines():
         text = line.strip()
         match = VALUE.match(text)
         if not match:
             label = text or None
-            continue
-        if match[1] != figure:
-            continue
-        if label is None:
-            raise MeasureError(f"{path}: {figure} with no label before it")
-        try:
-            found.setdefault(label, []).append(float(match[2]))
-        except ValueError:
-            raise MeasureError(f"{path}: {figure} = {match[2]!r}") from None
+        elif match[1] == figure:
+            try:
+                found.append((label, float(match[2])))
+            except ValueError:
+                raise MeasureError(f"{path}: {figure} = {match[2]!r}") from None
     if not found:
         raise MeasureError(f"{path} prints no {figure}")
+    return found
+
+
+def labelled(path, figure):
+    """{label: [values]} of figure in a log, every value under a label."""
+    found = {}
+    for label, value in scan(path, figure):
+        if label is None:
+            raise MeasureError(f"{path}: {figure} with no label before it")
+        found.setdefault(label, []).append(value)
     return found
 
 
@@ -752,18 +759,7 @@ def read_values(path):
 
 def prints(path, figure):
     """Every value of 'figure = value' in a log, in order."""
-    found = []
-    for line in Path(path).read_text().splitlines():
-        match = VALUE.match(line.strip())
-        if match and match[1] == figure:
-            try:
-                found.append(float(match[2]))
-            except ValueError:
-                raise MeasureError(f"{path}: {figure} = {match[2]!r}") from None
-    if not found:
-        raise MeasureError(f"{path} prints no {figure}")
-    return found
-
+    return [value for _, value in scan(path, figure)]
 
 # -----------------------------------------------------------------------------
 # Tables

@@ -3,7 +3,7 @@
 # =============================================================================
 
 from .array import MosArray, Slot, Stack
-from .base import Device, Port, Primitive, check_count, check_size
+from .base import Device, Port, Primitive, check_count, check_flag, check_size
 
 BITS_MAX = 5
 UNIT_FINGERS_MAX = 4
@@ -22,8 +22,7 @@ class SwitchBank(Primitive):
 
     def __init__(self, name, bits, w, l, unit=1, inverter_w=1.0, inverter_l=0.5,
                  override=False):
-        if not isinstance(override, bool):
-            raise ValueError(f"override must be True or False, not {override!r}")
+        check_flag("override", override)
         check_count("bits", bits, most=BITS_MAX)
         check_size(w, l)
         check_count("fingers for each unit", unit, most=UNIT_FINGERS_MAX)
@@ -141,8 +140,7 @@ class PseudoResistor(Primitive):
 
     def __init__(self, name, w, l, reset=True, reset_w=1.0, reset_l=0.5, reset_kind="n"):
         check_size(w, l)
-        if not isinstance(reset, bool):
-            raise ValueError(f"reset must be True or False, not {reset!r}")
+        check_flag("reset", reset)
         if reset_kind not in ("n", "p"):
             raise ValueError(f"reset_kind must be 'n' or 'p', not {reset_kind!r}")
         check_size(reset_w, reset_l, ("reset_w", "reset_l"))
