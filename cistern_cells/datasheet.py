@@ -16,6 +16,7 @@ from . import cells, noise
 from .primitives.array import MosArray
 from .primitives.mos import rail
 from .measure import MeasureError
+from .record import read as read_record
 
 CODES = range(1, 16)
 TRACKED = ("cistern_cells", "benches", "signoff", "ranges")
@@ -85,10 +86,13 @@ class Noise:
 
 
 @dataclass(frozen=True)
-class Areas:
-    """Cell areas from the run's report, the top cell against its parts."""
-    parts: tuple
-    top: str
+class Record:
+    """A run kept by cistern_cells.record, beside this run: its rows where
+    lines are given, else the areas of parts and top."""
+    path: str
+    lines: tuple = ()
+    parts: tuple = ()
+    top: str = ""
 
 
 @dataclass(frozen=True)
@@ -149,7 +153,29 @@ VGA = [
     Row("fl_max", "fl_max, stretch (Hz)", "{:.2f}"),
     Printed("ac", "a0_db", "a0_db, least over the codes (dB)", "{:.1f}", "min"),
     Printed("ac", "gb_mhz", "gb_mhz, least over the codes (MHz)", "{:.2f}", "min"),
+    Row("vga_sum_cap", "vga_sum_cap, the top cell's own capacitance at `sum` (%)", "{:.3f}"),
+    Row("vga_across_cf", "vga_across_cf, the top cell's own capacitance from `sum` to "
+        "`out` (%)", "{:.3f}"),
+    Printed("wiring", "sum_ff", "sum_ff, the top cell's own capacitance at `sum` (fF)",
+            "{:.1f}"),
+    Printed("wiring", "across_ff", "across_ff, the same from `sum` to `out` (fF)", "{:.2f}"),
 ]
+
+# the run of the row layout, before the compact floorplan of issue 24
+FLOORPLAN_BEFORE = "doc/records/vga_floorplan_before.csv"
+VGA_PARTS = ("vga_bias", "vga_opamp", "vga_array", "vga_vcm")
+
+FLOORPLAN = (
+    Row("vga_sum_cap", "vga_sum_cap, the top cell's own capacitance at `sum` (%)", "{:.3f}"),
+    Row("vga_across_cf", "vga_across_cf, the top cell's own capacitance from `sum` to "
+        "`out` (%)", "{:.3f}"),
+    Row("array_sum_cap", "array_sum_cap, vga_array's own at `sum` (%)", "{:.3f}"),
+    Row("array_across_cf", "array_across_cf, vga_array's own across C_f (%)", "{:.3f}"),
+    Samples("gain_error", "gain_error, 30 samples at tt (dB)", "{:.3f}"),
+    Row("fh_spread", "fh_spread (%)", "{:.2f}"),
+    Row("fh_min", "fh_min (kHz)", "{:.1f}"),
+    Row("phase_margin", "phase_margin (deg)", "{:.1f}"),
+)
 
 VGA_CODES = Codes("ac", ("gain_err_db", "fh_khz", "pm_deg"), ("{:.3f}", "{:.1f}", "{:.1f}"))
 
@@ -667,7 +693,8 @@ COMMON_MODE = Sweep("opamp", "vp_frac", ("0.4", "0.45", "0.5", "0.55", "0.6"),
                     ("gb_mhz", "tail_vsd"), ("{:.2f}", "{:.2f}"))
 
 TABLES = {
-    "vga_areas":   ("signoff/vga.toml", Areas(("vga_bias", "vga_opamp", "vga_array", "vga_vcm"), "vga")),
+    "vga_areas":   ("signoff/vga.toml", Record(FLOORPLAN_BEFORE, parts=VGA_PARTS, top="vga")),
+    "vga_floorplan": ("signoff/vga.toml", Record(FLOORPLAN_BEFORE, lines=FLOORPLAN)),
     "vga_faults":  ("signoff/vga.toml", Faults()),
     "vga_array":   ("signoff/vga.toml", ARRAY),
     "vga_vcm":     ("signoff/vga.toml", VCM),
@@ -789,12 +816,13 @@ def margin(values, low, high):
     return min(gaps)
 
 
-def row_line(line, values, bounds, corners):
+def row_cells(line, values, bounds, corners):
+    """A row's cell at each corner and its margin, from {row: [(where, value)]}."""
     if line.name not in bounds:
         raise MeasureError(f"no row {line.name} in the configuration")
     if line.name not in values:
         raise MeasureError(f"values.csv holds no {line.name}")
-    low, high, unit = bounds[line.name]
+    low, high, _ = bounds[line.name]
     if isinstance(line, Samples):
         chosen = [[value for where, value in values[line.name]
                    if where.startswith("tt sample ")]]
@@ -810,7 +838,12 @@ def row_line(line, values, bounds, corners):
             chosen.append(found)
         cells = [worst(found, low, high, line.form) for found in chosen]
     everything = [value for found in chosen for value in found]
-    gap = f"{margin(everything, low, high):.3g}"
+    return cells, f"{margin(everything, low, high):.3g}"
+
+
+def row_line(line, values, bounds, corners):
+    cells, gap = row_cells(line, values, bounds, corners)
+    low, high, unit = bounds[line.name]
     return f"| {line.label} | {limit_text(low, high, unit)} | " + " | ".join(cells) \
         + f" | {gap} |"
 
@@ -855,20 +888,57 @@ def report(build, config):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def areas_table(content, build, config):
+def record_source(record):
+    config, commit, _ = recorded(record)
+    return (f"Its before column is the run of `signoff run {config}` at commit {commit}, "
+            f"kept in {record.path} by `python3 -m cistern_cells.record`.")
+
+
+def recorded(record):
+    try:
+        return read_record(record.path)
+    except OSError as error:
+        raise MeasureError(f"{record.path}: {error}") from None
+
+
+def record_rows_table(record, build, config_path, corners):
+    _, _, before = recorded(record)
+    after = read_values(f"{build}/signoff/{Path(config_path).stem}/spec/values.csv")
+    bounds = limits(config_path)
+    lines = ["| figure | limit | run | " + " | ".join(corners) + " | margin |",
+             "|---" * (len(corners) + 4) + "|"]
+    for line in record.lines:
+        low, high, unit = bounds.get(line.name, (None, None, ""))
+        for run, values in (("before", before), ("after", after)):
+            cells, gap = row_cells(line, values, bounds, corners)
+            head = f"| {line.label} | {limit_text(low, high, unit)}" if run == "before" else "| |"
+            lines.append(f"{head} | {run} | " + " | ".join(cells) + f" | {gap} |")
+    return lines
+
+
+def record_areas_table(record, build, config):
+    _, _, before = recorded(record)
     figures = report(build, config).get("figures", {})
-    found = {}
-    for cell in (*content.parts, content.top):
-        key = f"{cell}.area_um2"
-        if not isinstance(figures.get(key), (int, float)):
-            raise MeasureError(f"the run's report gives no {key}")
-        found[cell] = figures[key]
-    parts = sum(found[cell] for cell in content.parts)
-    lines = ["| cell | area (um^2) |", "|---|---|"]
-    lines += [f"| {cell} | {found[cell]:.0f} |" for cell in content.parts]
-    lines += [f"| the {len(content.parts)} sub-blocks together | {parts:.0f} |",
-              f"| {content.top} | {found[content.top]:.0f} |",
-              f"| {content.top} against its sub-blocks | {found[content.top] / parts:.2f} |"]
+    columns = []
+    for found in ({key: values[0][1] for key, values in before.items()}, figures):
+        areas = {}
+        for cell in (*record.parts, record.top):
+            key = f"{cell}.area_um2"
+            if not isinstance(found.get(key), (int, float)):
+                raise MeasureError(f"a run gives no {key}")
+            areas[cell] = found[key]
+        columns.append(areas)
+    lines = ["| cell | before (um^2) | after (um^2) |", "|---|---|---|"]
+    lines += [f"| {cell} | " + " | ".join(f"{areas[cell]:.0f}" for areas in columns) + " |"
+              for cell in record.parts]
+    parts = [sum(areas[cell] for cell in record.parts) for areas in columns]
+    lines += [f"| the {len(record.parts)} sub-blocks together | "
+              + " | ".join(f"{total:.0f}" for total in parts) + " |",
+              f"| {record.top} | " + " | ".join(f"{areas[record.top]:.0f}" for areas in columns)
+              + " |",
+              f"| {record.top} against its sub-blocks | "
+              + " | ".join(f"{areas[record.top] / total:.2f}"
+                           for areas, total in zip(columns, parts)) + " |"]
     return lines
 
 
@@ -917,8 +987,10 @@ def table(name, build, commit):
         return [source, ""] + codes_table(content, build, config, corners)
     if isinstance(content, Sweep):
         return [source, ""] + sweep_table(content, build, config, corners)
-    if isinstance(content, Areas):
-        return [source, ""] + areas_table(content, build, config)
+    if isinstance(content, Record):
+        body = (record_rows_table(content, build, config_path, corners) if content.lines
+                else record_areas_table(content, build, config))
+        return [source, record_source(content), ""] + body
     if isinstance(content, Faults):
         return [source, ""] + faults_table(build, config)
     if callable(content):
@@ -991,14 +1063,16 @@ def fill(text, build, commit):
 
 
 def named_commits(text):
-    """The commits that a document's datasheet blocks name."""
+    """The commits of the runs that a document's datasheet blocks were
+    generated from; a recorded run that a block sets beside its own is not
+    one of them."""
     commits, inside = set(), False
     for line in text.splitlines():
         if START.match(line):
             inside = True
         elif line == END:
             inside = False
-        elif inside:
+        elif inside and line.startswith("Generated by"):
             commits.update(COMMIT.findall(line))
     return commits
 

@@ -14,9 +14,8 @@ HEIGHT       = 520
 DPI          = 100
 LABEL_POINTS = 11
 NOTE_POINTS  = 7
-# pixels around the layout, and under it for the lowest sub-cell's name
+# pixels around the layout, and between a block's lower edge and its name
 MARGIN       = 20
-LABEL_BAND   = 26
 LABEL_GAP    = 6
 
 
@@ -41,14 +40,12 @@ def sub_cells(layout, top):
 
 def view_box(box, width=WIDTH, height=HEIGHT):
     """The box in um that shows the layout's box centred in the picture,
-    with the margin around it and the band under it."""
+    with the margin around it."""
     from klayout import db
 
-    scale = min((width - 2 * MARGIN) / box.width(),
-                (height - 2 * MARGIN - LABEL_BAND) / box.height())
-    spare = height - box.height() * scale - LABEL_BAND
+    scale = min((width - 2 * MARGIN) / box.width(), (height - 2 * MARGIN) / box.height())
     left = box.center().x - width / scale / 2
-    bottom = box.bottom - (LABEL_BAND + spare / 2) / scale
+    bottom = box.center().y - height / scale / 2
     return db.DBox(left, bottom, left + width / scale, bottom + height / scale)
 
 
@@ -95,29 +92,31 @@ def load(gds):
 
 
 def name_blocks(figure, axis, blocks):
-    """Writes each block's name under it and rules its outline. A name wider
-    than its block, or over a name already written, is left out, which
-    keeps the many small device cells of a block's own top unnamed."""
+    """Writes each block's name inside it along its lower edge and rules
+    its outline. A name that does not fit inside its block, or lies over a
+    name already written, is left out, which keeps the many small device
+    cells of a block's own top unnamed. Returns the names' boxes in pixels."""
     renderer = figure.canvas.get_renderer()
     written = []
     for name, left, top, right, bottom in blocks:
-        text = axis.text((left + right) / 2, bottom + LABEL_GAP, name, ha="center", va="top",
-                         color="white", fontsize=LABEL_POINTS,
+        text = axis.text((left + right) / 2, bottom - LABEL_GAP, name, ha="center",
+                         va="bottom", color="white", fontsize=LABEL_POINTS,
                          bbox={"facecolor": "black", "edgecolor": "none", "alpha": 0.7,
                                "pad": 2})
         extent = text.get_window_extent(renderer)
-        if extent.width > right - left or any(extent.overlaps(other) for other in written):
+        if (extent.width > right - left or extent.height + 2 * LABEL_GAP > bottom - top
+                or any(extent.overlaps(other) for _, other in written)):
             text.remove()
             continue
-        written.append(extent)
+        written.append((name, extent))
         axis.plot((left, right, right, left, left), (top, top, bottom, bottom, top),
                   color="white", linewidth=0.8, linestyle="--", alpha=0.7)
-    return len(written)
+    return written
 
 
 def draw(gds, out, note=None):
     """The whole GDS at every level of hierarchy, with the names of the top
-    cell's sub-cells under them, written as a PNG. Returns the number of
+    cell's sub-cells inside them, written as a PNG. Returns the number of
     names written."""
     import matplotlib
     matplotlib.use("Agg")
@@ -143,7 +142,7 @@ def draw(gds, out, note=None):
 
     figure.savefig(out, dpi=DPI)
     pyplot.close(figure)
-    return named
+    return len(named)
 
 
 def main(argv=None):

@@ -21,6 +21,19 @@ ERROR_MARKERS = ("Error parsing", "invalid command name", "can't read", "Unknown
 PORT_CLASSES = {"in": "input", "out": "output", "inout": "bidirectional"}
 
 
+# Magic's getcell orientations that the project uses, as the signs that
+# each puts on a cell's own x and y
+ORIENTS = {"0": (1, 1), "v": (1, -1), "180": (-1, -1)}
+
+
+def turned(orient, rect):
+    """A rectangle in a cell's own frame, as it lies once the cell is
+    turned by orient about its origin."""
+    sx, sy = ORIENTS[orient]
+    xs, ys = (rect[0] * sx, rect[2] * sx), (rect[1] * sy, rect[3] * sy)
+    return (min(xs), min(ys), max(xs), max(ys))
+
+
 def microns(value):
     text = f"{tech.snap(value):.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
@@ -63,14 +76,18 @@ class Layout:
         self.commands.append(f"box values {microns(left)} {microns(bottom)} {microns(left)} {microns(bottom)}")
         self.commands.append(f"magic::gencell sky130::{device} {instance} {parameters}")
 
-    def use(self, cell, origin):
-        """One of the project's own cells with its origin at origin."""
+    def use(self, cell, origin, orient="0"):
+        """One of the project's own cells with its origin at origin, turned
+        by one of ORIENTS about that origin."""
+        if orient not in ORIENTS:
+            raise LayoutError(f"{self.cell}: no orientation {orient!r} for {cell}")
         x = origin[0] + self.origin[0]
         y = origin[1] + self.origin[1]
         if cell not in self.subcells:
             self.subcells.append(cell)
         self.commands.append("box values 0 0 0 0")
-        self.commands.append(f"getcell {cell} child 0 0 parent {microns(x)} {microns(y)}")
+        turn = "" if orient == "0" else f"{orient} "
+        self.commands.append(f"getcell {cell} {turn}child 0 0 parent {microns(x)} {microns(y)}")
 
     def device(self, instance, kind, w, l, origin, bbox):
         x, y = origin

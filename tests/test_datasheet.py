@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from cistern_cells import datasheet
-from cistern_cells.datasheet import Areas, Faults, Printed, Row, Samples
+from cistern_cells.datasheet import Faults, Printed, Row, Samples
 from cistern_cells.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,21 +103,10 @@ def test_printed_figure_picks_over_its_prints(run, pick, cells):
     assert lines[4] == f"| x | printed | {cells} | |"
 
 
-def test_areas_and_their_ratio(run):
-    lines = lines_of(run, Areas(("a", "b"), "top"))
-    assert lines[5:] == ["| b | 300 |", "| the 2 sub-blocks together | 400 |", "| top | 600 |",
-                         "| top against its sub-blocks | 1.50 |"]
-
-
 def test_faults_say_what_was_not_caught(run):
     lines = lines_of(run, Faults())
     assert lines[4:] == ["| one | caught by spec:wide |",
                          "| two | not caught: no item went from pass to fail |"]
-
-
-def test_refuses_a_report_without_an_area(run):
-    with pytest.raises(MeasureError, match="no c.area_um2"):
-        lines_of(run, Areas(("a", "c"), "top"))
 
 
 def test_margin_is_the_nearest_edge_in_either_order():

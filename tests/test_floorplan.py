@@ -42,15 +42,31 @@ def test_names_the_blocks_that_hold_their_name(tmp_path):
     assert floorplan.draw(gds, tmp_path / "top.png") == 2
 
 
-def test_names_sit_under_their_blocks_inside_the_picture(tmp_path):
+def test_names_sit_inside_their_blocks_inside_the_picture(tmp_path):
     gds = write_gds(tmp_path / "top.gds", [("vga_bias", 40, 20, 0), ("vga_opamp", 40, 30, 50)])
     view, layout, top = floorplan.load(gds)
     blocks = floorplan.outlines(view.viewport_trans(), floorplan.sub_cells(layout, top))
     assert [block[0] for block in blocks] == ["vga_opamp", "vga_bias"]
+    figure = pyplot.figure(figsize=(floorplan.WIDTH / floorplan.DPI,
+                                    floorplan.HEIGHT / floorplan.DPI), dpi=floorplan.DPI)
+    axis = figure.add_axes((0, 0, 1, 1))
+    axis.set_xlim(-0.5, floorplan.WIDTH - 0.5)
+    axis.set_ylim(floorplan.HEIGHT - 0.5, -0.5)
+    written = dict(floorplan.name_blocks(figure, axis, blocks))
+    pyplot.close(figure)
+    assert sorted(written) == ["vga_bias", "vga_opamp"]
     for name, left, upper, right, lower in blocks:
-        assert 0 < left < right < floorplan.WIDTH
-        assert 0 < upper < lower
-        assert lower + floorplan.LABEL_BAND <= floorplan.HEIGHT - floorplan.MARGIN + 1
+        assert floorplan.MARGIN - 1 <= left < right <= floorplan.WIDTH - floorplan.MARGIN + 1
+        assert floorplan.MARGIN - 1 <= upper < lower <= floorplan.HEIGHT - floorplan.MARGIN + 1
+        # matplotlib's window boxes count pixels from the bottom
+        extent = written[name]
+        assert left <= extent.x0 < extent.x1 <= right
+        assert upper <= floorplan.HEIGHT - extent.y1 < floorplan.HEIGHT - extent.y0 <= lower
+
+
+def test_a_block_too_short_for_its_name_is_left_unnamed(tmp_path):
+    gds = write_gds(tmp_path / "top.gds", [("vga_bias", 40, 20, 0), ("vga_opamp", 40, 0.5, 50)])
+    assert floorplan.draw(gds, tmp_path / "top.png") == 1
 
 
 def test_writes_the_note_in_the_lower_right_corner(tmp_path):

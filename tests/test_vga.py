@@ -13,7 +13,7 @@ from cistern_cells.blocks.opamp import Opamp
 from cistern_cells.blocks.parts import north_pins
 from cistern_cells.blocks.vga import TRACKS, Vga
 from cistern_cells.cells import CELLS
-from cistern_cells.magic import Layout
+from cistern_cells.magic import Layout, LayoutError, turned
 from cistern_cells.primitives.base import Port
 
 ROOT = Path(__file__).parent.parent
@@ -74,32 +74,59 @@ def test_sub_blocks_are_read_and_placed_as_cells():
     reads = re.findall(r"^gds read (\S+)$", script, re.M)
     assert reads == [f"../../gds/{name}.gds"
                      for name in ("vga_bias", "vga_opamp", "vga_array", "vga_vcm")]
-    assert len(re.findall(r"^getcell vga_\w+ child 0 0 parent", script, re.M)) == 4
+    turns = dict(re.findall(r"^getcell (vga_\w+) (?:(\S+) )?child 0 0 parent", script, re.M))
+    assert turns == {"vga_bias": "180", "vga_opamp": "v", "vga_array": "", "vga_vcm": "v"}
     assert script.index("gds read") < script.index("load vga -silent")
 
 
-def test_tracks_clear_every_sub_block():
-    # a met4 track over a sub-block's own met4 above its pins (the
-    # reference capacitor's upper row) would join two nets
+def placed_shapes(item, layers):
+    x0, y0 = item.origin
+    for layer, rect in item.cell.layout().shapes:
+        if layer in layers:
+            turned_rect = turned(item.orient, rect)
+            yield (turned_rect[0] + x0, turned_rect[1] + y0, turned_rect[2] + x0,
+                   turned_rect[3] + y0)
+
+
+def test_tracks_clear_every_sub_blocks_metal4():
+    # a met4 track over a sub-block's own met4 (the reference capacitor
+    # hangs beside the channel) would join two nets
     vga = CELLS["vga"]
     tracks = [rect for layer, rect in vga.layout().shapes if layer == "metal4"]
     assert len(tracks) >= len(TRACKS)
-    for cell, (x0, y0), _ in vga.pins():
-        for layer, rect in cell.layout().shapes:
-            placed = (rect[0] + x0, rect[1] + y0, rect[2] + x0, rect[3] + y0)
-            if layer in ("metal3", "metal4") and placed[3] > 0:
-                for track in tracks:
-                    assert not overlaps(track, placed) or layer == "metal3", (cell.name, rect)
+    for item in vga.placement():
+        for rect in placed_shapes(item, ("metal4",)):
+            for track in tracks:
+                assert not overlaps(track, rect), (item.cell.name, rect)
+
+
+def test_bias_columns_cross_the_reference_where_it_has_no_metal3_or_metal4():
+    vga = CELLS["vga"]
+    placed = {item.cell.name: item for item in vga.placement()}
+    xs = [x for _, x, _, _ in placed["vga_bias"].pins]
+    columns = [rect for layer, rect in vga.layout().shapes
+               if layer == "metal3" and rect[3] - rect[1] > 1
+               and any(abs((rect[0] + rect[2]) / 2 - x) < 1e-6 for x in xs)]
+    assert len(columns) == len(xs)
+    for rect in placed_shapes(placed["vga_vcm"], ("metal3", "metal4")):
+        for column in columns:
+            assert not overlaps(column, rect), rect
 
 
 def test_sub_blocks_do_not_overlap():
-    boxes = []
-    for cell, (x0, y0), _ in CELLS["vga"].pins():
-        shapes = [rect for _, rect in cell.layout().shapes]
-        boxes.append((min(r[0] for r in shapes) + x0, min(r[1] for r in shapes) + y0,
-                      max(r[2] for r in shapes) + x0, max(r[3] for r in shapes) + y0))
-    for first, second in zip(boxes, boxes[1:]):
-        assert second[0] - first[2] >= 9.99
+    boxes = [item.box for item in CELLS["vga"].placement()]
+    for k, first in enumerate(boxes):
+        for second in boxes[k + 1:]:
+            assert not overlaps(first, second), (first, second)
+
+
+def test_top_cell_holds_its_area():
+    # the outline that the sign-off measures, 0.080 mm^2 at most (issue 24)
+    vga = CELLS["vga"]
+    boxes = [item.box for item in vga.placement()] + [rect for _, rect in vga.layout().shapes]
+    width = max(box[2] for box in boxes) - min(box[0] for box in boxes)
+    height = max(box[3] for box in boxes) - min(box[1] for box in boxes)
+    assert width * height <= 80000
 
 
 def test_north_pins_refuse_a_port_without_a_column():
@@ -113,11 +140,22 @@ def test_use_places_a_cell_by_its_origin():
     layout = Layout("top")
     layout.origin = (1.0, 2.0)
     layout.use("sub", (10.0, -5.5))
-    layout.use("sub", (20.0, 0.0))
+    layout.use("sub", (20.0, 0.0), "v")
     script = layout.script("out/top.gds")
     assert script.count("gds read out/sub.gds") == 1
     assert "getcell sub child 0 0 parent 11 -3.5" in script
-    assert "getcell sub child 0 0 parent 21 2" in script
+    assert "getcell sub v child 0 0 parent 21 2" in script
+
+
+def test_use_refuses_an_orientation_it_does_not_know():
+    with pytest.raises(LayoutError, match="no orientation '90'"):
+        Layout("top").use("sub", (0.0, 0.0), "90")
+
+
+@pytest.mark.parametrize("orient, expected", [("0", (1, 2, 3, 5)), ("v", (1, -5, 3, -2)),
+                                              ("180", (-3, -5, -1, -2))])
+def test_turned_rectangles(orient, expected):
+    assert turned(orient, (1, 2, 3, 5)) == expected
 
 
 # -----------------------------------------------------------------------------

@@ -3,15 +3,16 @@
 # =============================================================================
 
 from .. import tech
-from ..primitives.array import Stack
 from ..primitives.base import Port, Primitive, check_fields, check_size, check_span
 from ..primitives.capacitor import CapArray
 from ..primitives.switch import PseudoResistor, SwitchBank
+from ..primitives.array import Stack, via3
 from .parts import Part, column_to, down_to, north_pins, wire4
 
 BITS = 4
 STAGES = 4
-GAP = 3.0                  # shared columns' east edge to the capacitor arrays
+GAP = 3.0                  # shared columns to the capacitor arrays, and wire clearances
+DETOUR = 2.0               # the grading array's west edge to its top plate's riser
 
 # The wells load each stage's middle node, and the inner nodes f1, f2 and
 # f3 carry their junctions and wiring to the substrate. Grading capacitors
@@ -22,20 +23,23 @@ GRADING = (1, 3, 12)
 
 
 def wire_array(layout, stack, part, origin, prefix):
-    """Draws a capacitor array part at origin and wires its top-plate bus,
-    the west ends of its bottom-plate buses and its dummy ring to the
-    stack's columns."""
+    """Draws a capacitor array part at origin, east of the stack's columns,
+    and wires its top-plate bus, the west ends of its bottom-plate buses and
+    its dummy ring to the columns; returns the y of every wire, the
+    top-plate bus's first and the dummy ring's last."""
     array = part.primitive
     x0, y0 = origin
     layout.origin = origin
     array.draw(layout, prefix=prefix)
     layout.origin = (0.0, 0.0)
     bus_x = x0 + array.extent()[0] + tech.VIA3_PAD / 2
+    levels = []
 
     # top plate
     y = y0 + array.top_bus_y()
     x = column_to(layout, stack, part.net("top"), y)
     wire4(layout, x, bus_x, y)
+    levels.append(y)
 
     # bottom plates, at their buses' west ends
     for group, net in enumerate(array.bottoms):
@@ -43,11 +47,67 @@ def wire_array(layout, stack, part, origin, prefix):
         x = column_to(layout, stack, part.net(net), y)
         wire4(layout, x, bus_x, y)
         down_to(layout, bus_x, y, "metal1")
+        levels.append(y)
 
-    # vss to the dummy ring's corner unit
-    dummy_x, dummy_y = array.top_centre(0, 0)
+    # vss to the dummy ring's north-west unit, above the top-plate bus
+    dummy_x, dummy_y = array.top_centre(len(array.placement()) - 1, 0)
     x = column_to(layout, stack, part.net("vss"), y0 + dummy_y)
     wire4(layout, x, x0 + dummy_x, y0 + dummy_y)
+    levels.append(y0 + dummy_y)
+    return levels
+
+
+def grade_levels(array):
+    """Heights of the wires that wire_array_west draws, from the array's origin."""
+    dummy = array.top_centre(0, len(array.placement()[0]) - 1)[1]
+    return ([array.bus_y(group) for group in range(len(array.bottoms))]
+            + [dummy, array.top_bus_y(), tech.snap(array.extent()[3] + GAP)])
+
+
+def wire_array_west(layout, stack, part, origin, prefix):
+    """Draws a capacitor array part at origin, west of the stack's columns,
+    and wires it to them from the east: the bottom-plate buses at their east
+    ends, the dummy ring at its south-east unit, and the top-plate bus, which
+    leaves the ring only on the west, by a detour over the array and down
+    its west side. Returns the y of every wire."""
+    array = part.primitive
+    x0, y0 = origin
+    west, _, _, north = array.extent()
+    layout.origin = origin
+    array.draw(layout, prefix=prefix)
+    layout.origin = (0.0, 0.0)
+    levels = []
+
+    # bottom plates, at their buses' east ends
+    for group, net in enumerate(array.bottoms):
+        y = y0 + array.bus_y(group)
+        end = x0 + array.bus_east(group)
+        x = column_to(layout, stack, part.net(net), y)
+        wire4(layout, x, end, y)
+        down_to(layout, end, y, "metal1")
+        levels.append(y)
+
+    # vss to the dummy ring's south-east unit
+    dummy_x, dummy_y = array.top_centre(0, len(array.placement()[0]) - 1)
+    x = column_to(layout, stack, part.net("vss"), y0 + dummy_y)
+    wire4(layout, x, x0 + dummy_x, y0 + dummy_y)
+    levels.append(y0 + dummy_y)
+
+    # top plate: east to west above the array, met3 down its west side,
+    # and east into the bus's west end
+    over = tech.snap(y0 + north + GAP)
+    side = tech.snap(x0 + west - DETOUR)
+    bus_y = tech.snap(y0 + array.top_bus_y())
+    x = column_to(layout, stack, part.net("top"), over)
+    wire4(layout, x, side, over)
+    half = tech.RISER_WIDTH / 2
+    pad = tech.VIA3_PAD / 2
+    layout.paint("metal3", (side - half, bus_y - pad, side + half, over + pad))
+    via3(layout, side, over)
+    via3(layout, side, bus_y)
+    wire4(layout, side, x0 + west + pad, bus_y)
+    levels += [over, bus_y]
+    return levels
 
 
 class InputArray(Primitive):
@@ -123,16 +183,26 @@ class InputArray(Primitive):
         north_pins(layout, stack, self.ports())
         west, south, east, north = stack.extent()
 
-        # capacitor east of the columns, top flush with the stack's, and the
-        # grading capacitors below it, west edges level
+        # capacitor east of the columns, top flush with the stack's
         cap = self.cap.primitive
-        grade = self.grading.primitive
         cx = tech.snap(east + GAP - cap.extent()[0])
         cy = tech.snap(north - cap.extent()[3])
-        gx = tech.snap(cx + cap.extent()[0] - grade.extent()[0])
-        gy = tech.snap(cy + cap.extent()[1] - GAP - grade.extent()[3])
-        wire_array(layout, stack, self.cap, (cx, cy), "c")
-        wire_array(layout, stack, self.grading, (gx, gy), "g")
+        taken = wire_array(layout, stack, self.cap, (cx, cy), "c")
+
+        # grading capacitors under the stack's rows, east edge GAP west of
+        # the columns; their wires run west from the columns, so they keep
+        # clear of the heights of the capacitor's, which run east
+        grade = self.grading.primitive
+        _, _, g_east, g_north = grade.extent()
+        strip = min(stack.columns.values()) - tech.RISER_WIDTH / 2
+        gx = tech.snap(strip - GAP - g_east)
+        levels = grade_levels(grade)
+        gy = tech.snap(south - GAP - max(levels))
+        top_bus, bottom = taken[0], taken[1:-1]
+        clear = (gy + max(levels) + GAP < min(bottom) or gy + min(levels) - GAP > max(bottom))
+        if not clear or gy + max(levels) + GAP > top_bus:
+            gy = tech.snap(min(bottom) - GAP - max(levels))
+        wire_array_west(layout, stack, self.grading, (gx, gy), "g")
 
         # plates labelled on their columns, so that benches can probe them
         half = tech.RISER_WIDTH / 2

@@ -2,8 +2,10 @@
 # vga.py                   VGA top cell from its four sub-blocks
 # =============================================================================
 
+from dataclasses import dataclass
+
 from .. import tech
-from ..magic import Layout
+from ..magic import Layout, turned
 from ..primitives.array import via3
 from ..primitives.base import Instance, Port, Primitive
 from .bias import Bias
@@ -12,15 +14,18 @@ from .opamp import Opamp
 from .parts import PIN_RISE
 from .vcm import Vcm
 
-BLOCK_GAP = 10.0           # one sub-block's outer shape to the next
-CHANNEL_GAP = 2.0          # the sub-blocks' pins to the first track
+BLOCK_GAP = 10.0           # the op-amp's east edge to the reference's west edge
+STACK_GAP = 5.0            # the reference's north edge to the bias's south edge
+CLEAR = 2.0                # the array's north edge to what hangs below the pins above
+PIN_INSET = 3.5            # the reference's west edge to the bias's westmost pin
+CHANNEL_GAP = 2.0          # the sub-blocks' pins to the nearest track
 TRACK_GAP = 0.7            # track edge to track edge
 SIGNAL_WIDTH = 0.5
 SUPPLY_WIDTH = 2.0
-MARGIN = 2.0               # the tracks' west ends beyond the westmost pin
 
-# Tracks above the sub-blocks, lowest first. sum lies between two vss
-# tracks, away from in and out, so that neither couples into it.
+# Tracks in the channel between the array below and the op-amp, reference
+# and bias above, lowest first. sum lies between two vss tracks, nearest
+# the array, so that its column from the array crosses no other track.
 TRACKS = [("vss", SUPPLY_WIDTH), ("sum", SIGNAL_WIDTH), ("vss", SUPPLY_WIDTH),
           ("vp", SIGNAL_WIDTH), ("ib", SIGNAL_WIDTH), ("vdd", SUPPLY_WIDTH),
           ("out", SIGNAL_WIDTH), ("rst", SIGNAL_WIDTH), ("in", SIGNAL_WIDTH),
@@ -29,10 +34,46 @@ TRACKS = [("vss", SUPPLY_WIDTH), ("sum", SIGNAL_WIDTH), ("vss", SUPPLY_WIDTH),
 LABELLED = ("sum", "vp")   # inner nets that every bench and fault can probe
 
 
+@dataclass(frozen=True)
+class Placed:
+    """A sub-block in the top cell: its origin and orientation, its outer
+    box there, and each pin as (net, x, y of its end, whether its column
+    runs up from the end to the track)."""
+    cell: Primitive
+    origin: tuple
+    orient: str
+    box: tuple
+    pins: tuple
+
+
+def frame(cell):
+    """A sub-block's outer box and the y of its pins' ends, in its own frame."""
+    shapes = [rect for _, rect in cell.layout().shapes]
+    box = (min(r[0] for r in shapes), min(r[1] for r in shapes),
+           max(r[2] for r in shapes), max(r[3] for r in shapes))
+    return box, tech.snap(cell.stack().extent()[3] + PIN_RISE)
+
+
+def track_levels():
+    """Each track's net, width and centre, lowest first, and the channel's top."""
+    y = CHANNEL_GAP
+    levels = []
+    for net, width in TRACKS:
+        y = tech.snap(y + width / 2)
+        levels.append((net, width, y))
+        y = tech.snap(y + width / 2 + TRACK_GAP)
+    return levels, tech.snap(y - TRACK_GAP + CHANNEL_GAP)
+
+
 class Vga(Primitive):
-    """The VGA: bias, op-amp, input array and mid-supply reference in a row,
-    each with its ports on met3 column ends along its top edge, joined by
-    met4 tracks in a channel above them."""
+    """The VGA: the input array below a channel of met4 tracks, and the
+    op-amp, mid-supply reference and bias above it, turned so that their
+    pins face the channel. Each sub-block brings its ports out as met3
+    column ends along one edge; the op-amp stands over the array's west
+    end, so that sum and out run the channel's width of the array's
+    columns and no more, and the reference and bias stand east of it, the
+    bias over the reference with its columns running down past the
+    reference's west end."""
 
     def __init__(self, name, opamp, bias, array, vcm):
         for role, cell, kind in (("opamp", opamp, Opamp), ("bias", bias, Bias),
@@ -76,41 +117,71 @@ class Vga(Primitive):
     # Placement
     # -------------------------------------------------------------------------
 
-    def pins(self):
-        """Every sub-block's origin, and each of its pins as (net, x) with the
-        pins' ends at y = 0."""
+    def placement(self):
+        """Each sub-block as Placed, the array first."""
         connections = self.connections()
-        cursor = 0.0
-        placed = []
-        for cell in self.subcells:
-            stack = cell.stack()
-            top = tech.snap(stack.extent()[3] + PIN_RISE)
-            shapes = [rect for _, rect in cell.layout().shapes]
-            west = min(rect[0] for rect in shapes)
-            east = max(rect[2] for rect in shapes)
-            origin = (tech.snap(cursor - west), -top)
-            pins = [(connections[cell.name][port], tech.snap(origin[0] + stack.columns[port]))
-                    for port in cell.port_names()]
-            placed.append((cell, origin, pins))
-            cursor = origin[0] + east + BLOCK_GAP
-        return placed
+
+        def pins(cell, at, orient, y, up):
+            sx, _ = {"0": (1, 1), "v": (1, -1), "180": (-1, -1)}[orient]
+            columns = cell.stack().columns
+            return tuple((connections[cell.name][port], tech.snap(at + sx * columns[port]), y, up)
+                         for port in cell.port_names())
+
+        def box(local, origin, orient):
+            x0, y0, x1, y1 = turned(orient, local)
+            return (x0 + origin[0], y0 + origin[1], x1 + origin[0], y1 + origin[1])
+
+        frames = {cell.name: frame(cell) for cell in self.subcells}
+        _, top = track_levels()
+
+        # the array with its pins' ends at y = 0
+        local, rise = frames[self.array.name]
+        origin = (0.0, -rise)
+        array = Placed(self.array, origin, "0", box(local, origin, "0"),
+                       pins(self.array, 0.0, "0", 0.0, True))
+        west = array.box[0]
+
+        # the op-amp and the reference turned over, their pins' ends at the
+        # channel's top, or higher where what lies beyond a pin line in a
+        # sub-block's own frame would come within CLEAR of the array
+        line = max([top] + [array.box[3] + CLEAR + frames[cell.name][0][3] - frames[cell.name][1]
+                            for cell in (self.opamp, self.vcm)])
+        local, rise = frames[self.opamp.name]
+        origin = (tech.snap(west - local[0]), tech.snap(line + rise))
+        opamp = Placed(self.opamp, origin, "v", box(local, origin, "v"),
+                       pins(self.opamp, origin[0], "v", line, False))
+
+        local, rise = frames[self.vcm.name]
+        origin = (tech.snap(opamp.box[2] + BLOCK_GAP - local[0]), tech.snap(line + rise))
+        vcm = Placed(self.vcm, origin, "v", box(local, origin, "v"),
+                     pins(self.vcm, origin[0], "v", line, False))
+
+        # the bias turned half round above the reference, its westmost pin
+        # PIN_INSET east of the reference's west edge
+        local, rise = frames[self.bias.name]
+        east = max(self.bias.stack().columns[port] for port in self.bias.port_names())
+        origin = (tech.snap(vcm.box[0] + PIN_INSET + east),
+                  tech.snap(vcm.box[3] + STACK_GAP + local[3]))
+        bias = Placed(self.bias, origin, "180", box(local, origin, "180"),
+                      pins(self.bias, origin[0], "180", tech.snap(origin[1] - rise), False))
+        return [array, opamp, vcm, bias]
 
     def layout(self):
         layout = Layout(self.name)
-        placed = self.pins()
-        for cell, origin, _ in placed:
-            layout.use(cell.name, origin)
+        placed = self.placement()
+        # read in the order of self.subcells
+        for cell in self.subcells:
+            where = next(item for item in placed if item.cell is cell)
+            layout.use(cell.name, where.origin, where.orient)
 
-        pins = [pin for _, _, cell_pins in placed for pin in cell_pins]
-        west = min(x for _, x in pins) - MARGIN
+        pins = [pin for item in placed for pin in item.pins]
+        west = min(item.box[0] for item in placed)
         port_names = set(self.port_names())
 
         # tracks, each as long as its pins need, ports' out to the west edge
-        y = CHANNEL_GAP
         levels = {}
-        for net, width in TRACKS:
-            y = tech.snap(y + width / 2)
-            xs = [x for name, x in pins if name == net]
+        for net, width, y in track_levels()[0]:
+            xs = [x for name, x, _, _ in pins if name == net]
             if not xs:
                 raise ValueError(f"{self.name}: no sub-block has a pin on {net}")
             low = west if net in port_names else min(xs) - tech.VIA3_PAD / 2
@@ -124,13 +195,16 @@ class Vga(Primitive):
             elif net in LABELLED:
                 layout.label(net, "metal4", (low, y - width / 2, low + 0.5, y + width / 2),
                              port=False)
-            y = tech.snap(y + width / 2 + TRACK_GAP)
 
-        # each pin's column continued up to its net's highest track
+        # each pin's column continued to its net's farthest track
         half = tech.RISER_WIDTH / 2
-        for net, x in pins:
-            layout.paint("metal3", (x - half, -PIN_RISE / 2, x + half,
-                                    max(levels[net]) + tech.VIA3_PAD / 2))
+        pad = tech.VIA3_PAD / 2
+        for net, x, y, up in pins:
+            if up:
+                rect = (x - half, y - PIN_RISE / 2, x + half, max(levels[net]) + pad)
+            else:
+                rect = (x - half, min(levels[net]) - pad, x + half, y + PIN_RISE / 2)
+            layout.paint("metal3", rect)
             for level in levels[net]:
                 via3(layout, x, level)
         return layout

@@ -149,6 +149,14 @@ class CapArray(Primitive):
         return tech.snap(-tech.CAP_BUS_MARGIN - tech.CAP_BOTTOM_BUS_WIDTH / 2
                          - g * tech.CAP_BOTTOM_BUS_PITCH)
 
+    def bus_east(self, g):
+        """x of group g's last track, where its metal1 bus ends."""
+        grid = self.placement()
+        channels = self.channel_groups()
+        return max(self.track_x(c, channels[c].index(g))
+                   for c in range(1, len(grid[0]) - 1)
+                   if any(grid[r][c] == g for r in range(1, len(grid) - 1)))
+
     # -------------------------------------------------------------------------
     # Drawing
     # -------------------------------------------------------------------------
@@ -244,7 +252,6 @@ class CapArray(Primitive):
                 via2(layout, tx, ty)
                 top = reach.get((c, g), ty)
                 reach[(c, g)] = max(top, ty)
-        ends = {}
         half = tech.CAP_TRACK_WIDTH / 2
         for (c, g), top in sorted(reach.items()):
             tx = self.track_x(c, channels[c].index(g))
@@ -252,11 +259,11 @@ class CapArray(Primitive):
             layout.paint("metal2", (tx - half, by - tech.VIA1_PAD / 2,
                                     tx + half, top + tech.VIA2_PAD / 2))
             via1(layout, tx, by)
-            ends[g] = max(ends.get(g, tx), tx)
         half = tech.CAP_BOTTOM_BUS_WIDTH / 2
         for g in range(len(self.weights)):
             by = self.bus_y(g)
-            layout.paint("metal1", (west, by - half, ends[g] + tech.VIA1_PAD / 2, by + half))
+            layout.paint("metal1", (west, by - half, self.bus_east(g) + tech.VIA1_PAD / 2,
+                                    by + half))
 
     def label(self, layout):
         """Port labels on the top cell's own metal."""
