@@ -181,7 +181,7 @@ primitive-sims:
 # layout checks only, and the capacitor arrays' nominal ratios
 # -----------------------------------------------------------------------------
 
-RANGES := caps largest
+RANGES := caps largest vga_mixes
 
 ranges:
 	for range in $(RANGES); do \

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import cells, noise
 from .primitives.array import MosArray
+from .blocks.vga import Vga
 from .primitives.mos import rail
 from .measure import MeasureError
 from .record import read as read_record
@@ -680,6 +681,26 @@ def range_largest(build, config, corners):
     return out
 
 
+def range_vga(build, config, corners):
+    """Each VGA top of a range with its sub-blocks, and the judgement of all."""
+    known = cells.load(Path("ranges") / f"{config}.py")
+    found = figures(build, config)
+    statuses = layout_checks(build, config)
+    out = ["| cell | sub-blocks | area (um^2) | DRC, LVS, extraction |", "|---|---|---|---|"]
+    for name, cell in known.items():
+        if not isinstance(cell, Vga):
+            continue
+        judged = [name] + [part.name for part in cell.subcells]
+        missing = [part for part in judged if part not in statuses]
+        if missing:
+            raise MeasureError(f"the run of {config} did not judge {', '.join(missing)}")
+        failed = [f"{part}: {', '.join(statuses[part])}" for part in judged
+                  if statuses[part] != ("pass", "pass", "pass")]
+        result = "; ".join(failed) if failed else "pass, pass, pass, and each sub-block the same"
+        out.append(f"| {name} | {', '.join(part.name for part in cell.subcells)} | "
+                   f"{cell_figure(found, name, 'area_um2', '{:.0f}')} | {result} |")
+    return out
+
 
 SIM = "{build}/signoff/{config}.sim.{bench}/spec/{bench}/{corner}/run.log"
 
@@ -735,6 +756,8 @@ TABLES = {
                     "ranges/caps.toml capacitor --corner tt --samples 0"),
     "range_largest": ("ranges/largest.toml", range_largest,
                       "signoff run ranges/largest.toml --only drc,lvs,pex"),
+    "range_vga":   ("ranges/vga_mixes.toml", range_vga,
+                    "signoff run ranges/vga_mixes.toml --only drc,lvs,pex"),
     "prim_schematic": ("signoff/primitives.toml", schematic_checks,
                        "signoff sim signoff/primitives.toml BENCH --corner tt --schematic"),
 }

@@ -395,6 +395,11 @@ listed below, each rerun from its seed with that command. Draw 101 found G3.
      - opamp, bias, input_array and vcm, 6 of each
      - 24
      - all pass DRC, LVS and extraction
+   * - 105
+     - input_array, 8, after the grading array moved under the stack
+     - 8
+     - all pass DRC, LVS and extraction. Six of the eight put the grading
+       array below the capacitor's bus wires, and two under the stack.
 
 Earlier draws of the switch bank, pseudo-resistor, capacitor array, resistor
 string, op-amp, bias, input array and mid-supply reference were made with
@@ -683,3 +688,14 @@ datasheets can give the design as it is.
   of the machine ran other work. The budget is 45 minutes in cistern-cells
   architecture (section 10 Budgets). 8 of them are kept for the
   comparator, so the run is held to 37 minutes today.
+- Wiring bench's drive: the first benches/vga_wiring.sp drove `sum` alone
+  and held `out`, at commit d96601d. At tt the two VGAs then differed by
+  501.6 fF at `sum`, while the extracted netlists' capacitors on `sum`
+  differed by about 16 fF. The difference moved with frequency, from about
+  0.5 pF at 100 Hz to 16 fF at 1 MHz, and the top cell's `in` current read
+  0.2% low at 100 Hz. It was the op-amp's output current flowing through
+  the top cell's `out` wiring. Driving `vp` with `sum` brought the
+  difference to 14.3 fF at tt, flat within 1 fF from 100 Hz to 1 MHz. The
+  runs were made with ngspice on the deck and netlists that
+  ``signoff sim signoff/vga.toml wiring --corner tt`` left in
+  build/signoff/vga.sim.wiring, edited outside the project.

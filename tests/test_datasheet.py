@@ -337,3 +337,41 @@ def test_switch_table_gives_a_bank_of_one_bit_no_spread(tmp_path):
     folder.joinpath("post.log").write_text("draw_switch_1 signal\nrc_spread_pct = 1.0\n")
     with pytest.raises(MeasureError, match="1 spreads of draw_switch_1, not 0"):
         datasheet.switch_cells(("draw_switch_1",))(tmp_path, "toy", corners)
+
+
+# -----------------------------------------------------------------------------
+# VGA tops of a range
+# -----------------------------------------------------------------------------
+
+@pytest.fixture
+def mixes(tmp_path, monkeypatch):
+    """A run of one VGA top and its sub-blocks, the op-amp failing LVS."""
+    from cistern_cells.cells import CELLS
+    top = CELLS["vga"]
+    names = [top.name] + [part.name for part in top.subcells]
+    items = {group: [{"name": name, "status": "fail" if (group, name) == ("lvs", "vga_opamp")
+                      else "pass"} for name in names] for group in ("drc", "lvs", "pex")}
+    folder = tmp_path / "signoff" / "mixes"
+    folder.mkdir(parents=True)
+    report = {"figures": {"vga.area_um2": 76440.2},
+              "checks": {group: {"items": found} for group, found in items.items()}}
+    (folder / "report.json").write_text(json.dumps(report))
+    monkeypatch.setattr(datasheet.cells, "load",
+                        lambda path: {name: CELLS[name] for name in names})
+    return tmp_path, report
+
+
+def test_vga_range_names_a_failing_sub_block(mixes):
+    build, _ = mixes
+    lines = datasheet.range_vga(build, "mixes", CORNERS)
+    assert lines[2] == ("| vga | vga_bias, vga_opamp, vga_array, vga_vcm | 76440 | "
+                        "vga_opamp: pass, fail, pass |")
+
+
+def test_vga_range_refuses_a_sub_block_not_judged(mixes):
+    build, report = mixes
+    report["checks"]["drc"]["items"] = [item for item in report["checks"]["drc"]["items"]
+                                        if item["name"] != "vga_vcm"]
+    (build / "signoff" / "mixes" / "report.json").write_text(json.dumps(report))
+    with pytest.raises(MeasureError, match="vga_vcm"):
+        datasheet.range_vga(build, "mixes", CORNERS)

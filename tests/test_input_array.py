@@ -99,6 +99,41 @@ def test_array_just_inside_its_limits():
                grading_unit=2.0, unit=30.0)
 
 
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+def test_grading_array_keeps_the_cell_no_taller_than_the_capacitor():
+    array = CELLS["vga_array"]
+    stack = array.stack()
+    cap = array.cap.primitive
+    bottom = min(rect[1] for _, rect in array.layout().shapes)
+    # the capacitor's lowest bus carries via pads 0.05 um past its extent
+    assert bottom >= stack.extent()[3] - (cap.extent()[3] - cap.extent()[1]) - 0.1
+
+
+@pytest.mark.parametrize("unit, moved", [(10, False), (16, True)])
+def test_grading_wires_keep_clear_of_the_capacitors(monkeypatch, unit, moved):
+    # the grading array's wires run west from the columns and the
+    # capacitor's east, so no two may share a height; a 16 um unit brings
+    # the capacitor's buses level with the grading array's first place
+    from cistern_cells.blocks import input_array
+    seen = {}
+    for name in ("wire_array", "wire_array_west"):
+        def spy(*args, name=name, original=getattr(input_array, name)):
+            seen[name] = levels = original(*args)
+            return levels
+        monkeypatch.setattr(input_array, name, spy)
+    array = InputArray("a", unit=unit)
+    array.layout()
+    grade = seen["wire_array_west"]
+    cap = seen["wire_array"][1:-1]
+    assert (min(grade) - input_array.GAP >= max(cap) - 1e-6
+            or max(grade) + input_array.GAP <= min(cap) + 1e-6)
+    south = array.stack().extent()[1]
+    assert (max(grade) < south - input_array.GAP - 1e-6) == moved
+
+
 @pytest.mark.parametrize("keywords, message", [
     ({"override": 1}, "override must be True or False"),
 ])

@@ -9,6 +9,7 @@ import pytest
 
 from cistern_cells import netlist, xschem
 from cistern_cells.blocks.bias import Bias
+from cistern_cells.blocks.input_array import InputArray
 from cistern_cells.blocks.opamp import Opamp
 from cistern_cells.blocks.parts import north_pins
 from cistern_cells.blocks.vga import TRACKS, Vga
@@ -186,3 +187,43 @@ def test_top_netlist_holds_the_four_instances(tmp_path, monkeypatch):
     assert re.search(r"^xr in g0 g1 g2 g3 rst sum out vdd vss vga_array$", text, re.M)
     for name in ("vga_opamp", "vga_bias", "vga_array", "vga_vcm"):
         assert re.search(rf"^\.subckt {name} ", text, re.M)
+
+
+# -----------------------------------------------------------------------------
+# Placement of other sub-blocks
+# -----------------------------------------------------------------------------
+
+# an input array of a generator review's draw, whose columns lie further east
+EAST_ARRAY = {"unit": 25.15, "switch": (1.72, 2.85), "logic": (0.98, 1.91),
+              "feedback": (2.88, 17.95), "grading_unit": 6.0}
+
+
+def test_op_amp_moves_east_of_an_arrays_pins_it_would_fall_among():
+    vga = Vga("top", CELLS["vga_opamp"], CELLS["vga_bias"], InputArray("east", **EAST_ARRAY),
+              CELLS["vga_vcm"])
+    array, opamp = vga.placement()[:2]
+    assert min(x for _, x, _, _ in opamp.pins) >= max(x for _, x, _, _ in array.pins) + 1.0 - 1e-6
+
+
+def test_refuses_columns_of_two_nets_that_would_meet(monkeypatch):
+    from cistern_cells.blocks import vga as module
+    monkeypatch.setattr(module, "PIN_SPACE", -1000.0)
+    with pytest.raises(ValueError, match="met3 at .* would meet"):
+        Vga("top", CELLS["vga_opamp"], CELLS["vga_bias"], InputArray("east", **EAST_ARRAY),
+            CELLS["vga_vcm"])
+
+
+def test_refuses_a_wire_over_a_sub_blocks_metal(monkeypatch):
+    # the bias's columns moved east over the reference's capacitor
+    from cistern_cells.blocks import vga as module
+    monkeypatch.setattr(module, "PIN_INSET", 50.0)
+    with pytest.raises(ValueError, match="wire at .* would cross vga_vcm's metal"):
+        Vga("top", CELLS["vga_opamp"], CELLS["vga_bias"], CELLS["vga_array"], CELLS["vga_vcm"])
+
+
+def test_bias_wide_west_of_its_pins_keeps_off_the_op_amp():
+    wide = Bias("wide", diode=(17.79, 1.29, 1), k=2, mirror=(5.56, 3.2, 3), weak=(1.94, 15.01),
+                r_segments=9, r_length=19.48)
+    placed = {item.cell.name: item for item in
+              Vga("top", CELLS["vga_opamp"], wide, CELLS["vga_array"], CELLS["vga_vcm"]).placement()}
+    assert placed["wide"].box[0] >= placed["vga_opamp"].box[2] + 5.0 - 1e-6

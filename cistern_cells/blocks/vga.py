@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..magic import Layout, turned
+from ..magic import ORIENTS, Layout, turned
 from ..primitives.array import via3
 from ..primitives.base import Instance, Port, Primitive
 from .bias import Bias
@@ -18,6 +18,8 @@ BLOCK_GAP = 10.0           # the op-amp's east edge to the reference's west edge
 STACK_GAP = 5.0            # the reference's north edge to the bias's south edge
 CLEAR = 2.0                # the array's north edge to what hangs below the pins above
 PIN_INSET = 3.5            # the reference's west edge to the bias's westmost pin
+PIN_SPACE = 1.0            # the array's eastmost pin to the op-amp's westmost, where they meet
+METAL3_SPACE = 0.3         # the kit's met3 spacing
 CHANNEL_GAP = 2.0          # the sub-blocks' pins to the nearest track
 TRACK_GAP = 0.7            # track edge to track edge
 SIGNAL_WIDTH = 0.5
@@ -65,15 +67,27 @@ def track_levels():
     return levels, tech.snap(y - TRACK_GAP + CHANNEL_GAP)
 
 
+def overlaps(first, second):
+    return (first[0] < second[2] and second[0] < first[2] and first[1] < second[3]
+            and second[1] < first[3])
+
+
+def placed_rects(item, layers):
+    """A placed sub-block's shapes on layers, in the top cell's frame."""
+    x0, y0 = item.origin
+    for layer, rect in item.cell.layout().shapes:
+        if layer in layers:
+            x1, y1, x2, y2 = turned(item.orient, rect)
+            yield (x1 + x0, y1 + y0, x2 + x0, y2 + y0)
+
+
 class Vga(Primitive):
     """The VGA: the input array below a channel of met4 tracks, and the
     op-amp, mid-supply reference and bias above it, turned so that their
-    pins face the channel. Each sub-block brings its ports out as met3
-    column ends along one edge; the op-amp stands over the array's west
-    end, so that sum and out run the channel's width of the array's
-    columns and no more, and the reference and bias stand east of it, the
-    bias over the reference with its columns running down past the
-    reference's west end."""
+    pins face the channel. The op-amp stands over the array's west end, so
+    that sum and out cross the channel near the array's columns. The bias
+    stands on the reference, and its columns run down past the reference's
+    west end."""
 
     def __init__(self, name, opamp, bias, array, vcm):
         for role, cell, kind in (("opamp", opamp, Opamp), ("bias", bias, Bias),
@@ -89,6 +103,7 @@ class Vga(Primitive):
         self.array = array
         self.vcm = vcm
         self.subcells = [bias, opamp, array, vcm]
+        self.check_placement()
 
     def ports(self):
         return ([Port("in", "in")] + [Port(f"g{bit}", "in") for bit in range(4)]
@@ -122,7 +137,7 @@ class Vga(Primitive):
         connections = self.connections()
 
         def pins(cell, at, orient, y, up):
-            sx, _ = {"0": (1, 1), "v": (1, -1), "180": (-1, -1)}[orient]
+            sx, _ = ORIENTS[orient]
             columns = cell.stack().columns
             return tuple((connections[cell.name][port], tech.snap(at + sx * columns[port]), y, up)
                          for port in cell.port_names())
@@ -146,25 +161,113 @@ class Vga(Primitive):
         # sub-block's own frame would come within CLEAR of the array
         line = max([top] + [array.box[3] + CLEAR + frames[cell.name][0][3] - frames[cell.name][1]
                             for cell in (self.opamp, self.vcm)])
+        # the op-amp over the array's west end, or east of the array's pins
+        # where its own would fall among them
         local, rise = frames[self.opamp.name]
         origin = (tech.snap(west - local[0]), tech.snap(line + rise))
-        opamp = Placed(self.opamp, origin, "v", box(local, origin, "v"),
-                       pins(self.opamp, origin[0], "v", line, False))
+        opamp_pins = pins(self.opamp, origin[0], "v", line, False)
+        low = min(x for _, x, _, _ in opamp_pins)
+        high = max(x for _, x, _, _ in array.pins)
+        if low < high + PIN_SPACE and max(x for _, x, _, _ in opamp_pins) > west:
+            origin = (tech.snap(origin[0] + high + PIN_SPACE - low), origin[1])
+            opamp_pins = pins(self.opamp, origin[0], "v", line, False)
+        opamp = Placed(self.opamp, origin, "v", box(local, origin, "v"), opamp_pins)
 
+        # the reference BLOCK_GAP east of the op-amp, or further where the
+        # bias above it would reach the op-amp or what the reference hangs
+        # beside the channel would reach the tracks of the pins west of it
         local, rise = frames[self.vcm.name]
-        origin = (tech.snap(opamp.box[2] + BLOCK_GAP - local[0]), tech.snap(line + rise))
+        bias_local, bias_rise = frames[self.bias.name]
+        east = max(self.bias.stack().columns[port] for port in self.bias.port_names())
+        hanging = [rect[0] for _, rect in self.vcm.layout().shapes if rect[3] > rise]
+        reach = max(x for item in (array, opamp) for _, x, _, _ in item.pins)
+        limits = [opamp.box[2] + BLOCK_GAP,
+                  opamp.box[2] + STACK_GAP + bias_local[2] - east - PIN_INSET]
+        if hanging:
+            limits.append(reach + tech.VIA3_PAD / 2 + CLEAR - min(hanging) + local[0])
+        origin = (tech.snap(max(limits) - local[0]), tech.snap(line + rise))
         vcm = Placed(self.vcm, origin, "v", box(local, origin, "v"),
                      pins(self.vcm, origin[0], "v", line, False))
 
         # the bias turned half round above the reference, its westmost pin
         # PIN_INSET east of the reference's west edge
-        local, rise = frames[self.bias.name]
-        east = max(self.bias.stack().columns[port] for port in self.bias.port_names())
+        local, rise = bias_local, bias_rise
         origin = (tech.snap(vcm.box[0] + PIN_INSET + east),
                   tech.snap(vcm.box[3] + STACK_GAP + local[3]))
         bias = Placed(self.bias, origin, "180", box(local, origin, "180"),
                       pins(self.bias, origin[0], "180", tech.snap(origin[1] - rise), False))
         return [array, opamp, vcm, bias]
+
+    def wiring(self, placed):
+        """The met4 tracks as (net, rect, label) lowest first, label True for
+        a port and False for an inner net's label, and every pin's met3
+        column as (net, rect, levels of its vias)."""
+        pins = [pin for item in placed for pin in item.pins]
+        west = min(item.box[0] for item in placed)
+        port_names = set(self.port_names())
+
+        # tracks, each as long as its pins need, ports' out to the west edge
+        tracks, levels = [], {}
+        for net, width, y in track_levels()[0]:
+            xs = [x for name, x, _, _ in pins if name == net]
+            if not xs:
+                raise ValueError(f"{self.name}: no sub-block has a pin on {net}")
+            low = west if net in port_names else min(xs) - tech.VIA3_PAD / 2
+            high = max(xs) + tech.VIA3_PAD / 2
+            label = (True if net in port_names and net not in levels
+                     else False if net in LABELLED else None)
+            tracks.append((net, (low, y - width / 2, high, y + width / 2), label))
+            levels.setdefault(net, []).append(y)
+
+        # each pin's column continued to its net's farthest track
+        half = tech.RISER_WIDTH / 2
+        pad = tech.VIA3_PAD / 2
+        columns = []
+        for net, x, y, up in pins:
+            if up:
+                rect = (x - half, y - PIN_RISE / 2, x + half, max(levels[net]) + pad)
+            else:
+                rect = (x - half, min(levels[net]) - pad, x + half, y + PIN_RISE / 2)
+            columns.append((net, rect, levels[net]))
+        return tracks, columns
+
+    def check_placement(self):
+        """Refuses sub-blocks that this placement would overlap or short: a
+        track or column over a sub-block's metal3 or metal4, such as a
+        larger reference capacitor reaching the tracks, or metal where the
+        bias's columns cross the reference."""
+        placed = self.placement()
+        for k, first in enumerate(placed):
+            for second in placed[k + 1:]:
+                if overlaps(first.box, second.box):
+                    raise ValueError(f"{self.name}: {first.cell.name} and {second.cell.name} "
+                                     "would overlap")
+        tracks, columns = self.wiring(placed)
+        # a column's own pin end overlaps its sub-block by design
+        wires = [(net, rect) for net, rect, _ in tracks]
+        wires += [(net, (rect[0], rect[1] + PIN_RISE, rect[2], rect[3] - PIN_RISE))
+                  for net, rect, _ in columns]
+        for item in placed:
+            for shape in placed_rects(item, ("metal3", "metal4")):
+                for net, rect in wires:
+                    if overlaps(rect, shape):
+                        raise ValueError(f"{self.name}: the top cell's {net} wire at {rect} "
+                                         f"would cross {item.cell.name}'s metal at {shape}")
+
+        # the top cell's own met3, columns and via pads, net against net
+        pad = tech.VIA3_PAD / 2
+        metal3 = [(net, rect) for net, rect, _ in columns]
+        metal3 += [(net, (x - pad, level - pad, x + pad, level + pad))
+                   for net, rect, levels in columns for level in levels
+                   for x in [(rect[0] + rect[2]) / 2]]
+        space = METAL3_SPACE / 2
+        for k, (net, rect) in enumerate(metal3):
+            grown = (rect[0] - space, rect[1] - space, rect[2] + space, rect[3] + space)
+            for other, shape in metal3[k + 1:]:
+                if other != net and overlaps(grown, (shape[0] - space, shape[1] - space,
+                                                     shape[2] + space, shape[3] + space)):
+                    raise ValueError(f"{self.name}: the top cell's {net} and {other} met3 at "
+                                     f"{rect} and {shape} would meet")
 
     def layout(self):
         layout = Layout(self.name)
@@ -174,37 +277,17 @@ class Vga(Primitive):
             where = next(item for item in placed if item.cell is cell)
             layout.use(cell.name, where.origin, where.orient)
 
-        pins = [pin for item in placed for pin in item.pins]
-        west = min(item.box[0] for item in placed)
-        port_names = set(self.port_names())
-
-        # tracks, each as long as its pins need, ports' out to the west edge
-        levels = {}
-        for net, width, y in track_levels()[0]:
-            xs = [x for name, x, _, _ in pins if name == net]
-            if not xs:
-                raise ValueError(f"{self.name}: no sub-block has a pin on {net}")
-            low = west if net in port_names else min(xs) - tech.VIA3_PAD / 2
-            high = max(xs) + tech.VIA3_PAD / 2
-            layout.paint("metal4", (low, y - width / 2, high, y + width / 2))
-            levels.setdefault(net, []).append(y)
-            if net in port_names and len(levels[net]) == 1:
+        tracks, columns = self.wiring(placed)
+        for net, rect, label in tracks:
+            layout.paint("metal4", rect)
+            end = (rect[0], rect[1], rect[0] + 0.5, rect[3])
+            if label:
                 port = next(port for port in self.ports() if port.name == net)
-                layout.label(net, "metal4", (low, y - width / 2, low + 0.5, y + width / 2),
-                             direction=port.direction)
-            elif net in LABELLED:
-                layout.label(net, "metal4", (low, y - width / 2, low + 0.5, y + width / 2),
-                             port=False)
-
-        # each pin's column continued to its net's farthest track
-        half = tech.RISER_WIDTH / 2
-        pad = tech.VIA3_PAD / 2
-        for net, x, y, up in pins:
-            if up:
-                rect = (x - half, y - PIN_RISE / 2, x + half, max(levels[net]) + pad)
-            else:
-                rect = (x - half, min(levels[net]) - pad, x + half, y + PIN_RISE / 2)
+                layout.label(net, "metal4", end, direction=port.direction)
+            elif label is False:
+                layout.label(net, "metal4", end, port=False)
+        for net, rect, levels in columns:
             layout.paint("metal3", rect)
-            for level in levels[net]:
-                via3(layout, x, level)
+            for level in levels:
+                via3(layout, (rect[0] + rect[2]) / 2, level)
         return layout

@@ -1,0 +1,34 @@
+# =============================================================================
+# vga_mixes.py             VGA tops that move the placement's limits
+# =============================================================================
+
+# Each top cell takes the signed-off sub-blocks but one, drawn at random in
+# a generator review. The bias of draw 102 is wide west of its pins, so the
+# reference and bias move east to keep it off the op-amp. The input array
+# of draw 105 has its columns far east, so the reference moves east to keep
+# its capacitor off the tracks.
+
+from cistern_cells.blocks.bias import Bias
+from cistern_cells.blocks.input_array import InputArray
+from cistern_cells.blocks.opamp import Opamp
+from cistern_cells.blocks.vcm import Vcm
+from cistern_cells.blocks.vga import Vga
+
+WIDE_BIAS = [
+    Opamp("mix_bias_opamp"),
+    Bias("mix_bias_bias", diode=(17.79, 1.29, 1), k=2, mirror=(5.56, 3.2, 3), weak=(1.94, 15.01),
+         r_segments=9, r_length=19.48),
+    InputArray("mix_bias_array"),
+    Vcm("mix_bias_vcm"),
+]
+
+EAST_ARRAY = [
+    Opamp("mix_array_opamp"),
+    Bias("mix_array_bias"),
+    InputArray("mix_array_array", unit=25.15, switch=(1.72, 2.85), logic=(0.98, 1.91),
+               feedback=(2.88, 17.95), grading_unit=6.0),
+    Vcm("mix_array_vcm"),
+]
+
+CELLS = (WIDE_BIAS + [Vga("mix_bias", *WIDE_BIAS)]
+         + EAST_ARRAY + [Vga("mix_array", *EAST_ARRAY)])

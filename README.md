@@ -23,7 +23,7 @@ The VGA's cells built so far are listed below. Each is composed of the primitive
 | vga_bias | `Bias` | `cistern_cells.blocks.bias` | constant-gm pfet beta multiplier with a res_high_po resistor and a start-up branch; sinks the op-amp's reference current |
 | vga_array | `InputArray` | `cistern_cells.blocks.input_array` | input groups of 1, 2, 4 and 8 units and C_f in one common-centroid MIM array, the 4-bit switch bank with its `rst` override to vss, and the feedback element of four pseudo-resistor stages, each in its own well on its middle node, with pfet resets and grading capacitors |
 | vga_vcm | `Vcm` | `cistern_cells.blocks.vcm` | mid-supply reference: a res_high_po divider tapped at 0.45 vdd, a pseudo-resistor and a pfet reset from the tap to `vp` in a well on the tap, and a 5 pF MIM capacitor from `vp` to vss |
-| vga | `Vga` | `cistern_cells.blocks.vga` | the VGA: the four cells above read as subcells in one row, their ports joined by met4 tracks in a channel above them, with `sum` and `vp` labelled |
+| vga | `Vga` | `cistern_cells.blocks.vga` | the VGA: the four cells above read as subcells, the op-amp, reference and bias turned over above a channel of met4 tracks on the input array, with `sum` and `vp` labelled |
 
 The VGA's device sizes are parameters of its sub-cells' classes. The op-amp's are those of the `Opamp` constructor in cistern_cells/blocks/opamp.py, listed element by element in doc/vga_opamp.md, section 2. cistern_cells/cells.py makes vga_opamp and the other VGA cells from these classes with their default sizes, and a cell of other sizes is made there by passing the sizes to its constructor.
 
@@ -48,6 +48,8 @@ After `make all` on a committed tree, `make datasheet` rewrites every table betw
 | `make pair-choice` | the input pair's noise against an nfet pair of the same area |
 | `make primitive-sims` | the primitives' mismatch samples and schematic runs, into build/primitive_sims |
 | `make ranges` | builds the cells of ranges/ (the largest MOS cells and the capacitor arrays at the ends of the range), judges DRC, LVS and extraction, and runs the capacitor bench on the arrays |
+
+Two tools serve a design change. `python3 -m cistern_cells.record BUILD CONFIG OUT` keeps a sign-off's figures (the least and greatest of each row at each corner or sample, and every cell's area) in a small CSV under doc/records, so that a datasheet table can set the run before a change beside the run after it. `python3 -m cistern_cells.netcap NETLIST CELL NET` sums the capacitors of an extracted netlist from one net to each other net, a second calculation beside a bench's admittance.
 
 A generator review's random draw is `make draw SEED=N COUNT=K KINDS="mirror pair ..."`. It writes build/draw/N/cells.py and build/draw/N/draw.toml with cistern_cells.draw, builds the cells and judges DRC, LVS and extraction. The kinds are mirror, pair, row, switch, pseudo, string, cap, opamp, bias, input_array and vcm, and the bounds of each are a table at the top of cistern_cells/draw.py.
 

@@ -88,7 +88,7 @@ The capacitances are Im(Y) / omega at 10 kHz with `sum` driven and `in` and `out
 
 ### 3.5 Layout and weaknesses
 
-The MOS rows are stacked as in the op-amp, the four feedback stages on top (each in its own ring and n-well), then the switch row and the two logic rows. Every shared net runs on a met3 column east of the rings. East of the columns lies the main capacitor array, top edge level with the stack's, and below it the grading array, west edges level. Metal4 wires run from the columns to the top-plate buses (sum, and out for the grading array) and to the west ends of the bottom-plate buses. Most of the cell's area (section 6.2) is the capacitor array with its dummy ring. A smaller unit has not been tried.
+The MOS rows are stacked as in the op-amp, the four feedback stages on top (each in its own ring and n-well), then the switch row and the two logic rows. Every shared net runs on a met3 column east of the rings. East of the columns lies the main capacitor array, top edge level with the stack's. The grading array lies under the stack's rows, west of the columns, so the cell is no taller than the main array. Metal4 wires run east from the columns to the main array's top-plate bus and to the west ends of its bottom-plate buses, and west to the east ends of the grading array's bottom-plate buses. The grading array's top-plate bus (`out`) leaves its dummy ring only on the west, so its wire runs over the grading array and down its west side in met3. The main array's dummy ring is tied to vss at its north-west unit, above the top-plate bus, and the grading array's at its south-east unit. Most of the cell's area (section 6.2) is the capacitor array with its dummy ring. A smaller unit has not been tried.
 
 The swing share is the ac division at 10 kHz, printed by the array bench. The grading ratio depends on the junctions' and wells' capacitance, which moves with the process corner, so the worst share is least at fast_hot and greatest at slow_cold (section 3.3). The swing bench (section 7) holds the output's mean on a full swing at every corner, whatever the share.
 
@@ -243,11 +243,13 @@ The sub-blocks meet as the sketch below shows.
 
 ### 6.2 Layout
 
-The sub-blocks stand in one row, vga_bias, vga_opamp, vga_array and vga_vcm from the west, 10 um apart. Inside vga_opamp the second stage and the pair stand against the stack's east edge, with R_z and C_c west of them (doc/vga_opamp.md, section 5). Each keeps its own guard rings and brings its ports out as met3 column ends along its top edge. A channel of met4 tracks above the row joins them. Each pin's column runs up to its net's track and meets it on a via, and crosses the other tracks without one. The tracks are, from the lowest, vss, sum, vss, vp, ib, vdd, out, rst, in and g0 to g3. sum lies between the two vss tracks, away from `in` and `out`. The supply tracks are 2 um wide and the others 0.5 um. The pins of the top cell are labels on the west ends of their tracks. The picture below was drawn by `make datasheet` with cistern_cells.floorplan from build/gds/vga.gds, and names the run in its corner.
+The input array lies at the bottom, and a channel of met4 tracks runs along its north edge. Above the channel stand the op-amp, over the array's west end, and the mid-supply reference east of it, both mirrored top to bottom so that their pins face the channel. The bias stands on the reference, turned half round, and its three columns run down past the reference's west end, where the reference has no metal3 or metal4, to the channel. The reference's capacitor reaches down beside the channel to 2 um above the array, east of the tracks' ends. Inside vga_opamp the second stage and the pair stand against the stack's east edge, with R_z and C_c west of them (doc/vga_opamp.md, section 5). Each sub-block keeps its own guard rings and brings its ports out as met3 column ends along one edge. Each pin's column runs to its net's track and meets it on a via, and crosses the other tracks without one.
+
+The tracks are, from the lowest, vss, sum, vss, vp, ib, vdd, out, rst, in and g0 to g3. sum lies between the two vss tracks next to the array, so the array's sum column crosses no other track on its way up. It runs from that column, at the west side of the array's column strip, 32 um east to the op-amp's inverting input, whose column crosses the rst, vdd, vp and upper vss tracks. The op-amp's output column stands 23 um east of the array's `out` column. The supply tracks are 2 um wide and the others 0.5 um. The pins of the top cell are labels on the west ends of their tracks, at the cell's west edge. The picture below was drawn by `make datasheet` with cistern_cells.floorplan from build/gds/vga.gds, and names the run in its corner.
 
 ![VGA floorplan](vga_floorplan.png)
 
-The areas below are those of the run that the table names. No row of the specification holds the area. The cell is several times the 0.028 mm^2 of the whole Approach II chip in "An Op-amp Approach for Bandpass VGAs with Constant Bandwidth" (Table I), and most of what the sub-blocks leave is the row's unequal heights and the channel.
+The table below gives the areas of the run that it names, beside those of the last run with the sub-blocks in one row under the channel (before). No row of the specification holds the area. The row left most of its outline empty, because the sub-blocks' heights differed, and the input array's own outline was a third empty under its stack. The compact cell is 2.7 times the 0.028 mm^2 of the whole Approach II chip in "An Op-amp Approach for Bandpass VGAs with Constant Bandwidth" (Table I).
 
 <!-- datasheet vga_areas -->
 Generated by `make datasheet` from `signoff run signoff/vga.toml` at commit 10d5592.
@@ -263,17 +265,29 @@ Generated by `make datasheet` from `signoff run signoff/vga.toml` at commit 10d5
 | vga against its sub-blocks | 1.77 |
 <!-- end datasheet -->
 
+The table below sets the figures that the floorplan moves beside those of the same run before it. Each cell is the worst value over the codes and samples at that corner, and the margin is that of the run's worst corner. vga_sum_cap and vga_across_cf are the top cell's own share (section 6.3) and array_sum_cap and array_across_cf vga_array's own, which together must stay within the array's budgets of 3% and 1.5%.
+
+<!-- datasheet vga_floorplan -->
+<!-- end datasheet -->
+
+The placement adapts to other sub-blocks. The op-amp moves east of the array's pins where its own would fall among them, and the reference and bias move east where the bias would reach the op-amp or the reference's capacitor would reach a track. The constructor refuses sub-blocks that would still put a track or column over a sub-block's metal, or two nets' met3 within 0.3 um. The top cells of ranges/vga_mixes.py each take one sub-block from a generator review's draw. mix_bias has the bias of draw 102 (mix_bias_bias), which is wide west of its pins, and mix_array has the input array of draw 105 (mix_array_array), whose columns lie far east. `make ranges` builds them and judges DRC, LVS and extraction, as the table below gives.
+
+<!-- datasheet range_vga -->
+<!-- end datasheet -->
+
 ### 6.3 Benches
 
 benches/vga_ac.sp drives `in` with 22 pF on `out` and `rst` low, sets each code in turn with `alter`, and runs one .ac a code from 0.1 Hz to 10 MHz at 10 points a decade. It prints every figure of cistern-cells architecture, section 6 Benches and figures, at every code: gain_err_db, fh_khz, fl_hz, pm_deg from X = H/H(f_m) with f_m = 1 kHz, fh_over_gb, and a0_db and gb_mhz from A = v(out)/(v(vp) - v(sum)) at 10 Hz and 20 kHz. fh_spread_pct is taken over the 15 codes of one run. The margin is folded into -180 to 180 degrees, whichever turn the unwrapped phase starts on. After each code it prints H's gain and phase for the Bode plot. benches/vga_op.sp prints, at every code with `rst` low, the current from vdd and the DC point of `vp` against its tap and of `out` against `vp`.
 
 Both benches find the operating point at gmin = 1e-10 S for the reason given in section 5.2, and start it from `out`, `sum` and `vp` at 0.45 vdd by a .nodeset. The same gmin across the feedback string's junctions then sets f_L', so fl_hz reads the simulator more than the pseudo-resistor's devices.
 
+benches/vga_wiring.sp reads the top cell's own capacitance at `sum` and across C_f. It runs two VGAs at code 15 with `rst` low, the extracted top cell and its four sub-blocks, each extracted alone, wired as the top cell wires them, and takes their difference at 10 kHz. With `sum` and `vp` driven alike and `out` and `in` held, the current into `sum` gives sum_ff. With `out` driven and `sum` and `vp` held, it gives across_ff. Each drive and hold is through 1 F, so that each loop keeps its own operating point. `vp` is driven with `sum` because a differential input sends the op-amp's output current, about 0.2 A a volt at 10 kHz, through the top cell's few ohms of `out` wiring, which then moves C_f's plate and makes the two VGAs differ by about 0.5 pF. The coupling from `sum` to `vp` is therefore not read. sum_par_pct is sum_ff against the sixteen units and across_pct is across_ff against a mean input unit, both as magnitudes. Their rows, vga_sum_cap and vga_across_cf, hold them to 2.6% and 1.2%. These are the array's budgets of 3% and 1.5% (design review T3) less its own 0.31% and 0.25% at the worst corner of the run before the floorplan changed, with a margin for the array.
+
 The sweep, the .nodeset and the KLU solver (`.option klu`) were chosen from timed runs, against a run at 20 points a decade, to hold the whole CI run within its budget (design review T5).
 
 ### 6.4 Rows
 
-The table below gives the rows of the run that it names, on the flattened layout extracted with `parasitics = "rc"`, the kit's combined models and 22 pF on `out`. Each cell is the worst value over the 15 codes at that corner, and the margin is that of the worst corner. gain_error is judged on 30 mismatch samples at tt, and the same figure at each corner is printed. fh_spread_tight, op_vp_dc and op_out_dc are rows of the project's own (design review R9 and T1), and fl_max is a stretch row.
+The table below gives the rows of the run that it names, on the flattened layout extracted with `parasitics = "rc"`, the kit's combined models and 22 pF on `out`. Each cell is the worst value over the 15 codes at that corner, and the margin is that of the worst corner. gain_error is judged on 30 mismatch samples at tt, and the same figure at each corner is printed. fh_spread_tight, op_vp_dc, op_out_dc, vga_sum_cap and vga_across_cf are rows of the project's own (design review R9, T1 and T3), and fl_max is a stretch row.
 
 <!-- datasheet vga_rows -->
 Generated by `make datasheet` from `signoff run signoff/vga.toml` at commit 10d5592.
@@ -356,7 +370,7 @@ Generated by `make datasheet` from `signoff run signoff/vga.toml` at commit 10d5
 
 ### 6.8 Weaknesses
 
-- The row floorplan leaves the cell several times the area of the Approach II chip (section 6.2). Placing the sub-blocks around the input array's capacitor array in place of a row is where area could come from.
+- The cell is 2.7 times the area of the whole Approach II chip (section 6.2). The capacitor array with its ring of full-size dummies is most of it, and the ring is kept because the kit's MIM model has no term for a unit's neighbours, so no bench could show what a narrower ring would lose.
 - fl_hz is set by the simulator's gmin across the feedback string's junctions (section 6.3), not by the devices, so the stretch row fl_max says little about silicon.
 - swing_shift moves by a few millivolts between sign-off runs of the same layout (section 7.2), against its limit of 10 mV.
 - The input noise misses the specification's stretch row of 18 nV/rtHz at slow_hot and fast_hot (section 7.5).
