@@ -162,7 +162,7 @@ VGA = [
     Printed("wiring", "across_ff", "across_ff, the same from `sum` to `out` (fF)", "{:.2f}"),
 ]
 
-# the run of the row layout, before the compact floorplan of issue 24
+# the last run of the row layout, before the compact floorplan
 FLOORPLAN_BEFORE = "doc/records/vga_floorplan_before.csv"
 VGA_PARTS = ("vga_bias", "vga_opamp", "vga_array", "vga_vcm")
 
@@ -931,10 +931,10 @@ def record_rows_table(record, build, config_path, corners):
     lines = ["| figure | limit | run | " + " | ".join(corners) + " | margin |",
              "|---" * (len(corners) + 4) + "|"]
     for line in record.lines:
-        low, high, unit = bounds.get(line.name, (None, None, ""))
         for run, values in (("before", before), ("after", after)):
             cells, gap = row_cells(line, values, bounds, corners)
-            head = f"| {line.label} | {limit_text(low, high, unit)}" if run == "before" else "| |"
+            head = f"| {line.label} | {limit_text(*bounds[line.name])}" if run == "before" \
+                else "| |"
             lines.append(f"{head} | {run} | " + " | ".join(cells) + f" | {gap} |")
     return lines
 
@@ -943,12 +943,13 @@ def record_areas_table(record, build, config):
     _, _, before = recorded(record)
     figures = report(build, config).get("figures", {})
     columns = []
-    for found in ({key: values[0][1] for key, values in before.items()}, figures):
+    for run, found in (("the recorded run", {key: values[0][1] for key, values in before.items()}),
+                       ("the run's report", figures)):
         areas = {}
         for cell in (*record.parts, record.top):
             key = f"{cell}.area_um2"
             if not isinstance(found.get(key), (int, float)):
-                raise MeasureError(f"a run gives no {key}")
+                raise MeasureError(f"{run} gives no {key}")
             areas[cell] = found[key]
         columns.append(areas)
     lines = ["| cell | before (um^2) | after (um^2) |", "|---|---|---|"]

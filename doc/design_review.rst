@@ -699,3 +699,22 @@ datasheets can give the design as it is.
   runs were made with ngspice on the deck and netlists that
   ``signoff sim signoff/vga.toml wiring --corner tt`` left in
   build/signoff/vga.sim.wiring, edited outside the project.
+- Swing bench on the compact floorplan: the first compact layout (commit
+  f9cf81c) read swing_shift at 8.8, 5.0, 3.2 and 18.6 mV at tt, slow_cold,
+  slow_hot and fast_hot, over its 10 mV limit at fast_hot. Its fast_hot
+  deck and netlist, rerun with ngspice under the sign-off's start-up file,
+  read 18.564 mV again. With the time step halved it read 12.5 mV and with
+  reltol = 1e-4 16.2 mV. `vp` moved by 1.0 mV between the twin runs and
+  `sum` with it, so the shift lies across C_f. ``signoff sim
+  signoff/vga.toml swing --corner fast_hot`` on trees built outside the
+  project read 1.03 mV with the old input array in the new top cell, 1.03
+  mV with the new input array in the old top cell, and 5.6 mV with the
+  reference and bias 0.97 um further east than at f9cf81c (commit
+  16fb5a0, whose sign-off read 6.0 mV). Against the row layout, ``python3 -m cistern_cells.netcap``
+  on the two fast_hot netlists finds the string's inner nodes each 5 to
+  7 fF lighter, with their shorter wires to the grading array, and the
+  totals on `sum` and `out` 6 and 18 fF lighter. The figure follows
+  the extracted netlist's details more than the circuit. With the string's conductance near
+  1e-12 S at rest, the same as the junctions' gmin in the swing bench, the
+  level that `out` settles to without a signal is set by those gmin
+  paths, which is the likely cause.

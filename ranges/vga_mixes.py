@@ -4,9 +4,10 @@
 
 # Each top cell takes the signed-off sub-blocks but one, drawn at random in
 # a generator review. The bias of draw 102 is wide west of its pins, so the
-# reference and bias move east to keep it off the op-amp. The input array
-# of draw 105 has its columns far east, so the reference moves east to keep
-# its capacitor off the tracks.
+# reference and bias move east to keep it off the op-amp. The input arrays
+# of draw 105 have their columns further east. The first puts them among
+# the op-amp's pins, so the op-amp moves east of them, and the second puts
+# them where the reference's would be, so the reference moves east.
 
 from cistern_cells.blocks.bias import Bias
 from cistern_cells.blocks.input_array import InputArray
@@ -22,6 +23,14 @@ WIDE_BIAS = [
     Vcm("mix_bias_vcm"),
 ]
 
+WIDE_ARRAY = [
+    Opamp("mix_wide_opamp"),
+    Bias("mix_wide_bias"),
+    InputArray("mix_wide_array", unit=26.22, switch=(3.99, 1.98), logic=(0.97, 0.5),
+               feedback=(2.01, 11.23), grading_unit=9.86),
+    Vcm("mix_wide_vcm"),
+]
+
 EAST_ARRAY = [
     Opamp("mix_array_opamp"),
     Bias("mix_array_bias"),
@@ -31,4 +40,5 @@ EAST_ARRAY = [
 ]
 
 CELLS = (WIDE_BIAS + [Vga("mix_bias", *WIDE_BIAS)]
+         + WIDE_ARRAY + [Vga("mix_wide", *WIDE_ARRAY)]
          + EAST_ARRAY + [Vga("mix_array", *EAST_ARRAY)])

@@ -105,8 +105,14 @@ def test_areas_before_and_after(run):
 
 
 def test_areas_refuse_a_run_without_a_cells_area(run):
-    with pytest.raises(MeasureError, match="no c.area_um2"):
+    with pytest.raises(MeasureError, match="the recorded run gives no c.area_um2"):
         lines_of(run, Record(str(keep(run)), parts=("a", "c"), top="top"))
+    path = keep(run, {"top.area_um2,layout,600.0": "new.area_um2,layout,600.0"})
+    with pytest.raises(MeasureError, match="the recorded run gives no top.area_um2"):
+        lines_of(run, Record(str(path), parts=("a",), top="top"))
+    path = keep(run, {"top.area_um2,layout,600.0": "top.area_um2,layout,600.0\nc.area_um2,layout,5"})
+    with pytest.raises(MeasureError, match="the run's report gives no c.area_um2"):
+        lines_of(run, Record(str(path), parts=("a", "c"), top="top"))
 
 
 def test_named_commits_leave_out_the_record(run):

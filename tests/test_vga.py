@@ -193,16 +193,23 @@ def test_top_netlist_holds_the_four_instances(tmp_path, monkeypatch):
 # Placement of other sub-blocks
 # -----------------------------------------------------------------------------
 
-# an input array of a generator review's draw, whose columns lie further east
+# input arrays of a generator review's draw, whose columns lie further
+# east: the first among the op-amp's pins, the second beyond them
+WIDE_ARRAY = {"unit": 26.22, "switch": (3.99, 1.98), "logic": (0.97, 0.5),
+              "feedback": (2.01, 11.23), "grading_unit": 9.86}
 EAST_ARRAY = {"unit": 25.15, "switch": (1.72, 2.85), "logic": (0.98, 1.91),
               "feedback": (2.88, 17.95), "grading_unit": 6.0}
 
 
-def test_op_amp_moves_east_of_an_arrays_pins_it_would_fall_among():
-    vga = Vga("top", CELLS["vga_opamp"], CELLS["vga_bias"], InputArray("east", **EAST_ARRAY),
+@pytest.mark.parametrize("parameters", [WIDE_ARRAY, EAST_ARRAY])
+def test_no_pin_above_falls_among_the_arrays(parameters):
+    vga = Vga("top", CELLS["vga_opamp"], CELLS["vga_bias"], InputArray("east", **parameters),
               CELLS["vga_vcm"])
-    array, opamp = vga.placement()[:2]
-    assert min(x for _, x, _, _ in opamp.pins) >= max(x for _, x, _, _ in array.pins) + 1.0 - 1e-6
+    array, *above = vga.placement()
+    low = min(x for _, x, _, _ in array.pins) - 1.0 + 1e-6
+    high = max(x for _, x, _, _ in array.pins) + 1.0 - 1e-6
+    for item in above:
+        assert all(not low < x < high for _, x, _, _ in item.pins), item.cell.name
 
 
 def test_refuses_columns_of_two_nets_that_would_meet(monkeypatch):

@@ -3,10 +3,10 @@
 # =============================================================================
 
 from .. import tech
+from ..primitives.array import Stack, via3
 from ..primitives.base import Port, Primitive, check_fields, check_size, check_span
 from ..primitives.capacitor import CapArray
 from ..primitives.switch import PseudoResistor, SwitchBank
-from ..primitives.array import Stack, via3
 from .parts import Part, column_to, down_to, north_pins, wire4
 
 BITS = 4
@@ -25,7 +25,7 @@ GRADING = (1, 3, 12)
 def wire_array(layout, stack, part, origin, prefix):
     """Draws a capacitor array part at origin, east of the stack's columns,
     and wires its top-plate bus, the west ends of its bottom-plate buses and
-    its dummy ring to the columns; returns the y of every wire, the
+    its dummy ring to the columns. Returns the y of every wire, the
     top-plate bus's first and the dummy ring's last."""
     array = part.primitive
     x0, y0 = origin
@@ -189,9 +189,9 @@ class InputArray(Primitive):
         cy = tech.snap(north - cap.extent()[3])
         taken = wire_array(layout, stack, self.cap, (cx, cy), "c")
 
-        # grading capacitors under the stack's rows, east edge GAP west of
-        # the columns; their wires run west from the columns, so they keep
-        # clear of the heights of the capacitor's, which run east
+        # grading capacitors under the stack's rows, GAP west of the columns.
+        # Their wires run west from the columns and the capacitor's east,
+        # so the two sets keep to heights of their own.
         grade = self.grading.primitive
         _, _, g_east, g_north = grade.extent()
         strip = min(stack.columns.values()) - tech.RISER_WIDTH / 2

@@ -161,15 +161,17 @@ class Vga(Primitive):
         # sub-block's own frame would come within CLEAR of the array
         line = max([top] + [array.box[3] + CLEAR + frames[cell.name][0][3] - frames[cell.name][1]
                             for cell in (self.opamp, self.vcm)])
+
         # the op-amp over the array's west end, or east of the array's pins
         # where its own would fall among them
         local, rise = frames[self.opamp.name]
         origin = (tech.snap(west - local[0]), tech.snap(line + rise))
         opamp_pins = pins(self.opamp, origin[0], "v", line, False)
-        low = min(x for _, x, _, _ in opamp_pins)
-        high = max(x for _, x, _, _ in array.pins)
-        if low < high + PIN_SPACE and max(x for _, x, _, _ in opamp_pins) > west:
-            origin = (tech.snap(origin[0] + high + PIN_SPACE - low), origin[1])
+        opamp_xs = [x for _, x, _, _ in opamp_pins]
+        array_xs = [x for _, x, _, _ in array.pins]
+        if (min(opamp_xs) < max(array_xs) + PIN_SPACE
+                and max(opamp_xs) > min(array_xs) - PIN_SPACE):
+            origin = (tech.snap(origin[0] + max(array_xs) + PIN_SPACE - min(opamp_xs)), origin[1])
             opamp_pins = pins(self.opamp, origin[0], "v", line, False)
         opamp = Placed(self.opamp, origin, "v", box(local, origin, "v"), opamp_pins)
 
@@ -185,7 +187,19 @@ class Vga(Primitive):
                   opamp.box[2] + STACK_GAP + bias_local[2] - east - PIN_INSET]
         if hanging:
             limits.append(reach + tech.VIA3_PAD / 2 + CLEAR - min(hanging) + local[0])
-        origin = (tech.snap(max(limits) - local[0]), tech.snap(line + rise))
+        vcm_west = max(limits)
+
+        # and east of the array's pins where its own or the bias's would
+        # fall among them
+        columns = self.vcm.stack().columns
+        first = min([columns[port] - local[0] for port in self.vcm.port_names()] + [PIN_INSET])
+        last = max([columns[port] - local[0] for port in self.vcm.port_names()]
+                   + [PIN_INSET + east - min(self.bias.stack().columns[port]
+                                             for port in self.bias.port_names())])
+        if (vcm_west + first < max(array_xs) + PIN_SPACE
+                and vcm_west + last > min(array_xs) - PIN_SPACE):
+            vcm_west = max(array_xs) + PIN_SPACE - first
+        origin = (tech.snap(vcm_west - local[0]), tech.snap(line + rise))
         vcm = Placed(self.vcm, origin, "v", box(local, origin, "v"),
                      pins(self.vcm, origin[0], "v", line, False))
 
