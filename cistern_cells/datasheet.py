@@ -970,9 +970,12 @@ def faults_table(build, config):
     items = report(build, config).get("checks", {}).get("faults", {}).get("items")
     if not items:
         raise MeasureError("the run's report gives no planted fault")
+    # the report names its logs by absolute path, which the table gives
+    # from the project's root
+    root = f"{Path.cwd().resolve()}/"
     lines = ["| fault | result |", "|---|---|"]
     for item in items:
-        text = item["text"].replace("|", "/")
+        text = item["text"].replace(root, "").replace("|", "/")
         if item["status"] != "pass":
             text = f"not caught: {text}"
         lines.append(f"| {item['name']} | {text} |")

@@ -103,6 +103,17 @@ def test_printed_figure_picks_over_its_prints(run, pick, cells):
     assert lines[4] == f"| x | printed | {cells} | |"
 
 
+def test_faults_give_logs_from_the_projects_root(run, monkeypatch):
+    report = run / "build" / "signoff" / "toy" / "report.json"
+    found = json.loads(report.read_text())
+    found["checks"]["faults"]["items"][0]["text"] = (
+        f"caught by spec:wide: no value; see {run}/build/signoff/toy/run.log")
+    report.write_text(json.dumps(found))
+    monkeypatch.chdir(run)
+    lines = lines_of(run, Faults())
+    assert lines[4] == "| one | caught by spec:wide: no value; see build/signoff/toy/run.log |"
+
+
 def test_faults_say_what_was_not_caught(run):
     lines = lines_of(run, Faults())
     assert lines[4:] == ["| one | caught by spec:wide |",
