@@ -2,7 +2,6 @@
 # datasheet.py             Datasheet tables from one sign-off run
 # =============================================================================
 
-import csv
 import json
 import math
 import re
@@ -17,7 +16,7 @@ from .primitives.array import MosArray
 from .blocks.vga import Vga
 from .primitives.mos import rail
 from .measure import MeasureError
-from .record import read as read_record
+from .record import read as read_record, read_values
 
 CODES = range(1, 16)
 TRACKED = ("cistern_cells", "benches", "signoff", "ranges")
@@ -787,23 +786,6 @@ def limits(config):
     for source in (path.with_name(path.stem + ".limits.toml"), path):
         for spec in tomllib.loads(source.read_text()).get("spec", []):
             found[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
-    return found
-
-
-def read_values(path):
-    """{row: [(where, value)]} from a sign-off run's values.csv."""
-    found = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MeasureError(f"{path} has no row, where and value columns")
-        for line in reader:
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise MeasureError(f"{path}: {line['row']} at {line['where']} reads "
-                                   f"{line['value']!r}") from None
-            found.setdefault(line["row"], []).append((line["where"], value))
     return found
 
 

@@ -13,15 +13,29 @@ from .measure import MeasureError
 
 HEADER = re.compile(r"^# from `signoff run (\S+)` at commit ([0-9a-f]{7,40}), "
                     r"written by `python3 -m cistern_cells\.record`$")
-FIELDS = ["row", "where", "value", "unit"]
+FIELDS = ["row", "where", "value"]
 
 
-def check_value(path, line):
-    try:
-        return float(line["value"])
-    except (TypeError, ValueError):
-        raise MeasureError(f"{path}: {line['row']} at {line['where']} reads "
-                           f"{line['value']!r}") from None
+def values(lines, source):
+    """{row: [(where, value)]} from the lines of a values.csv or a record."""
+    reader = csv.DictReader(lines)
+    if reader.fieldnames is None or not set(FIELDS) <= set(reader.fieldnames):
+        raise MeasureError(f"{source} has no row, where and value columns")
+    found = {}
+    for line in reader:
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise MeasureError(f"{source}: {line['row']} at {line['where']} reads "
+                               f"{line['value']!r}") from None
+        found.setdefault(line["row"], []).append((line["where"], value))
+    return found
+
+
+def read_values(path):
+    """{row: [(where, value)]} from a sign-off run's values.csv."""
+    with open(path, newline="") as handle:
+        return values(handle, path)
 
 
 def write(build, config_path, commit):
@@ -29,23 +43,14 @@ def write(build, config_path, commit):
     greatest value of each row at each corner or sample of the run's
     values.csv, which hold its worst against either bound, and every cell's
     area from its report."""
-    config = Path(config_path).stem
-    folder = Path(build) / "signoff" / config
-    ends = {}
-    with open(folder / "spec" / "values.csv", newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not set(FIELDS) <= set(reader.fieldnames):
-            raise MeasureError(f"{folder}/spec/values.csv has no {', '.join(FIELDS)} columns")
-        for line in reader:
-            value = check_value(folder / "spec" / "values.csv", line)
-            key = (line["row"], line["where"])
-            low, high = ends.get(key, ((value, line), (value, line)))
-            ends[key] = (min(low, (value, line), key=lambda end: end[0]),
-                         max(high, (value, line), key=lambda end: end[0]))
+    folder = Path(build) / "signoff" / Path(config_path).stem
     rows = []
-    for low, high in ends.values():
-        rows += [[end[1][field] for field in FIELDS] for end in ((low, high) if low[0] < high[0]
-                                                                 else (low,))]
+    for row, places in read_values(folder / "spec" / "values.csv").items():
+        found = {}
+        for where, value in places:
+            found.setdefault(where, []).append(value)
+        for where, kept in found.items():
+            rows += [[row, where, repr(value)] for value in sorted({min(kept), max(kept)})]
     try:
         figures = json.loads((folder / "report.json").read_text())["figures"]
     except (json.JSONDecodeError, KeyError) as error:
@@ -53,7 +58,7 @@ def write(build, config_path, commit):
     areas = sorted(key for key in figures if key.endswith(".area_um2"))
     if not areas:
         raise MeasureError(f"{folder}/report.json gives no cell's area")
-    rows += [[key, "layout", f"{figures[key]:.1f}", "um^2"] for key in areas]
+    rows += [[key, "layout", f"{figures[key]:.1f}"] for key in areas]
 
     out = io.StringIO()
     out.write(f"# from `signoff run {config_path}` at commit {commit}, "
@@ -70,13 +75,7 @@ def read(path):
     head = HEADER.match(lines[0]) if lines else None
     if not head:
         raise MeasureError(f"{path} does not begin by naming its run")
-    found = {}
-    reader = csv.DictReader(lines[1:])
-    if reader.fieldnames != FIELDS:
-        raise MeasureError(f"{path} has columns {reader.fieldnames}, not {FIELDS}")
-    for line in reader:
-        found.setdefault(line["row"], []).append((line["where"], check_value(path, line)))
-    return head[1], head[2], found
+    return head[1], head[2], values(lines[1:], path)
 
 
 def main(argv=None):

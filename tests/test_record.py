@@ -16,6 +16,7 @@ def keep(run, changes=None):
     would differ from it."""
     text = record.write(run / "build", str(run / "signoff" / "toy.toml"), "0123abc")
     for old, new in (changes or {}).items():
+        assert old in text, old
         text = text.replace(old, new)
     path = run / "before.csv"
     path.write_text(text)
@@ -58,7 +59,7 @@ def test_write_refuses_a_garbled_value(run):
 
 @pytest.mark.parametrize("change, message", [
     ({"# from `signoff run": "# of `signoff run"}, "does not begin by naming its run"),
-    ({"row,where,value,unit": "row,where,value"}, "has columns"),
+    ({"row,where,value": "row,where,number"}, "has no row, where and value columns"),
     ({"top.area_um2,layout,600.0": "top.area_um2,layout,six"}, "reads 'six'"),
 ])
 def test_read_refuses_a_garbled_record(run, change, message):
@@ -79,7 +80,7 @@ def test_read_refuses_a_missing_record(run):
 def test_rows_before_and_after_take_each_runs_worst(run, before, after_worst):
     # the record's tt value set above and below the run's own, so that
     # each run's worst is its own in either order
-    path = keep(run, {"wide,tt,2,": f"wide,tt,{before},"})
+    path = keep(run, {"wide,tt,2.0\n": f"wide,tt,{before}\n"})
     lines = lines_of(run, Record(str(path), lines=(Row("wide", "wide (mV)"),)))
     assert "at commit 0123abc" in lines[1]
     tt_before = max(float(before), 1.0)
@@ -89,7 +90,7 @@ def test_rows_before_and_after_take_each_runs_worst(run, before, after_worst):
 
 
 def test_samples_before_and_after(run):
-    path = keep(run, {"wide,tt sample 2,9.5,": "wide,tt sample 2,8,"})
+    path = keep(run, {"wide,tt sample 2,9.5\n": "wide,tt sample 2,8\n"})
     lines = lines_of(run, Record(str(path), lines=(Samples("wide", "wide, samples"),)))
     assert lines[5].endswith("| before | 8 |  |  |  | 2 |")
     assert lines[6].endswith("| after | 9.5 |  |  |  | 0.5 |")
