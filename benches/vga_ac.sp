@@ -6,8 +6,10 @@
 * junctions then sets f_L' (fl_hz) more than the devices do.
 .option gmin=1e-10
 
-* KLU in place of Sparse 1.3 for run time (doc/design_review.rst, section 6)
-.option klu
+* Sparse 1.3, not KLU: with rst low, `vp` and `sum` hang on pseudo-resistors,
+* and on one extraction of the compact floorplan KLU's operating point at
+* slow_hot failed every stepping, and ngspice's transient fallback left vp
+* at 0.34 V (doc/design_review.rst, section 6)
 
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}

@@ -21,9 +21,9 @@
 * sum to out, against a mean input unit. Both are magnitudes: a track
 * that shields part of the array's own coupling would read negative.
 
-* gmin as in benches/vga_op.sp, for the operating point
+* gmin as in benches/vga_op.sp, and Sparse 1.3 as in benches/vga_ac.sp,
+* for the operating point
 .option gmin=1e-10
-.option klu
 
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}

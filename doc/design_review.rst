@@ -675,6 +675,13 @@ datasheets can give the design as it is.
   24 s, with f_H' within 0.02% and the gain error within 1e-5 dB of the
   Sparse 1.3 run. Against the run at 20 points a decade, f_H' moved by
   0.03% or less and the margin by about 0.05 degrees.
+  KLU was dropped from the ac deck at commit c212781. Its sign-off's
+  extraction failed the operating point at slow_hot under KLU (every
+  gmin and source stepping failed, and the transient fallback left `vp`
+  at 0.34 V and `out` at 2.24 V). The same deck and netlist under Sparse
+  1.3 converged with no stepping, with `vp` at 1.349 V, and ran its 15
+  codes in 33 s. The wiring deck, which failed the same way, was changed
+  with it.
 - Transients: KLU ran the tran bench at tt in 43 s against about 125 s with
   Sparse 1.3 (steps of at most 1 us, one core), with settle_mv the same
   within 3 uV.

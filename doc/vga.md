@@ -312,7 +312,7 @@ Both benches find the operating point at gmin = 1e-10 S for the reason given in 
 
 benches/vga_wiring.sp reads the top cell's own capacitance at `sum` and across C_f. It runs two VGAs at code 15 with `rst` low, the extracted top cell and its four sub-blocks, each extracted alone, wired as the top cell wires them, and takes their difference at 10 kHz. With `sum` and `vp` driven alike and `out` and `in` held, the current into `sum` gives sum_ff. With `out` driven and `sum` and `vp` held, it gives across_ff. Each drive and hold is through 1 F, so that each loop keeps its own operating point. `vp` is driven with `sum` because a differential input sends the op-amp's output current, about 0.2 A a volt at 10 kHz, through the top cell's few ohms of `out` wiring, which then moves C_f's plate and makes the two VGAs differ by about 0.5 pF. The coupling from `sum` to `vp` is therefore not read. sum_par_pct is sum_ff against the sixteen units and across_pct is across_ff against a mean input unit, both as magnitudes. Their rows, vga_sum_cap and vga_across_cf, hold them to 2.6% and 1.2%. These are the array's budgets of 3% and 1.5% (design review T3) less its own 0.31% and 0.25% at the worst corner of the run before the floorplan changed, with a margin for the array.
 
-The sweep, the .nodeset and the KLU solver (`.option klu`) were chosen from timed runs, against a run at 20 points a decade, to hold the whole CI run within its budget (design review T5).
+The sweep and the .nodeset were chosen from timed runs, against a run at 20 points a decade, to hold the whole CI run within its budget (design review T5). The ac deck ran under ngspice's KLU solver until one extraction of the compact floorplan failed its operating point at slow_hot. With `rst` low, `vp` and `sum` hang on pseudo-resistors, every stepping failed under KLU, and ngspice's transient fallback left `vp` at 0.34 V, so no code gave f_H'. Sparse 1.3 found the right point on the same netlist, so the ac and wiring decks keep it (design review, section 6).
 
 ### 6.4 Rows
 
@@ -427,7 +427,7 @@ The twin of the swing bench runs first, and ngspice's `reset` clears its solutio
 
 The harmonic figures come from cistern_cells/harmonics.py, the post script of the swing and slew benches. The decks linearize `out` and `in` onto their step and write them with wrdata into the run's folder. The script takes the last whole periods of each record with a rectangular window and reads the fundamental and harmonics 2 to 10 by a discrete Fourier sum at each harmonic's frequency. thd_pct is 100 times the harmonics' root sum of squares over the fundamental, and the gain is the fundamental of `out` over that of `in` from the same record. It refuses a record that is missing, garbled, not uniform in time, shorter than its window, or too coarse for ten harmonics, and an input with no fundamental. tests/test_harmonics.py holds those refusals, a value just either side of each limit, and both orders of amp_err_db.
 
-The transient decks use ngspice's KLU solver (`.option klu`), as the ac deck does (section 6.3). ngspice's .noise does not run under KLU, so the other decks keep Sparse 1.3. gmin stays at ngspice's 1e-12 S in every transient, for the reason given in section 5.2.
+The transient decks use ngspice's KLU solver (`.option klu`). Each starts with `rst` high or with vdd at 0 V, where the operating point is well held. The ac deck left KLU for its operating point with `rst` low (section 6.3), and ngspice's .noise does not run under KLU, so the other decks keep Sparse 1.3. gmin stays at ngspice's 1e-12 S in every transient, for the reason given in section 5.2.
 
 ### 7.2 Rows
 
