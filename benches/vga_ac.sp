@@ -22,9 +22,32 @@ Vg3 g3 0 0
 Xdut in g0 g1 g2 g3 rst out vdd 0 vga
 Cl out 0 22p
 
-* a start at the designed level spares each operating point the gmin
-* stepping that it otherwise needs
-.nodeset v(out)={0.45 * vdd} v(xdut.sum)={0.45 * vdd} v(xdut.vp)={0.45 * vdd}
+* the kit's mismatch sections set mc_mm_switch to 1
+Vmm mm 0 {mc_mm_switch}
+
+* Each code's .ac finds its operating point afresh. Started from `out`,
+* `sum` and `vp` alone, it failed Newton on a third of the mismatch samples
+* and took gmin stepping at every code, about 4 s a code against 0.3 s.
+* The op-amp's and the bias's nets are therefore started too, first from
+* the levels below and then, for the codes, from the first operating
+* point itself. A nodeset only sets where Newton starts, and ngspice
+* ignores one on a net that does not exist.
+.param ns_out = {0.45 * vdd}
+.param ns_sum = {0.45 * vdd}
+.param ns_vp  = {0.45 * vdd}
+.param ns_t   = {vdd - 0.6}
+.param ns_o1  = 0.94
+.param ns_x   = 1.37
+.param ns_z   = 0.94
+.param ns_ib  = {vdd - 1.29}
+.param ns_vbn = 0.96
+.param ns_vbp = {vdd - 1.06}
+.param ns_r   = {vdd - 0.06}
+.param ns_su  = 0.02
+.nodeset v(out)={ns_out} v(xdut.sum)={ns_sum} v(xdut.vp)={ns_vp}
++ v(xdut.xa.t)={ns_t} v(xdut.xa.o1)={ns_o1} v(xdut.xa.x)={ns_x} v(xdut.xa.z)={ns_z}
++ v(xdut.ib)={ns_ib} v(xdut.xb.vbn)={ns_vbn} v(xdut.xb.vbp)={ns_vbp}
++ v(xdut.xb.r)={ns_r} v(xdut.xb.su)={ns_su}
 
 .control
 set nobreak
@@ -32,6 +55,36 @@ set width = 120
 op
 let vhi = v(hi)
 set high = "$&vhi"
+let mm = v(mm)
+set sample = "$&mm"
+
+* every code starts from this operating point
+let level = v(out)
+alterparam ns_out = $&level
+let level = v(xdut.sum)
+alterparam ns_sum = $&level
+let level = v(xdut.vp)
+alterparam ns_vp = $&level
+let level = v(xdut.xa.t)
+alterparam ns_t = $&level
+let level = v(xdut.xa.o1)
+alterparam ns_o1 = $&level
+let level = v(xdut.xa.x)
+alterparam ns_x = $&level
+let level = v(xdut.xa.z)
+alterparam ns_z = $&level
+let level = v(xdut.ib)
+alterparam ns_ib = $&level
+let level = v(xdut.xb.vbn)
+alterparam ns_vbn = $&level
+let level = v(xdut.xb.vbp)
+alterparam ns_vbp = $&level
+let level = v(xdut.xb.r)
+alterparam ns_r = $&level
+let level = v(xdut.xb.su)
+alterparam ns_su = $&level
+reset
+
 set fh_max = 0
 set fh_min = 1e12
 
@@ -53,6 +106,18 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level = $high * floor($code / 8)
   set gate = "$&level"
   alter @Vg3[dc] = $gate
+
+  * a mismatch sample feeds gain_error alone, so it takes the sweep's
+  * 10 kHz point only
+  if $sample > 0.5
+    ac lin 1 10e3 10e3
+    let h10k_db = db(v(out) / v(in))
+    let gain_err_db = abs(h10k_db - 20 * log10($code))
+    echo "code $code"
+    print gain_err_db
+    continue
+  end
+
   ac dec 10 0.1 10Meg
   let h = v(out) / v(in)
   let h_db = db(h)
@@ -90,8 +155,10 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "bode $code"
   print h_db h_deg
 end
-let fh_spread_pct = 100 * ($fh_max / $fh_min - 1)
-print fh_spread_pct
+if $sample < 0.5
+  let fh_spread_pct = 100 * ($fh_max / $fh_min - 1)
+  print fh_spread_pct
+end
 .endc
 
 .end

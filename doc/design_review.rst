@@ -682,6 +682,27 @@ datasheets can give the design as it is.
   1.3 converged with no stepping, with `vp` at 1.349 V, and ran its 15
   codes in 33 s. The wiring deck, which failed the same way, was changed
   with it.
+- ac bench's mismatch samples: in a clean-clone run of ``.ci/run`` at
+  commit 561ce75 on two cores, the ac bench's 34 runs took 1407 s between
+  each run's deck and its last file, against 3096 s for all the VGA's
+  benches. Ten of the 30 samples at tt (4, 10, 11, 16, 18, 21, 23, 24, 25
+  and 30) failed Newton from the .nodeset of `out`, `sum` and `vp` and took
+  gmin stepping at up to all 16 operating points, 53 to 97 s a run against
+  about 22 s. On sample 4, an operating point with only the .nodeset
+  changed took 4.3 s from the three nets, 0.95 s with no .nodeset, and
+  0.30 s with the op-amp's and the bias's nets also started at the
+  sample's own levels. The deck was changed to start those nets too, from
+  its first operating point by ``alterparam`` and ``reset``, and to run
+  the 10 kHz point alone on a sample. Rerun outside the project with
+  ngspice on the same 34 decks' netlists and headers, one run a core, the
+  samples took 7.0 to 8.2 s each (226 s together) and the corners 19 to
+  25 s, 312 s in all, and no sample took gmin stepping. Against the
+  561ce75 logs, the samples' gain_err_db moved by at most 1.1e-4 dB
+  (sample 25, code 15, against a spread of 0.012 dB over the samples), and
+  at the corners f_H' by at most 0.022 kHz, the margin by 0.0011 degrees,
+  fh_spread_pct by 0.0015, a0_db by 0.003 dB and the gain error by
+  1e-5 dB. The changes are those of where Newton stops within its
+  tolerances.
 - Transients: KLU ran the tran bench at tt in 43 s against about 125 s with
   Sparse 1.3 (steps of at most 1 us, one core), with settle_mv the same
   within 3 uV.

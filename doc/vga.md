@@ -310,9 +310,11 @@ benches/vga_ac.sp drives `in` with 22 pF on `out` and `rst` low, sets each code 
 
 Both benches find the operating point at gmin = 1e-10 S for the reason given in section 5.2, and start it from `out`, `sum` and `vp` at 0.45 vdd by a .nodeset. The same gmin across the feedback string's junctions then sets f_L', so fl_hz reads the simulator more than the pseudo-resistor's devices.
 
+Every .ac finds its operating point afresh, and the ac bench runs 15 of them. Started from the three nets alone, a third of the 30 mismatch samples failed Newton at every code and took gmin stepping, about 4 s a code against 0.3 s. The ac bench's .nodeset therefore also starts the op-amp's nets `t`, `o1`, `x` and `z`, the bias's `vbn`, `vbp`, `r` and `su`, and `ib`. The first operating point starts them from fixed levels, and the control section then moves all twelve starts to the levels that it found, with `alterparam` and `reset`, before the codes run. A mismatch sample feeds gain_error alone, so on a sample (the kit's mc_mm_switch at 1) the bench runs only the sweep's 10 kHz point at each code and prints only gain_err_db.
+
 benches/vga_wiring.sp reads the top cell's own capacitance at `sum` and across C_f. It runs two VGAs at code 15 with `rst` low, the extracted top cell and its four sub-blocks, each extracted alone, wired as the top cell wires them, and takes their difference at 10 kHz. With `sum` and `vp` driven alike and `out` and `in` held, the current into `sum` gives sum_ff. With `out` driven and `sum` and `vp` held, it gives across_ff. Each drive and hold is through 1 F, so that each loop keeps its own operating point. `vp` is driven with `sum` because a differential input sends the op-amp's output current, about 0.2 A a volt at 10 kHz, through the top cell's few ohms of `out` wiring, which then moves C_f's plate and makes the two VGAs differ by about 0.5 pF. The coupling from `sum` to `vp` is therefore not read. sum_par_pct is sum_ff against the sixteen units and across_pct is across_ff against a mean input unit, both as magnitudes. Their rows, vga_sum_cap and vga_across_cf, hold them to 2.6% and 1.2%. These are the array's budgets of 3% and 1.5% (design review T3) less its own 0.31% and 0.25% at the worst corner of the run before the floorplan changed, with a margin for the array.
 
-The sweep and the .nodeset were chosen from timed runs, against a run at 20 points a decade, to hold the whole CI run within its budget (design review T5). The ac deck ran under ngspice's KLU solver until one extraction of the compact floorplan failed its operating point at slow_hot. With `rst` low, `vp` and `sum` hang on pseudo-resistors, every stepping failed under KLU, and ngspice's transient fallback left `vp` at 0.34 V, so no code gave f_H'. Sparse 1.3 found the right point on the same netlist, so the ac and wiring decks keep it (design review, section 6).
+The sweep, the .nodeset and the samples' single point were chosen from timed runs, against a run at 20 points a decade and against the full sweep, to hold the whole CI run within its budget (design review T5 and section 6). The ac deck ran under ngspice's KLU solver until one extraction of the compact floorplan failed its operating point at slow_hot. With `rst` low, `vp` and `sum` hang on pseudo-resistors, every stepping failed under KLU, and ngspice's transient fallback left `vp` at 0.34 V, so no code gave f_H'. Sparse 1.3 found the right point on the same netlist, so the ac and wiring decks keep it (design review, section 6).
 
 ### 6.4 Rows
 
