@@ -486,13 +486,16 @@ listed below.
      - not built yet; it needs the VGA
 
 
-5. Cases from the op-amp review and the work-item review
-========================================================
+5. Cases from the later reviews
+===============================
 
-The later sections of "Design review of the VGA plan" ("Review of the op-amp
-in the planned loop" and "Review of the VGA work items") added the cases
-below. Each is given with the fix taken into the design and the
-test or run of this project that covers it.
+The later sections of "Design review of the VGA plan" added the cases
+below: S4 to S6 from "Review of the op-amp in the planned loop", T1 to T5
+from "Review of the VGA work items", V1 to V5 from "Review of the
+datasheet, floorplan, low-frequency and crossings work items", and X1 from
+"Second simulation of the VGA's noise". Each is given with the fix taken
+into the design and the test or run of this project that covers it, or
+the work item that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -612,6 +615,84 @@ test or run of this project that covers it.
        transient lengths set from a timed run.
      - timed ``.ci/run`` under two cores, with the trials of section 6
      - covered: the timings stand in section 6
+   * - V1
+     - f_L' at the devices' gmin lies under the ac sweep's 0.1 Hz start,
+       so its measure finds nothing and voids the run. A sweep started
+       lower moves point 40, the normalising f_m, from 1 kHz to 1 Hz,
+       where 0.15 Hz of f_L' turns H by about 8 degrees and shifts pm_deg
+       unseen.
+     - serious
+     - fl_hz is read from a sweep of its own that starts a decade below
+       f_L', and the loop-gain sweep keeps f_m at 1 kHz.
+     - a test that holds fm_hz at 1 kHz, and the ac bench at two values
+       of gmin
+     - open: the work item "VGA low-frequency figures from the devices"
+       builds both. Until then fl_hz is read at gmin = 1e-10 S, where the
+       committed sweep finds it, and benches/vga_ac.sp prints fm_hz at
+       every code
+   * - V2
+     - The floorplan moves the top cell's `sum` wire and puts `out`
+       beside it, while array_sum_cap and array_across_cf are read on
+       vga_array alone, so an `out` wire along `sum` could take much of
+       the 15 fF across-C_f budget and gain_error would still pass.
+     - serious
+     - Two rows of the project's own on the extracted vga, the
+       capacitance at `sum` and that from `sum` to `out` beyond C_f,
+       added before the floorplan changed.
+     - rows vga_sum_cap (at most 2.6%) and vga_across_cf (at most 1.2%)
+       on benches/vga_wiring.sp at every corner (doc/vga.md, sections
+       6.3 and 6.4), with the figures before and after the floorplan in
+       section 6.2
+     - covered
+   * - V3
+     - A trial of a narrower dummy ring on the array bench always favours
+       the narrower ring, because the kit's MIM model has no term for a
+       unit's neighbours.
+     - serious
+     - Every MIM array keeps a full-size dummy ring, and the trial is
+       dropped.
+     - none needed, a rule of the design. tests/test_capacitor.py
+       (test_every_unit_placed_once_inside_a_full_dummy_ring,
+       test_dummy_ring_ties_both_plates_of_every_dummy_to_vss) holds the
+       ring on every array that CapArray draws
+     - covered
+   * - V4
+     - The datasheet repair gives every figure one home and a commit, and
+       the later work items change nearly every VGA figure without
+       renewing those tables.
+     - serious
+     - ``make datasheet`` writes the tables from the run's values.csv and
+       commit, a test fails when the design has changed since the named
+       commit, and every later VGA item runs it again.
+     - tests/test_datasheet.py (test_datasheet_names_the_commit_of_the_design)
+       in ``make test``
+     - covered
+   * - V5
+     - The CI budget of 45 minutes was checked by each VGA item without
+       the comparator's 8 minutes, so the comparator would find about 4
+       minutes left.
+     - serious
+     - Every VGA item holds the whole run to 37 minutes until the
+       comparator lands.
+     - a timed clean-clone ``.ci/run`` on two cores, printed by each item
+       with its user time (section 6)
+     - covered
+   * - X1
+     - A .noise deck on the extracted VGA at commit 4b3fded, with each
+       conducting switch's term replaced by 4kT R_on and its own transfer,
+       read 19.8 nV/rtHz at slow_hot and 18.3 at fast_hot at 10 kHz, over
+       the 18 nV/rtHz stretch row, and met it at tt and slow_cold. The
+       noise bench read 19.85 and 18.36 nV/rtHz there, and 17.45 and
+       16.93 at tt and slow_cold, in the clean-clone sign-off at commit
+       561ce75.
+     - moderate (stretch row)
+     - The first stage is resized for noise within today's supply, and a
+       miss after three attempts is listed as unmet.
+     - the noise bench at every VGA corner, with a breakdown by device
+       group
+     - open: the miss stands in signoff/pending as
+       ``unmet:vga_input_noise``, and the work item "VGA input noise"
+       resizes the first stage
 
 
 6. Choices made on trial runs
