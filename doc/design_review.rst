@@ -797,6 +797,38 @@ datasheets can give the design as it is.
   of the machine ran other work. The budget is 45 minutes in cistern-cells
   architecture (section 10 Budgets). 8 of them are kept for the
   comparator, so the run is held to 37 minutes today.
+  Timed by ``/usr/bin/time -v`` in the same way, at commit 561ce75 the run
+  took 39 min 1 s with 4147 s of user time, and at commit 1368c25, with the
+  ac bench of section 6 changed for its samples, 25 min 10 s with 2598 s
+  of user time and 79 s of system time. In the latter the tests took 198 s,
+  and in the VGA's sign-off the rows took 900 s and the planted faults
+  244 s. Other work ran on the other six cores during both runs.
+  The table below gives each VGA bench's time in those two runs, summed
+  over its runs, as the time from each run's deck to its last file. Each
+  ngspice run is single-threaded, so this is its user and system time
+  (12.1 s of wall time against 11.7 s user and 0.4 s system for one ac
+  sample on an idle core).
+
+  ==============  ====  ===========  ===========
+  bench           runs  561ce75 (s)  1368c25 (s)
+  ==============  ====  ===========  ===========
+  ac              34    1407         311
+  swing           4     432          334
+  array           4     281          218
+  array_gain      30    235          201
+  loop            4     177          154
+  wiring          4     109          91
+  slew            4     100          70
+  bias            4     86           86
+  op              4     56           69
+  startup_signal  4     65           41
+  tran            4     47           46
+  opamp           4     40           38
+  loop_dc         4     31           22
+  vcm             4     18           16
+  noise           4     12           11
+  all             116   3096         1708
+  ==============  ====  ===========  ===========
 - Wiring bench's drive: the first benches/vga_wiring.sp drove `sum` alone
   and held `out`, at commit d96601d. At tt the two VGAs then differed by
   501.6 fF at `sum`, while the extracted netlists' capacitors on `sum`
