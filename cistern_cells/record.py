@@ -78,13 +78,25 @@ def read(path):
     return head[1], head[2], values(lines[1:], path)
 
 
+def run_commit(build):
+    """The commit of the tree that the sign-off ran on, from the file that
+    make signoff writes; a tree with changes to the design is refused."""
+    path = Path(build) / "signoff.commit"
+    if not path.is_file():
+        raise MeasureError(f"no {path}; make signoff writes it")
+    words = path.read_text().split()
+    if len(words) != 1 or not re.fullmatch(r"[0-9a-f]{7,40}", words[0]):
+        raise MeasureError(f"{path} reads {' '.join(words)!r}: the run was not made on a "
+                           "committed tree")
+    return words[0]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
         print("usage: python3 -m cistern_cells.record BUILD CONFIG OUT", file=sys.stderr)
         return 2
     build, config_path, out = argv
-    from .datasheet import run_commit
     try:
         text = write(build, config_path, run_commit(build))
     except (MeasureError, OSError) as error:

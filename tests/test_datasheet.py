@@ -367,7 +367,7 @@ def mixes(tmp_path, monkeypatch):
     report = {"figures": {"vga.area_um2": 76440.2},
               "checks": {group: {"items": found} for group, found in items.items()}}
     (folder / "report.json").write_text(json.dumps(report))
-    monkeypatch.setattr(datasheet.cells, "load",
+    monkeypatch.setattr("cistern_cells.cells.load",
                         lambda path: {name: CELLS[name] for name in names})
     return tmp_path, report
 
