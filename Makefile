@@ -109,7 +109,7 @@ noise-table:
 
 # -----------------------------------------------------------------------------
 # The swing bench's twin method with no signal in either run, from the
-# extracted netlists of the last sign-off; mean_shift_mv must read under 1 mV
+# merged netlists of the last sign-off; mean_shift_mv must read under 1 mV
 # -----------------------------------------------------------------------------
 
 SWING_RUNS = $(BUILD)/signoff/vga/spec/swing
@@ -119,7 +119,7 @@ swing-twin:
 	rm -rf $(SWING_TWIN)
 	for corner in tt slow_cold slow_hot fast_hot; do \
 	  mkdir -p $(SWING_TWIN)/$$corner; \
-	  cp $(SWING_RUNS)/$$corner/cells.spice $(SWING_TWIN)/$$corner/; \
+	  cp $(SWING_RUNS)/$$corner/merged.spice $(SWING_TWIN)/$$corner/; \
 	  sed 's/^\.param amp = 70m$$/.param amp = 0/' $(SWING_RUNS)/$$corner/run.sp \
 	    > $(SWING_TWIN)/$$corner/run.sp; \
 	  grep -q '^\.param amp = 0$$' $(SWING_TWIN)/$$corner/run.sp || exit 1; \

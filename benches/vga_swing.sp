@@ -16,6 +16,11 @@
 * KLU in place of Sparse 1.3 for run time (doc/design_review.rst, section 6)
 .option klu
 
+* The bench's command, python3 -m cistern_cells.wires, includes the
+* extracted vga with every wire piece under 1 Ohm merged into its net.
+* With the milliohm pieces in the solve, rounding in the nodal sums moved
+* the mean shift by up to 9 mV between orders of one netlist's lines.
+
 .param amp = 70m
 
 Vdd vdd 0 {vdd}

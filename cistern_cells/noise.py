@@ -274,6 +274,16 @@ def combine(circuit, points, probed, noise_text):
 # Command line, run by signoff as the noise bench's command
 # -----------------------------------------------------------------------------
 
+def signoff_paths():
+    """The run's folder, header and netlist that signoff gives a command."""
+    environment = {key: os.environ.get(f"SIGNOFF_{key.upper()}", "")
+                   for key in ("dir", "header", "netlist")}
+    missing = [f"SIGNOFF_{key.upper()}" for key, value in environment.items() if not value]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set; signoff runs this command")
+    return environment["dir"], environment["header"], environment["netlist"]
+
+
 def simulate(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -378,13 +388,8 @@ def main(argv=None):
               "       python3 -m cistern_cells.noise table CORNER=LOG ...", file=sys.stderr)
         return 2
     try:
-        environment = {key: os.environ.get(f"SIGNOFF_{key.upper()}", "")
-                       for key in ("dir", "header", "netlist")}
-        missing = [f"SIGNOFF_{key.upper()}" for key, value in environment.items() if not value]
-        if missing:
-            raise MeasureError(f"{', '.join(missing)} not set; signoff runs this command")
-        circuit, result, points, probed = run(argv[0], argv[1], Path(environment["dir"]),
-                                     environment["header"], environment["netlist"])
+        folder, header, netlist = signoff_paths()
+        circuit, result, points, probed = run(argv[0], argv[1], Path(folder), header, netlist)
     except (MeasureError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -857,5 +857,42 @@ datasheets can give the design as it is.
   totals on `sum` and `out` 6 and 18 fF lighter. The figure follows
   the extracted netlist's details more than the circuit. With the string's conductance near
   1e-12 S at rest, the same as the junctions' gmin in the swing bench, the
-  level that `out` settles to without a signal is set by those gmin
-  paths, which is the likely cause.
+  level that `out` settles to without a signal was taken to be set by
+  those gmin paths. The next entry shows that the wire pieces' rounding
+  sets it.
+- Swing bench's repeatability: the committed deck was run with ngspice,
+  outside the project, on the swing netlists of the clean-clone sign-off
+  at commit 561ce75 (E1) and of the sign-off at commit 8c81247 (E3), and on
+  the netlist that ``signoff sim signoff/vga.toml ac --corner tt`` extracted
+  from a tree built at 561ce75 (E2). No cell changed between the two
+  commits. The three read swing_shift at 7.50, 7.56 and 6.99 mV at tt,
+  4.54, 4.39 and 4.38 mV at slow_cold, 0.48, 0.08 and 0.18 mV at slow_hot
+  and 5.58, 5.14 and 5.57 mV at fast_hot, up to 0.57 mV apart. Each
+  netlist rerun reads its figure to the microvolt. With one setting
+  tightened at a time on E1 to E3, reltol = 1e-4 gave 0.16 to 0.55 mV of
+  spread, abstol = 1e-15 0.18 to 0.61 mV, chgtol = 1e-18 moved E1's tt
+  figure by 1 uV, and a signal that starts 100 us after the release
+  left 0.18 to 0.58 mV. E1's netlist with the lines of
+  its top cell in three seeded random orders, by a script outside the
+  project, read 2.04, 7.59 and 6.46 mV at tt and 11.06, 6.75 and 1.70 mV at
+  fast_hot, and its twin's level moved by up to 28 mV. The figure was the
+  solver's rounding: the extraction holds 134 wire pieces under 1 Ohm, the
+  smallest of 1.4 milliohm, beside the feedback string's 1e12 Ohm. With
+  those pieces merged into their nets, the three orders read 0.340, 0.337
+  and 0.321 mV at tt and 2.616, 2.624 and 2.601 mV at fast_hot. The bench
+  became the command ``python3 -m cistern_cells.wires``, which merges the
+  pieces of the netlist that signoff gives it. Run on E1, E2 and E3 as
+  signoff runs it, and by ``signoff sim signoff/vga.toml swing`` on a
+  fourth extraction (E4), it reads 0.337, 0.339, 0.327 and 0.335 mV at
+  tt, 0.143, 0.141, 0.148 and 0.146 mV at slow_cold, 3.036, 3.042, 3.037
+  and 3.025 mV at slow_hot, and 2.610, 2.611, 2.619 and 2.612 mV at
+  fast_hot, within 0.02 mV of each other at every corner. On E1 with the
+  limit at 0.01, 0.1, 1 and 10 Ohm it reads 0.304, 0.307, 0.337 and 0.338 mV
+  at tt, 0.132, 0.143, 0.143 and 0.137 mV at slow_cold, 3.154, 3.089, 3.036
+  and 2.642 mV at slow_hot, and 2.577, 2.596, 2.610 and 2.797 mV at
+  fast_hot. A run takes about 75 s of one core against 100 s before. The
+  same merge on the startup_signal deck brought E1 and E3 within 3 uV of
+  each other, where they read 0.82 and 1.15 mV at tt as extracted, but it
+  moved the figure at slow_cold from 5.46 to 8.51 mV and at slow_hot from
+  16.87 to 20.28 mV, the same with the limit at 0.01, 0.1 or 1 Ohm. That
+  bench still runs the netlist as extracted (doc/vga.md, section 6.8).

@@ -53,7 +53,7 @@ Two tools serve a design change. `python3 -m cistern_cells.record BUILD CONFIG O
 
 A generator review's random draw is `make draw SEED=N COUNT=K KINDS="mirror pair ..."`. It writes build/draw/N/cells.py and build/draw/N/draw.toml with cistern_cells.draw, builds the cells and judges DRC, LVS and extraction. The kinds are mirror, pair, row, switch, pseudo, string, cap, opamp, bias, input_array and vcm, and the bounds of each are a table at the top of cistern_cells/draw.py.
 
-After `make all`, `make swing-twin` reruns the swing bench at every corner with no signal in either of its twin runs, on the extracted netlists of that sign-off, and prints mean_shift_mv, which must read under 1 mV (doc/vga.md, section 7).
+After `make all`, `make swing-twin` reruns the swing bench at every corner with no signal in either of its twin runs, on the netlists that the sign-off's swing runs left with their wire pieces under 1 Ohm merged, and prints mean_shift_mv, which must read under 1 mV (doc/vga.md, section 7).
 
 ## Python API
 
