@@ -886,7 +886,10 @@ datasheets can give the design as it is.
   fourth extraction (E4), it reads 0.337, 0.339, 0.327 and 0.335 mV at
   tt, 0.143, 0.141, 0.148 and 0.146 mV at slow_cold, 3.036, 3.042, 3.037
   and 3.025 mV at slow_hot, and 2.610, 2.611, 2.619 and 2.612 mV at
-  fast_hot, within 0.02 mV of each other at every corner. On E1 with the
+  fast_hot, within 0.02 mV of each other at every corner. The sign-off
+  of commit 8989d39, the first with the command, read 0.329, 0.145, 3.024
+  and 2.628 mV at tt, slow_cold, slow_hot and fast_hot on its own
+  extraction. On E1 with the
   limit at 0.01, 0.1, 1 and 10 Ohm it reads 0.304, 0.307, 0.337 and 0.338 mV
   at tt, 0.132, 0.143, 0.143 and 0.137 mV at slow_cold, 3.154, 3.089, 3.036
   and 2.642 mV at slow_hot, and 2.577, 2.596, 2.610 and 2.797 mV at

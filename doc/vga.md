@@ -471,15 +471,16 @@ The plot below shows the start-up at tt and fast_hot. vdd and `rst` ramp togethe
 
 ![Start-up at tt and fast_hot](vga_startup.png)
 
-The plot below shows the mean of `out` over each period of the swing bench, at every corner, for the signal run and its twin, in mV from the twin's mean over its last 20 periods. Both runs of a corner drift together by up to 20 mV as the feedback string settles after release, which is why the row takes the shift against the twin, and they do not move apart over the 200 periods. Each period's mean is a `meas avg` over its window, whose edges fall between the solver's time steps and so carry an error of about a millivolt that a sine on `out` makes. The first window starts on the release and the last ends at the end of the run, both on a time step, so the first and last points of each signal trace stand off from the rest by up to 2 mV. The twin, with no sine, shows no such step. The row's 2 ms window is long enough that the same edge error is a twentieth as large. It was drawn by `make datasheet` with cistern_cells.waves from each corner's swing log of the same run. `make waves`, part of `make all`, draws both plots into build/ on every CI run.
+The plot below shows the mean of `out` over each period of the swing bench, at every corner, for the signal run and its twin, in mV from the twin's mean over its last 20 periods. Both runs of a corner drift together by 15 to 29 mV over the 200 periods as the feedback string settles after release, which is why the row takes the shift against the twin, and the signal run ends within 3 mV of its twin. Each period's mean is a `meas avg` over its window, whose edges fall between the solver's time steps and so carry an error of about a millivolt that a sine on `out` makes. The first window starts on the release and the last ends at the end of the run, both on a time step, so the first and last points of each signal trace stand off from the rest by up to 2 mV. The twin, with no sine, shows no such step. The row's 2 ms window is long enough that the same edge error is a twentieth as large. It was drawn by `make datasheet` with cistern_cells.waves from each corner's swing log of the same run. `make waves`, part of `make all`, draws both plots into build/ on every CI run.
 
 ![Mean output each period on the swing](vga_swing.png)
 
 ### 7.4 Checks against a second calculation
 
-- Distortion: in the run of section 7.2, at tt, the swing run's thd_pct reads 0.0205% over 20 periods, and ngspice's own `fourier` of the last period, printed in the same log, reads 0.0204%. tests/test_harmonics.py reads 1.000% from a sine with a 1% third harmonic, and 2.5% from harmonics of 3% and 4% of a fundamental of twice their scale.
-- Amplitude: in the same run, the slew bench's 1 mV run gives a gain of 22.325 dB at 200 kHz at tt, against 22.337 dB from the ac bench's H at 199.5 kHz (22.781 against 22.789 dB at fast_hot). A factor of 2 would be 6 dB away. tests/test_harmonics.py reads a 200 kHz fundamental of 0.9 V to within 1e-9.
+- Distortion: in the run of section 7.2, at tt, the swing run's thd_pct reads 0.0204% over 20 periods, and ngspice's own `fourier` of the last period, printed in the same log, reads 0.0206%. tests/test_harmonics.py reads 1.000% from a sine with a 1% third harmonic, and 2.5% from harmonics of 3% and 4% of a fundamental of twice their scale.
+- Amplitude: in the same run, the slew bench's 1 mV run gives a gain of 22.325 dB at 200 kHz at tt, against 22.336 dB from the ac bench's H at 199.5 kHz (22.779 against 22.787 dB at fast_hot). A factor of 2 would be 6 dB away. tests/test_harmonics.py reads a 200 kHz fundamental of 0.9 V to within 1e-9.
 - Twin method: the table of section 7.2.
+- Merged netlist: signoff takes the swing command's figures as printed. On the netlist of the clean-clone sign-off at commit 561ce75, the command read 0.337 mV at tt and 2.610 mV at fast_hot. A merge written separately, outside the project, of the same netlist with its lines in three orders, run by ngspice on the same deck, read 0.321 to 0.340 mV at tt and 2.601 to 2.624 mV at fast_hot (design review, section 6).
 - Rectification: with the wells at the stages' ends, the shift grew with the signal's size as a junction's exponential would (design review, section 2.1). A shift from a fault of the method, such as an unequal start of the two runs, would not follow the signal's size.
 
 ### 7.5 Noise
