@@ -126,8 +126,8 @@ def test_opamp_topology():
     assert (devices["stage_M6"].kind, devices["stage_M6"].d, devices["stage_M6"].g) == \
         ("n", "out", "o1")
     assert (devices["bias_M0"].d, devices["bias_M0"].g) == ("ib", "ib")
-    assert (devices["bias_M1"].d, devices["bias_M1"].mult) == ("t", 6)
-    assert (devices["bias_M2"].d, devices["bias_M2"].mult) == ("out", 18)
+    assert (devices["bias_M1"].d, devices["bias_M1"].mult) == ("t", 8)
+    assert (devices["bias_M2"].d, devices["bias_M2"].mult) == ("out", 16)
     assert (devices["cc_C0"].top, devices["cc_C0"].bottom) == ("z", "out")
     ends = {net for name in ("rz_R1", "rz_R2") for net in (devices[name].p, devices[name].m)}
     assert ends == {"o1", "rz_t1", "z"}

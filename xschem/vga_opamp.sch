@@ -140,7 +140,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 0 0 0 {name=pair_MA
 W=20
 L=2
 nf=1
-mult=12
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -165,7 +165,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=pair_MB
 W=20
 L=2
 nf=1
-mult=12
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -240,7 +240,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 0 0 0 {name=bias_M1
 W=4
 L=2
 nf=1
-mult=6
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -265,7 +265,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 0 0 0 {name=bias_M2
 W=4
 L=2
 nf=1
-mult=18
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -31,8 +31,8 @@ class Opamp(Primitive):
     the capacitor fill the space west of them.
     """
 
-    def __init__(self, name, pair=(20, 2, 12), load=(12, 20), stage=(10, 1, 4),
-                 mirror=(4, 2), tail=6, source=18, cc_unit=22.4, cc_units=4, cc_cols=2,
+    def __init__(self, name, pair=(20, 2, 24), load=(12, 20), stage=(10, 1, 4),
+                 mirror=(4, 2), tail=8, source=16, cc_unit=22.4, cc_units=4, cc_cols=2,
                  rz_segments=2, rz_length=2.3):
         # rows
         w1, l1, units = check_fields("pair", pair, ("w", "l", "units"))
