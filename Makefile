@@ -96,7 +96,8 @@ waves:
 	  $(foreach corner,tt slow_cold slow_hot fast_hot,$(corner)=$(WAVE_LOGS)/swing/$(corner)/run.log)
 
 # -----------------------------------------------------------------------------
-# The datasheet's noise table, from the noise bench's logs of the last sign-off
+# The datasheet's noise table, from the noise bench's logs of the last sign-off,
+# and the input pair's channel noise by hand at tt against the bench's
 # -----------------------------------------------------------------------------
 
 NOISE_LOGS = $(BUILD)/signoff/vga/spec/noise
@@ -106,6 +107,7 @@ noise-table:
 	  $(foreach corner,tt slow_cold slow_hot fast_hot,$(corner)=$(NOISE_LOGS)/$(corner)/command.log) \
 	  > $(BUILD)/vga_noise.md
 	cat $(BUILD)/vga_noise.md
+	$(PYTHON) -m cistern_cells.noise hand $(NOISE_LOGS)/tt
 
 # -----------------------------------------------------------------------------
 # The swing bench's twin method with no signal in either run, from the

@@ -7,8 +7,9 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from .measure import MeasureError
 
@@ -16,7 +17,7 @@ PROBE_OHM = 1e12           # probe across each transistor's drain and source
 ZERO_VDS = 1e-3            # V, a drain-source voltage taken as zero bias
 TOLERANCE = 1e-6           # of the total, for the terms' sum against ngspice's
 MOS = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$")
-SUFFIXES = ("vds", "gds", "id")
+SUFFIXES = ("vds", "gds", "id", "gm", "vgs", "vbs")
 
 
 @dataclass(frozen=True)
@@ -26,6 +27,18 @@ class Transistor:
     drain: str
     gate: str
     source: str
+    line: str = ""         # its instance line, continuations joined
+
+
+class Point(NamedTuple):
+    """A transistor's operating point as ngspice prints it; for a pfet the
+    voltages are those of the source against the other terminal."""
+    vds: float
+    gds: float
+    id: float
+    gm: float
+    vgs: float
+    vbs: float
 
 
 # -----------------------------------------------------------------------------
@@ -63,7 +76,7 @@ def transistors(netlist, cell):
             if MOS.match(plain[-1]):
                 if len(plain) != 5:
                     raise MeasureError(f"{words[0]} of {cell} has {len(plain) - 1} nodes, not 4")
-                found.append(Transistor(words[0], plain[-1], *plain[:3]))
+                found.append(Transistor(words[0], plain[-1], *plain[:3], line=line))
     if ports is None:
         raise MeasureError(f"the netlist holds no subcircuit {cell}")
     if not found:
@@ -151,7 +164,7 @@ def values(text):
 
 
 def operating_points(text, circuit):
-    """(vds, gds, id) of every transistor, from the noise run's log."""
+    """The Point of every transistor, from the noise run's log."""
     found = values(text)
     points = {}
     for device in circuit.devices:
@@ -159,15 +172,15 @@ def operating_points(text, circuit):
         missing = [key for key in keys if key not in found]
         if missing:
             raise MeasureError(f"the log gives no {missing[0]}")
-        point = tuple(found[key] for key in keys)
+        point = Point(*(found[key] for key in keys))
         if not all(math.isfinite(value) for value in point):
-            raise MeasureError(f"{device.name} has the operating point {point}")
+            raise MeasureError(f"{device.name} has the operating point {tuple(point)}")
         points[device] = point
     return points
 
 
 def zero_bias(points):
-    return [device for device, (vds, _, _) in points.items() if abs(vds) < ZERO_VDS]
+    return [device for device, point in points.items() if abs(point.vds) < ZERO_VDS]
 
 
 def terms(text):
@@ -202,6 +215,7 @@ class Result:
     gain: float            # abs(H) at the noise frequency
     rows: dict             # source: (input-referred V^2/Hz, note)
     bad: list              # sources whose term is negative or not a number
+    split: dict = field(default_factory=dict)  # source: (channel, flicker), input-referred
 
 
 def referred(total_out, total_in):
@@ -237,15 +251,14 @@ def combine(circuit, points, probed, noise_text):
         term = sources.pop(probe)[0]
         probes += term
         if device in probed:
-            _, gds, _ = points[device]
-            replaced[f"onoise.{circuit.path(device)}"] = term * gds * PROBE_OHM
+            replaced[f"onoise.{circuit.path(device)}"] = term * points[device].gds * PROBE_OHM
     for name in replaced:
         if name not in sources:
             raise MeasureError(f"the log gives no term for the probed {name}")
 
-    output, bad, corrected, channels = {}, [], total_out - probes, 0.0
+    output, split, bad, corrected, channels = {}, {}, [], total_out - probes, 0.0
     for name, (term, parts) in sorted(sources.items()):
-        note = ""
+        note, channel_part = "", parts.get("id", 0.0)
         if name in replaced:
             channel = replaced[name]
             if "id" not in parts:
@@ -255,19 +268,97 @@ def combine(circuit, points, probed, noise_text):
             channels += channel
             note = f"channel {parts['id']:.3e} replaced by {channel:.3e}"
             parts = {key: value for key, value in parts.items() if key != "id"}
+            channel_part = channel
         if faulty(term, parts):
             bad.append(name)
         output[name] = (term, note)
+        split[name] = (channel_part, parts.get("1overf", 0.0))
 
     squared_gain = referred(total_out, total_in) if finite else math.nan
     rows = {name: (term / squared_gain, note) for name, (term, note) in output.items()}
+    split = {name: (channel / squared_gain, flicker / squared_gain)
+             for name, (channel, flicker) in split.items()}
     if bad:
-        return Result(math.nan, math.nan, math.nan, math.sqrt(squared_gain), rows, bad)
+        return Result(math.nan, math.nan, math.nan, math.sqrt(squared_gain), rows, bad, split)
     if corrected <= 0:
         raise MeasureError(f"the corrected output noise is {corrected:.3e} V^2/Hz")
     return Result(math.sqrt(corrected / squared_gain) * 1e9,
                   math.sqrt((total_out - probes) / squared_gain) * 1e9,
-                  math.sqrt(channels / squared_gain) * 1e9, math.sqrt(squared_gain), rows, bad)
+                  math.sqrt(channels / squared_gain) * 1e9, math.sqrt(squared_gain), rows, bad,
+                  split)
+
+
+# -----------------------------------------------------------------------------
+# Groups of the VGA's transistors
+# -----------------------------------------------------------------------------
+
+# The extraction names a net's pieces NET__*, and the nets inside a
+# sub-block by its instance: xa the op-amp, xb the bias, xr the input array,
+# whose feedback chain is f1 to f4 (cistern_cells/blocks/vga.py). A
+# transistor's group follows from the nets of its terminals, the first
+# rule that fits; sources other than transistors are in the rest.
+GROUPS = (("pair_thermal_nv", "input pair, channel"),
+          ("pair_flicker_nv", "input pair, flicker"),
+          ("load_nv", "first-stage load"),
+          ("tail_nv", "tail"),
+          ("stage_nv", "second stage and its source"),
+          ("bias_nv", "reference: the bias and the op-amp's diode"),
+          ("feedback_nv", "feedback element and its reset"),
+          ("switches_nv", "input switches, plates and reset"),
+          ("rest_nv", "the rest: reference divider, dummies, wires, resistors"))
+PAIR_GATES = ("sum", "vp")
+
+
+def layout_net(node):
+    """The layout net of an extracted node: sum__label0xt18 is sum."""
+    return node.split("__", 1)[0]
+
+
+def role(device):
+    """The group of one transistor, without the pair's channel and flicker split."""
+    drain, gate, source = (layout_net(node) for node in (device.drain, device.gate,
+                                                          device.source))
+    nets, ends = (drain, gate, source), {drain, source}
+    if "xa_t" in ends:
+        return "pair" if gate in PAIR_GATES else "tail_nv"
+    if gate == "xa_x":
+        return "load_nv"
+    if "out" in ends and gate in ("xa_o1", "ib"):
+        return "stage_nv"
+    if gate == "ib" or any(net.startswith("xb_") for net in nets):
+        return "bias_nv"
+    if any(net.startswith("xr_f") for net in nets):
+        return "feedback_nv"
+    if any(net.startswith("xr_") for net in nets):
+        return "switches_nv"
+    return "rest_nv"
+
+
+def breakdown(circuit, result):
+    """{group: input-referred V^2/Hz} in the order of GROUPS; the pair's
+    series and body resistances go to the rest with every other source
+    that is no transistor. The groups must add up to the figure."""
+    found = {name: 0.0 for name, _ in GROUPS}
+    left = dict(result.rows)
+    for device in circuit.devices:
+        name = f"onoise.{circuit.path(device)}"
+        if name not in left:
+            raise MeasureError(f"the log gives no term for {device.name}")
+        term, _ = left.pop(name)
+        group = role(device)
+        if group == "pair":
+            channel, flicker = result.split[name]
+            found["pair_thermal_nv"] += channel
+            found["pair_flicker_nv"] += flicker
+            found["rest_nv"] += term - channel - flicker
+        else:
+            found[group] += term
+    found["rest_nv"] += sum(term for term, _ in left.values())
+    total = (result.vn_in_nv * 1e-9) ** 2
+    if abs(sum(found.values()) - total) > TOLERANCE * total:
+        raise MeasureError(f"the groups add to {sum(found.values()):.6e} V^2/Hz, not the "
+                           f"figure's {total:.6e}")
+    return found
 
 
 # -----------------------------------------------------------------------------
@@ -284,11 +375,11 @@ def signoff_paths():
     return environment["dir"], environment["header"], environment["netlist"]
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, environment=None):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True)
+                          text=True, env=environment)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:|Fatal)", log):
@@ -315,16 +406,17 @@ def report(circuit, result, points, probed):
     """Every transistor's term, input-referred, then the other sources."""
     power = (result.vn_in_nv * 1e-9) ** 2
     lines = [f"{'transistor':10} {'model':16} {'drain':24} {'gate':24} {'source':24} "
-             f"{'vds V':>10} {'r_on Ohm':>10} {'nV/rtHz':>8} {'share':>7}  note"]
+             f"{'vds V':>10} {'r_on Ohm':>10} {'nV/rtHz':>8} {'share':>7}  {'group':16}note"]
     others = dict(result.rows)
     for device in sorted(circuit.devices, key=lambda one: int(one.name[1:])
                          if one.name[1:].isdigit() else 0):
         term, note = others.pop(f"onoise.{circuit.path(device)}", (math.nan, "no term"))
-        vds, gds, _ = points[device]
+        vds, gds = points[device].vds, points[device].gds
         r_on = f"{1 / gds:10.4g}" if device in probed and gds > 0 else " " * 10
         lines.append(f"{device.name:10} {device.model[14:]:16} {device.drain[:24]:24} "
                      f"{device.gate[:24]:24} {device.source[:24]:24} {vds:10.3e} {r_on} "
-                     f"{root_nv(term):8.3f} {100 * term / power:6.2f}%  {note}")
+                     f"{root_nv(term):8.3f} {100 * term / power:6.2f}%  "
+                     f"{role(device).removesuffix('_nv'):16}{note}")
     rest = sum(term for term, _ in others.values())
     lines.append(f"other sources: {len(others)}, together {root_nv(rest):.3f} nV/rtHz "
                  f"({100 * rest / power:.2f}%); the largest:")
@@ -343,7 +435,8 @@ TABLE = (("vn_in_nv", "input noise", "nV/rtHz", "{:.2f}"),
          ("kit_vn_in_nv", "with the kit's own channel terms", "nV/rtHz", "{:.2f}"),
          ("zero_bias_vn_in_nv", "zero-bias channel terms together", "nV/rtHz", "{:.2f}"),
          ("gain_db", "gain at 10 kHz", "dB", "{:.2f}"),
-         ("zero_bias_count", "transistors at zero bias", "", "{:.0f}"))
+         ("zero_bias_count", "transistors at zero bias", "", "{:.0f}"),
+         *((name, label, "nV/rtHz", "{:.2f}") for name, label in GROUPS))
 
 
 def table(logs):
@@ -371,21 +464,236 @@ def table(logs):
     return lines
 
 
+def column(path, names):
+    """{name: value} of the figures of one log; an unmet corner gives none."""
+    text = Path(path).read_text()
+    if any(line.startswith("vn_in_nv unmet:") for line in text.splitlines()):
+        return {}
+    found = values(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path} gives no {missing[0]}")
+    return {name: found[name] for name in names}
+
+
+# -----------------------------------------------------------------------------
+# The groups of an earlier design, kept beside the present one's
+# -----------------------------------------------------------------------------
+
+COMPARED = ("vn_in_nv",) + tuple(name for name, _ in GROUPS)
+RECORD_HEAD = re.compile(r"^# the noise bench's groups on the extraction of `signoff run "
+                         r"(\S+)` at commit ([0-9a-f]{7,40}), by the bench's command at "
+                         r"commit ([0-9a-f]{7,40}), written by `python3 -m "
+                         r"cistern_cells\.noise record`$")
+
+
+def record(config, run, code, logs):
+    """The text of a record of the compared figures of each (corner, log)."""
+    lines = [f"# the noise bench's groups on the extraction of `signoff run {config}` at "
+             f"commit {run}, by the bench's command at commit {code}, written by "
+             "`python3 -m cistern_cells.noise record`", "figure,corner,value"]
+    for corner, path in logs:
+        found = column(path, COMPARED)
+        if not found:
+            raise MeasureError(f"{path} is unmet, so it gives no figures to keep")
+        lines += [f"{name},{corner},{found[name]!r}" for name in COMPARED]
+    return "\n".join(lines) + "\n"
+
+
+def read_record(path):
+    """(config, run commit, code commit, {(figure, corner): value}) of a record."""
+    lines = Path(path).read_text().splitlines()
+    head = RECORD_HEAD.match(lines[0]) if lines else None
+    if not head or lines[1:2] != ["figure,corner,value"]:
+        raise MeasureError(f"{path} does not begin by naming its run and its columns")
+    found = {}
+    for line in lines[2:]:
+        words = line.split(",")
+        try:
+            if len(words) != 3 or words[0] not in COMPARED:
+                raise ValueError
+            found[(words[0], words[1])] = float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}: cannot read {line!r}") from None
+    return head[1], head[2], head[3], found
+
+
+def compare_table(path, logs):
+    """The record's figures beside those of the logs, a row pair for each
+    figure and a column for each corner; the record's sentence first."""
+    config, run, code, before = read_record(path)
+    labels = dict(GROUPS, vn_in_nv="input noise")
+    after = {corner: column(log, COMPARED) for corner, log in logs}
+    corners = [corner for corner, _ in logs]
+    missing = [(name, corner) for name in COMPARED for corner in corners
+               if (name, corner) not in before]
+    if missing:
+        raise MeasureError(f"{path} gives no {missing[0][0]} at {missing[0][1]}")
+    lines = [f"Its before rows are the extraction of `signoff run {config}` at commit {run}, "
+             f"read by the noise bench's command at commit {code} and kept in {path} by "
+             "`python3 -m cistern_cells.noise record`.", "",
+             "| figure (nV/rtHz) | run | " + " | ".join(corners) + " |",
+             "|---" * (len(corners) + 2) + "|"]
+    for name in COMPARED:
+        lines.append(f"| {labels[name]} ({name}) | before | "
+                     + " | ".join(f"{before[(name, corner)]:.2f}" for corner in corners) + " |")
+        lines.append("| | after | " + " | ".join(
+            f"{after[corner][name]:.2f}" if after[corner] else "unmet" for corner in corners)
+            + " |")
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# The input pair's channel noise by hand, against the bench's pair terms
+# -----------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+LOAD_OHM = 1e3             # the noiseless drain resistor of the one-finger deck
+SIGNAL_GAIN, NOISE_GAIN = 15, 16
+HAND_TOLERANCE = 0.20      # of the bench's pair channel term: a factor of 2 in power is 41%
+POINT_TOLERANCE = 0.01     # the one finger's gm and id against the bench's
+
+FINGER_DECK = """\
+* one input pair finger at its operating point in the noise bench
+.include {header}
+Vg g 0 dc {vg:.9g} ac 1
+Vb b 0 {vb:.9g}
+Vd dd 0 {vd:.9g}
+Rl dd d {load:g} noisy=0
+X1 d g 0 b {model} {parameters}
+.control
+op
+print @m.x1.m{model}[gm] @m.x1.m{model}[gds] @m.x1.m{model}[id]
+set sqrnoise
+noise v(d) Vg lin 1 10k 10k 1
+setplot noise1
+print all
+.endc
+.end
+"""
+
+
+def temperature(header):
+    """The deck's temperature in kelvin, from its .temp line."""
+    found = re.findall(r"(?im)^\.temp\s+(\S+)", header)
+    if len(found) != 1:
+        raise MeasureError(f"the header sets .temp {len(found)} times, not once")
+    try:
+        return float(found[0]) + 273.15
+    except ValueError:
+        raise MeasureError(f"the header's .temp {found[0]!r} is not a number") from None
+
+
+def finger_gamma(folder, device, point, header, environment=None):
+    """gamma = S_id / (4kT gm) of one finger of the kit's model at the
+    bench's operating point, from a .noise run of that finger alone with a
+    noiseless load; also the finger's gm."""
+    sign = -1.0 if "pfet" in device.model else 1.0
+    parameters = " ".join(word for word in device.line.split()[5:] if "=" in word)
+    text = FINGER_DECK.format(header=header, vg=sign * point.vgs, vb=sign * point.vbs,
+                              vd=sign * point.vds, load=LOAD_OHM, model=device.model,
+                              parameters=parameters)
+    found = values(simulate(Path(folder), "finger", text, environment))
+    path = f"@m.x1.m{device.model}"
+    keys = (f"{path}[gm]", f"{path}[gds]", f"{path}[id]", f"onoise.m.x1.m{device.model}.id")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise MeasureError(f"the one-finger run gives no {missing[0]}")
+    gm, gds, current, term = (found[key] for key in keys)
+    # the drain node's capacitance, some 10 fF, is over a megaohm at 10 kHz
+    impedance = 1 / (1 / LOAD_OHM + gds)
+    for name, own, bench in (("gm", gm, point.gm), ("id", abs(current), abs(point.id))):
+        if not bench or abs(own / bench - 1) > POINT_TOLERANCE:
+            raise MeasureError(f"the one finger's {name} {own:.4e} is not the bench's "
+                               f"{bench:.4e}: its operating point was not reproduced")
+    kelvin = temperature(Path(header).read_text())
+    return term / impedance ** 2 / (4 * BOLTZMANN * kelvin * gm), gm, kelvin
+
+
+def spice_init(folder):
+    """The environment that runs ngspice as the sign-off ran the bench in
+    folder: its start-up file, two levels over the bench's corners."""
+    init = Path(folder).resolve().parents[2] / "spice"
+    if not (init / ".spiceinit").is_file():
+        raise MeasureError(f"no .spiceinit in {init}: give a bench folder of a sign-off run")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(init), OMP_NUM_THREADS="1")
+
+
+def hand(folder, cell="vga", environment=None):
+    """The pair's channel noise by hand, 4kT gamma (1/gm_a + 1/gm_b), the
+    two sides' gm from the bench's operating points, referred to the input
+    through 16/15, against the bench's pair channel term; a dict of figures."""
+    folder = Path(folder)
+    circuit = Circuit((folder / "noise.sp").read_text(), (folder / "cells.spice").read_text(),
+                      cell)
+    points = operating_points((folder / "noise.log").read_text(), circuit)
+    bench = column(folder / "command.log", ("pair_thermal_nv",))
+    if not bench:
+        raise MeasureError(f"{folder / 'command.log'} is unmet, so it gives no pair term")
+    sides = {gate: [device for device in circuit.devices if role(device) == "pair"
+                    and layout_net(device.gate) == gate] for gate in PAIR_GATES}
+    if not all(sides.values()):
+        raise MeasureError("the cell has no input pair finger on "
+                           + " or ".join(gate for gate, found in sides.items() if not found))
+    gm = {gate: sum(points[device].gm for device in found) for gate, found in sides.items()}
+    gamma, finger_gm, kelvin = finger_gamma(folder, sides["vp"][0], points[sides["vp"][0]],
+                                            folder / "header.spice", environment)
+    power = 4 * BOLTZMANN * kelvin * gamma * sum(1 / value for value in gm.values())
+    figure = math.sqrt(power) * NOISE_GAIN / SIGNAL_GAIN * 1e9
+    return {"fingers_a": len(sides["sum"]), "fingers_b": len(sides["vp"]),
+            "gm_a_us": gm["sum"] * 1e6, "gm_b_us": gm["vp"] * 1e6,
+            "finger_gm_us": finger_gm * 1e6, "gamma": gamma, "temp_k": kelvin,
+            "hand_pair_nv": figure, "bench_pair_nv": bench["pair_thermal_nv"],
+            "ratio": figure / bench["pair_thermal_nv"]}
+
+
+USAGE = """\
+usage: python3 -m cistern_cells.noise DECK CELL
+       python3 -m cistern_cells.noise table CORNER=LOG ...
+       python3 -m cistern_cells.noise record CONFIG RUN CODE CORNER=LOG ...
+       python3 -m cistern_cells.noise hand FOLDER"""
+
+
+def corner_logs(words):
+    logs = [tuple(word.split("=", 1)) for word in words]
+    if not logs or any(len(pair) != 2 or not all(pair) for pair in logs):
+        raise MeasureError("give CORNER=LOG for each corner")
+    return logs
+
+
+def hand_lines(found):
+    return [f"{name} = {value:.6g}" for name, value in found.items()]
+
+
+def tools(argv):
+    """The table, record and hand commands: their exit code."""
+    try:
+        if argv[0] == "table":
+            print("\n".join(table(corner_logs(argv[1:]))))
+        elif argv[0] == "record" and len(argv) >= 5:
+            print(record(*argv[1:4], corner_logs(argv[4:])), end="")
+        elif argv[0] == "hand" and len(argv) == 2:
+            found = hand(argv[1], environment=spice_init(argv[1]))
+            print("\n".join(hand_lines(found)))
+            if abs(found["ratio"] - 1) > HAND_TOLERANCE:
+                print(f"noise: the pair's channel noise by hand is {found['ratio']:.3f} "
+                      f"times the bench's, outside 1 +- {HAND_TOLERANCE}", file=sys.stderr)
+                return 1
+        else:
+            print(USAGE, file=sys.stderr)
+            return 2
+    except (MeasureError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv and argv[0] == "table":
-        try:
-            logs = [tuple(word.split("=", 1)) for word in argv[1:]]
-            if not logs or any(len(pair) != 2 or not all(pair) for pair in logs):
-                raise MeasureError("give CORNER=LOG for each corner")
-            print("\n".join(table(logs)))
-        except (MeasureError, OSError) as error:
-            print(f"noise: {error}", file=sys.stderr)
-            return 1
-        return 0
+    if argv and argv[0] in ("table", "record", "hand"):
+        return tools(argv)
     if len(argv) != 2:
-        print("usage: python3 -m cistern_cells.noise DECK CELL\n"
-              "       python3 -m cistern_cells.noise table CORNER=LOG ...", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         folder, header, netlist = signoff_paths()
@@ -399,6 +707,18 @@ def main(argv=None):
         print(f"vn_in_nv unmet: {len(result.bad)} terms are negative or not a number, "
               "so no figure is given (design review R8)")
         return 0
+    try:
+        groups = breakdown(circuit, result)
+    except MeasureError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    power = (result.vn_in_nv * 1e-9) ** 2
+    print("groups, input-referred:")
+    for name, label in GROUPS:
+        print(f"  {label:56} {root_nv(groups[name]):8.3f} nV/rtHz "
+              f"{100 * groups[name] / power:6.2f}%")
+    for name, _ in GROUPS:
+        print(f"{name} = {root_nv(groups[name]):.6g}")
     print(f"kit_vn_in_nv = {result.kit_vn_in_nv:.6g}")
     print(f"zero_bias_vn_in_nv = {result.zero_bias_nv:.6g}")
     print(f"gain_db = {20 * math.log10(result.gain):.6g}")

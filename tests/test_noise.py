@@ -66,7 +66,8 @@ def noise_log(x1_id=-3e-18, x1_rd=1e-20, x2_id=5e-18, r1=2e-18, probe=4e-27, gai
         if not any(name.startswith(word) for word in drop)]) + "\n"
 
 
-POINTS = {"X1": (0.0, 5e-4, 0.0), "X2": (0.8, 2e-6, 1e-5)}
+POINTS = {"X1": noise.Point(0.0, 5e-4, 0.0, 0.0, 1.0, 0.0),
+          "X2": noise.Point(0.8, 2e-6, 1e-5, 1e-4, 1.2, 0.0)}
 
 
 def points(circuit):
@@ -173,8 +174,8 @@ def test_refuses_a_garbled_operating_point(word, message):
                                        (-0.999e-3, True), (-1.001e-3, False)])
 def test_zero_bias_either_side_of_a_millivolt(vds, zero):
     found = circuit()
-    chosen = noise.zero_bias({found.devices[0]: (vds, 1e-4, 0.0),
-                              found.devices[1]: (0.5, 1e-6, 1e-6)})
+    chosen = noise.zero_bias({found.devices[0]: noise.Point(vds, 1e-4, 0.0, 0.0, 1.0, 0.0),
+                              found.devices[1]: noise.Point(0.5, 1e-6, 1e-6, 1e-5, 1.0, 0.0)})
     assert chosen == ([found.devices[0]] if zero else [])
 
 
@@ -323,10 +324,19 @@ def test_bad_term_prints_unmet_and_no_figure(monkeypatch, capsys, tmp_path):
 # -----------------------------------------------------------------------------
 
 FIGURES = """\
-X0         nfet_g5v0d10v5   a   g   mid   0.000e+00   2047   5.825  15.69%  note
+X0         nfet_g5v0d10v5   a   g   mid   0.000e+00   2047   5.825  15.69%  rest  note
 other sources: 3, together 13.505 nV/rtHz (84.31%); the largest:
   onoise_rl                                  12.812  75.89%
 zero_bias_count = 95
+pair_thermal_nv = 10.4487
+pair_flicker_nv = 8.08105
+load_nv = 10.9729
+tail_nv = 0.178988
+stage_nv = 1.14231
+bias_nv = 0.810401
+feedback_nv = 0.00268912
+switches_nv = 1.54183
+rest_nv = 2.2951
 kit_vn_in_nv = 17.4023
 zero_bias_vn_in_nv = 1.52949
 gain_db = 23.4872
@@ -340,7 +350,9 @@ def test_table_of_two_corners(tmp_path):
     lines = noise.table([("tt", tmp_path / "a.log"), ("slow_hot", tmp_path / "b.log")])
     assert lines[0] == "| figure | unit | tt | slow_hot |"
     assert lines[2] == "| input noise (vn_in_nv) | nV/rtHz | 17.47 | 19.87 |"
-    assert lines[-1] == "| transistors at zero bias (zero_bias_count) |  | 95 | 95 |"
+    assert "| transistors at zero bias (zero_bias_count) |  | 95 | 95 |" in lines
+    assert lines[-1] == ("| the rest: reference divider, dummies, wires, resistors (rest_nv) | "
+                         "nV/rtHz | 2.30 | 2.30 |")
 
 
 def test_table_reads_unmet(tmp_path):
@@ -365,3 +377,219 @@ def test_table_command_fails_on_a_missing_log_or_a_bare_word(tmp_path, capsys):
     assert noise.main(["table", f"tt={tmp_path / 'none.log'}"]) == 1
     assert noise.main(["table", "tt"]) == 1
     assert noise.main(["table"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Groups of the VGA's transistors
+# -----------------------------------------------------------------------------
+
+def mos(drain, gate, source, model=PFET):
+    return noise.Transistor("X9", model, drain, gate, source)
+
+
+@pytest.mark.parametrize("nodes, group", [
+    (("xa_x__a_1_2t3", "sum__label0xt18", "xa_t__a_5_6t7"), "pair"),
+    (("xa_o1", "vp", "xa_t"), "pair"),
+    (("xa_t__a_5_6t1", "ib__a_2_3t4", "vdd"), "tail_nv"),
+    (("xa_x", "xa_x__a_1_2t2", "vss"), "load_nv"),
+    (("xa_o1__a_3_4t1", "xa_x", "vss"), "load_nv"),
+    (("out__label4xt3", "xa_o1__a_3_4t1", "vss"), "stage_nv"),
+    (("out", "ib", "vdd"), "stage_nv"),
+    (("ib", "ib__a_2_3t4", "vdd"), "bias_nv"),
+    (("xb_vbn", "xb_vbn", "vss"), "bias_nv"),
+    (("xr_f1_m__w_1_2t1", "xr_f1_m", "sum"), "feedback_nv"),
+    (("xr_f2", "xr_rstn", "xr_f3"), "feedback_nv"),
+    (("xr_p3", "xr_sw_s3", "in__label6xt9"), "switches_nv"),
+    (("xv_pr_m", "xv_pr_m__a_1_2t2", "vp"), "rest_nv"),
+    (("vss", "vss", "vss"), "rest_nv"),
+])
+def test_role_of_each_group(nodes, group):
+    assert noise.role(mos(*nodes)) == group
+
+
+def grouped_circuit():
+    cell = f"""\\
+.subckt vga sum vp out vdd vss
+X1 xa_x sum xa_t vdd {PFET} w=20 l=2
+X2 xa_o1 vp xa_t vdd {PFET} w=20 l=2
+X3 xa_x xa_x vss vss {NFET} w=12 l=20
+.ends
+"""
+    deck = "* deck\nXdut sum vp out vdd 0 vga\n.control\nop\n.endc\n"
+    return noise.Circuit(deck, cell, "vga")
+
+
+def grouped_result(circuit, pair_rd=1e-20):
+    """Input-referred terms: each pair finger 4e-18 channel, 1e-18 flicker
+    and pair_rd of its drain resistance; the load 9e-18; a wire 2e-18."""
+    rows, split = {}, {}
+    for device in circuit.devices:
+        name = f"onoise.{circuit.path(device)}"
+        if device.name == "X3":
+            rows[name], split[name] = (9e-18, ""), (8e-18, 1e-18)
+        else:
+            rows[name], split[name] = (5e-18 + pair_rd, ""), (4e-18, 1e-18)
+    rows["onoise_r.xdut.rw1"], split["onoise_r.xdut.rw1"] = (2e-18, ""), (0.0, 0.0)
+    total = sum(term for term, _ in rows.values())
+    return noise.Result(math.sqrt(total) * 1e9, 0.0, 0.0, 1.0, rows, [], split)
+
+
+def test_breakdown_splits_the_pair_and_adds_up():
+    found = grouped_circuit()
+    groups = noise.breakdown(found, grouped_result(found))
+    assert list(groups) == [name for name, _ in noise.GROUPS]
+    assert groups["pair_thermal_nv"] == pytest.approx(8e-18)
+    assert groups["pair_flicker_nv"] == pytest.approx(2e-18)
+    assert groups["load_nv"] == pytest.approx(9e-18)
+    assert groups["rest_nv"] == pytest.approx(2e-18 + 2e-20)
+    assert groups["tail_nv"] == 0.0
+
+
+def test_breakdown_refuses_groups_that_miss_the_figure_or_a_device():
+    found = grouped_circuit()
+    result = grouped_result(found)
+    result.vn_in_nv *= 1.001
+    with pytest.raises(MeasureError, match="groups add to"):
+        noise.breakdown(found, result)
+    result = grouped_result(found)
+    del result.rows[f"onoise.{found.path(found.devices[2])}"]
+    with pytest.raises(MeasureError, match="no term for X3"):
+        noise.breakdown(found, result)
+
+
+# -----------------------------------------------------------------------------
+# The record of an earlier design and the table beside it
+# -----------------------------------------------------------------------------
+
+def write_logs(folder, scale=1.0):
+    logs = []
+    for k, corner in enumerate(("tt", "slow_hot")):
+        text = FIGURES.replace("17.4705", f"{(17.4705 + k) * scale:.4f}")
+        (folder / f"{corner}.log").write_text(text)
+        logs.append((corner, folder / f"{corner}.log"))
+    return logs
+
+
+def test_record_reads_back_and_sits_beside_a_later_run(tmp_path):
+    before = tmp_path / "before.csv"
+    before.write_text(noise.record("signoff/vga.toml", "8989d39", "abc1234",
+                                   write_logs(tmp_path)))
+    config, run, code, found = noise.read_record(before)
+    assert (config, run, code) == ("signoff/vga.toml", "8989d39", "abc1234")
+    assert found[("vn_in_nv", "slow_hot")] == pytest.approx(18.4705)
+    lines = noise.compare_table(before, write_logs(tmp_path, scale=0.8))
+    assert "commit 8989d39" in lines[0] and "commit abc1234" in lines[0]
+    assert lines[2] == "| figure (nV/rtHz) | run | tt | slow_hot |"
+    assert lines[4] == "| input noise (vn_in_nv) | before | 17.47 | 18.47 |"
+    assert lines[5] == "| | after | 13.98 | 14.78 |"
+
+
+def test_compare_table_reads_an_unmet_corner(tmp_path):
+    before = tmp_path / "before.csv"
+    before.write_text(noise.record("signoff/vga.toml", "8989d39", "abc1234",
+                                   write_logs(tmp_path)))
+    (tmp_path / "slow_hot.log").write_text("vn_in_nv unmet: 1 terms are negative\n")
+    lines = noise.compare_table(before, [("tt", tmp_path / "tt.log"),
+                                         ("slow_hot", tmp_path / "slow_hot.log")])
+    assert lines[5] == "| | after | 17.47 | unmet |"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("# the noise", "# a noise"), "naming its run"),
+    (lambda text: text.replace("figure,corner,value", "figure,value"), "naming its run"),
+    (lambda text: text.replace("load_nv,tt,", "load_nv,tt,x"), "cannot read"),
+    (lambda text: text.replace("load_nv,tt,", "wire_nv,tt,"), "cannot read"),
+    (lambda text: "\n".join(line for line in text.splitlines()
+                            if not line.startswith("rest_nv,slow_hot")), "no rest_nv at slow_hot"),
+])
+def test_compare_table_refuses_a_garbled_record(tmp_path, change, message):
+    before = tmp_path / "before.csv"
+    before.write_text(change(noise.record("signoff/vga.toml", "8989d39", "abc1234",
+                                          write_logs(tmp_path))))
+    with pytest.raises(MeasureError, match=message):
+        noise.compare_table(before, write_logs(tmp_path))
+
+
+def test_record_refuses_an_unmet_or_short_log(tmp_path, capsys):
+    (tmp_path / "a.log").write_text("vn_in_nv unmet: 2 terms are negative\n")
+    with pytest.raises(MeasureError, match="unmet"):
+        noise.record("signoff/vga.toml", "8989d39", "abc1234", [("tt", tmp_path / "a.log")])
+    (tmp_path / "b.log").write_text(FIGURES.replace("load_nv = 10.9729\n", ""))
+    with pytest.raises(MeasureError, match="no load_nv"):
+        noise.record("signoff/vga.toml", "8989d39", "abc1234", [("tt", tmp_path / "b.log")])
+    assert noise.main(["record", "signoff/vga.toml", "8989d39", "abc1234"]) == 2
+    assert noise.main(["record", "signoff/vga.toml", "8989d39", "abc1234", "tt"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# The input pair's channel noise by hand
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("header, message", [
+    ("* none\n", "0 times"), (".temp 27\n.temp 125\n", "2 times"), (".temp hot\n", "not a number"),
+])
+def test_temperature_refuses_a_header_it_cannot_read(header, message):
+    with pytest.raises(MeasureError, match=message):
+        noise.temperature(header)
+    assert noise.temperature(".TEMP -40\n") == pytest.approx(233.15)
+
+
+def finger_log(gm=1e-5, current=-6e-7, gds=1e-7, term=5e-23):
+    path = f"@m.x1.m{PFET}"
+    return (f"{path}[gm] = {gm:e}\n{path}[gds] = {gds:e}\n{path}[id] = {current:e}\n"
+            f"onoise.m.x1.m{PFET}.id = {term:e}\n")
+
+
+@pytest.mark.parametrize("gm, fails", [(1.0099e-5, False), (1.0101e-5, True),
+                                       (0.9901e-5, False), (0.9899e-5, True)])
+def test_finger_gamma_needs_the_bench_operating_point(monkeypatch, tmp_path, gm, fails):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    monkeypatch.setattr(noise, "simulate", lambda folder, name, text, env: finger_log(gm=gm))
+    device = noise.Transistor("X1", PFET, "d", "g", "s", "X1 d g s b " + PFET + " w=20 l=2")
+    point = noise.Point(1.3, 1e-7, 6e-7, 1e-5, 1.2, -0.6)
+    if fails:
+        with pytest.raises(MeasureError, match="not reproduced"):
+            noise.finger_gamma(tmp_path, device, point, header)
+        return
+    gamma, _, kelvin = noise.finger_gamma(tmp_path, device, point, header)
+    impedance = 1 / (1 / noise.LOAD_OHM + 1e-7)
+    assert gamma == pytest.approx(5e-23 / impedance ** 2 / (4 * BOLTZMANN * 300.15 * gm))
+    assert kelvin == pytest.approx(300.15)
+
+
+@pytest.mark.parametrize("ratio, code", [(1.199, 0), (1.201, 1), (0.801, 0), (0.799, 1)])
+def test_hand_command_fails_outside_its_tolerance(monkeypatch, capsys, ratio, code):
+    monkeypatch.setattr(noise, "spice_init", lambda folder: None)
+    monkeypatch.setattr(noise, "hand", lambda folder, environment: {"ratio": ratio})
+    assert noise.main(["hand", "folder"]) == code
+
+
+def test_hand_command_fails_on_a_missing_folder(tmp_path, capsys):
+    assert noise.main(["hand", str(tmp_path / "none")]) == 1
+    assert noise.main(["hand"]) == 2
+
+
+def test_pair_on_the_kit_by_hand(tmp_path):
+    # an ideal tail and resistor loads: each finger's channel noise refers
+    # to its own gate as 4kT gamma / gm, so the hand figure is the bench's
+    # pair term times the VGA's 16/15 and nothing else
+    combined = tech.kit_dir() / "libs.tech" / "combined"
+    header = tmp_path / "header.spice"
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    header.write_text("\n".join(lines + [f".include {combined / path}" for path in TT]
+                                + [".temp 27"]) + "\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "pair.spice").read_text())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), OMP_NUM_THREADS="1")
+    done = subprocess.run([sys.executable, "-m", "cistern_cells.noise", str(CASES / "pair.sp"),
+                           "pairtoy"], cwd=tmp_path, env=environment, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    (tmp_path / "command.log").write_text(done.stdout)
+    found = noise.hand(tmp_path, cell="pairtoy")
+    assert (found["fingers_a"], found["fingers_b"]) == (1, 1)
+    assert 0.2 < found["gamma"] < 1.5
+    assert found["ratio"] == pytest.approx(16 / 15, rel=0.01)

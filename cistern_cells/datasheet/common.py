@@ -77,8 +77,10 @@ class Sweep:
 
 @dataclass(frozen=True)
 class Noise:
-    """The noise bench's table, written by cistern_cells.noise."""
+    """The noise bench's table, written by cistern_cells.noise; with a
+    record of an earlier design, its figures beside this run's."""
     bench: str = "noise"
+    before: str = ""
 
 
 @dataclass(frozen=True)
@@ -419,6 +421,8 @@ def table(name, build, commit):
     if isinstance(content, Noise):
         logs = [(corner, f"{build}/signoff/{config}/spec/{content.bench}/{corner}/command.log")
                 for corner in corners]
+        if content.before:
+            return [source] + noise.compare_table(content.before, logs)
         return [source, ""] + noise.table(logs)
     if isinstance(content, Codes):
         return [source, ""] + codes_table(content, build, config, corners)

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from .. import cells
+from .. import cells, noise
 from ..blocks.vga import Vga
 from ..measure import MeasureError
 from .common import (Codes, Faults, Noise, Printed, Record, Row, Samples, cell_figure, figures,
@@ -33,6 +33,28 @@ def range_vga(build, config, corners):
         out.append(f"| {name} | {', '.join(part.name for part in cell.subcells)} | "
                    f"{cell_figure(found, name, 'area_um2', '{:.0f}')} | {result} |")
     return out
+
+
+# -----------------------------------------------------------------------------
+# The input pair's channel noise by hand at tt
+# -----------------------------------------------------------------------------
+
+HAND = (("gm_a_us", "gm of the fingers on `sum`, side A (uS)", "{:.1f}"),
+        ("gm_b_us", "gm of the fingers on `vp`, side B (uS)", "{:.1f}"),
+        ("finger_gm_us", "gm of the one finger run alone (uS)", "{:.3f}"),
+        ("gamma", "gamma = S_id / (4kT gm) of that finger, the kit's model", "{:.3f}"),
+        ("hand_pair_nv", "4kT gamma (1/gm_a + 1/gm_b), times 16/15 (nV/rtHz)", "{:.2f}"),
+        ("bench_pair_nv", "the bench's pair channel terms, pair_thermal_nv (nV/rtHz)", "{:.2f}"),
+        ("ratio", "by hand over the bench", "{:.3f}"))
+
+
+def noise_hand(build, config, corners):
+    """The hand calculation of cistern_cells.noise on the tt noise run."""
+    folder = Path(build) / "signoff" / config / "spec" / "noise" / "tt"
+    found = noise.hand(folder, environment=noise.spice_init(folder))
+    lines = [f"| figure | tt, {found['fingers_a']} + {found['fingers_b']} fingers |",
+             "|---|---|"]
+    return lines + [f"| {label} | {form.format(found[name])} |" for name, label, form in HAND]
 
 
 # -----------------------------------------------------------------------------
@@ -102,6 +124,8 @@ VGA = [
 
 # the last run of the row layout, before the compact floorplan
 FLOORPLAN_BEFORE = "doc/records/vga_floorplan_before.csv"
+# the noise groups of the last run with the 12-finger pair, before the resizing
+NOISE_BEFORE = "doc/records/vga_noise_before.csv"
 VGA_PARTS = ("vga_bias", "vga_opamp", "vga_array", "vga_vcm")
 
 FLOORPLAN = (
@@ -145,6 +169,9 @@ TABLES = {
     "vga_large":   ("signoff/vga.toml", LARGE),
     "vga_twin":    ("signoff/vga.toml", TWIN),
     "vga_noise":   ("signoff/vga.toml", Noise()),
+    "vga_noise_groups": ("signoff/vga.toml", Noise(before=NOISE_BEFORE)),
+    "vga_noise_hand": ("signoff/vga.toml", noise_hand,
+                       "python3 -m cistern_cells.noise hand build/signoff/vga/spec/noise/tt"),
     "range_vga":   ("ranges/vga_mixes.toml", range_vga,
                     "signoff run ranges/vga_mixes.toml --only drc,lvs,pex"),
 }
