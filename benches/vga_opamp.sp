@@ -7,11 +7,16 @@
 * 15 pF in and 1 pF back give the VGA's feedback factor of 1/16, and
 * 22 pF is the VGA's load. 10 TOhm across the feedback capacitor sets
 * the DC level; its corner lies at 0.016 Hz, so beta is 1/16 from 1 Hz up.
-* vp_frac sets vp as a share of vdd; make opamp-cm sweeps it
+* vp_frac sets vp as a share of vdd; make opamp-cm sweeps it. vp sits on
+* 5 pF, fed through a noiseless 1 GOhm, as the VGA's reference holds it:
+* from an ideal source the tail's noise, which the pair's gates couple to
+* vp and vn unequally, would reach the output by a path the VGA lacks.
 .param vp_frac = 0.5
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
-Vp vp 0 {vp_frac * vdd}
+Vp vpref 0 {vp_frac * vdd}
+Rvp vpref vp 1G noisy=0
+Cvp vp 0 5p
 Vin in 0 dc 0 ac 1
 Cin in vn 15p
 Cf out vn 1p
@@ -29,10 +34,11 @@ Xa vn vp out ib vdda 0 vga_opamp
 * pfet source's current flows into Vhold: the current that slews the
 * output upwards.
 Vddc vddc 0 {vdd}
+Vps vps 0 {vp_frac * vdd}
 Vnlow vnlow 0 {vp_frac * vdd - 0.2}
 Vhold hold 0 {vp_frac * vdd}
 Xbs ibs vddc 0 vga_bias
-Xs vnlow vp hold ibs vddc 0 vga_opamp
+Xs vnlow vps hold ibs vddc 0 vga_opamp
 
 .control
 op

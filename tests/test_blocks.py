@@ -169,16 +169,21 @@ def test_block_devices_are_kit_devices_only():
 # GB of the bench against gm1 / (2 pi Cc) at the operating point
 # -----------------------------------------------------------------------------
 
-def schematic_bench(folder, extra, noise=True, elements=()):
+VP_FEED = "Rvp vpref vp 1G noisy=0"
+
+
+def schematic_bench(folder, extra, noise=True, elements=(), held_vp=False):
     """benches/vga_opamp.sp on the schematic netlists at tt (sky130.lib.spice),
     with extra elements and extra lines after its op, and every printed
-    figure by name."""
+    figure by name; held_vp feeds vp through 1 Ohm, not 1 GOhm."""
     cells = []
     for cell in (CELLS["vga_opamp"], CELLS["vga_bias"]):
         _, schematic = xschem.write_views(cell, folder / "views")
         cells.append(netlist.netlist(schematic, folder, cell.port_names()))
     library = tech.kit_dir() / "libs.tech" / "ngspice" / "sky130.lib.spice"
     deck = (ROOT / "benches" / "vga_opamp.sp").read_text().splitlines()
+    if held_vp:
+        deck[deck.index(VP_FEED)] = "Rvp vpref vp 1"
     if not noise:
         at = deck.index("* input-referred noise of the loop at 10 kHz, as the VGA's at code 15")
         del deck[at:deck.index(".endc")]
@@ -232,7 +237,10 @@ def test_hand_phase_margin_against_the_bench(tmp_path, monkeypatch):
         for value in PROBED_VALUES:
             device = f"@m.xa.x{instance}.msky130_fd_pr__{kind}_g5v0d10v5[{value}]"
             extra += [f"let {name}_{value} = {device}", f"print {name}_{value}"]
-    values = schematic_bench(tmp_path, extra, noise=False, elements=RZ_LINES)
+    # the calculation takes vp as an AC ground, so the bench holds it so; on
+    # its 5 pF alone, the pair's gates couple vp to the tail, and at tt the
+    # bench read 84.26 degrees against 83.37 with vp held
+    values = schematic_bench(tmp_path, extra, noise=False, elements=RZ_LINES, held_vp=True)
     op = {key: values[key] for key in values if re.fullmatch(r"m\d_\w+|rz", key)}
     assert len(op) == 1 + len(PROBED) * len(PROBED_VALUES), sorted(op)
 
