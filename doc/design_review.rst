@@ -543,11 +543,11 @@ the work item that will cover it.
        and the miss is printed.
      - row array_sum_cap (doc/vga.md, section 3.3), and the noise bench
        with the stretch row input_noise
-     - covered: the miss is printed. input_noise misses at slow_hot and
-       fast_hot and stands in signoff/pending as
-       ``unmet:vga_input_noise`` with its figures (doc/vga.md, section
-       7.5). The first stage's pair and mirror load give almost all of
-       it, and the summing node's parasitic is already small.
+     - covered: input_noise is met at every corner since the first
+       stage's resizing (case X1); the noise bench prints its figure and
+       its groups (doc/vga.md, section 7.5). The first stage's pair and
+       mirror load give almost all of it, and the summing node's
+       parasitic is already small.
    * - T1
      - Junctions to VSS on `sum` or `vp` (an nfet reset switch, a well
        tied to its own source at `sum`) let ngspice's gmin set the DC
@@ -686,13 +686,15 @@ the work item that will cover it.
        16.93 at tt and slow_cold, in the clean-clone sign-off at commit
        561ce75.
      - moderate (stretch row)
-     - The first stage is resized for noise within today's supply, and a
-       miss after three attempts is listed as unmet.
-     - the noise bench at every VGA corner, with a breakdown by device
-       group
-     - open: the miss stands in signoff/pending as
-       ``unmet:vga_input_noise``, and the work item "VGA input noise"
-       resizes the first stage
+     - The input pair has 24 fingers of 20 / 2 a side, the tail 8
+       reference currents and the second stage's source 16, so the supply
+       current stays within today's (doc/vga_opamp.md, section 4).
+     - the noise bench at every VGA corner, with its figure broken down by
+       device group and the pair's channel term checked by hand at tt
+       (doc/vga.md, sections 7.5 and 7.6)
+     - covered: 14.08 to 16.54 nV/rtHz over the corners in the sign-off
+       that the datasheet names; the project's aim of 15 is missed at
+       slow_hot and fast_hot
 
 
 6. Choices made on trial runs
@@ -899,3 +901,40 @@ datasheets can give the design as it is.
   moved the figure at slow_cold from 5.46 to 8.51 mV and at slow_hot from
   16.87 to 20.28 mV, the same with the limit at 0.01, 0.1 or 1 Ohm. That
   bench still runs the netlist as extracted (doc/vga.md, section 6.8).
+- Op-amp's pair and tail for the input noise: the sizes were chosen on
+  schematic runs of benches/vga_opamp.sp with the combined models at the
+  four VGA corners, by a script outside the project on 2026-12-25. The
+  script built vga_opamp and vga_bias at each trial's parameters, held vp
+  at 0.45 vdd on 5 pF through a noiseless 1 GOhm and gave the
+  source-current twin a vp of its own. It read the input noise at 10 kHz,
+  in nV/rtHz at tt, slow_cold, slow_hot and fast_hot, as follows.
+  12 fingers, tail 6, source 18 (the design at commit 8989d39): 17.29,
+  17.22, 19.82 and 17.44. 24 fingers: 16.19, 16.36, 18.63 and 15.84.
+  32 fingers: 16.19, 16.39, 18.68 and 15.72. 24 fingers with tail 7 and
+  source 17: 15.30, 15.46, 17.46 and 15.08. 24 fingers with tail 8 and
+  source 16, the design now: 14.58, 14.74, 16.48 and 14.85. 32 fingers
+  with tail 8 and source 16: 14.49, 14.72, 16.38 and 14.47. 24 fingers,
+  tail 8 and a 9 / 20 load: 14.11, 14.33, 16.30 and 18.02, with A0 at
+  fast_hot down to 64.5 dB and the pair's source-drain voltage to
+  0.78 V. With tail 6, a 6 / 20 load read 20.73 at fast_hot (0.68 V on
+  the pair) and a 4 / 20 load 37.04 (0.30 V), the tail's and the
+  reference's noise reaching the output once the pair neared the edge of
+  saturation. The extracted VGA with the chosen sizes read 14.45, 14.08,
+  16.54 and 16.23 in `signoff run signoff/vga.toml` at commit cfbbd41.
+- Op-amp benches' vp: in the same script, with vp on an ideal source as
+  benches/vga_opamp.sp then held it, the 12-finger design's reference
+  cell gave 5.43 nV/rtHz of the input noise at tt and 9.44 at fast_hot,
+  and 2.16 and 1.21 with vp on 5 pF. The tail's noise moves the pair's
+  sources, and the pair's gates couple that to `sum` and to `vp` in the
+  ratio of their capacitances, so an ideal `vp` turns it into an input
+  signal that the VGA does not see. The op-amp and pair-choice benches
+  now hold vp on 5 pF.
+- ngspice's start-up file: signoff runs every deck under its own
+  ``.spiceinit`` (``set ngbehavior=hsa`` and ``set numdgt=10`` among
+  others). The noise decks of the sign-off at commit 8989d39, rerun with
+  ngspice outside it and without that file, read 17.20, 20.01 and
+  18.20 nV/rtHz at slow_cold, slow_hot and fast_hot against its 16.93,
+  19.84 and 18.43, and the same at tt. With the file they read the
+  sign-off's figures to the last digit printed. The hand calculation of
+  doc/vga.md, section 7.6 therefore runs its one-finger deck under the
+  sign-off's own file.

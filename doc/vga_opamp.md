@@ -23,10 +23,10 @@ The devices are listed below. Every finger is nf = 1, and each row carries one d
 
 | part | primitive | devices | w / l (um) | fingers |
 |---|---|---|---|---|
-| pair | `Pair`, p, in its own closed n+ ring | M1 (vn, drain x), M2 (vp, drain o1), source t | 20 / 2 | 12 a side in ABBA / BAAB rows |
+| pair | `Pair`, p, in its own closed n+ ring | M1 (vn, drain x), M2 (vp, drain o1), source t | 20 / 2 | 24 a side in ABBA / BAAB rows |
 | load | `Mirror`, n, 1:1 | M3 diode on x, M4 on o1 | 12 / 20 | 1 + 1 |
 | stage | `Row`, n | M6, gate o1, drain out | 10 / 1 | 4 |
-| bias | `Mirror`, p, 1:6:18 | M8 diode on ib, M5 tail on t, M7 source on out | 4 / 2 | 1 + 6 + 18 |
+| bias | `Mirror`, p, 1:8:16 | M8 diode on ib, M5 tail on t, M7 source on out | 4 / 2 | 1 + 8 + 16 |
 | cc | cap_mim_m3_1 units, 2 by 2, no dummies | C_c from z (top plate) to out (bottom plate) | 22.4 x 22.4 units | 4 units |
 | rz | `ResistorString`, 2 segments | R_z from o1 to z | 0.35 / 2.3 each | 2 and 2 dummies |
 
@@ -36,7 +36,7 @@ These sizes are the parameters of the `Opamp` constructor in cistern_cells/block
 |---|---|---|---|---|
 | pair | w | width of each finger of M1 and M2 | um | 20 |
 | pair | l | channel length of M1 and M2 | um | 2 |
-| pair | units | fingers of each side, an even number up to 32 | fingers | 12 |
+| pair | units | fingers of each side, an even number up to 32 | fingers | 24 |
 | load | w | width of M3 and M4, one finger each | um | 12 |
 | load | l | channel length of M3 and M4 | um | 20 |
 | stage | w | width of each finger of M6 | um | 10 |
@@ -49,8 +49,8 @@ The other parameters each hold one number and are listed below. M8 is one finger
 
 | parameter | meaning | unit | value |
 |---|---|---|---|
-| tail | fingers of the tail M5, each carrying one reference current | fingers | 6 |
-| source | fingers of the second stage's source M7 | fingers | 18 |
+| tail | fingers of the tail M5, each carrying one reference current | fingers | 8 |
+| source | fingers of the second stage's source M7 | fingers | 16 |
 | cc_unit | side of each square C_c unit, from 10 to 30 um | um | 22.4 |
 | cc_units | C_c units, up to 16 and a multiple of cc_cols | units | 4 |
 | cc_cols | columns of C_c units | columns | 2 |
@@ -70,15 +70,15 @@ The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times it
 
 The design started from the targets of cistern-cells architecture (section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C). They are printed by the two bench tests of tests/test_blocks.py, test_bench_gb_against_gm_over_cc and test_hand_phase_margin_against_the_bench (`python3 -m pytest -s tests/test_blocks.py -k bench`). The extracted figures follow in section 7.
 
-- gm1. GB = 5 MHz with C_c = 4 pF needs gm1 = 2 pi x 5 MHz x 4.08 pF = 128 uS. The pfet pair runs in moderate inversion (gm/Id about 17 at 0.7 uA a finger), so it needs about 7.5 uA a side. The tail takes 6 reference currents, and the operating point gives gm1 = 152.8 uS at 8.8 uA a side.
-- GB. gm1 / (2 pi C_c) = 152.8 uS / (2 pi x 4.08 pF) = 5.96 MHz, where C_c is four units of camimc w l + cpmimc 2 (w + l) at 22.4 um. The bench reads 5.78 MHz on the same schematic, 3% lower.
-- Second pole. The output node carries the 22 pF load, the feedback network (1 pF in series with 15 pF, 0.94 pF) and M7's and M6's drains, C2 = 23.00 pF. The first stage's output o1 carries M6's gate and the drains of M4 and M2, C1 = 209 fF. With gm6 = 648 uS at 56 uA, p2 = gm6 C_c / (2 pi (C1 C2 + C_c (C1 + C2))) = 4.23 MHz. The loop crossover is beta GB = 5.96 MHz / 16 = 372 kHz, so p2 lies 11 times above it.
-- Miller zero. R_z is two res_high_po_0p35 segments of 2.3 um. The kit's model gives 6.83 kOhm at tt in this run, against 1 / gm6 = 1.54 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 7.37 MHz. With the combined models that signoff simulates, R_z is 6.50 kOhm at tt, 7.00 kOhm at slow_cold, 7.50 kOhm at slow_hot and 6.03 kOhm at fast_hot. Those four values come from ngspice on the two segments alone, fed 10 uA, under the model and corner lines that signoff writes at the head of each corner's deck.
-- Load mirror. The diode M3 (gm3 = 30.2 uS) drives node x, which carries both load gates and the drains of M3 and M1, C_x = 1179 fF. The mirror's path therefore adds a pole at gm3 / (2 pi C_x) = 4.07 MHz and a zero at twice that, 8.15 MHz.
-- Phase margin. At the 372 kHz crossover, p2 takes 5.04 degrees, the zero gives back 2.89, and the doublet takes 5.22 and gives back 2.62. The margin is 90 - 5.04 + 2.89 - 5.22 + 2.62 = 85.25 degrees. The bench reads 85.50 degrees on the same schematic run. Without the doublet the sum would be 87.9 degrees.
-- Slew. The second stage's source M7 carries 18 reference currents (source_ua, section 7), over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (design review, section 2.3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), which sets the ratio of 18.
-- Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). The pair's Vsg is 1.264 V, so the tail's source-drain voltage is 3.0 - 1.5 - 1.264 = 0.236 V against a Vdsat of 0.191 V, 45 mV of margin (tail_vsd on the extracted netlists, section 7). The output can fall to M6's Vdsat of 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with 0.36 V to spare at the bottom and 0.26 V at the top.
-- Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). Vsg falls to 1.062 V and the tail's Vdsat rises to 0.342 V, leaving 0.438 V against 0.342 V. M7's Vdsat is 0.342 V and M6's 0.178 V, so the output at 0.45 V to 2.55 V keeps 0.11 V at the top and 0.27 V at the bottom.
+- gm1. GB = 5 MHz with C_c = 4 pF needs gm1 = 2 pi x 5 MHz x 4.08 pF = 128 uS. The noise of section 4 asks for more: the tail takes 8 reference currents, and the operating point gives gm1 = 214.9 uS for the 24 fingers of side B, in moderate inversion.
+- GB. gm1 / (2 pi C_c) = 214.9 uS / (2 pi x 4.08 pF) = 8.38 MHz, where C_c is four units of camimc w l + cpmimc 2 (w + l) at 22.4 um. The bench reads 8.05 MHz on the same schematic, 4% lower.
+- Second pole. The output node carries the 22 pF load, the feedback network (1 pF in series with 15 pF, 0.94 pF) and M7's and M6's drains, C2 = 23.00 pF. The first stage's output o1 carries M6's gate and the drains of M4 and M2, C1 = 332 fF. With gm6 = 602 uS, p2 = gm6 C_c / (2 pi (C1 C2 + C_c (C1 + C2))) = 3.80 MHz. The loop crossover is beta GB = 8.38 MHz / 16 = 524 kHz, so p2 lies 7.3 times above it.
+- Miller zero. R_z is two res_high_po_0p35 segments of 2.3 um. The kit's model gives 6.83 kOhm at tt in this run, against 1 / gm6 = 1.66 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 7.54 MHz. With the combined models that signoff simulates, R_z is 6.50 kOhm at tt, 7.00 kOhm at slow_cold, 7.50 kOhm at slow_hot and 6.03 kOhm at fast_hot. Those four values come from ngspice on the two segments alone, fed 10 uA, under the model and corner lines that signoff writes at the head of each corner's deck.
+- Load mirror. The diode M3 (gm3 = 34.8 uS) drives node x, which carries both load gates and the drains of M3 and M1, C_x = 1313 fF. The mirror's path therefore adds a pole at gm3 / (2 pi C_x) = 4.22 MHz and a zero at twice that, 8.44 MHz.
+- Phase margin. At the 524 kHz crossover, p2 takes 7.85 degrees, the zero gives back 3.98, and the doublet takes 7.08 and gives back 3.55. The margin is 90 - 7.85 + 3.98 - 7.08 + 3.55 = 82.61 degrees. The bench reads 83.37 degrees on the same schematic run with vp held by 1 Ohm, as the calculation takes it. Without the doublet the sum would be 86.1 degrees.
+- Slew. The second stage's source M7 carries 16 reference currents (source_ua, section 7), over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (design review, section 2.3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), so 16 is the fewest that clear 36 uA at slow_cold.
+- Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). Each finger of the tail and of M7 carries one reference current, as in the 12-finger design, whose text gave them a Vdsat of 0.19 V here. The wider pair carries each finger's current at a lower Vsg, so the tail's source-drain voltage (tail_vsd, in the table below at vp_frac 0.5) now keeps more over that Vdsat than the earlier 45 mV. The output can fall to M6's Vdsat of about 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with about 0.36 V to spare at the bottom and 0.26 V at the top.
+- Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). The Vdsat of the tail and of M7 rise to about 0.34 V and M6's to 0.18 V, so the output at 0.45 V to 2.55 V keeps about 0.11 V at the top and 0.27 V at the bottom. The load's Vgs rises with temperature, and the pair's source-drain voltage is least here (pair_vsd in the op-amp bench's logs); a narrower load, which would lower the load's noise, took the pair out of saturation at the hot corners (section 4).
 
 `make opamp-cm` runs benches/vga_opamp.sp on the extracted netlists of the last sign-off at every VGA corner, with vp and the held output at 0.40 to 0.60 of vdd (the deck's vp_frac), and prints every figure of each run. The table below gives GB in MHz and the tail's source-drain voltage in V at each vp_frac and corner. GB falls where the tail leaves saturation, at the highest vp at slow_cold. The VGA's reference sits at 0.45 vdd (doc/vga.md, section 4.2).
 
@@ -96,7 +96,7 @@ Generated by `make datasheet` from `make opamp-cm` at commit 8989d39.
 
 ## 4. Choice of the input pair
 
-The pair type was chosen on benches/pair_choice.sp, which puts two op-amps in the VGA's loop at code 15 (15 pF in, 1 pF back, 22 pF load) and prints the noise at `out` referred to `in` at 10 kHz. One is vga_opamp (extracted), and the other an nfet-input op-amp of kit devices with the same pair area (12 fingers of 20 / 2 a side), currents, C_c and R_z and a 10 / 10 pfet load, fed from its own vga_bias through a pfet 1:1 mirror. The table below gives the noise of both op-amps at each corner, referred to `in` at 10 kHz.
+The pair type was chosen on benches/pair_choice.sp, which puts two op-amps in the VGA's loop at code 15 (15 pF in, 1 pF back, 22 pF load) and prints the noise at `out` referred to `in` at 10 kHz. One is vga_opamp (extracted), and the other an nfet-input op-amp of kit devices with the same pair area (24 fingers of 20 / 2 a side), currents, C_c and R_z and a 10 / 10 pfet load, fed from its own vga_bias through a pfet 1:1 mirror. Each op-amp's vp sits at 0.45 vdd on 5 pF of its own, fed through a noiseless 1 GOhm, as the VGA holds it. The table below gives the noise of both op-amps at each corner, referred to `in` at 10 kHz.
 
 <!-- datasheet opamp_pair -->
 Generated by `make datasheet` from `signoff sim signoff/vga.toml pair_choice` at commit 8989d39.
@@ -107,13 +107,21 @@ Generated by `make datasheet` from `signoff sim signoff/vga.toml pair_choice` at
 | nfet pair of the same area (nV/rtHz) | printed | 29.84 | 27.03 | 34.87 | 33.25 | |
 <!-- end datasheet -->
 
-Flicker noise decides it. At the same area and current the pfet's flicker term lies far under the nfet's, and the pfet comes close to its thermal floor at 10 kHz. The load's share falls as 1 / L^2 at a given current, so the load is 12 / 20. The trials behind both choices are in doc/design_review.rst, section 6.
+Flicker noise decides it. At the same area and current the pfet's flicker term lies far under the nfet's, and the pfet comes close to its thermal floor at 10 kHz. The load's share falls as 1 / L^2 at a given current, so the load is 12 / 20, the longest channel that the kit's models reach. The trials behind both choices are in doc/design_review.rst, section 6.
 
 The specification's input-noise row (18 nV/rtHz at code 15) is a stretch row. The loop on this bench is the VGA's at code 15 without the switches, which add about 1.5 nV/rtHz in quadrature (4kT r_ch / 15 for fingers of about 2 kOhm). The VGA's own figures are in doc/vga.md, section 7.5. With the nfet pair the row would miss by more than half again at every corner.
 
+The pair's size and the tail's current were then set for that row. With 12 fingers a side and 6 reference currents in the tail, the row missed at slow_hot (19.84 nV/rtHz) and fast_hot (18.43), the before rows of doc/vga.md, section 7.5. By the groups of doc/vga.md, section 7.5, the pair's channel term was the largest at every corner, then the load's term and the pair's flicker term. The sizes and their reasons are these.
+
+- Tail, 8 reference currents. The pair's channel term goes as one over the square root of gm1, and the load's, referred through gm1, falls faster, so the pair needs current. The supply current at fast_hot may not rise, so the second stage's source gave up two of its 18 reference currents: 16 still clear its 36 uA at slow_cold (section 3, Slew), and the total stays 25 reference currents in the op-amp.
+- Pair, 24 fingers of 20 / 2 a side. Twice the gate area halves the flicker term's power, and the wider pair runs deeper in moderate inversion, so its gm per current rises. 32 fingers gained little more in the schematic trials (doc/design_review.rst, section 6) and would widen the cell further.
+- Load, 12 / 20, unchanged. A narrower load lowers gm3 and its channel term, but its Vgs rises, and in the schematic trials at 9 um or less the pair's source-drain voltage at slow_hot and fast_hot fell far enough that the tail's and the reference's noise reached the output and A0 fell toward its 62 dB row. Source degeneration of the load needs the same headroom and was not tried.
+
+The project's aim of 15 nV/rtHz is not met at slow_hot and fast_hot (doc/vga.md, section 7.5). At slow_hot the pair's channel term alone is about 11 nV/rtHz, set by the tail's current, and more current breaks the supply row at fast_hot unless the constant-gm bias's current spread from slow_cold to fast_hot, about 2 to 1, is narrowed.
+
 ## 5. Layout
 
-Each part's rows keep their own ring (the pair its closed n+ ring in its n-well) and are stacked 2 um apart, load, second stage, pair and bias mirror from the top. A net used by more than one row, and every port, runs on a met3 column east of every ring, as in the primitives. The ports' columns run up past the stack's top edge, where each carries its port label and the VGA's top cell continues it. The load and the bias mirror are the widest rows, 90 um each, the load because of its 20 um channels and the mirror because of its 25 fingers. The second stage and the pair are drawn against the stack's east edge, so their tracks to the columns stay short and the space west of them stays free.
+Each part's rows keep their own ring (the pair its closed n+ ring in its n-well) and are stacked 2 um apart, load, second stage, pair and bias mirror from the top. A net used by more than one row, and every port, runs on a met3 column east of every ring, as in the primitives. The ports' columns run up past the stack's top edge, where each carries its port label and the VGA's top cell continues it. The load and the bias mirror are the widest rows, 90 um each, the load because of its 20 um channels and the mirror because of its 25 fingers, and the pair's row, 24 fingers a side, is 85 um wide. The second stage and the pair are drawn against the stack's east edge, so their tracks to the columns stay short and the space west of them stays free.
 
 R_z and C_c fill that space. R_z lies under the load, and C_c's four units stand 2 by 2 below R_z, 2 um west of the pair. C_c holds no ratio, so it has no dummy units, and its bottom plates share one metal3 shape. Four metal4 wires join them. o1 runs from its column to R_z's east tap, and z drops from R_z's west tap onto the top row's first top plate. out runs along the 2 um gap between the pair and the bias mirror to the west strip of the bottom plates' metal3, and vss reaches R_z's ring at its west side. Each ends on stacked vias. None of the four crosses the pair's tracks, so no signal wire lies over vn or vp. The bias's rows are stacked in the same way, with its resistor east of the columns and r on a column of its own.
 
@@ -121,7 +129,7 @@ The areas of both cells are in doc/vga.md, section 6.2. The history of C_c's pla
 
 ## 6. Benches and rows
 
-benches/vga_opamp.sp puts the op-amp, fed by its own vga_bias, in the VGA's loop. It has 15 pF from `in` to vn, 1 pF back from `out`, 10 TOhm across it for the DC level (corner 0.016 Hz) and 22 pF on `out`, with vp at vdd/2. Beta is 1/16 from 1 Hz up, and with A0 of 80 dB the open-loop corner lies near 500 Hz. A = v(out) / (v(vp) - v(vn)) and H = v(out) / v(in) come from the same .ac. The loop gain is T = X / (1 - X) with X = H / (-15). The bench prints the figures below.
+benches/vga_opamp.sp puts the op-amp, fed by its own vga_bias, in the VGA's loop. It has 15 pF from `in` to vn, 1 pF back from `out`, 10 TOhm across it for the DC level (corner 0.016 Hz) and 22 pF on `out`, with vp at vdd/2 on 5 pF, fed through a noiseless 1 GOhm as the VGA's reference holds it. Beta is 1/16 from 1 Hz up, and with A0 of 80 dB the open-loop corner lies near 500 Hz. A = v(out) / (v(vp) - v(vn)) and H = v(out) / v(in) come from the same .ac. The loop gain is T = X / (1 - X) with X = H / (-15). The bench prints the figures below.
 
 | figure | definition |
 |---|---|
@@ -174,14 +182,15 @@ GB still moves by about 1.75 to 1 across the corners. R and C_c move with their 
 
 ## 8. Checks against a second calculation
 
-- Phase margin: tests/test_blocks.py reads gm, cgg, capbd and cgdo of M1 to M7 and the resistance of R_z's two segments at the bench's operating point, and sums the terms of section 3 (p2, the Miller zero and the load mirror's doublet at GB / 16). It holds the sum, 85.25 degrees, within 1.5 degrees of the bench's 85.50. Leaving out the doublet (2.6 degrees) or turning the zero into a right half-plane one (5.8 degrees) would break it.
-- GB: tests/test_blocks.py builds the schematic netlists, runs benches/vga_opamp.sp on them at tt and reads gm of the pair's side B at the operating point. gm1 / (2 pi C_c) is 5.96 MHz (gm1 = 152.8 uS, C_c = 4.082 pF) and the bench's GB 5.78 MHz. The test holds them within 20%, which a factor of 2 or a wrong C_c would break.
+- Phase margin: tests/test_blocks.py reads gm, cgg, capbd and cgdo of M1 to M7 and the resistance of R_z's two segments at the bench's operating point, and sums the terms of section 3 (p2, the Miller zero and the load mirror's doublet at GB / 16). It holds the sum, 82.61 degrees, within 1.5 degrees of the bench's 83.37, read with vp held by 1 Ohm as the sum takes it. Leaving out the doublet (2.6 degrees) or turning the zero into a right half-plane one (5.8 degrees) would break it.
+- GB: tests/test_blocks.py builds the schematic netlists, runs benches/vga_opamp.sp on them at tt and reads gm of the pair's side B at the operating point. gm1 / (2 pi C_c) is 8.38 MHz (gm1 = 214.9 uS, C_c = 4.082 pF) and the bench's GB 8.05 MHz. The test holds them within 20%, which a factor of 2 or a wrong C_c would break.
 - Start-up: the bench's reference is a twin's operating point, so a stuck bias reads 100%. A trial without the start-up device MS4 is in doc/design_review.rst, section 6.
 
 ## 9. Open items and weaknesses
 
-- The input-noise stretch row misses at slow_hot and fast_hot (doc/vga.md, section 7.5). A larger pair current lowers it at the cost of supply current, which is near the 140 uA of row opamp_supply at fast_hot already (section 7).
-- The slow_cold tail has 45 mV over its Vdsat at vp = vdd/2 (section 3).
+- The input-noise stretch row holds at every corner, but the project's aim of 15 nV/rtHz is missed at slow_hot and fast_hot (doc/vga.md, section 7.5). More pair current would lower it at the cost of supply current, which is near the 140 uA of row opamp_supply at fast_hot already (section 7).
+- The second stage's source clears its 36 uA at slow_cold by under 2 uA (section 7), since it gave up two reference currents to the tail.
+- The op-amp benches hold vp on 5 pF as the VGA does. With vp on an ideal source, as they held it before, the tail's and the reference's noise reached the output: the pfet op-amp of the pair-choice bench read 20.87 nV/rtHz at slow_hot at commit 8989d39, against the VGA's 19.84. On the extraction of commit cfbbd41, `signoff sim signoff/vga.toml pair_choice --corner slow_hot` read 21.55 with the nfet candidate resized and vp still on its source, and 16.71 with vp on 5 pF.
 - Some space is still empty: the band beside the second stage, about 70 by 16 um, holds only R_z, and a strip about 14 um high lies under C_c beside the pair's lower half. The load's row, 90 um wide for two 20 um channels and its two dummies, sets the cell's width.
-- The supply current at fast_hot (section 7) is above the target of 110 uA in cistern-cells architecture (section 5.4 Sizing budget), because the second stage takes 18 reference currents to slew at slow_cold and the bias current nearly doubles from slow_cold to fast_hot.
+- The supply current at fast_hot (section 7) is above the target of 110 uA in cistern-cells architecture (section 5.4 Sizing budget), because the second stage takes 16 reference currents to slew at slow_cold, the tail 8 for the noise, and the bias current nearly doubles from slow_cold to fast_hot.
 - The rows of the VGA itself are in doc/vga.md. The start-up and slew rows are measured on the top cell (doc/vga.md, section 7).
