@@ -97,7 +97,7 @@ waves:
 
 # -----------------------------------------------------------------------------
 # The datasheet's noise table, from the noise bench's logs of the last sign-off,
-# and the input pair's channel noise by hand at tt against the bench's
+# and the input pair's channel noise from its gm at tt against the bench's
 # -----------------------------------------------------------------------------
 
 NOISE_LOGS = $(BUILD)/signoff/vga/spec/noise
@@ -107,7 +107,7 @@ noise-table:
 	  $(foreach corner,tt slow_cold slow_hot fast_hot,$(corner)=$(NOISE_LOGS)/$(corner)/command.log) \
 	  > $(BUILD)/vga_noise.md
 	cat $(BUILD)/vga_noise.md
-	$(PYTHON) -m cistern_cells.noise hand $(NOISE_LOGS)/tt
+	$(PYTHON) -m cistern_cells.noise pair $(NOISE_LOGS)/tt
 
 # -----------------------------------------------------------------------------
 # The swing bench's twin method with no signal in either run, from the

@@ -544,13 +544,13 @@ def compare_table(path, logs):
 
 
 # -----------------------------------------------------------------------------
-# The input pair's channel noise by hand, against the bench's pair terms
+# The input pair's channel noise from its gm, against the bench's pair terms
 # -----------------------------------------------------------------------------
 
 BOLTZMANN = 1.380649e-23
 LOAD_OHM = 1e3             # the noiseless drain resistor of the one-finger deck
 SIGNAL_GAIN, NOISE_GAIN = 15, 16
-HAND_TOLERANCE = 0.20      # of the bench's pair channel term: a factor of 2 in power is 41%
+FORMULA_TOLERANCE = 0.20      # of the bench's pair channel term: a factor of 2 in power is 41%
 POINT_TOLERANCE = 0.01     # the one finger's gm and id against the bench's
 
 FINGER_DECK = """\
@@ -619,8 +619,8 @@ def spice_init(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(init), OMP_NUM_THREADS="1")
 
 
-def hand(folder, cell="vga", environment=None):
-    """The pair's channel noise by hand, 4kT gamma (1/gm_a + 1/gm_b), the
+def pair_check(folder, cell="vga", environment=None):
+    """The pair's channel noise from the formula 4kT gamma (1/gm_a + 1/gm_b), the
     two sides' gm from the bench's operating points, referred to the input
     through 16/15, against the bench's pair channel term; a dict of figures."""
     folder = Path(folder)
@@ -643,7 +643,7 @@ def hand(folder, cell="vga", environment=None):
     return {"fingers_a": len(sides["sum"]), "fingers_b": len(sides["vp"]),
             "gm_a_us": gm["sum"] * 1e6, "gm_b_us": gm["vp"] * 1e6,
             "finger_gm_us": finger_gm * 1e6, "gamma": gamma, "temp_k": kelvin,
-            "hand_pair_nv": figure, "bench_pair_nv": bench["pair_thermal_nv"],
+            "formula_pair_nv": figure, "bench_pair_nv": bench["pair_thermal_nv"],
             "ratio": figure / bench["pair_thermal_nv"]}
 
 
@@ -651,7 +651,7 @@ USAGE = """\
 usage: python3 -m cistern_cells.noise DECK CELL
        python3 -m cistern_cells.noise table CORNER=LOG ...
        python3 -m cistern_cells.noise record CONFIG RUN CODE CORNER=LOG ...
-       python3 -m cistern_cells.noise hand FOLDER"""
+       python3 -m cistern_cells.noise pair FOLDER"""
 
 
 def corner_logs(words):
@@ -661,23 +661,23 @@ def corner_logs(words):
     return logs
 
 
-def hand_lines(found):
+def figure_lines(found):
     return [f"{name} = {value:.6g}" for name, value in found.items()]
 
 
 def tools(argv):
-    """The table, record and hand commands: their exit code."""
+    """The table, record and pair commands: their exit code."""
     try:
         if argv[0] == "table":
             print("\n".join(table(corner_logs(argv[1:]))))
         elif argv[0] == "record" and len(argv) >= 5:
             print(record(*argv[1:4], corner_logs(argv[4:])), end="")
-        elif argv[0] == "hand" and len(argv) == 2:
-            found = hand(argv[1], environment=spice_init(argv[1]))
-            print("\n".join(hand_lines(found)))
-            if abs(found["ratio"] - 1) > HAND_TOLERANCE:
-                print(f"noise: the pair's channel noise by hand is {found['ratio']:.3f} "
-                      f"times the bench's, outside 1 +- {HAND_TOLERANCE}", file=sys.stderr)
+        elif argv[0] == "pair" and len(argv) == 2:
+            found = pair_check(argv[1], environment=spice_init(argv[1]))
+            print("\n".join(figure_lines(found)))
+            if abs(found["ratio"] - 1) > FORMULA_TOLERANCE:
+                print(f"noise: the pair's channel noise from its gm is {found['ratio']:.3f} "
+                      f"times the bench's, outside 1 +- {FORMULA_TOLERANCE}", file=sys.stderr)
                 return 1
         else:
             print(USAGE, file=sys.stderr)
@@ -690,7 +690,7 @@ def tools(argv):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv and argv[0] in ("table", "record", "hand"):
+    if argv and argv[0] in ("table", "record", "pair"):
         return tools(argv)
     if len(argv) != 2:
         print(USAGE, file=sys.stderr)

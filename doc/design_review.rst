@@ -690,7 +690,7 @@ the work item that will cover it.
        reference currents and the second stage's source 16, so the supply
        current stays within today's (doc/vga_opamp.md, section 4).
      - the noise bench at every VGA corner, with its figure broken down by
-       device group and the pair's channel term checked by hand at tt
+       device group and the pair's channel term checked against its gm at tt
        (doc/vga.md, sections 7.5 and 7.6)
      - covered: 14.08 to 16.54 nV/rtHz over the corners in the sign-off
        that the datasheet names; the project's aim of 15 is missed at
@@ -935,6 +935,6 @@ datasheets can give the design as it is.
   ngspice outside it and without that file, read 17.20, 20.01 and
   18.20 nV/rtHz at slow_cold, slow_hot and fast_hot against its 16.93,
   19.84 and 18.43, and the same at tt. With the file they read the
-  sign-off's figures to the last digit printed. The hand calculation of
+  sign-off's figures to the last digit printed. The pair check of
   doc/vga.md, section 7.6 therefore runs its one-finger deck under the
   sign-off's own file.

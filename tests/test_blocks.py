@@ -207,11 +207,11 @@ def test_bench_gb_against_gm_over_cc(tmp_path, monkeypatch):
     gm1 = values["gm1_us"] * 1e-6
     cc = CELLS["vga_opamp"].cc
     c_c = cc.units * cc.mim.capacitance * 1e-15
-    by_hand = gm1 / (2 * math.pi * c_c) / 1e6
-    print(f"gm1 = {gm1 * 1e6:.1f} uS, Cc = {c_c * 1e12:.3f} pF, gm1/(2 pi Cc) = {by_hand:.3f} MHz, "
+    calculated = gm1 / (2 * math.pi * c_c) / 1e6
+    print(f"gm1 = {gm1 * 1e6:.1f} uS, Cc = {c_c * 1e12:.3f} pF, gm1/(2 pi Cc) = {calculated:.3f} MHz, "
           f"bench GB = {values['gb_mhz']:.3f} MHz")
     assert 100e-6 < gm1 < 250e-6
-    assert values["gb_mhz"] == pytest.approx(by_hand, rel=0.2)
+    assert values["gb_mhz"] == pytest.approx(calculated, rel=0.2)
 
 
 # -----------------------------------------------------------------------------
@@ -229,7 +229,7 @@ RZ_LINES = ["Irz 0 rza 10u",
             "Xrz2 rzb 0 0 sky130_fd_pr__res_high_po_0p35 L=2.3 mult=1 m=1"]
 
 
-def test_hand_phase_margin_against_the_bench(tmp_path, monkeypatch):
+def test_phase_margin_sum_against_the_bench(tmp_path, monkeypatch):
     monkeypatch.setenv("HOME", str(tmp_path))
     (tmp_path / ".xschem").mkdir()
     extra = ["let rz = v(rza) / 10u", "print rz"]
@@ -265,18 +265,18 @@ def test_hand_phase_margin_against_the_bench(tmp_path, monkeypatch):
     def lag(frequency):
         return math.degrees(math.atan(crossover / frequency))
 
-    by_hand = 90 - lag(p2) + lag(zero) - lag(p3) + lag(2 * p3)
+    calculated = 90 - lag(p2) + lag(zero) - lag(p3) + lag(2 * p3)
     print(f"R_z = {op['rz'] / 1e3:.2f} kOhm, 1/gm6 = {1 / op['m6_gm'] / 1e3:.2f} kOhm, "
           f"crossover {crossover / 1e3:.0f} kHz, p2 {p2 / 1e6:.2f} MHz (C1 {c1 * 1e15:.0f} fF, "
           f"C2 {c2 * 1e12:.2f} pF), zero {zero / 1e6:.2f} MHz, doublet {p3 / 1e6:.2f} and "
           f"{2 * p3 / 1e6:.2f} MHz (Cx {c_x * 1e15:.0f} fF, gm3 {op['m3_gm'] * 1e6:.1f} uS), "
-          f"phase margin {by_hand:.2f} deg by calculation, {values['pm_deg']:.2f} deg on the bench")
+          f"phase margin {calculated:.2f} deg by calculation, {values['pm_deg']:.2f} deg on the bench")
 
     # left half-plane zero, doublet above the crossover
     assert op["rz"] > 1 / op["m6_gm"]
     assert p3 > crossover
     # leaving out the doublet (2.6 deg) or turning the zero's sign (5.8 deg) breaks this
-    assert values["pm_deg"] == pytest.approx(by_hand, abs=1.5)
+    assert values["pm_deg"] == pytest.approx(calculated, abs=1.5)
 
 
 # -----------------------------------------------------------------------------

@@ -522,7 +522,7 @@ def test_record_refuses_an_unmet_or_short_log(tmp_path, capsys):
 
 
 # -----------------------------------------------------------------------------
-# The input pair's channel noise by hand
+# The input pair's channel noise from its gm
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("header, message", [
@@ -559,21 +559,21 @@ def test_finger_gamma_needs_the_bench_operating_point(monkeypatch, tmp_path, gm,
 
 
 @pytest.mark.parametrize("ratio, code", [(1.199, 0), (1.201, 1), (0.801, 0), (0.799, 1)])
-def test_hand_command_fails_outside_its_tolerance(monkeypatch, capsys, ratio, code):
+def test_pair_command_fails_outside_its_tolerance(monkeypatch, capsys, ratio, code):
     monkeypatch.setattr(noise, "spice_init", lambda folder: None)
-    monkeypatch.setattr(noise, "hand", lambda folder, environment: {"ratio": ratio})
-    assert noise.main(["hand", "folder"]) == code
+    monkeypatch.setattr(noise, "pair_check", lambda folder, environment: {"ratio": ratio})
+    assert noise.main(["pair", "folder"]) == code
 
 
-def test_hand_command_fails_on_a_missing_folder(tmp_path, capsys):
-    assert noise.main(["hand", str(tmp_path / "none")]) == 1
-    assert noise.main(["hand"]) == 2
+def test_pair_command_fails_on_a_missing_folder(tmp_path, capsys):
+    assert noise.main(["pair", str(tmp_path / "none")]) == 1
+    assert noise.main(["pair"]) == 2
 
 
-def test_pair_on_the_kit_by_hand(tmp_path):
+def test_pair_on_the_kit_against_the_formula(tmp_path):
     # an ideal tail and resistor loads: each finger's channel noise refers
-    # to its own gate as 4kT gamma / gm, so the hand figure is the bench's
-    # pair term times the VGA's 16/15 and nothing else
+    # to its own gate as 4kT gamma / gm, so the formula's figure is the
+    # bench's pair term times the VGA's 16/15 and nothing else
     combined = tech.kit_dir() / "libs.tech" / "combined"
     header = tmp_path / "header.spice"
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
@@ -589,7 +589,7 @@ def test_pair_on_the_kit_by_hand(tmp_path):
                           text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     (tmp_path / "command.log").write_text(done.stdout)
-    found = noise.hand(tmp_path, cell="pairtoy")
+    found = noise.pair_check(tmp_path, cell="pairtoy")
     assert (found["fingers_a"], found["fingers_b"]) == (1, 1)
     assert 0.2 < found["gamma"] < 1.5
     assert found["ratio"] == pytest.approx(16 / 15, rel=0.01)

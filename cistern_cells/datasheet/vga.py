@@ -36,22 +36,22 @@ def range_vga(build, config, corners):
 
 
 # -----------------------------------------------------------------------------
-# The input pair's channel noise by hand at tt
+# The input pair's channel noise from its gm at tt
 # -----------------------------------------------------------------------------
 
 HAND = (("gm_a_us", "gm of the fingers on `sum`, side A (uS)", "{:.1f}"),
         ("gm_b_us", "gm of the fingers on `vp`, side B (uS)", "{:.1f}"),
         ("finger_gm_us", "gm of the one finger run alone (uS)", "{:.3f}"),
         ("gamma", "gamma = S_id / (4kT gm) of that finger, the kit's model", "{:.3f}"),
-        ("hand_pair_nv", "4kT gamma (1/gm_a + 1/gm_b), times 16/15 (nV/rtHz)", "{:.2f}"),
+        ("formula_pair_nv", "4kT gamma (1/gm_a + 1/gm_b), times 16/15 (nV/rtHz)", "{:.2f}"),
         ("bench_pair_nv", "the bench's pair channel terms, pair_thermal_nv (nV/rtHz)", "{:.2f}"),
-        ("ratio", "by hand over the bench", "{:.3f}"))
+        ("ratio", "the formula over the bench", "{:.3f}"))
 
 
-def noise_hand(build, config, corners):
-    """The hand calculation of cistern_cells.noise on the tt noise run."""
+def noise_pair(build, config, corners):
+    """The pair check of cistern_cells.noise on the tt noise run."""
     folder = Path(build) / "signoff" / config / "spec" / "noise" / "tt"
-    found = noise.hand(folder, environment=noise.spice_init(folder))
+    found = noise.pair_check(folder, environment=noise.spice_init(folder))
     lines = [f"| figure | tt, {found['fingers_a']} + {found['fingers_b']} fingers |",
              "|---|---|"]
     return lines + [f"| {label} | {form.format(found[name])} |" for name, label, form in HAND]
@@ -170,8 +170,8 @@ TABLES = {
     "vga_twin":    ("signoff/vga.toml", TWIN),
     "vga_noise":   ("signoff/vga.toml", Noise()),
     "vga_noise_groups": ("signoff/vga.toml", Noise(before=NOISE_BEFORE)),
-    "vga_noise_hand": ("signoff/vga.toml", noise_hand,
-                       "python3 -m cistern_cells.noise hand build/signoff/vga/spec/noise/tt"),
+    "vga_noise_pair": ("signoff/vga.toml", noise_pair,
+                       "python3 -m cistern_cells.noise pair build/signoff/vga/spec/noise/tt"),
     "range_vga":   ("ranges/vga_mixes.toml", range_vga,
                     "signoff run ranges/vga_mixes.toml --only drc,lvs,pex"),
 }

@@ -37,7 +37,7 @@ The two commands below do all set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, runs `signoff run` on every configuration in signoff/, draws the VGA's Bode plot, start-up plot and swing plot from the benches' logs into build/vga_bode.png, build/vga_startup.png and build/vga_swing.png, writes the noise bench's figures and device groups by corner into build/vga_noise.md, and works out the input pair's channel noise at tt by hand against the bench's |
+| `make all` | installs the package, builds every cell's views under build/, builds and signs off the example of section "A designer's own cells", runs the guard-ring check on every cell drawn with closed rings, runs `signoff run` on every configuration in signoff/, draws the VGA's Bode plot, start-up plot and swing plot from the benches' logs into build/vga_bode.png, build/vga_startup.png and build/vga_swing.png, writes the noise bench's figures and device groups by corner into build/vga_noise.md, and checks the bench's input pair channel noise at tt against the formula 4kT gamma / gm |
 | `make test` | installs the package with pytest and runs the tests |
 
 After `make all` on a committed tree, `make datasheet` rewrites every table between the datasheet markers of doc/vga.md, doc/vga_opamp.md and doc/primitives.md from that sign-off's output, each with the command and the commit of its run, and redraws the pictures in doc/. It refuses a sign-off made on a tree with changes under cistern_cells/, benches/, signoff/ or ranges/. tests/test_datasheet.py fails once one of those folders differs from the commit that the tables name, so every change to the design is followed by `make all` and `make datasheet`. `make datasheet` also runs the targets below, whose output only the datasheets read.

@@ -523,9 +523,9 @@ The table below sets the figures and groups of the same bench's command on the l
 ### 7.6 Noise against a second calculation
 
 - Switches: the 2^k fingers of group k, r_ch / 2^k in parallel, drive its 2^k units, and the feedback capacitor is one unit, so their noise reaches `out` with a gain of 2^k against the signal's 15. Input-referred, the four groups give 4kT r_ch (1 + 2 + 4 + 8) / 15^2 = 4kT r_ch / 15, which is 1.478 nV/rtHz at tt for the r_ch of 1977 Ohm in the tt log of section 7.5. The bench's zero-bias terms together read 1.53 nV/rtHz at tt (section 7.5), 7% more power, which is the (R_on / r_ch)^2 of section 7.5 for about 69 Ohm of R_sd. A factor of 2 in the replaced power would read 2.09 nV/rtHz.
-- Input pair: `python3 -m cistern_cells.noise hand build/signoff/vga/spec/noise/tt`, part of `make noise-table`, works out the pair's channel noise by hand as 4kT gamma (1/gm_a + 1/gm_b) times 16/15. gm_a and gm_b are the sums of the gm that the tt log prints for the fingers on `sum` and on `vp`. gamma = S_id / (4kT gm) comes from the kit's model: a .noise run of one finger alone, at the bench's vgs, vds and vbs, with a noiseless 1 kOhm load, under the run's own models and ngspice start-up file. That run must reproduce the finger's gm and id within 1%. The command fails where the hand figure lies more than 20% from the bench's pair_thermal_nv, and a factor of 2 in power is 41%. The hand figure leaves out the capacitance that the pair itself and the wiring add at `sum`, which raise the noise gain over 16, so it reads under the bench's. tests/test_noise.py runs the same command on one pfet pair with an ideal tail and resistor loads under the combined tt models, where the pair's term refers by 1 and the hand figure reads 16/15 of the bench's within 1%.
+- Input pair: `python3 -m cistern_cells.noise pair build/signoff/vga/spec/noise/tt`, part of `make noise-table`, works out the pair's channel noise from the formula 4kT gamma (1/gm_a + 1/gm_b) times 16/15. gm_a and gm_b are the sums of the gm that the tt log prints for the fingers on `sum` and on `vp`. gamma = S_id / (4kT gm) comes from the kit's model: a .noise run of one finger alone, at the bench's vgs, vds and vbs, with a noiseless 1 kOhm load, under the run's own models and ngspice start-up file. That run must reproduce the finger's gm and id within 1%. The command fails where the formula's figure lies more than 20% from the bench's pair_thermal_nv, and a factor of 2 in power is 41%. The formula leaves out the capacitance that the pair itself and the wiring add at `sum`, which raise the noise gain over 16, so it reads under the bench's. tests/test_noise.py runs the same command on one pfet pair with an ideal tail and resistor loads under the combined tt models, where the pair's term refers by 1 and the formula's figure reads 16/15 of the bench's within 1%.
 
-<!-- datasheet vga_noise_hand -->
+<!-- datasheet vga_noise_pair -->
 <!-- end datasheet -->
 
 - Replacement: tests/test_noise.py runs the same command on a kit nfet_g5v0d10v5 switch of 1/0.5 um with 1 kOhm from the source and 100 Ohm plus 1 kOhm to ground, under the combined tt models. The replaced term matches 4kT R_on^2 / r_ch within 0.2%, with R_on taken from the gain, and the total lies between the loop's resistor terms with and without 4kT R_sd.

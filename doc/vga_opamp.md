@@ -66,9 +66,9 @@ The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times it
 | n | `Row`, n | MN2 diode on vbn, MN1 on vbp, MN3 on ib, MS3 on su, and MS4 (gate su, drain vbp) | 4 / 4 | 2 + 2 + 2 + 2 + 1 |
 | r | `ResistorString`, 3 segments | R from r to vdd, about 18 kOhm | 0.35 / 5.5 each | 3 and 2 dummies |
 
-## 3. Hand calculation
+## 3. Design calculation
 
-The design started from the targets of cistern-cells architecture (section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C). They are printed by the two bench tests of tests/test_blocks.py, test_bench_gb_against_gm_over_cc and test_hand_phase_margin_against_the_bench (`python3 -m pytest -s tests/test_blocks.py -k bench`). The extracted figures follow in section 7.
+The design started from the targets of cistern-cells architecture (section 5.4 Sizing budget) and was then sized on schematic-level benches. The numbers below are the operating point of the final schematic at tt (ngspice with the kit's sky130.lib.spice, tt, 3.3 V, 27 C). They are printed by the two bench tests of tests/test_blocks.py, test_bench_gb_against_gm_over_cc and test_phase_margin_sum_against_the_bench (`python3 -m pytest -s tests/test_blocks.py -k bench`). The extracted figures follow in section 7.
 
 - gm1. GB = 5 MHz with C_c = 4 pF needs gm1 = 2 pi x 5 MHz x 4.08 pF = 128 uS. The noise of section 4 asks for more: the tail takes 8 reference currents, and the operating point gives gm1 = 214.9 uS for the 24 fingers of side B, in moderate inversion.
 - GB. gm1 / (2 pi C_c) = 214.9 uS / (2 pi x 4.08 pF) = 8.38 MHz, where C_c is four units of camimc w l + cpmimc 2 (w + l) at 22.4 um. The bench reads 8.05 MHz on the same schematic, 4% lower.
