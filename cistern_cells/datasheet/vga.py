@@ -126,6 +126,24 @@ VGA = [
 FLOORPLAN_BEFORE = "doc/records/vga_floorplan_before.csv"
 # the noise groups of the last run with the 12-finger pair, before the resizing
 NOISE_BEFORE = "doc/records/vga_noise_before.csv"
+# the rows of that run
+RESIZE_BEFORE = "doc/records/vga_resize_before.csv"
+
+RESIZE = (
+    Samples("gain_error", "gain_error, 30 samples at tt (dB)", "{:.3f}"),
+    Row("fh_spread", "fh_spread (%)", "{:.2f}"),
+    Row("fh_min", "fh_min (kHz)", "{:.1f}"),
+    Row("phase_margin", "phase_margin (deg)", "{:.1f}"),
+    Row("fh_over_gb", "fh_over_gb", "{:.3f}"),
+    Row("supply_current", "supply_current (uA)", "{:.1f}"),
+    Row("startup", "startup (mV)", "{:.2f}"),
+    Row("op_out_dc", "op_out_dc (mV)", "{:.2f}"),
+    Row("loop_out_dc", "loop_out_dc (mV)", "{:.2f}"),
+    Row("swing_thd", "swing_thd (%)", "{:.3f}"),
+    Row("slew_amplitude", "slew_amplitude (dB)", "{:.3f}"),
+    Row("slew_thd", "slew_thd (%)", "{:.2f}"),
+    Row("input_noise", "input_noise, stretch (nV/rtHz)", "{:.2f}"),
+)
 VGA_PARTS = ("vga_bias", "vga_opamp", "vga_array", "vga_vcm")
 
 FLOORPLAN = (
@@ -170,6 +188,7 @@ TABLES = {
     "vga_twin":    ("signoff/vga.toml", TWIN),
     "vga_noise":   ("signoff/vga.toml", Noise()),
     "vga_noise_groups": ("signoff/vga.toml", Noise(before=NOISE_BEFORE)),
+    "vga_resize":  ("signoff/vga.toml", Record(RESIZE_BEFORE, lines=RESIZE)),
     "vga_noise_pair": ("signoff/vga.toml", noise_pair,
                        "python3 -m cistern_cells.noise pair build/signoff/vga/spec/noise/tt"),
     "range_vga":   ("ranges/vga_mixes.toml", range_vga,

@@ -2,7 +2,7 @@
 # vga_opamp.py             VGA op-amp and bias datasheet
 # =============================================================================
 
-from .common import Printed, Row, Sweep
+from .common import Printed, Record, Row, Sweep
 
 OPAMP = [
     Row("opamp_a0", "a0_db (dB)", "{:.1f}"),
@@ -18,6 +18,18 @@ OPAMP = [
     Printed("opamp", "tail_vsd", "tail_vsd (V)", "{:.2f}"),
 ]
 
+# the last run of the 12-finger pair with 6 reference currents in the tail
+RESIZE_BEFORE = "doc/records/vga_resize_before.csv"
+
+RESIZE = (
+    Row("opamp_a0", "a0_db (dB)", "{:.1f}"),
+    Row("opamp_gb", "gb_mhz (MHz)", "{:.2f}"),
+    Row("opamp_pm", "pm_deg (deg)", "{:.1f}"),
+    Row("opamp_supply", "idd_ua, op-amp and bias (uA)", "{:.1f}"),
+    Row("opamp_source", "source_ua (uA)", "{:.1f}"),
+    Row("input_noise", "input_noise, the VGA at code 15, stretch (nV/rtHz)", "{:.2f}"),
+)
+
 SIM = "{build}/signoff/{config}.sim.{bench}/spec/{bench}/{corner}/run.log"
 
 PAIR = [
@@ -31,6 +43,7 @@ COMMON_MODE = Sweep("opamp", "vp_frac", ("0.4", "0.45", "0.5", "0.55", "0.6"),
 
 TABLES = {
     "opamp_rows":  ("signoff/vga.toml", OPAMP),
+    "opamp_resize": ("signoff/vga.toml", Record(RESIZE_BEFORE, lines=RESIZE)),
     "opamp_pair":  ("signoff/vga.toml", PAIR, "signoff sim signoff/vga.toml pair_choice"),
     "opamp_cm":    ("signoff/vga.toml", COMMON_MODE, "make opamp-cm"),
 }
