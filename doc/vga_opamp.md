@@ -77,7 +77,7 @@ The design started from the targets of cistern-cells architecture (section 5.4 S
 - Load mirror. The diode M3 (gm3 = 34.8 uS) drives node x, which carries both load gates and the drains of M3 and M1, C_x = 1313 fF. The mirror's path therefore adds a pole at gm3 / (2 pi C_x) = 4.22 MHz and a zero at twice that, 8.44 MHz.
 - Phase margin. At the 524 kHz crossover, p2 takes 7.85 degrees, the zero gives back 3.98, and the doublet takes 7.08 and gives back 3.55. The margin is 90 - 7.85 + 3.98 - 7.08 + 3.55 = 82.61 degrees. The bench reads 83.37 degrees on the same schematic run with vp held by 1 Ohm, as the calculation takes it. Without the doublet the sum would be 86.1 degrees.
 - Slew. The second stage's source M7 carries 16 reference currents (source_ua, section 7), over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (design review, section 2.3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), so 16 is the fewest that clear 36 uA at slow_cold.
-- Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). Each finger of the tail and of M7 carries one reference current, as in the 12-finger design, whose text gave them a Vdsat of 0.19 V here. The wider pair carries each finger's current at a lower Vsg, so the tail's source-drain voltage (tail_vsd, in the table below at vp_frac 0.5) now keeps more over that Vdsat than the earlier 45 mV. The output can fall to M6's Vdsat of about 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with about 0.36 V to spare at the bottom and 0.26 V at the top.
+- Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). Each finger of the tail and of M7 carries one reference current, as in the 12-finger design, whose text gave them a Vdsat of 0.19 V here. The wider pair carries each finger's current at a lower Vsg, so the tail's source-drain voltage, 0.27 V at vp_frac 0.5 in the table below, keeps about 80 mV over that Vdsat, against 45 mV before. The output can fall to M6's Vdsat of about 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with about 0.36 V to spare at the bottom and 0.26 V at the top.
 - Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). The Vdsat of the tail and of M7 rise to about 0.34 V and M6's to 0.18 V, so the output at 0.45 V to 2.55 V keeps about 0.11 V at the top and 0.27 V at the bottom. The load's Vgs rises with temperature, and the pair's source-drain voltage is least here (pair_vsd in the op-amp bench's logs); a narrower load, which would lower the load's noise, took the pair out of saturation at the hot corners (section 4).
 
 `make opamp-cm` runs benches/vga_opamp.sp on the extracted netlists of the last sign-off at every VGA corner, with vp and the held output at 0.40 to 0.60 of vdd (the deck's vp_frac), and prints every figure of each run. The table below gives GB in MHz and the tail's source-drain voltage in V at each vp_frac and corner. GB falls where the tail leaves saturation, at the highest vp at slow_cold. The VGA's reference sits at 0.45 vdd (doc/vga.md, section 4.2).
