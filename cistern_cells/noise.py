@@ -334,6 +334,30 @@ def role(device):
     return "rest_nv"
 
 
+# groups that the VGA must fill, so that a renamed net fails, not the rest
+VGA_GROUPS = ("pair", "load_nv", "tail_nv", "stage_nv", "bias_nv", "feedback_nv",
+              "switches_nv")
+
+
+def members(circuit):
+    """{group: transistors}, the pair's channel and flicker as one group."""
+    found = {}
+    for device in circuit.devices:
+        found[role(device)] = found.get(role(device), 0) + 1
+    return found
+
+
+def check_members(circuit, cell):
+    """Refuse a VGA with a group that holds no transistor."""
+    if cell != "vga":
+        return
+    counts = members(circuit)
+    empty = [group for group in VGA_GROUPS if not counts.get(group)]
+    if empty:
+        raise MeasureError(f"no transistor of the VGA falls in group {empty[0]}: its nets "
+                           "are not named as the group rules expect")
+
+
 def breakdown(circuit, result):
     """{group: input-referred V^2/Hz} in the order of GROUPS; the pair's
     series and body resistances go to the rest with every other source
@@ -708,15 +732,18 @@ def main(argv=None):
               "so no figure is given (design review R8)")
         return 0
     try:
+        check_members(circuit, argv[1])
         groups = breakdown(circuit, result)
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     power = (result.vn_in_nv * 1e-9) ** 2
-    print("groups, input-referred:")
+    counts = members(circuit)
+    print("groups, input-referred, and their transistors:")
     for name, label in GROUPS:
+        count = counts.get("pair" if name.startswith("pair_") else name, 0)
         print(f"  {label:56} {root_nv(groups[name]):8.3f} nV/rtHz "
-              f"{100 * groups[name] / power:6.2f}%")
+              f"{100 * groups[name] / power:6.2f}% {count:5d}")
     for name, _ in GROUPS:
         print(f"{name} = {root_nv(groups[name]):.6g}")
     print(f"kit_vn_in_nv = {result.kit_vn_in_nv:.6g}")

@@ -445,6 +445,28 @@ def test_breakdown_splits_the_pair_and_adds_up():
     assert groups["tail_nv"] == 0.0
 
 
+def test_a_vga_must_fill_every_group():
+    found = grouped_circuit()
+    assert noise.members(found) == {"pair": 2, "load_nv": 1}
+    with pytest.raises(MeasureError, match="group tail_nv"):
+        noise.check_members(found, "vga")
+    noise.check_members(found, "toy")
+    cell = f"""\
+.subckt vga sum vp out ib vdd vss
+X1 xa_x sum xa_t vdd {PFET} w=20 l=2
+X2 xa_o1 vp xa_t vdd {PFET} w=20 l=2
+X3 xa_x xa_x vss vss {NFET} w=12 l=20
+X4 xa_t ib vdd vdd {PFET} w=4 l=2
+X5 out xa_o1 vss vss {NFET} w=10 l=1
+X6 ib ib vdd vdd {PFET} w=4 l=2
+X7 xr_f1 xr_rstn sum vdd {PFET} w=1 l=8
+X8 xr_p0 xr_sw_s0 in vss {NFET} w=2 l=1
+.ends
+"""
+    deck = "* deck\nXdut sum vp out ib vdd 0 vga\n.control\nop\n.endc\n"
+    noise.check_members(noise.Circuit(deck, cell, "vga"), "vga")
+
+
 def test_breakdown_refuses_groups_that_miss_the_figure_or_a_device():
     found = grouped_circuit()
     result = grouped_result(found)

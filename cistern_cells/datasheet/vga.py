@@ -124,26 +124,6 @@ VGA = [
 
 # the last run of the row layout, before the compact floorplan
 FLOORPLAN_BEFORE = "doc/records/vga_floorplan_before.csv"
-# the noise groups of the last run with the 12-finger pair, before the resizing
-NOISE_BEFORE = "doc/records/vga_noise_before.csv"
-# the rows of that run
-RESIZE_BEFORE = "doc/records/vga_resize_before.csv"
-
-RESIZE = (
-    Samples("gain_error", "gain_error, 30 samples at tt (dB)", "{:.3f}"),
-    Row("fh_spread", "fh_spread (%)", "{:.2f}"),
-    Row("fh_min", "fh_min (kHz)", "{:.1f}"),
-    Row("phase_margin", "phase_margin (deg)", "{:.1f}"),
-    Row("fh_over_gb", "fh_over_gb", "{:.3f}"),
-    Row("supply_current", "supply_current (uA)", "{:.1f}"),
-    Row("startup", "startup (mV)", "{:.2f}"),
-    Row("op_out_dc", "op_out_dc (mV)", "{:.2f}"),
-    Row("loop_out_dc", "loop_out_dc (mV)", "{:.2f}"),
-    Row("swing_thd", "swing_thd (%)", "{:.3f}"),
-    Row("slew_amplitude", "slew_amplitude (dB)", "{:.3f}"),
-    Row("slew_thd", "slew_thd (%)", "{:.2f}"),
-    Row("input_noise", "input_noise, stretch (nV/rtHz)", "{:.2f}"),
-)
 VGA_PARTS = ("vga_bias", "vga_opamp", "vga_array", "vga_vcm")
 
 FLOORPLAN = (
@@ -156,6 +136,25 @@ FLOORPLAN = (
     Row("fh_spread", "fh_spread (%)", "{:.2f}"),
     Row("fh_min", "fh_min (kHz)", "{:.1f}"),
     Row("phase_margin", "phase_margin (deg)", "{:.1f}"),
+)
+
+# the noise groups of the last run with the 12-finger pair, before the resizing
+NOISE_BEFORE = "doc/records/vga_noise_before.csv"
+# the rows of that run
+RESIZE_BEFORE = "doc/records/vga_resize_before.csv"
+
+# the loop's rows of the floorplan's table, then the rows the resizing moves
+RESIZE = (
+    *FLOORPLAN[4:],
+    Row("fh_over_gb", "fh_over_gb", "{:.3f}"),
+    Row("supply_current", "supply_current (uA)", "{:.1f}"),
+    Row("startup", "startup (mV)", "{:.2f}"),
+    Row("op_out_dc", "op_out_dc (mV)", "{:.2f}"),
+    Row("loop_out_dc", "loop_out_dc (mV)", "{:.2f}"),
+    Row("swing_thd", "swing_thd (%)", "{:.3f}"),
+    Row("slew_amplitude", "slew_amplitude (dB)", "{:.3f}"),
+    Row("slew_thd", "slew_thd (%)", "{:.2f}"),
+    Row("input_noise", "input_noise, stretch (nV/rtHz)", "{:.2f}"),
 )
 
 VGA_CODES = Codes("ac", ("gain_err_db", "fh_khz", "pm_deg"), ("{:.3f}", "{:.1f}", "{:.1f}"))

@@ -21,14 +21,9 @@ OPAMP = [
 # the last run of the 12-finger pair with 6 reference currents in the tail
 RESIZE_BEFORE = "doc/records/vga_resize_before.csv"
 
-RESIZE = (
-    Row("opamp_a0", "a0_db (dB)", "{:.1f}"),
-    Row("opamp_gb", "gb_mhz (MHz)", "{:.2f}"),
-    Row("opamp_pm", "pm_deg (deg)", "{:.1f}"),
-    Row("opamp_supply", "idd_ua, op-amp and bias (uA)", "{:.1f}"),
-    Row("opamp_source", "source_ua (uA)", "{:.1f}"),
-    Row("input_noise", "input_noise, the VGA at code 15, stretch (nV/rtHz)", "{:.2f}"),
-)
+# the op-amp's own rows, the first five of its table, and the VGA's noise
+RESIZE = (*OPAMP[:5],
+          Row("input_noise", "input_noise, the VGA at code 15, stretch (nV/rtHz)", "{:.2f}"))
 
 SIM = "{build}/signoff/{config}.sim.{bench}/spec/{bench}/{corner}/run.log"
 
