@@ -542,7 +542,7 @@ The groups follow from the layout nets of each transistor's terminals, the first
 | switches (switches_nv) | a terminal on any other xr net: the signal switches, the plates' reset and the logic |
 | the rest (rest_nv) | the other transistors (the reference divider's pseudo-resistor, dummies) and every source that is no transistor (wires, resistors) |
 
-The command checks that the groups add up to the figure within 1e-6. `make noise-table`, part of `make all`, prints the figures and the groups at every corner into build/vga_noise.md on every CI run.
+The log gives each group's transistors beside its term. The command checks that the groups add up to the figure within 1e-6, and refuses a VGA in which any group but the rest holds no transistor, so that a renamed net fails rather than moving its devices to the rest. `make noise-table`, part of `make all`, prints the figures and the groups at every corner into build/vga_noise.md on every CI run.
 
 The table below gives the figures of the run that it names, on the flattened layout extracted with `parasitics = "rc"` and the kit's combined models. input_noise is a stretch row of at most 18 nV/rtHz.
 
