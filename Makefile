@@ -10,7 +10,8 @@ EXAMPLE := doc/example
 DESIGN  := cistern_cells benches signoff ranges
 
 .PHONY: all install build views example guard signoff bode waves noise-table swing-twin \
-        opamp-cm pair-choice primitive-sims ranges draw floorplan datasheet test clean
+        opamp-cm pair-choice primitive-sims ranges draw floorplan gmin-study datasheet test \
+        clean
 
 all: install build example guard signoff bode waves noise-table
 
@@ -225,7 +226,11 @@ floorplan:
 	$(PYTHON) -m cistern_cells.floorplan --note "$(RUN_NOTE)" --out $(BUILD)/vga_floorplan.png \
 	  $(BUILD)/gds/vga.gds
 
-datasheet: swing-twin opamp-cm pair-choice primitive-sims ranges bode waves floorplan
+# the decks' DC rows and f_L' a decade lower in gmin than the sign-off's
+gmin-study:
+	$(PYTHON) -m cistern_cells.gmin $(BUILD) 1e-15 doc/records/vga_gmin.csv
+
+datasheet: swing-twin opamp-cm pair-choice primitive-sims ranges bode waves floorplan gmin-study
 	$(PYTHON) -m cistern_cells.datasheet $(BUILD) doc/vga.md doc/vga_opamp.md doc/primitives.md
 	cp $(BUILD)/vga_bode.png $(BUILD)/vga_startup.png $(BUILD)/vga_swing.png \
 	  $(BUILD)/vga_floorplan.png doc/

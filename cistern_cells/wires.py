@@ -1,8 +1,10 @@
 # =============================================================================
-# wires.py                 Sub-ohm wire pieces merged before a bench runs
+# wires.py                 Wire pieces merged before a bench runs
 # =============================================================================
 
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +16,9 @@ from .noise import logical_lines, signoff_paths, simulate
 # nodal sums of about 1e-13 A, and over 20 ms that charge moves `out` by
 # millivolts, differently for every order of the netlist's lines.
 BELOW_OHM = 1.0
+
+# A study of the DC point at another gmin sets this; signoff never does.
+GMIN_VARIABLE = "CISTERN_GMIN"
 
 
 # -----------------------------------------------------------------------------
@@ -104,6 +109,110 @@ def merge(netlist, cell, below=BELOW_OHM):
     return text, len(short)
 
 
+def base(net):
+    return net.split("__")[0]
+
+
+def subcircuits(lines):
+    """Each subcircuit's name with the indices of its head and .ends lines."""
+    found = {}
+    for k, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() != ".subckt" or len(words) < 2:
+            continue
+        end = next((j for j in range(k + 1, len(lines))
+                    if lines[j].split()[0].lower() == ".ends"), None)
+        if end is None:
+            raise MeasureError(f"subcircuit {words[1]} never ends")
+        if words[1] in found:
+            raise MeasureError(f"the netlist holds two subcircuits named {words[1]}")
+        found[words[1]] = (k, end)
+    return found
+
+
+def merge_nets(netlist, wanted):
+    """The netlist with every resistor between two pieces of one named net
+    removed, whatever its value. wanted maps a cell to its nets. Returns the
+    text and the number of resistors removed in each cell."""
+    lines = logical_lines(netlist)
+    cells = subcircuits(lines)
+    missing = sorted(set(wanted) - set(cells))
+    if missing:
+        raise MeasureError(f"the netlist holds no subcircuit {', '.join(missing)}")
+    counts = {}
+    for cell in sorted(wanted, key=lambda name: -cells[name][0]):
+        start, end = cells[cell]
+        ports = set(lines[start].split()[2:])
+        nets = set(wanted[cell])
+        body = [line.split() for line in lines[start + 1:end]]
+        parent = {}
+
+        def root(net):
+            while parent.get(net, net) != net:
+                net = parent[net]
+            return net
+
+        joined, seen = set(), set()
+        for k, words in enumerate(body):
+            for index in nodes_of(words):
+                seen.add(base(words[index]))
+            if words[0][0].lower() != "r":
+                continue
+            ohms(words[3], " ".join(words))
+            if base(words[1]) != base(words[2]) or base(words[1]) not in nets:
+                continue
+            joined.add(k)
+            first, second = sorted((root(words[1]), root(words[2])),
+                                   key=lambda net: rank(net, ports))
+            if first != second:
+                parent[second] = first
+        absent = sorted(nets - seen)
+        if absent:
+            raise MeasureError(f"{cell} has no net {', '.join(absent)}")
+
+        kept = []
+        for k, words in enumerate(body):
+            if k in joined:
+                continue
+            words = list(words)
+            for index in nodes_of(words):
+                words[index] = root(words[index])
+            if words[0][0].lower() in "rc" and words[1] == words[2]:
+                continue
+            kept.append(" ".join(words))
+        lines = lines[:start + 1] + kept + lines[end:]
+        counts[cell] = len(joined)
+    return "\n".join(lines) + "\n", counts
+
+
+def parse_nets(words):
+    """CELL:NET,NET arguments as a map of cell to nets."""
+    wanted = {}
+    for word in words:
+        cell, _, nets = word.partition(":")
+        names = [net for net in nets.split(",") if net]
+        if not cell or not names or cell in wanted:
+            raise MeasureError(f"not a cell and its nets: {word}")
+        wanted[cell] = names
+    if not wanted:
+        raise MeasureError("no cell and nets given")
+    return wanted
+
+
+def with_gmin(deck, gmin):
+    """The deck with its one gmin option set to gmin."""
+    try:
+        value = float(gmin)
+    except ValueError:
+        raise MeasureError(f"{GMIN_VARIABLE} is not a number: {gmin}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{GMIN_VARIABLE} is not a conductance: {gmin}")
+    pattern = re.compile(r"(?im)^\.option\s+gmin\s*=\s*\S+\s*$")
+    if len(pattern.findall(deck)) != 1:
+        raise MeasureError("the deck has no single .option gmin line to replace")
+    return pattern.sub(f".option gmin={value:g}", deck)
+
+
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
@@ -129,14 +238,43 @@ def run(deck_path, cell, folder, header, netlist, below=BELOW_OHM):
     return log, count
 
 
+def run_nets(deck_path, wanted, folder, header, netlist, gmin=None):
+    text, counts = merge_nets(Path(netlist).read_text(), wanted)
+    merged = Path(folder) / "merged.spice"
+    merged.write_text(text)
+    deck = Path(deck_path).read_text()
+    if gmin is not None:
+        deck = with_gmin(deck, gmin)
+    log = simulate(Path(folder), "run", compose(deck, header, merged.name))
+    return log, counts
+
+
 # -----------------------------------------------------------------------------
 # Command line, run by signoff as a bench's command
 # -----------------------------------------------------------------------------
 
+USAGE = ("usage: python3 -m cistern_cells.wires DECK CELL\n"
+         "       python3 -m cistern_cells.wires DECK --nets CELL:NET,NET [CELL:NET ...]")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m cistern_cells.wires DECK CELL", file=sys.stderr)
+    if len(argv) >= 3 and argv[1] == "--nets":
+        gmin = os.environ.get(GMIN_VARIABLE)
+        try:
+            log, counts = run_nets(argv[0], parse_nets(argv[2:]), *signoff_paths(), gmin=gmin)
+        except (MeasureError, OSError) as error:
+            print(f"wires: {error}", file=sys.stderr)
+            return 1
+        print(log)
+        for cell, count in counts.items():
+            print(f"wires: {count} pieces of {', '.join(parse_nets(argv[2:])[cell])} "
+                  f"merged in {cell}")
+        if gmin is not None:
+            print(f"wires: gmin set to {float(gmin):g} S by {GMIN_VARIABLE}")
+        return 0
+    if len(argv) != 2 or argv[1].startswith("--"):
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         log, count = run(argv[0], argv[1], *signoff_paths())

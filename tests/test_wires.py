@@ -108,3 +108,124 @@ def test_main_fails_outside_signoff(monkeypatch, capsys):
 
 def test_main_refuses_other_arguments():
     assert wires.main(["deck.sp"]) == 2
+
+
+# -----------------------------------------------------------------------------
+# Named nets merged whatever their pieces' resistance
+# -----------------------------------------------------------------------------
+
+CELLS = """* extracted
+.subckt part a b vss
+R1 a a__p1 0.002
+R2 a__p1 a__p2 40
+C1 a__p2 vss 1e-15
+.ends
+.subckt top in sum out vss
+R1 sum sum__p1 0.002
+R2 sum__p1 sum__p2 25
+R3 sum__p2 out 1e12
+R4 out out__p1 0.003
+C1 sum__p2 vss 2e-15
+X1 in sum__p2 out__p1 vss part
+.ends
+"""
+
+
+def test_named_nets_merge_whatever_their_pieces():
+    text, counts = wires.merge_nets(CELLS, {"top": ["sum"]})
+    assert counts == {"top": 2}
+    lines = text.splitlines()
+    start = lines.index(".subckt top in sum out vss")
+    assert lines[start + 1:len(lines) - 1] == ["R3 sum out 1e12", "R4 out out__p1 0.003", "C1 sum vss 2e-15",
+                          "X1 in sum out__p1 vss part"]
+
+
+def test_two_cells_merge_apart_and_keep_their_order():
+    text, counts = wires.merge_nets(CELLS, {"part": ["a"], "top": ["out"]})
+    assert counts == {"part": 2, "top": 1}
+    lines = text.splitlines()
+    assert lines[lines.index(".subckt part a b vss") + 1] == "C1 a vss 1e-15"
+    assert "X1 in sum__p2 out vss part" in lines
+
+
+def test_a_resistor_between_two_named_nets_stays():
+    text, counts = wires.merge_nets(CELLS, {"top": ["sum", "out"]})
+    assert counts == {"top": 3}
+    assert "R3 sum out 1e12" in text
+
+
+@pytest.mark.parametrize("wanted, message", [
+    ({"top": ["vp"]}, "no net vp"),
+    ({"other": ["sum"]}, "no subcircuit other"),
+])
+def test_merge_nets_refuses_what_it_cannot_find(wanted, message):
+    with pytest.raises(MeasureError, match=message):
+        wires.merge_nets(CELLS, wanted)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (".subckt top a\nR1 a a__p 1k\n.ends\n", "plain number"),
+    (".subckt top a\nR1 a a__p\n.ends\n", "too few"),
+    (".subckt top a\nR1 a a__p 0.1\n", "never ends"),
+    (".subckt top a\n.ends\n.subckt top a\n.ends\n", "two subcircuits"),
+])
+def test_merge_nets_refuses_a_garbled_netlist(netlist, message):
+    with pytest.raises(MeasureError, match=message):
+        wires.merge_nets(netlist, {"top": ["a"]})
+
+
+def test_parse_nets_reads_cells_and_nets():
+    assert wires.parse_nets(["vga:sum,vp", "part:a"]) == {"vga": ["sum", "vp"], "part": ["a"]}
+
+
+@pytest.mark.parametrize("words", [[], ["vga"], ["vga:"], [":sum"], ["vga:sum", "vga:vp"]])
+def test_parse_nets_refuses_a_garbled_argument(words):
+    with pytest.raises(MeasureError):
+        wires.parse_nets(words)
+
+
+DECK = "* bench\n.option gmin=1e-14\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+
+
+def test_with_gmin_replaces_the_one_option_line():
+    assert ".option gmin=1e-15\n" in wires.with_gmin(DECK, "1e-15")
+    assert "1e-14" not in wires.with_gmin(DECK, "1e-15")
+
+
+@pytest.mark.parametrize("deck, gmin, message", [
+    (DECK, "tiny", "not a number"),
+    (DECK, "0", "not a conductance"),
+    (DECK, "-1e-15", "not a conductance"),
+    (DECK, "nan", "not a conductance"),
+    ("* bench\nV1 a 0 1\n", "1e-15", "no single"),
+    (DECK + ".option gmin=1e-12\n", "1e-15", "no single"),
+])
+def test_with_gmin_refuses(deck, gmin, message):
+    with pytest.raises(MeasureError, match=message):
+        wires.with_gmin(deck, gmin)
+
+
+def test_main_with_nets_fails_outside_signoff(monkeypatch, capsys):
+    for key in ("DIR", "HEADER", "NETLIST"):
+        monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
+    assert wires.main(["deck.sp", "--nets", "top:sum"]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_main_with_nets_needs_a_cell():
+    assert wires.main(["deck.sp", "--nets"]) == 2
+
+
+def test_run_nets_sets_gmin_and_runs(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        ".subckt top a vss\nR1 a a__p 0.001\nR2 a__p vss 1000\n.ends\n")
+    (tmp_path / "header.spice").write_text("* nothing\n")
+    (tmp_path / "deck.sp").write_text(
+        "* bench\n.option gmin=1e-12\nV1 a 0 1\nX1 a 0 top\n"
+        ".control\nop\nlet i_ma = -i(V1) * 1e3\nprint i_ma\n.endc\n.end\n")
+    log, counts = wires.run_nets(tmp_path / "deck.sp", {"top": ["a"]}, tmp_path,
+                                 tmp_path / "header.spice", tmp_path / "cells.spice",
+                                 gmin="1e-15")
+    assert counts == {"top": 1}
+    assert ".option gmin=1e-15" in (tmp_path / "run.sp").read_text()
+    assert float(log.split("i_ma =")[1].split()[0]) == pytest.approx(1.0, rel=1e-6)

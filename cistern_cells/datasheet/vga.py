@@ -4,11 +4,11 @@
 
 from pathlib import Path
 
-from .. import cells, noise
+from .. import cells, gmin, noise
 from ..blocks.vga import Vga
 from ..measure import MeasureError
 from .common import (Codes, Faults, Noise, Printed, Record, Row, Samples, cell_figure, figures,
-                     layout_checks)
+                     layout_checks, read_values)
 
 # -----------------------------------------------------------------------------
 # VGA tops of a range
@@ -55,6 +55,50 @@ def noise_pair(build, config, corners):
     lines = [f"| figure | tt, {found['fingers_a']} + {found['fingers_b']} fingers |",
              "|---|---|"]
     return lines + [f"| {label} | {form.format(found[name])} |" for name, label, form in HAND]
+
+
+# -----------------------------------------------------------------------------
+# The DC rows and f_L' at the decks' gmin and a decade under it
+# -----------------------------------------------------------------------------
+
+GMIN_RECORD = "doc/records/vga_gmin.csv"
+GMIN_ROWS = (("fl_max", "f_L', fl_hz, greatest of codes 1, 8 and 15 (Hz)", "{:.4g}", "pct"),
+             ("op_vp_dc", "op_vp_dc (mV)", "{:.3f}", "mv"),
+             ("op_out_dc", "op_out_dc, worst code (mV)", "{:.3f}", "mv"),
+             ("loop_vp_dc", "loop_vp_dc (mV)", "{:.3f}", "mv"),
+             ("loop_out_dc", "loop_out_dc (mV)", "{:.3f}", "mv"))
+
+
+def worst(places, corner):
+    found = [value for where, value in places if where == corner]
+    if not found:
+        raise MeasureError(f"no value at {corner}")
+    return max(found)
+
+
+def gmin_table(build, config, corners):
+    """Each row's worst by corner from the sign-off run and from the record
+    of the same decks a decade lower in gmin, with the change."""
+    low, low_config, commit, other = gmin.read(GMIN_RECORD)
+    run = read_values(f"{build}/signoff/{config}/spec/values.csv")
+    lines = [f"Its {float(low):g} S lines are the runs of `CISTERN_GMIN={low} signoff sim "
+             f"{low_config} ac|op|loop_dc --samples 0` at commit {commit}, kept in "
+             f"{GMIN_RECORD} by `python3 -m cistern_cells.gmin`.", "",
+             "| figure | gmin (S) | " + " | ".join(corners) + " |",
+             "|---" * (len(corners) + 2) + "|"]
+    for name, label, form, change in GMIN_ROWS:
+        if name not in run or name not in other:
+            raise MeasureError(f"{name} is missing from the sign-off run or {GMIN_RECORD}")
+        high = [worst(run[name], corner) for corner in corners]
+        lower = [worst(other[name], corner) for corner in corners]
+        lines.append(f"| {label} | 1e-14 | " + " | ".join(form.format(v) for v in high) + " |")
+        lines.append(f"| | {float(low):g} | " + " | ".join(form.format(v) for v in lower) + " |")
+        if change == "pct":
+            moved = [f"{100 * (b / a - 1):+.1f}%" for a, b in zip(high, lower)]
+        else:
+            moved = [f"{b - a:+.3f} mV" for a, b in zip(high, lower)]
+        lines.append("| | change | " + " | ".join(moved) + " |")
+    return lines
 
 
 # -----------------------------------------------------------------------------
@@ -111,7 +155,7 @@ VGA = [
     Row("supply_current", "supply_current (uA)", "{:.1f}"),
     Row("op_vp_dc", "op_vp_dc (mV)", "{:.2f}"),
     Row("op_out_dc", "op_out_dc (mV)", "{:.2f}"),
-    Row("fl_max", "fl_max, stretch (Hz)", "{:.2f}"),
+    Row("fl_max", "fl_max, stretch, codes 1, 8 and 15 (Hz)", "{:.3g}"),
     Printed("ac", "a0_db", "a0_db, least over the codes (dB)", "{:.1f}", "min"),
     Printed("ac", "gb_mhz", "gb_mhz, least over the codes (MHz)", "{:.2f}", "min"),
     Row("vga_sum_cap", "vga_sum_cap, the top cell's own capacitance at `sum` (%)", "{:.3f}"),
@@ -188,6 +232,7 @@ TABLES = {
     "vga_noise":   ("signoff/vga.toml", Noise()),
     "vga_noise_groups": ("signoff/vga.toml", Noise(before=NOISE_BEFORE)),
     "vga_resize":  ("signoff/vga.toml", Record(RESIZE_BEFORE, lines=RESIZE)),
+    "vga_gmin":    ("signoff/vga.toml", gmin_table),
     "vga_noise_pair": ("signoff/vga.toml", noise_pair,
                        "python3 -m cistern_cells.noise pair build/signoff/vga/spec/noise/tt"),
     "range_vga":   ("ranges/vga_mixes.toml", range_vga,

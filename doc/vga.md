@@ -406,6 +406,11 @@ Its before column is the run of `signoff run signoff/vga.toml` at commit 8989d39
 | | | after | 14.45 | 14.08 | 16.54 | 16.23 | 1.46 |
 <!-- end datasheet -->
 
+### 6.5 Low frequencies
+
+<!-- datasheet vga_gmin -->
+<!-- end datasheet -->
+
 ### 6.5 Bode plot
 
 The plot below shows H at every code at tt and at slow_cold, the corner with the least f_H' margin. It was drawn by `make datasheet` with cistern_cells.bode from the ac bench's logs of the run named in section 6.4, and names that run in its corner. `make bode`, part of `make all`, draws the same plot into build/vga_bode.png on every CI run.
