@@ -4,8 +4,8 @@
 * holds to the cell's ratio.
 
 * vp, sum and the feedback string meet the rest of the circuit only through
-* junctions at zero bias and channels that are off, 1e-12 S a junction at
-* 125 C and under 1e-15 S at 27 C. gmin is 1e-14 S, so that the devices set
+* junctions at zero bias and channels that are off, about 3e-12 S a junction
+* at 125 C and 1.3e-16 S at 27 C. gmin is 1e-14 S, so that the devices set
 * the DC point where they can. Two things keep the solve well conditioned
 * at that gmin:
 * - the bench's command merges the wire pieces of those nets, whose

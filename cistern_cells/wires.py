@@ -56,6 +56,43 @@ def rank(net, ports):
     return (net not in ports, "__" in net, net)
 
 
+class Joins:
+    """Nets joined by removed resistors, each named by the port or the
+    layout's name among them."""
+
+    def __init__(self, ports):
+        self.ports = ports
+        self.parent = {}
+
+    def root(self, net):
+        while self.parent.get(net, net) != net:
+            net = self.parent[net]
+        return net
+
+    def join(self, one, other):
+        first, second = sorted((self.root(one), self.root(other)),
+                               key=lambda net: rank(net, self.ports))
+        if first == second:
+            return
+        if second in self.ports:
+            raise MeasureError(f"ports {first} and {second} are joined")
+        self.parent[second] = first
+
+    def rebuilt(self, body, removed):
+        """The body's lines without the removed ones, on the joined nets."""
+        kept = []
+        for k, words in enumerate(body):
+            if k in removed:
+                continue
+            words = list(words)
+            for index in nodes_of(words):
+                words[index] = self.root(words[index])
+            if words[0][0].lower() in "rc" and words[1] == words[2]:
+                continue
+            kept.append(" ".join(words))
+        return kept
+
+
 def merge(netlist, cell, below=BELOW_OHM):
     """The netlist with every resistor of cell under below ohms removed and
     the nets it joined made one, named by the port or the layout's name
@@ -70,41 +107,20 @@ def merge(netlist, cell, below=BELOW_OHM):
                 if lines[k].split()[0].lower() == ".ends"), None)
     if end is None:
         raise MeasureError(f"subcircuit {cell} never ends")
-    ports = set(lines[start].split()[2:])
+    joins = Joins(set(lines[start].split()[2:]))
     body = [line.split() for line in lines[start + 1:end]]
 
     # nets joined by short pieces
-    parent = {}
-
-    def root(net):
-        while parent.get(net, net) != net:
-            net = parent[net]
-        return net
-
     short = set()
     for k, words in enumerate(body):
         nodes_of(words)
         if words[0][0].lower() == "r" and ohms(words[3], " ".join(words)) < below:
             short.add(k)
-            first, second = sorted((root(words[1]), root(words[2])), key=lambda net: rank(net, ports))
-            if first == second:
-                continue
-            if second in ports:
-                raise MeasureError(f"ports {first} and {second} of {cell} are joined "
-                                   f"by {' '.join(words)}")
-            parent[second] = first
-
-    # the other elements on the merged nets
-    kept = []
-    for k, words in enumerate(body):
-        if k in short:
-            continue
-        words = list(words)
-        for index in nodes_of(words):
-            words[index] = root(words[index])
-        if words[0][0].lower() in "rc" and words[1] == words[2]:
-            continue
-        kept.append(" ".join(words))
+            try:
+                joins.join(words[1], words[2])
+            except MeasureError:
+                raise MeasureError(f"ports of {cell} are joined by {' '.join(words)}") from None
+    kept = joins.rebuilt(body, short)
     text = "\n".join(lines[:start + 1] + kept + lines[end:]) + "\n"
     return text, len(short)
 
@@ -142,16 +158,9 @@ def merge_nets(netlist, wanted):
     counts = {}
     for cell in sorted(wanted, key=lambda name: -cells[name][0]):
         start, end = cells[cell]
-        ports = set(lines[start].split()[2:])
+        joins = Joins(set(lines[start].split()[2:]))
         nets = set(wanted[cell])
         body = [line.split() for line in lines[start + 1:end]]
-        parent = {}
-
-        def root(net):
-            while parent.get(net, net) != net:
-                net = parent[net]
-            return net
-
         joined, seen = set(), set()
         for k, words in enumerate(body):
             for index in nodes_of(words):
@@ -159,27 +168,13 @@ def merge_nets(netlist, wanted):
             if words[0][0].lower() != "r":
                 continue
             ohms(words[3], " ".join(words))
-            if base(words[1]) != base(words[2]) or base(words[1]) not in nets:
-                continue
-            joined.add(k)
-            first, second = sorted((root(words[1]), root(words[2])),
-                                   key=lambda net: rank(net, ports))
-            if first != second:
-                parent[second] = first
+            if base(words[1]) == base(words[2]) and base(words[1]) in nets:
+                joined.add(k)
+                joins.join(words[1], words[2])
         absent = sorted(nets - seen)
         if absent:
             raise MeasureError(f"{cell} has no net {', '.join(absent)}")
-
-        kept = []
-        for k, words in enumerate(body):
-            if k in joined:
-                continue
-            words = list(words)
-            for index in nodes_of(words):
-                words[index] = root(words[index])
-            if words[0][0].lower() in "rc" and words[1] == words[2]:
-                continue
-            kept.append(" ".join(words))
+        kept = joins.rebuilt(body, joined)
         lines = lines[:start + 1] + kept + lines[end:]
         counts[cell] = len(joined)
     return "\n".join(lines) + "\n", counts

@@ -491,9 +491,10 @@ listed below.
 
 The later sections of "Design review of the VGA plan" added the cases
 below: S4 to S6 from "Review of the op-amp in the planned loop", T1 to T5
-from "Review of the VGA work items", V1 to V5 from "Review of the
-datasheet, floorplan, low-frequency and crossings work items", and X1 from
-"Second simulation of the VGA's noise". Each is given with the fix taken
+from "Review of the VGA work items", U1 to U3 from "Review of the built
+VGA's low-frequency figures", V1 to V5 from "Review of the datasheet,
+floorplan, low-frequency and crossings work items", and X1 from "Second
+simulation of the VGA's noise". Each is given with the fix taken
 into the design and the test or run of this project that covers it, or
 the work item that will cover it.
 
@@ -564,10 +565,10 @@ the work item that will cover it.
        loop_vp_dc and loop_out_dc on the loop of the extracted
        sub-blocks (doc/vga.md, section 5.3), rows op_vp_dc and op_out_dc
        on the top cell (section 6.4), and the fault loop_well_at_vdd,
-       which fails loop_out_dc. The DC point is taken
-       at gmin = 1e-10 S, because at 1e-12 S rounding across the MIM
-       plates' milliohm wire resistors sets it (doc/vga.md, section
-       5.2).
+       which fails loop_out_dc. The DC point is taken at gmin = 1e-14 S
+       on the decks that doc/vga.md, section 5.2 describes, and the same
+       decks at 1e-15 S move each row by under 1 mV (doc/vga.md,
+       section 6.5, cases U2 and U3).
      - covered
    * - T2
      - The first swing row failed a clean design and passed a pumping
@@ -615,6 +616,51 @@ the work item that will cover it.
        transient lengths set from a timed run.
      - timed ``.ci/run`` under two cores, with the trials of section 6
      - covered: the timings stand in section 6
+   * - U1
+     - f_L' follows gmin. At tt it read 3.72 Hz with 1e-10 S and
+       0.0371 Hz with 1e-12 S, and at fast_hot 4.32 Hz with 1e-10 S
+       against 0.146 and 0.147 Hz with 1e-14 and 1e-16 S, so the fl_max
+       row read the simulator.
+     - serious
+     - fl_hz is read at gmin = 1e-14 S from a sweep of its own that
+       starts at 1 uHz, checked against 1/(2 pi R C_f) with R from the
+       string's devices.
+     - the ac bench at 1e-14 and 1e-15 S at every corner (doc/vga.md,
+       section 6.5), and tests/test_lowfreq.py
+       (test_lower_edge_against_the_string_resistance) at tt and
+       fast_hot
+     - covered at 125 C, where the devices set f_L' (about 0.16 Hz) and
+       the two runs agree within 10%. At 27 C and -40 C a junction of
+       the string conducts 1.3e-16 S and far less, under gmin, so fl_hz
+       there is an upper bound. The solve did not give a trustworthy
+       point under about 1e-16 S at tt (section 6, three attempts).
+   * - U2
+     - The output's DC offset read 22 to 28 mV at 125 C with gmin at
+       1e-14 and 1e-16 S, over the 20 mV row, where 1e-10 S had held it
+       at 5.8 mV.
+     - serious
+     - The DC rows are read at 1e-14 S on decks whose solve resolves
+       them. The leakage into `sum` was checked from the junctions'
+       currents: it faces the first stage's well and returns through the
+       string, so no mend of the design was needed.
+     - op and loop_dc benches at 1e-14 and 1e-15 S at every corner
+       (doc/vga.md, section 6.5), and tests/test_lowfreq.py at fast_hot,
+       where out lies within 0.1 mV of `sum` and the junctions' current
+       times R is under 1 uV
+     - covered: op_out_dc reads under 7 mV at every corner, which is the
+       op-amp's own offset. The probe's 22 to 28 mV was rounding on the
+       extracted netlist as it stood.
+   * - U3
+     - Under 1e-12 S the tt and slow_cold decks found no operating point,
+       and ngspice's transient fallback left `vp` 395 mV off its tap.
+     - serious
+     - The ac, op and loop_dc benches merge the wire pieces of `vp`,
+       `sum` and the feedback string (python3 -m cistern_cells.wires
+       with --nets), and put the bench's ground at the designed tap, so
+       that those nets sit within millivolts of 0 V.
+     - the same benches at every corner in ``signoff run
+       signoff/vga.toml``
+     - covered at 1e-14 and 1e-15 S at every corner
    * - V1
      - f_L' at the devices' gmin lies under the ac sweep's 0.1 Hz start,
        so its measure finds nothing and voids the run. A sweep started
@@ -626,10 +672,10 @@ the work item that will cover it.
        f_L', and the loop-gain sweep keeps f_m at 1 kHz.
      - a test that holds fm_hz at 1 kHz, and the ac bench at two values
        of gmin
-     - open: the work item "VGA low-frequency figures from the devices"
-       builds both. Until then fl_hz is read at gmin = 1e-10 S, where the
-       committed sweep finds it, and benches/vga_ac.sp prints fm_hz at
-       every code
+     - covered: tests/test_lowfreq.py
+       (test_loop_gain_normalises_at_one_kilohertz,
+       test_lower_edge_has_a_sweep_of_its_own), and the ac bench at
+       1e-14 and 1e-15 S in doc/vga.md, section 6.5
    * - V2
      - The floorplan moves the top cell's `sum` wire and puts `out`
        beside it, while array_sum_cap and array_across_cf are read on
@@ -719,7 +765,36 @@ datasheets can give the design as it is.
   29.9, 38.2 and 47.7% of a 10 kHz swing on the worst stage, the larger
   units pulling f1 too close to `out`. With the wells at the stages' ends,
   1:3:12 units of 3.4 um had given 28.7%.
-- gmin: at tt and gmin = 1e-12 S, benches/vga_loop_dc.sp read `vp` 66 mV
+- gmin under 1e-12 S: the decks of ``signoff sim signoff/vga.toml op`` and
+  of the loop_dc bench at commit 33a052e were rerun with ngspice outside
+  the project, under the sign-off's ``.spiceinit``, on the netlists that
+  the sign-off of 657efac extracted, at code 15. As extracted, with the
+  ground at vss, the op deck at tt and 1e-14 S failed every stepping and
+  read `out` 779 mV off `vp`. With every wire piece under 1 Ohm merged it
+  read 2.5 V off, and with every piece of `vp`, `sum` and the string
+  merged 59 mV off. With those pieces
+  merged and the ground at the tap it converged at every corner at
+  1e-14 and 1e-15 S (the decks now in the project), and at 125 C also at
+  1e-16 S, where `out` moved by under 0.03 mV. The feedback string alone
+  with `out` held at 0.6 V by a source and `sum` free read `sum` at
+  36 mV at slow_cold and 1e-16 S, and within 1e-18 V of 0 V with `out` at
+  0 V: the rounding in each device's currents grows with the level of
+  its nodes.
+- f_L' at 27 C from the devices: three attempts were made to read f_L'
+  at tt with gmin low enough (1e-17 S or less) that the string's own
+  conductance (1.3e-16 S a junction and 4.6e-16 S a channel, printed by
+  tests/test_lowfreq.py) sets it. With the ground at the tap, the op
+  deck converged at 1e-16 and 1e-18 S but failed every stepping at 1e-17
+  and 1e-19 S. With the ground moved to `sum`'s own level and the
+  nodesets taken from a first point at 1e-14 S, it converged at 1e-18
+  and 1e-20 S and failed at 1e-16 and 1e-17 S. Raising vntol to 1e-4 V,
+  lowering pivtol to 1e-30 and turning off device bypass changed none of
+  those outcomes, and ngspice's own transient operating point (optran)
+  did not finish in ten minutes. A sign-off cannot rest on a solve that
+  converges at one gmin and not at the next, so the benches stay at
+  1e-14 S and fl_hz at 27 C and -40 C is an upper bound.
+- gmin = 1e-10 S, the earlier choice: at tt and gmin = 1e-12 S,
+  benches/vga_loop_dc.sp read `vp` 66 mV
   under its tap and `out` 297 mV under `vp`. The same deck with every wire
   resistor under 1 Ohm set to 1 Ohm, which changes nothing at DC because no
   DC flows in them, read 0.33 and 0.99 mV. Both runs were made outside the

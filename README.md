@@ -47,6 +47,7 @@ After `make all` on a committed tree, `make datasheet` rewrites every table betw
 | `make opamp-cm` | the op-amp's bench with `vp` from 0.40 to 0.60 of vdd |
 | `make pair-choice` | the input pair's noise against an nfet pair of the same area |
 | `make primitive-sims` | the primitives' mismatch samples and schematic runs, into build/primitive_sims |
+| `make gmin-study` | the VGA's ac, op and loop_dc benches with the decks' gmin at 1e-15 S, one decade under the sign-off's, kept in doc/records/vga_gmin.csv by `python3 -m cistern_cells.gmin` |
 | `make ranges` | builds the cells of ranges/ (the largest MOS cells, the capacitor arrays at the ends of the range, and VGA tops with one sub-block of a generator review's draw), judges DRC, LVS and extraction, and runs the capacitor bench on the arrays |
 
 Two tools serve a design change. `python3 -m cistern_cells.record BUILD CONFIG OUT` keeps a sign-off's figures (the least and greatest of each row at each corner or sample, and every cell's area) in a small CSV under doc/records, so that a datasheet table can set the run before a change beside the run after it. `python3 -m cistern_cells.netcap NETLIST CELL NET` sums the capacitors of an extracted netlist from one net to each other net, a second calculation beside a bench's admittance.
