@@ -10,8 +10,8 @@ EXAMPLE := doc/example
 DESIGN  := cistern_cells benches signoff ranges
 
 .PHONY: all install build views example guard signoff bode waves noise-table swing-twin \
-        opamp-cm pair-choice primitive-sims ranges draw floorplan gmin-study datasheet test \
-        clean
+        opamp-cm pair-choice primitive-sims ranges draw floorplan gmin-study crossings datasheet \
+        test clean
 
 all: install build example guard signoff bode waves noise-table
 
@@ -234,6 +234,18 @@ datasheet: swing-twin opamp-cm pair-choice primitive-sims ranges bode waves floo
 	$(PYTHON) -m cistern_cells.datasheet $(BUILD) doc/vga.md doc/vga_opamp.md doc/primitives.md
 	cp $(BUILD)/vga_bode.png $(BUILD)/vga_startup.png $(BUILD)/vga_swing.png \
 	  $(BUILD)/vga_floorplan.png doc/
+
+# -----------------------------------------------------------------------------
+# Each block's shortest benches at the crossings of the specification's
+# ranges, outside CI; run after make build on a committed tree, then commit
+# doc/crossings.md and its record
+# -----------------------------------------------------------------------------
+
+CORES ?= $(shell nproc)
+
+crossings:
+	$(PYTHON) -m cistern_cells.crossings run $(BUILD) doc/records/crossings.csv $(CORES)
+	$(PYTHON) -m cistern_cells.crossings table doc/records/crossings.csv doc/crossings.md
 
 # -----------------------------------------------------------------------------
 # Tests

@@ -100,7 +100,7 @@ BOUNDS = {
                     "cc_unit": Size(10, 30), "cc_units": Count(1, 8), "cc_cols": Count(1, 4),
                     "rz_segments": Count(2, 8), "rz_length": Size(0.51, 10)},
     "bias":        {"diode": (Size(0.42, 20), Size(0.5, 4), Count(1, 4)), "k": Count(2, 8),
-                    "mirror": (Size(0.42, 10), Size(0.5, 4), Count(1, 4)),
+                    "mirror": (Size(0.42, 10), Size(0.5, 4), Count(1, 4)), "out": Count(1, 6),
                     "weak": (Size(0.42, 2), Size(0.5, 20)),
                     "r_segments": Count(3, 9), "r_length": Size(0.51, 20)},
     "input_array": {"unit": Size(2, 30), "switch": (Size(0.42, 6), Size(0.5, 3)),

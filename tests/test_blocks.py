@@ -127,7 +127,7 @@ def test_opamp_topology():
         ("n", "out", "o1")
     assert (devices["bias_M0"].d, devices["bias_M0"].g) == ("ib", "ib")
     assert (devices["bias_M1"].d, devices["bias_M1"].mult) == ("t", 8)
-    assert (devices["bias_M2"].d, devices["bias_M2"].mult) == ("out", 16)
+    assert (devices["bias_M2"].d, devices["bias_M2"].mult) == ("out", 17)
     assert (devices["cc_C0"].top, devices["cc_C0"].bottom) == ("z", "out")
     ends = {net for name in ("rz_R1", "rz_R2") for net in (devices[name].p, devices[name].m)}
     assert ends == {"o1", "rz_t1", "z"}
@@ -146,7 +146,8 @@ def test_bias_topology():
     assert (devices["p_MP1"].d, devices["p_MP1"].g, devices["p_MP1"].s) == ("vbp", "vbp", "vdd")
     assert (devices["p_MP2"].d, devices["p_MP2"].s, devices["p_MP2"].mult) == ("vbn", "r", 8)
     assert (devices["n_MN2"].d, devices["n_MN2"].g) == ("vbn", "vbn")
-    assert devices["n_MN3"].d == "ib"
+    assert (devices["n_MN3"].d, devices["n_MN3"].mult) == ("ib", 4 * devices["n_MN2"].mult)
+    assert devices["n_MS3"].mult == devices["n_MN3"].mult
     assert (devices["n_MS4"].d, devices["n_MS4"].g) == ("vbp", "su")
     strings = [d for d in devices.values() if isinstance(d, Resistor) and d.p != d.m
                and "vss" not in (d.p, d.m)]

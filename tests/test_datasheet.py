@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from cistern_cells import datasheet
-from cistern_cells.datasheet import Faults, Printed, Row, Samples
+from cistern_cells.datasheet import Faults, Printed, Row, Samples, common
 from cistern_cells.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -161,7 +161,7 @@ def test_refuses_a_corner_that_is_missing(run):
 
 def test_refuses_a_limits_file_without_corners(run):
     (run / "signoff" / "toy.limits.toml").write_text("")
-    with pytest.raises(MeasureError, match="names no corner"):
+    with pytest.raises(MeasureError, match="name no corner"):
         lines_of(run, [Row("wide", "wide")])
 
 
@@ -386,3 +386,9 @@ def test_vga_range_refuses_a_sub_block_not_judged(mixes):
     (build / "signoff" / "mixes" / "report.json").write_text(json.dumps(report))
     with pytest.raises(MeasureError, match="vga_vcm"):
         datasheet.range_vga(build, "mixes", CORNERS)
+
+
+def test_corners_of_the_configuration_follow_the_limits_file(tmp_path):
+    (tmp_path / "toy.limits.toml").write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "slow"\n')
+    (tmp_path / "toy.toml").write_text('include = "toy.limits.toml"\n[[corner]]\nname = "kept"\n')
+    assert common.corner_names(tmp_path / "toy.toml") == ["tt", "slow", "kept"]

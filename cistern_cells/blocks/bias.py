@@ -18,13 +18,14 @@ class Bias(Primitive):
 
     MP2 (k fingers, source through R to vdd) and the diode MP1 (one finger
     per unit) share the gate vbp; the nfet mirror forces equal currents, so
-    I R = Vsg1 - Vsg2 and gm of MP1 is set by R. The start-up's long pfets
-    pull su high while vbn is low, and MS4 then pulls vbp down; once vbn
-    is up, MS3 holds su low and MS4 off.
+    I R = Vsg1 - Vsg2 and gm of MP1 is set by R. MN3 sinks `out` times that
+    current through ib. The start-up's long pfets pull su high while vbn is
+    low, and MS4 then pulls vbp down; once vbn is up, MS3 holds su low and
+    MS4 off.
     """
 
-    def __init__(self, name, diode=(10, 1, 2), k=4, mirror=(4, 4, 2), weak=(0.42, 20),
-                 r_segments=3, r_length=5.5):
+    def __init__(self, name, diode=(10, 1, 2), k=4, mirror=(8, 4, 1), out=4, weak=(0.42, 20),
+                 r_segments=3, r_length=23.5):
         # rows
         wp, lp, unit = check_fields("diode", diode, ("w", "l", "fingers"))
         check_size(wp, lp, ("diode w", "diode l"))
@@ -40,9 +41,11 @@ class Bias(Primitive):
         if (1 + k) * unit > tech.MIRROR_FINGERS_MAX:
             raise ValueError(f"k {k} and diode fingers {unit} need {(1 + k) * unit} fingers "
                              f"in the pfet row, over its {tech.MIRROR_FINGERS_MAX}")
-        if 4 * fingers + 1 > tech.MIRROR_FINGERS_MAX:
-            raise ValueError(f"mirror fingers {fingers} need {4 * fingers + 1} fingers in the "
-                             f"nfet row, over its {tech.MIRROR_FINGERS_MAX}")
+        check_count("out", out)
+        if (2 + 2 * out) * fingers + 1 > tech.MIRROR_FINGERS_MAX:
+            raise ValueError(f"mirror fingers {fingers} and out {out} need "
+                             f"{(2 + 2 * out) * fingers + 1} fingers in the nfet row, over its "
+                             f"{tech.MIRROR_FINGERS_MAX}")
 
         # the resistor's first tap leaves below its ring and its last above
         check_count("r_segments", r_segments, least=3, most=tech.STRING_SEGMENTS_MAX)
@@ -62,7 +65,8 @@ class Bias(Primitive):
                  {"su": "su", "vss": "vss", "vdd": "vdd"}),
             Part("n", Row(f"{name}_n", "n", wn, ln, {
                 "MN2": (fingers, "vbn", "vbn", "vss"), "MN1": (fingers, "vbp", "vbn", "vss"),
-                "MN3": (fingers, "ib", "vbn", "vss"), "MS3": (fingers, "su", "vbn", "vss"),
+                "MN3": (out * fingers, "ib", "vbn", "vss"),
+                "MS3": (out * fingers, "su", "vbn", "vss"),
                 "MS4": (1, "vbp", "su", "vss")}),
                  {"vbn": "vbn", "vbp": "vbp", "ib": "ib", "su": "su", "vss": "vss"}),
         ]

@@ -32,7 +32,7 @@ class Opamp(Primitive):
     """
 
     def __init__(self, name, pair=(20, 2, 24), load=(12, 20), stage=(10, 1, 4),
-                 mirror=(4, 2), tail=8, source=16, cc_unit=22.4, cc_units=4, cc_cols=2,
+                 mirror=(4, 2), tail=8, source=17, cc_unit=22.4, cc_units=4, cc_cols=2,
                  rz_segments=2, rz_length=2.3):
         # rows
         w1, l1, units = check_fields("pair", pair, ("w", "l", "units"))

@@ -34,7 +34,7 @@ class Vcm(Primitive):
     is no pin of the VGA, where it is labelled only.
     """
 
-    def __init__(self, name, segments=20, tap=9, length=30.0, pseudo=(1.0, 1.0),
+    def __init__(self, name, segments=20, tap=9, length=50.0, pseudo=(1.0, 1.0),
                  logic=(1.0, 0.5), cap_units=4, cap_side=28.0):
         for label, size in (("pseudo", pseudo), ("logic", logic)):
             w, l = check_fields(label, size, ("w", "l"))

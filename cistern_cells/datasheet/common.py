@@ -103,15 +103,15 @@ class Faults:
 # -----------------------------------------------------------------------------
 
 def corner_names(config):
-    """The corners of a configuration's limits file, or of the configuration
-    where it has none, in their order."""
+    """The corners of a configuration's limits file and then the
+    configuration's own, in their order."""
     path = Path(config)
-    source = path.with_name(path.stem + ".limits.toml")
-    if not source.is_file() and path.is_file():
-        source = path
-    names = [corner["name"] for corner in tomllib.loads(source.read_text()).get("corner", [])]
+    sources = [source for source in (path.with_name(path.stem + ".limits.toml"), path)
+               if source.is_file()]
+    names = [corner["name"] for source in sources
+             for corner in tomllib.loads(source.read_text()).get("corner", [])]
     if not names:
-        raise MeasureError(f"{source} names no corner")
+        raise MeasureError(f"{' and '.join(map(str, sources)) or config} name no corner")
     return names
 
 

@@ -54,6 +54,8 @@ Two tools serve a design change. `python3 -m cistern_cells.record BUILD CONFIG O
 
 A generator review's random draw is `make draw SEED=N COUNT=K KINDS="mirror pair ..."`. It writes build/draw/N/cells.py and build/draw/N/draw.toml with cistern_cells.draw, builds the cells and judges DRC, LVS and extraction. The kinds are mirror, pair, row, switch, pseudo, string, cap, opamp, bias, input_array and vcm, and the bounds of each are a table at the top of cistern_cells/draw.py.
 
+`make crossings`, run after `make build` on a committed tree and outside `make all` and CI, runs each block's shortest benches on the extracted netlists at the 40 crossings of process (tt, ss, ff, sf, fs), vdd (3.0 and 3.6 V), temperature (-40 and 125 C) and passives (high and low), one `signoff sim` a block with each run in its own folder, and the VGA's overload case at tt and at the crossing of the worst start-up. It keeps the worst figure of each row at each crossing in doc/records/crossings.csv and writes the table of margins doc/crossings.md, both with the commit that ran, using `python3 -m cistern_cells.crossings`. CORES=N sets the cores it shares (all by default).
+
 After `make all`, `make swing-twin` reruns the swing bench at every corner with no signal in either of its twin runs, on the netlists that the sign-off's swing runs left with their wire pieces under 1 Ohm merged, and prints mean_shift_mv, which must read under 1 mV (doc/vga.md, section 7).
 
 ## Python API

@@ -111,7 +111,7 @@ The pins are listed below. `vp` is a port of this cell, because the top cell wir
 
 ### 4.2 Circuit
 
-The divider is 20 equal segments of res_high_po_0p35, each 30 um long, from vss (t0) to vdd (t20). Its tap is t9, so vp sits at 9/20 = 0.45 vdd. At vdd/2 the op-amp's tail leaves saturation first at slow_cold (doc/vga_opamp.md, section 3), and at 0.45 vdd it keeps about 0.2 V over its Vdsat while the output's negative peak at code 15 stays 0.12 V above the second stage's Vdsat (doc/vga_opamp.md, section 3). The op-amp and its bias take about 130 uA of the 150 uA supply row at fast_hot, so the divider needs 360 kOhm or more at low resistance and 125 C (design review S5). One 30 um segment reads 30.8 kOhm at tt and 28.8 kOhm at fast_hot in the kit's combined models, so twenty give 616 and 576 kOhm, or 5.36 and 6.25 uA.
+The divider is 20 equal segments of res_high_po_0p35, each 50 um long, from vss (t0) to vdd (t20). Its tap is t9, so vp sits at 9/20 = 0.45 vdd. At vdd/2 the op-amp's tail leaves saturation first at slow_cold (doc/vga_opamp.md, section 3), and at 0.45 vdd it keeps about 0.2 V over its Vdsat while the output's negative peak at code 15 stays 0.12 V above the second stage's Vdsat (doc/vga_opamp.md, section 3). The op-amp and its bias take about 134 uA of the 150 uA supply row at ss, 3.6 V, 125 C and low resistance, the crossing of the most supply current (doc/crossings.md), so the divider needs 360 kOhm or more at low resistance and 125 C (design review S5), and more still to keep the supply row's margin over 5% there. Segments of 30 um drew 6.67 uA at that crossing, which left the VGA at 146.9 uA. One 50 um segment reads about 50.7 kOhm at tt and 44.4 kOhm at low resistance and 125 C in the kit's combined models (tests/test_bias_hand.py), so twenty give 1.01 and 0.89 MOhm, or 3.25 uA at 3.3 V and 4.06 uA at 3.6 V.
 
 The pseudo-resistor is two diode-connected pfets of 1 / 1 um back to back from the tap to `vp`, with a pfet of the same size across them whose gate is rstn. All three share one n-well, tied to the tap by its n+ ring. The only junctions on `vp` are the p+ diffusions of the second diode and of the reset pfet, which face the well at the tap and sit at zero bias at rest, so no junction on `vp` faces a rail (design review T1). An inverter of 1 / 0.5 um devices makes rstn from `rst` inside the cell. With `rst` high, rstn is at 0 V and the reset pfet conducts with a source-gate voltage equal to the tap's, 1.35 V at slow_cold. With `rst` low its gate is at vdd, 1.65 to 1.98 V above its source and drain.
 
@@ -121,7 +121,7 @@ The devices are listed below. Every finger is nf = 1, and each MOS row carries a
 
 | part | primitive | devices | w / l (um) | count |
 |---|---|---|---|---|
-| r | `ResistorString` | res_high_po_0p35 segments, t0 on vss, t9 the tap, t20 on vdd | 0.35 / 30 | 20 and 2 dummies |
+| r | `ResistorString` | res_high_po_0p35 segments, t0 on vss, t9 the tap, t20 on vdd | 0.35 / 50 | 20 and 2 dummies |
 | pr | `PseudoResistor`, pfet reset | two diode-connected pfets and the reset pfet, well on the tap | 1 / 1 | 3 |
 | ip, in | `Row` | rst inverter, pfet to vdd and nfet to vss | 1 / 0.5 | 1 and 1 |
 | CR | cap_mim_m3_1 units | `vp` to vss | 28 x 28 | 4 |

@@ -26,7 +26,7 @@ The devices are listed below. Every finger is nf = 1, and each row carries one d
 | pair | `Pair`, p, in its own closed n+ ring | M1 (vn, drain x), M2 (vp, drain o1), source t | 20 / 2 | 24 a side in ABBA / BAAB rows |
 | load | `Mirror`, n, 1:1 | M3 diode on x, M4 on o1 | 12 / 20 | 1 + 1 |
 | stage | `Row`, n | M6, gate o1, drain out | 10 / 1 | 4 |
-| bias | `Mirror`, p, 1:8:16 | M8 diode on ib, M5 tail on t, M7 source on out | 4 / 2 | 1 + 8 + 16 |
+| bias | `Mirror`, p, 1:8:17 | M8 diode on ib, M5 tail on t, M7 source on out | 4 / 2 | 1 + 8 + 17 |
 | cc | cap_mim_m3_1 units, 2 by 2, no dummies | C_c from z (top plate) to out (bottom plate) | 22.4 x 22.4 units | 4 units |
 | rz | `ResistorString`, 2 segments | R_z from o1 to z | 0.35 / 2.3 each | 2 and 2 dummies |
 
@@ -50,21 +50,21 @@ The other parameters each hold one number and are listed below. M8 is one finger
 | parameter | meaning | unit | value |
 |---|---|---|---|
 | tail | fingers of the tail M5, each carrying one reference current | fingers | 8 |
-| source | fingers of the second stage's source M7 | fingers | 16 |
+| source | fingers of the second stage's source M7 | fingers | 17 |
 | cc_unit | side of each square C_c unit, from 10 to 30 um | um | 22.4 |
 | cc_units | C_c units, up to 16 and a multiple of cc_cols | units | 4 |
 | cc_cols | columns of C_c units | columns | 2 |
 | rz_segments | R_z segments in series, an even number | segments | 2 |
 | rz_length | length of each R_z segment, from 0.51 to 50 um | um | 2.3 |
 
-The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times its width with its source through R to vdd, share the gate vbp. The nfet mirror MN1/MN2 forces equal currents, so I R = Vsg1 - Vsg2 and the gm of MP1 is set by R alone. MN3 copies the current out through `ib`. The start-up branch is two long pfets in series (0.42 / 20 each, gates on vss), which pull node su high while vbn is low. MS4 then pulls vbp down and the loop starts. Once vbn is up, MS3 holds su low and MS4 off. The bias's devices are listed below.
+The bias is a beta multiplier of pfets. The diode MP1 and MP2, of k = 4 times its width with its source through R to vdd, share the gate vbp. The nfet mirror MN1/MN2 forces equal currents, so I R = Vsg1 - Vsg2 and the gm of MP1 is set by R alone. MN3, of four times MN2's width, sinks four times that current through `ib`, so the core draws half of ib in its two branches rather than twice ib. MS3 has MN3's width, so it holds su low against the start-up pfets' current even where the core's current is least against theirs (hot, high supply and high resistance). The start-up branch is two long pfets in series (0.42 / 20 each, gates on vss), which pull node su high while vbn is low. MS4 then pulls vbp down and the loop starts. Once vbn is up, MS3 holds su low and MS4 off. The bias's devices are listed below.
 
 | part | primitive | devices | w / l (um) | fingers |
 |---|---|---|---|---|
 | p | `Row`, p | MP1 diode on vbp, MP2 source on r, drain vbn | 10 / 1 | 2 + 8 |
 | weak | `Row`, p | MS1, MS2 in series from vdd to su, gates on vss | 0.42 / 20 | 1 + 1 |
-| n | `Row`, n | MN2 diode on vbn, MN1 on vbp, MN3 on ib, MS3 on su, and MS4 (gate su, drain vbp) | 4 / 4 | 2 + 2 + 2 + 2 + 1 |
-| r | `ResistorString`, 3 segments | R from r to vdd, about 18 kOhm | 0.35 / 5.5 each | 3 and 2 dummies |
+| n | `Row`, n | MN2 diode on vbn, MN1 on vbp, MN3 on ib, MS3 on su, and MS4 (gate su, drain vbp) | 8 / 4 | 1 + 1 + 4 + 4 + 1 |
+| r | `ResistorString`, 3 segments | R from r to vdd, about 73 kOhm at tt | 0.35 / 23.5 each | 3 and 2 dummies |
 
 ## 3. Design calculation
 
@@ -76,7 +76,7 @@ The design started from the targets of cistern-cells architecture (section 5.4 S
 - Miller zero. R_z is two res_high_po_0p35 segments of 2.3 um. The kit's model gives 6.83 kOhm at tt in this run, against 1 / gm6 = 1.66 kOhm, so the zero lies in the left half-plane at 1 / (2 pi C_c (R_z - 1/gm6)) = 7.54 MHz. With the combined models that signoff simulates, R_z is 6.50 kOhm at tt, 7.00 kOhm at slow_cold, 7.50 kOhm at slow_hot and 6.03 kOhm at fast_hot. Those four values come from ngspice on the two segments alone, fed 10 uA, under the model and corner lines that signoff writes at the head of each corner's deck.
 - Load mirror. The diode M3 (gm3 = 34.8 uS) drives node x, which carries both load gates and the drains of M3 and M1, C_x = 1313 fF. The mirror's path therefore adds a pole at gm3 / (2 pi C_x) = 4.22 MHz and a zero at twice that, 8.44 MHz.
 - Phase margin. At the 524 kHz crossover, p2 takes 7.85 degrees, the zero gives back 3.98, and the doublet takes 7.08 and gives back 3.55. The margin is 90 - 7.85 + 3.98 - 7.08 + 3.55 = 82.61 degrees. The bench reads 83.37 degrees on the same schematic run with vp held by 1 Ohm, as the calculation takes it. Without the doublet the sum would be 86.1 degrees.
-- Slew. The second stage's source M7 carries 16 reference currents (source_ua, section 7), over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (design review, section 2.3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), so 16 is the fewest that clear 36 uA at slow_cold.
+- Slew. The second stage's source M7 carries 17 reference currents (source_ua, section 7), over the 36 uA that a 1.05 V peak at 200 kHz needs into the 22 pF load, the feedback network and C_c (design review, section 2.3). The constant-gm bias current falls at cold (weakly inverted, it goes as T / R), and is least at ff, 3.0 V, -40 C and high resistance, where 16 reference currents read 35.5 uA in the crossings study (doc/crossings.md). 17 is the fewest that clear 36 uA there, and that crossing is a corner of signoff/vga.toml.
 - Headroom at slow_cold (ss, 3.0 V, -40 C, vp = 1.5 V). Each finger of the tail and of M7 carries one reference current, as in the 12-finger design, whose text gave them a Vdsat of 0.19 V here. The wider pair carries each finger's current at a lower Vsg, so the tail's source-drain voltage, 0.27 V at vp_frac 0.5 in the table below, keeps about 80 mV over that Vdsat, against 45 mV before. The output can fall to M6's Vdsat of about 0.09 V and rise to 3.0 - 0.19 V, so 1.5 V +- 1.05 V fits with about 0.36 V to spare at the bottom and 0.26 V at the top.
 - Headroom at slow_hot (ss, 3.0 V, 125 C, vp = 1.5 V). The Vdsat of the tail and of M7 rise to about 0.34 V and M6's to 0.18 V, so the output at 0.45 V to 2.55 V keeps about 0.11 V at the top and 0.27 V at the bottom. The load's Vgs rises with temperature, and the pair's source-drain voltage is least here (pair_vsd in the op-amp bench's logs); a narrower load, which would lower the load's noise, took the pair out of saturation at the hot corners (section 4).
 
@@ -113,7 +113,7 @@ The specification's input-noise row (18 nV/rtHz at code 15) is a stretch row. Th
 
 The pair's size and the tail's current were then set for that row. With 12 fingers a side and 6 reference currents in the tail, the row missed at slow_hot (19.84 nV/rtHz) and fast_hot (18.43), the before rows of doc/vga.md, section 7.5. By the groups of doc/vga.md, section 7.5, the pair's channel term was the largest at every corner, then the load's term and the pair's flicker term. The sizes and their reasons are these.
 
-- Tail, 8 reference currents. The pair's channel term goes as one over the square root of gm1, and the load's, referred through gm1, falls faster, so the pair needs current. The supply current at fast_hot may not rise, so the second stage's source gave up two of its 18 reference currents: 16 still clear its 36 uA at slow_cold (section 3, Slew), and the total stays 25 reference currents in the op-amp.
+- Tail, 8 reference currents. The pair's channel term goes as one over the square root of gm1, and the load's, referred through gm1, falls faster, so the pair needs current. The supply current at fast_hot may not rise, so the second stage's source gave up two of its 18 reference currents: 16 still cleared its 36 uA at slow_cold (section 3, Slew), and the total stayed 25 reference currents in the op-amp. The crossings study later found 16 short at a colder crossing, and the source took back one reference current, paid for by the bias's own branches (section 2).
 - Pair, 24 fingers of 20 / 2 a side. Twice the gate area halves the flicker term's power, and the wider pair runs deeper in moderate inversion, so its gm per current rises. 32 fingers gained little more in the schematic trials (doc/design_review.rst, section 6) and would widen the cell further.
 - Load, 12 / 20, unchanged. A narrower load lowers gm3 and its channel term, but its Vgs rises, and in the schematic trials at 9 um or less the pair's source-drain voltage at slow_hot and fast_hot fell far enough that the tail's and the reference's noise reached the output and A0 fell toward its 62 dB row. Source degeneration of the load needs the same headroom and was not tried.
 
@@ -214,5 +214,5 @@ GB still moves by about 1.7 to 1 across the corners. R and C_c move with their c
 - The second stage's source clears its 36 uA at slow_cold by under 2 uA (section 7), since it gave up two reference currents to the tail.
 - The op-amp benches hold vp on 5 pF as the VGA does. With vp on an ideal source, as they held it before, the tail's and the reference's noise reached the output: the pfet op-amp of the pair-choice bench read 20.87 nV/rtHz at slow_hot at commit 8989d39, against the VGA's 19.84. On the extraction of commit cfbbd41, `signoff sim signoff/vga.toml pair_choice --corner slow_hot` read 21.55 with the nfet candidate resized and vp still on its source, and 16.71 with vp on 5 pF.
 - Some space is still empty: the band beside the second stage, about 70 by 16 um, holds only R_z, and a strip about 14 um high lies under C_c beside the pair's lower half. The load's row, 90 um wide for two 20 um channels and its two dummies, sets the cell's width.
-- The supply current at fast_hot (section 7) is above the target of 110 uA in cistern-cells architecture (section 5.4 Sizing budget), because the second stage takes 16 reference currents to slew at slow_cold, the tail 8 for the noise, and the bias current nearly doubles from slow_cold to fast_hot.
+- The supply current at fast_hot (section 7) is above the target of 110 uA in cistern-cells architecture (section 5.4 Sizing budget), because the second stage takes 17 reference currents to slew at the coldest, weakest crossing, the tail 8 for the noise, and the bias current rises by 2.25 times from that crossing to ss, 3.6 V, 125 C and low resistance, where the VGA draws the most (doc/crossings.md).
 - The rows of the VGA itself are in doc/vga.md. The start-up and slew rows are measured on the top cell (doc/vga.md, section 7).
