@@ -27,6 +27,7 @@ OVERLOAD        = "overload"
 OVERLOAD_DECK   = "benches/vga_overload.sp"
 OVERLOAD_BOUND  = 10.0          # mV
 OVERLOAD_END_MS = 4.0
+OVERLOAD_PERIODS = 45           # 0.1 ms each, from 2.5 ms to the run's end
 STARTUP_ROW     = "startup"
 DESIGN          = ("cistern_cells", "benches", "signoff", "ranges")
 
@@ -205,8 +206,9 @@ def levels(path):
             if not match:
                 raise MeasureError(f"{path}: unread line {line.strip()!r}")
             found.append((1e3 * number(match[1], path), 1e3 * number(match[2], path)))
-    if len(found) < 3:
-        raise MeasureError(f"{path} prints {len(found)} levels, too few for a recovery")
+    if len(found) != OVERLOAD_PERIODS:
+        raise MeasureError(f"{path} prints {len(found)} periods, not {OVERLOAD_PERIODS}: "
+                           "the run did not reach its end")
     return found
 
 

@@ -547,6 +547,10 @@ def compare_table(path, logs):
     figure and a column for each corner; the record's sentence first."""
     config, run, code, before = read_record(path)
     labels = dict(GROUPS, vn_in_nv="input noise")
+    held = {corner for _, corner in before}
+    logs = [(corner, log) for corner, log in logs if corner in held]
+    if not logs:
+        raise MeasureError(f"{path} holds none of the run's corners")
     after = {corner: column(log, COMPARED) for corner, log in logs}
     corners = [corner for corner, _ in logs]
     missing = [(name, corner) for name in COMPARED for corner in corners

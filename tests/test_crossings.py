@@ -125,6 +125,7 @@ def test_a_missing_empty_or_garbled_log_fails(tmp_path, text, says):
 
 
 def overload_log(tmp_path, after):
+    after = list(after) + [after[-1]] * (30 - len(after))
     lines = [f"period {start * 1e-4:g} {-0.005:g}" for start in range(25, 30)]
     lines += [f"period {start * 1e-4:g} 0.07" for start in range(30, 40)]
     lines += [f"period {(40 + k) * 1e-4:g} {level:g}" for k, level in enumerate(after)]
@@ -152,7 +153,7 @@ def test_a_level_that_leaves_the_bound_again_restarts_the_recovery(tmp_path):
     assert crossings.recovery_ms(crossings.levels(log))[0] == pytest.approx(0.2)
 
 
-@pytest.mark.parametrize("text, says", [(None, "no log"), ("", "too few"),
+@pytest.mark.parametrize("text, says", [(None, "no log"), ("", "did not reach"),
                                         ("period 0.0025\n", "unread line"),
                                         ("period 0.0025 high\nperiod 0.0026 1\nperiod 0.0041 1\n",
                                          "not a number")])
@@ -161,6 +162,13 @@ def test_a_missing_empty_or_garbled_overload_log_fails(tmp_path, text, says):
     if text is not None:
         log.write_text(text)
     with pytest.raises(MeasureError, match=says):
+        crossings.levels(log)
+
+
+def test_an_overload_run_cut_short_fails(tmp_path):
+    log = overload_log(tmp_path, [-0.006])
+    log.write_text("\n".join(log.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="44 periods, not 45"):
         crossings.levels(log)
 
 

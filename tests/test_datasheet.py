@@ -392,3 +392,44 @@ def test_corners_of_the_configuration_follow_the_limits_file(tmp_path):
     (tmp_path / "toy.limits.toml").write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "slow"\n')
     (tmp_path / "toy.toml").write_text('include = "toy.limits.toml"\n[[corner]]\nname = "kept"\n')
     assert common.corner_names(tmp_path / "toy.toml") == ["tt", "slow", "kept"]
+
+
+def restrict_wide(run, values_at_slow_hot=False):
+    config = run / "signoff" / "toy.toml"
+    config.write_text(CONFIG.replace('unit   = "mV"\n',
+                                     'unit   = "mV"\ncorners = ["tt", "slow_cold"]\n', 1))
+    values = run / "build" / "signoff" / "toy" / "spec" / "values.csv"
+    kept = [line for line in values.read_text().splitlines()
+            if not line.startswith(("wide,fast_hot", "wide,slow_hot"))
+            or (values_at_slow_hot and line.startswith("wide,slow_hot"))]
+    values.write_text("\n".join(kept) + "\n")
+
+
+def test_a_row_is_empty_at_the_corners_it_does_not_run(run):
+    restrict_wide(run)
+    lines = lines_of(run, [Row("wide", "wide (mV)"), Printed("b", "once", "once")])
+    assert lines[4] == "| wide (mV) | at most 10 mV | 2 | 3 |  |  | 7 |"
+    assert lines[5] == "| once | printed | 0 | 0.5 | 1 | 1.5 | |"
+    line = common.printed_line(Printed("b", "once", "once"), run / "build", "toy", CORNERS,
+                               ["tt", "slow_cold"])
+    assert line == "| once | printed | 0 | 0.5 |  |  | |"
+
+
+def test_a_row_with_values_where_it_does_not_run_is_refused(run):
+    restrict_wide(run, values_at_slow_hot=True)
+    with pytest.raises(MeasureError, match="wide at slow_hot, where it does not run"):
+        lines_of(run, [Row("wide", "wide (mV)")])
+
+
+def test_a_bench_runs_where_any_of_its_rows_runs(tmp_path):
+    (tmp_path / "toy.limits.toml").write_text("")
+    (tmp_path / "toy.toml").write_text(
+        '[[spec]]\nname = "a"\nfigure = "b.a"\ncorners = ["tt"]\n'
+        '[[spec]]\nname = "c"\nfigure = "b.c"\ncorners = ["fast_hot", "tt"]\n'
+        '[[spec]]\nname = "d"\nfigure = "e.d"\n')
+    config = tmp_path / "toy.toml"
+    assert common.bench_corners(config, "b", CORNERS) == ["tt", "fast_hot"]
+    assert common.bench_corners(config, "e", CORNERS) == list(CORNERS)
+    assert common.bench_corners(config, "none", CORNERS) == list(CORNERS)
+    assert common.row_corners(config, CORNERS) == {"a": ["tt"], "c": ["tt", "fast_hot"],
+                                                   "d": list(CORNERS)}

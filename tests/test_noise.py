@@ -615,3 +615,14 @@ def test_pair_on_the_kit_against_the_formula(tmp_path):
     assert (found["fingers_a"], found["fingers_b"]) == (1, 1)
     assert 0.2 < found["gamma"] < 1.5
     assert found["ratio"] == pytest.approx(16 / 15, rel=0.01)
+
+
+def test_compare_table_leaves_out_a_corner_that_the_record_does_not_hold(tmp_path):
+    before = tmp_path / "before.csv"
+    before.write_text(noise.record("signoff/vga.toml", "8989d39", "abc1234",
+                                   write_logs(tmp_path)))
+    logs = write_logs(tmp_path) + [("kept", tmp_path / "tt.log")]
+    lines = noise.compare_table(before, logs)
+    assert lines[2] == "| figure (nV/rtHz) | run | tt | slow_hot |"
+    with pytest.raises(MeasureError, match="none of the run's corners"):
+        noise.compare_table(before, [("kept", tmp_path / "tt.log")])

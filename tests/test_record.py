@@ -127,3 +127,14 @@ def test_named_commits_leave_out_the_record(run):
         del datasheet.TABLES["toy"]
     assert "0123abc" in text
     assert datasheet.named_commits(text) == {"abc1234"}
+
+
+def test_rows_before_and_after_stand_at_the_corners_of_the_record(run):
+    path = keep(run)
+    config = run / "signoff" / "toy.toml"
+    config.write_text(config.read_text() + '\n[[corner]]\nname = "kept"\n')
+    values = run / "build" / "signoff" / "toy" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "wide,kept,9,mV,layout\n")
+    lines = lines_of(run, Record(str(path), lines=(Row("wide", "wide (mV)"),)))
+    assert lines[3] == "| figure | limit | run | tt | slow_cold | slow_hot | fast_hot | margin |"
+    assert lines[6] == "| | | after | 2 | 3 | 4 | 5 | 5 |"

@@ -159,10 +159,10 @@ C {lab_pin.sym} 1920 -50 0 1 {name=l23 lab=vdd}
 N 1920 0 1940 0 {lab=vdd}
 C {lab_pin.sym} 1940 0 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 0 0 0 {name=n_MN2
-W=4
+W=8
 L=4
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -184,10 +184,10 @@ C {lab_pin.sym} 2220 50 0 1 {name=l27 lab=vss}
 N 2220 0 2240 0 {lab=vss}
 C {lab_pin.sym} 2240 0 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 0 0 0 {name=n_MN1
-W=4
+W=8
 L=4
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -209,10 +209,10 @@ C {lab_pin.sym} 2520 50 0 1 {name=l31 lab=vss}
 N 2520 0 2540 0 {lab=vss}
 C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=n_MN3
-W=4
+W=8
 L=4
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -234,10 +234,10 @@ C {lab_pin.sym} 2820 50 0 1 {name=l35 lab=vss}
 N 2820 0 2840 0 {lab=vss}
 C {lab_pin.sym} 2840 0 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 0 0 0 {name=n_MS3
-W=4
+W=8
 L=4
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -259,7 +259,7 @@ C {lab_pin.sym} 3120 50 0 1 {name=l39 lab=vss}
 N 3120 0 3140 0 {lab=vss}
 C {lab_pin.sym} 3140 0 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 0 0 0 {name=n_MS4
-W=4
+W=8
 L=4
 nf=1
 mult=1
@@ -284,7 +284,7 @@ C {lab_pin.sym} 3420 50 0 1 {name=l43 lab=vss}
 N 3420 0 3440 0 {lab=vss}
 C {lab_pin.sym} 3440 0 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 0 0 0 {name=n_MD
-W=4
+W=8
 L=4
 nf=1
 mult=2
@@ -309,7 +309,7 @@ C {lab_pin.sym} 3720 50 0 1 {name=l47 lab=vss}
 N 3720 0 3740 0 {lab=vss}
 C {lab_pin.sym} 3740 0 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4000 0 0 0 {name=r_R1
-L=5.5
+L=23.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -321,7 +321,7 @@ C {lab_pin.sym} 4000 50 0 1 {name=l50 lab=r}
 N 3980 0 3960 0 {lab=vss}
 C {lab_pin.sym} 3960 0 0 0 {name=l51 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4300 0 0 0 {name=r_R2
-L=5.5
+L=23.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -333,7 +333,7 @@ C {lab_pin.sym} 4300 50 0 1 {name=l53 lab=r_t1}
 N 4280 0 4260 0 {lab=vss}
 C {lab_pin.sym} 4260 0 0 0 {name=l54 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4600 0 0 0 {name=r_R3
-L=5.5
+L=23.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -345,7 +345,7 @@ C {lab_pin.sym} 4600 50 0 1 {name=l56 lab=r_t2}
 N 4580 0 4560 0 {lab=vss}
 C {lab_pin.sym} 4560 0 0 0 {name=l57 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4900 0 0 0 {name=r_RD1
-L=5.5
+L=23.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -357,7 +357,7 @@ C {lab_pin.sym} 4900 50 0 1 {name=l59 lab=vss}
 N 4880 0 4860 0 {lab=vss}
 C {lab_pin.sym} 4860 0 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5200 0 0 0 {name=r_RD2
-L=5.5
+L=23.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1

@@ -265,7 +265,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 0 0 0 {name=bias_M2
 W=4
 L=2
 nf=1
-mult=16
+mult=17
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

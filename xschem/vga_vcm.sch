@@ -210,7 +210,7 @@ C {lab_pin.sym} 2520 50 0 1 {name=l31 lab=vss}
 N 2520 0 2540 0 {lab=vss}
 C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2800 0 0 0 {name=r_R1
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -222,7 +222,7 @@ C {lab_pin.sym} 2800 50 0 1 {name=l34 lab=vss}
 N 2780 0 2760 0 {lab=vss}
 C {lab_pin.sym} 2760 0 0 0 {name=l35 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3100 0 0 0 {name=r_R2
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -234,7 +234,7 @@ C {lab_pin.sym} 3100 50 0 1 {name=l37 lab=r_t1}
 N 3080 0 3060 0 {lab=vss}
 C {lab_pin.sym} 3060 0 0 0 {name=l38 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3400 0 0 0 {name=r_R3
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -246,7 +246,7 @@ C {lab_pin.sym} 3400 50 0 1 {name=l40 lab=r_t2}
 N 3380 0 3360 0 {lab=vss}
 C {lab_pin.sym} 3360 0 0 0 {name=l41 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3700 0 0 0 {name=r_R4
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -258,7 +258,7 @@ C {lab_pin.sym} 3700 50 0 1 {name=l43 lab=r_t3}
 N 3680 0 3660 0 {lab=vss}
 C {lab_pin.sym} 3660 0 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4000 0 0 0 {name=r_R5
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -270,7 +270,7 @@ C {lab_pin.sym} 4000 50 0 1 {name=l46 lab=r_t4}
 N 3980 0 3960 0 {lab=vss}
 C {lab_pin.sym} 3960 0 0 0 {name=l47 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4300 0 0 0 {name=r_R6
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -282,7 +282,7 @@ C {lab_pin.sym} 4300 50 0 1 {name=l49 lab=r_t5}
 N 4280 0 4260 0 {lab=vss}
 C {lab_pin.sym} 4260 0 0 0 {name=l50 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4600 0 0 0 {name=r_R7
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -294,7 +294,7 @@ C {lab_pin.sym} 4600 50 0 1 {name=l52 lab=r_t6}
 N 4580 0 4560 0 {lab=vss}
 C {lab_pin.sym} 4560 0 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4900 0 0 0 {name=r_R8
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -306,7 +306,7 @@ C {lab_pin.sym} 4900 50 0 1 {name=l55 lab=r_t7}
 N 4880 0 4860 0 {lab=vss}
 C {lab_pin.sym} 4860 0 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5200 0 0 0 {name=r_R9
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -318,7 +318,7 @@ C {lab_pin.sym} 5200 50 0 1 {name=l58 lab=r_t8}
 N 5180 0 5160 0 {lab=vss}
 C {lab_pin.sym} 5160 0 0 0 {name=l59 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5500 0 0 0 {name=r_R10
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -330,7 +330,7 @@ C {lab_pin.sym} 5500 50 0 1 {name=l61 lab=tap}
 N 5480 0 5460 0 {lab=vss}
 C {lab_pin.sym} 5460 0 0 0 {name=l62 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5800 0 0 0 {name=r_R11
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -342,7 +342,7 @@ C {lab_pin.sym} 5800 50 0 1 {name=l64 lab=r_t10}
 N 5780 0 5760 0 {lab=vss}
 C {lab_pin.sym} 5760 0 0 0 {name=l65 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 6100 0 0 0 {name=r_R12
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -354,7 +354,7 @@ C {lab_pin.sym} 6100 50 0 1 {name=l67 lab=r_t11}
 N 6080 0 6060 0 {lab=vss}
 C {lab_pin.sym} 6060 0 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 6400 0 0 0 {name=r_R13
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -366,7 +366,7 @@ C {lab_pin.sym} 6400 50 0 1 {name=l70 lab=r_t12}
 N 6380 0 6360 0 {lab=vss}
 C {lab_pin.sym} 6360 0 0 0 {name=l71 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 6700 0 0 0 {name=r_R14
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -378,7 +378,7 @@ C {lab_pin.sym} 6700 50 0 1 {name=l73 lab=r_t13}
 N 6680 0 6660 0 {lab=vss}
 C {lab_pin.sym} 6660 0 0 0 {name=l74 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7000 0 0 0 {name=r_R15
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -390,7 +390,7 @@ C {lab_pin.sym} 7000 50 0 1 {name=l76 lab=r_t14}
 N 6980 0 6960 0 {lab=vss}
 C {lab_pin.sym} 6960 0 0 0 {name=l77 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7300 0 0 0 {name=r_R16
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -402,7 +402,7 @@ C {lab_pin.sym} 7300 50 0 1 {name=l79 lab=r_t15}
 N 7280 0 7260 0 {lab=vss}
 C {lab_pin.sym} 7260 0 0 0 {name=l80 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7600 0 0 0 {name=r_R17
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -414,7 +414,7 @@ C {lab_pin.sym} 7600 50 0 1 {name=l82 lab=r_t16}
 N 7580 0 7560 0 {lab=vss}
 C {lab_pin.sym} 7560 0 0 0 {name=l83 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7900 0 0 0 {name=r_R18
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -426,7 +426,7 @@ C {lab_pin.sym} 7900 50 0 1 {name=l85 lab=r_t17}
 N 7880 0 7860 0 {lab=vss}
 C {lab_pin.sym} 7860 0 0 0 {name=l86 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 8200 0 0 0 {name=r_R19
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -438,7 +438,7 @@ C {lab_pin.sym} 8200 50 0 1 {name=l88 lab=r_t18}
 N 8180 0 8160 0 {lab=vss}
 C {lab_pin.sym} 8160 0 0 0 {name=l89 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 8500 0 0 0 {name=r_R20
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -450,7 +450,7 @@ C {lab_pin.sym} 8500 50 0 1 {name=l91 lab=r_t19}
 N 8480 0 8460 0 {lab=vss}
 C {lab_pin.sym} 8460 0 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 8800 0 0 0 {name=r_RD1
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -462,7 +462,7 @@ C {lab_pin.sym} 8800 50 0 1 {name=l94 lab=vss}
 N 8780 0 8760 0 {lab=vss}
 C {lab_pin.sym} 8760 0 0 0 {name=l95 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 9100 0 0 0 {name=r_RD2
-L=30
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1

@@ -115,14 +115,33 @@ def corner_names(config):
     return names
 
 
+def specs(config):
+    """Every [[spec]] of a configuration and its limits file."""
+    path = Path(config)
+    return [spec for source in (path.with_name(path.stem + ".limits.toml"), path)
+            for spec in tomllib.loads(source.read_text()).get("spec", [])]
+
+
 def limits(config):
     """{row: (min, max, unit)} from a configuration and its limits file."""
-    found = {}
-    path = Path(config)
-    for source in (path.with_name(path.stem + ".limits.toml"), path):
-        for spec in tomllib.loads(source.read_text()).get("spec", []):
-            found[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""))
-    return found
+    return {spec["name"]: (spec.get("min"), spec.get("max"), spec.get("unit", ""))
+            for spec in specs(config)}
+
+
+def row_corners(config, corners):
+    """{row: the corners it runs at}, all of them where it names none."""
+    return {spec["name"]: [corner for corner in corners if corner in spec.get("corners", corners)]
+            for spec in specs(config)}
+
+
+def bench_corners(config, bench, corners):
+    """The corners a bench runs at: those of any of its rows, all where no
+    row reads it."""
+    chosen = [spec.get("corners", corners) for spec in specs(config)
+              if spec.get("figure", "").split(".")[0] == bench]
+    if not chosen:
+        return list(corners)
+    return [corner for corner in corners if any(corner in names for names in chosen)]
 
 
 def scan(path, figure):
@@ -254,8 +273,9 @@ def margin(values, low, high):
     return min(gaps)
 
 
-def row_cells(line, values, bounds, corners):
-    """A row's cell at each corner and its margin, from {row: [(where, value)]}."""
+def row_cells(line, values, bounds, corners, runs=None):
+    """A row's cell at each corner and its margin, from {row: [(where, value)]};
+    a corner outside runs, where the row does not run, is left empty."""
     if line.name not in bounds:
         raise MeasureError(f"no row {line.name} in the configuration")
     if line.name not in values:
@@ -268,27 +288,35 @@ def row_cells(line, values, bounds, corners):
             raise MeasureError(f"values.csv holds no sample of {line.name}")
         cells = [worst(chosen[0], low, high, line.form)] + [""] * (len(corners) - 1)
     else:
-        chosen = []
+        chosen, cells = [], []
         for corner in corners:
             found = [value for where, value in values[line.name] if where == corner]
+            if runs is not None and corner not in runs:
+                if found:
+                    raise MeasureError(f"values.csv holds {line.name} at {corner}, where it does not run")
+                cells.append("")
+                continue
             if not found:
                 raise MeasureError(f"values.csv holds no {line.name} at {corner}")
             chosen.append(found)
-        cells = [worst(found, low, high, line.form) for found in chosen]
+            cells.append(worst(found, low, high, line.form))
     everything = [value for found in chosen for value in found]
     return cells, f"{margin(everything, low, high):.3g}"
 
 
-def row_line(line, values, bounds, corners):
-    cells, gap = row_cells(line, values, bounds, corners)
+def row_line(line, values, bounds, corners, runs=None):
+    cells, gap = row_cells(line, values, bounds, corners, runs)
     low, high, unit = bounds[line.name]
     return f"| {line.label} | {limit_text(low, high, unit)} | " + " | ".join(cells) \
         + f" | {gap} |"
 
 
-def printed_line(line, build, config, corners):
+def printed_line(line, build, config, corners, runs=None):
     cells = []
     for corner in corners:
+        if runs is not None and corner not in runs:
+            cells.append("")
+            continue
         path = line.log.format(build=build, config=config, bench=line.bench, corner=corner)
         found = prints(path, line.figure)
         if line.pick == "only":
@@ -332,9 +360,14 @@ def recorded(record):
 
 
 def record_rows_table(record, build, config_path, corners):
+    """The recorded run beside this one, at the corners the record holds."""
     _, _, before = recorded(record)
     after = read_values(f"{build}/signoff/{Path(config_path).stem}/spec/values.csv")
     bounds = limits(config_path)
+    held = {where for places in before.values() for where, _ in places}
+    corners = [corner for corner in corners if corner in held]
+    if not corners:
+        raise MeasureError(f"{record.path} holds none of the configuration's corners")
     lines = ["| figure | limit | run | " + " | ".join(corners) + " | margin |",
              "|---" * (len(corners) + 4) + "|"]
     for line in record.lines:
@@ -438,13 +471,15 @@ def table(name, build, commit):
         return [source, ""] + content(build, config, corners)
     values = read_values(f"{build}/signoff/{config}/spec/values.csv")
     bounds = limits(config_path)
+    runs = row_corners(config_path, corners)
     lines = [source, "", "| figure | limit | " + " | ".join(corners) + " | margin |",
              "|---" * (len(corners) + 3) + "|"]
     for line in content:
         if isinstance(line, Printed):
-            lines.append(printed_line(line, build, config, corners))
+            lines.append(printed_line(line, build, config, corners,
+                                      bench_corners(config_path, line.bench, corners)))
         else:
-            lines.append(row_line(line, values, bounds, corners))
+            lines.append(row_line(line, values, bounds, corners, runs.get(line.name)))
     return lines
 
 
