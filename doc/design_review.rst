@@ -20,9 +20,8 @@ names rather than repeats.
 The findings are listed below, in the order of the design review of the VGA
 plan. At this stage the primitives, the netlist step, the VGA's four
 sub-blocks and the VGA's top cell with its ac, op, start-up,
-large-signal and noise benches are built. R1 and R3 to R11 are covered.
-R2 waits for the overload case of the crossing study, and its row names
-the test or run that will cover it.
+large-signal and noise benches are built, and every finding is covered.
+R2's overload case runs in the crossings study (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -60,11 +59,14 @@ the test or run that will cover it.
      - The same reset switch is placed across C_f.
      - tran bench, startup row, and an overload case (code 15, 150 mV
        input followed by 10 mV) in the crossing study
-     - part covered: the reset switch exists in the pseudo-resistor
+     - covered: the reset switch exists in the pseudo-resistor
        primitive (see R1), and vga_array's feedback element discharges C_f
        from 1 V to 10 mV within row array_discharge (doc/vga.md, section
-       3.3). The startup row holds at every corner (see R1). The overload case waits
-       for the crossing study, which is not built yet (section 4).
+       3.3). The startup row holds at every corner (see R1). The
+       overload case of ``make crossings`` (section 7) leaves `out` a few
+       to a few tens of millivolts off its level, which the pseudo-resistor
+       does not restore within the run, so an overload is cleared by
+       holding `rst` high (doc/vga.md, section 6.1).
    * - R3
      - A bypass capacitor on a `vcm` pin leaks (about 5 GOhm for a 100 nF
        X7R part), and the whole leakage flows through the reference
@@ -483,7 +485,10 @@ listed below.
    * - crossing study
      - the corner crossings that CI does not run (cistern-cells
        architecture, section 7 Specification and corners)
-     - not built yet; it needs the VGA
+     - ``make crossings`` outside CI (section 7, doc/crossings.md), its
+       judging and logs held by tests/test_crossings.py; the two crossings
+       that it found short are corners of signoff/vga.toml, which CI
+       runs
 
 
 5. Cases from the later reviews
@@ -531,9 +536,9 @@ the work item that will cover it.
      - moderate
      - vga_vcm and the switch drive get 10 uA at fast_hot.
      - vcm bench and the VGA's op bench
-     - covered: the divider is 20 segments of 30 um, 576 kOhm at
-       fast_hot, and row vcm_supply holds vga_vcm's current at 10 uA or
-       less (doc/vga.md, section 4.3). The VGA's op bench holds
+     - covered: the divider is 20 segments of 50 um, about 0.89 MOhm at
+       low resistance and 125 C, and row vcm_supply holds vga_vcm's
+       current at 10 uA or less (doc/vga.md, section 4.3). The VGA's op bench holds
        supply_current at every code (section 6.4).
    * - S6
      - With 0.5 pF on `sum` the loop reads 18.45 nV/rtHz at tt and up to
@@ -1013,3 +1018,101 @@ datasheets can give the design as it is.
   sign-off's figures to the last digit printed. The pair check of
   doc/vga.md, section 7.6 therefore runs its one-finger deck under the
   sign-off's own file.
+
+
+7. Crossings study
+==================
+
+``make crossings`` runs each block's shortest benches on the extracted
+netlists at the 40 crossings of process (tt, ss, ff, sf, fs), vdd (3.0
+and 3.6 V), temperature (-40 and 125 C) and passives (high and low) that
+the specification's ranges allow (cistern-cells architecture, section 7
+Specification and corners). The benches are the primitives' six, the
+op-amp, bias, reference and input-array benches of the VGA's sub-blocks,
+and the VGA's ac, op and tran benches, which read every binding row. The
+rows with mismatch samples are read on their nominal runs. doc/crossings.md
+gives every row at every crossing with its margin, and its first table
+each row's worst crossing. It was written at commit f4de639 on 8 cores
+in about 55 minutes, sharing them with two sign-off runs.
+
+7.1 Before the mend
+-------------------
+
+The same benches at the same crossings, run at commit e1452e7 with a
+configuration written outside the project (``signoff sim`` with the 40
+corners, ``--samples 0``, as the study runs them), met every binding row,
+with two exceptions of margin and one of the project's own rows.
+
+- supply_current read 146.88 uA at ss_3v6_125_low (ss, 3.6 V, 125 C, low
+  passives), 2.1% under its 150 uA, and opamp_supply 139.03 uA against its
+  140 uA. The divider drew 6.67 uA there.
+- opamp_source read 35.49 uA at ff_3v0_m40_high (ff, 3.0 V, -40 C, high
+  passives), under its 36 uA.
+
+Both come from the constant-gm bias, which runs weakly inverted, so its
+current goes about as n U_T ln 4 / R. ib read 2.19 uA at ff_3v0_m40_high
+and 5.04 uA at ss_3v6_125_low, 2.30 times more: heat gives about 1.5
+times, low resistance 1.37 times, and slow devices and the high supply a
+few percent each. The lowest f_H' was 337.9 kHz and the worst start-up
+13.9 mV, both far inside their rows.
+
+7.2 Mend
+--------
+
+The bias current's spread is a property of the reference, so the mend
+leaves ib as it was and spends less of it. The tail keeps its 8 reference
+currents, so GB, f_H' and the input noise keep their margins.
+
+- The second stage's source takes 17 reference currents in place of 16.
+- The bias core runs at a quarter of ib. MN3 and MS3 have four times
+  MN2's width (8 / 4 fingers, with one finger for MN1, MN2 and MS4), and
+  R is three 23.5 um segments (about 73 kOhm at tt), so the core's two
+  branches draw ib / 2 where they drew 2 ib. ib read 3.23 uA at tt
+  against 3.25 uA before. MS3 at MN3's width holds su low against the
+  start-up pfets at every crossing (row bias_startup).
+- The divider's segments are 50 um in place of 30 um, 4.05 uA at
+  ss_3v6_125_low against 6.67 uA. vcm_charge rose to 28.2 us at its worst
+  crossing (limit 100 us).
+
+After the mend, supply_current reads 138.97 uA at ss_3v6_125_low (7.4%
+margin), opamp_supply 133.70 uA, and opamp_source 37.68 uA at
+ff_3v0_m40_high (4.7%). Both crossings are corners of signoff/vga.toml,
+so CI holds them. There the binding rows, the op-amp, bias and
+reference rows, the DC and start-up rows and the slew rows run. The
+array's, the wiring's, the sub-blocks' loop and the swing rows stay at
+the four corners of the specification, with their reasons in the
+configuration: they do not rest on the bias current, the study holds the
+array at every crossing, and the sign-off at commit f4de639 ran them at
+both crossings within their rows. The VGA's area rose from 76440 to
+77275 um^2, under the 80000 um^2 of tests/test_vga.py.
+
+7.3 Second calculation
+----------------------
+
+tests/test_bias_hand.py works out the reference current from the kit's
+combined models, the ones that signoff loads: n from the pfet bin's
+nfactor, ndep and toxe, MP2's body effect, the moderate-inversion (EKV)
+correction of ln 4, and R from res_high_po's sheet resistance, head,
+temperature coefficients and passives corner. At ss_3v6_125_low it gives
+ib = 4.69 uA against the bench's 4.93 uA, and a VGA supply of 130.3 uA
+(26 ib, the core's ib / 2, the divider, and allowances of 0.65 uA for the
+start-up pfets and 1.2 uA for the rest) against the study's 139.0 uA,
+6.3% low. Its ratio of ss_3v6_125_low to ff_3v0_m40_high is 2.28 against
+the study's 2.27. The test fails beyond 25% or where the ratio falls
+under 1.5, so it catches a factor of 2 and a swapped sense of the
+temperature or process dependence.
+
+7.4 Overload
+------------
+
+The overload case of R2 (benches/vga_overload.sp) releases the VGA at code
+15 with 10 mV at 10 kHz on `in`, raises the input to 150 mV for 1 ms,
+which drives `out` into both rails, and returns it to 10 mV for 3 ms. At
+tt the mean of out - vp over the first period after the overload lies
+7.5 mV from its level before it, and at ff_3v6_125_low, the crossing of
+the worst start-up, 1.1 mV, both within the 10 mV bound from the first
+period on (doc/crossings.md, section 7). The same deck run at slow_cold
+on the design of commit e1452e7, outside the study, left a shift of
+-42 mV that did not return within the 3 ms. The pseudo-resistor restores
+`out` slowly at the cold corners, so an overload is cleared by holding
+`rst` high (doc/vga.md, section 6.1).

@@ -56,7 +56,7 @@ A generator review's random draw is `make draw SEED=N COUNT=K KINDS="mirror pair
 
 `make crossings`, run after `make build` on a committed tree and outside `make all` and CI, runs each block's shortest benches on the extracted netlists at the 40 crossings of process (tt, ss, ff, sf, fs), vdd (3.0 and 3.6 V), temperature (-40 and 125 C) and passives (high and low), one `signoff sim` a block with each run in its own folder, and the VGA's overload case at tt and at the crossing of the worst start-up. It keeps the worst figure of each row at each crossing in doc/records/crossings.csv and writes the table of margins doc/crossings.md, both with the commit that ran, using `python3 -m cistern_cells.crossings`. CORES=N sets the cores it shares (all by default).
 
-After `make all`, `make swing-twin` reruns the swing bench at every corner with no signal in either of its twin runs, on the netlists that the sign-off's swing runs left with their wire pieces under 1 Ohm merged, and prints mean_shift_mv, which must read under 1 mV (doc/vga.md, section 7).
+After `make all`, `make swing-twin` reruns the swing bench at the four corners where its rows run, with no signal in either of its twin runs, on the netlists that the sign-off's swing runs left with their wire pieces under 1 Ohm merged, and prints mean_shift_mv, which must read under 1 mV (doc/vga.md, section 7).
 
 ## Python API
 

@@ -4,6 +4,17 @@
 
 The VGA is an inverting switched-input capacitive amplifier with a 4-bit gain code (|G| = 1 to 15) and a constant feedback factor of 1/16. Input groups of 1, 2, 4 and 8 unit capacitors are switched either to `in` or to vss, so the capacitance at the summing node does not change with the code. The scheme is Approach II of "An Op-amp Approach for Bandpass VGAs with Constant Bandwidth" (Section II-B). A two-stage op-amp with its own bias (doc/vga_opamp.md) closes the loop around a MIM capacitor array, and a mid-supply reference sets the output's DC level at 0.45 vdd.
 
+Every figure in the tables below is read on the extracted netlists at the corners listed here. The first four are the specification's. The last two are crossings that the crossings study (doc/crossings.md) found to hold the most supply current and the least reference current, and signoff/vga.toml keeps them. The array's, the wiring's, the sub-blocks' loop and the swing rows do not rest on the bias current and run at the first four only, so their cells at the last two are empty.
+
+| corner | process | vdd (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 3.3 | 27 | typical |
+| slow_cold | ss | 3.0 | -40 | high |
+| slow_hot | ss | 3.0 | 125 | high |
+| fast_hot | ff | 3.6 | 125 | low |
+| ss_3v6_125_low | ss | 3.6 | 125 | low |
+| ff_3v0_m40_high | ff | 3.0 | -40 | high |
+
 ## 2. Parts and the rules they must keep
 
 The parts are listed below with the rules that the design reviews add to them. Each rule comes with the testbench run that shows it or will show it. A rule whose run does not exist yet stands in signoff/pending as an `unbuilt:` row.
@@ -231,6 +242,8 @@ The pins are listed below, as cistern-cells architecture (section 5.2 Interface)
 | rst | input | reset, active high: every group on vss, and both pseudo-resistors shorted by their reset pfets |
 | out | output | DC at vp, 0.45 vdd, drives 22 pF |
 | vdd, vss | supply | 3.0 to 3.6 V |
+
+`rst` is held high for 1 ms after the supply comes up (section 7), and again after an input beyond the 70 mV peak. An overload drives `out` into the rails, and the feedback pseudo-resistor passes charge while it does, so `out` keeps a shift afterwards that the pseudo-resistor removes only slowly at the cold corners. 1 ms of 150 mV at code 15 left 7.5 mV at tt (doc/crossings.md, section 7), and at slow_cold on an earlier design 42 mV that stayed for the rest of the run (doc/design_review.rst, section 7.4).
 
 The sub-blocks meet as the sketch below shows.
 

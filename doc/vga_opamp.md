@@ -117,7 +117,7 @@ The pair's size and the tail's current were then set for that row. With 12 finge
 - Pair, 24 fingers of 20 / 2 a side. Twice the gate area halves the flicker term's power, and the wider pair runs deeper in moderate inversion, so its gm per current rises. 32 fingers gained little more in the schematic trials (doc/design_review.rst, section 6) and would widen the cell further.
 - Load, 12 / 20, unchanged. A narrower load lowers gm3 and its channel term, but its Vgs rises, and in the schematic trials at 9 um or less the pair's source-drain voltage at slow_hot and fast_hot fell far enough that the tail's and the reference's noise reached the output and A0 fell toward its 62 dB row. Source degeneration of the load needs the same headroom and was not tried.
 
-The project's aim of 15 nV/rtHz is not met at slow_hot and fast_hot (doc/vga.md, section 7.5). At slow_hot the pair's channel term alone is about 11 nV/rtHz, set by the tail's current, and more current breaks the supply row at fast_hot unless the constant-gm bias's current spread from slow_cold to fast_hot, about 2 to 1, is narrowed.
+The project's aim of 15 nV/rtHz is not met at slow_hot and fast_hot (doc/vga.md, section 7.5). At slow_hot the pair's channel term alone is about 11 nV/rtHz, set by the tail's current, and more current breaks the supply row at ss_3v6_125_low unless the constant-gm bias's current spread, 2.25 to 1 from ff_3v0_m40_high to ss_3v6_125_low (doc/crossings.md), is narrowed.
 
 ## 5. Layout
 
@@ -210,7 +210,7 @@ GB still moves by about 1.7 to 1 across the corners. R and C_c move with their c
 
 ## 9. Open items and weaknesses
 
-- The input-noise stretch row holds at every corner, but the project's aim of 15 nV/rtHz is missed at slow_hot and fast_hot (doc/vga.md, section 7.5). More pair current would lower it at the cost of supply current, which is near the 140 uA of row opamp_supply at fast_hot already (section 7).
+- The input-noise stretch row holds at every corner, but the project's aim of 15 nV/rtHz is missed at slow_hot and fast_hot (doc/vga.md, section 7.5). More pair current would lower it at the cost of supply current, which reads 133.7 uA against the 140 uA of row opamp_supply at ss_3v6_125_low (section 7).
 - The second stage's source clears its 36 uA at slow_cold by under 2 uA (section 7), since it gave up two reference currents to the tail.
 - The op-amp benches hold vp on 5 pF as the VGA does. With vp on an ideal source, as they held it before, the tail's and the reference's noise reached the output: the pfet op-amp of the pair-choice bench read 20.87 nV/rtHz at slow_hot at commit 8989d39, against the VGA's 19.84. On the extraction of commit cfbbd41, `signoff sim signoff/vga.toml pair_choice --corner slow_hot` read 21.55 with the nfet candidate resized and vp still on its source, and 16.71 with vp on 5 pF.
 - Some space is still empty: the band beside the second stage, about 70 by 16 um, holds only R_z, and a strip about 14 um high lies under C_c beside the pair's lower half. The load's row, 90 um wide for two 20 um channels and its two dummies, sets the cell's width.
