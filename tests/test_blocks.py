@@ -300,6 +300,15 @@ def test_bias_refuses_an_even_resistor(segments):
         Bias("ref", r_segments=segments)
 
 
+def test_bias_refuses_an_nfet_row_past_its_fingers():
+    # (2 + 2 out) fingers + 1 in the row: 63 with out 30 and one finger, 65 with 31
+    assert Bias("ref", mirror=(8, 4, 1), out=30).parts[2].primitive.devices()[2].mult == 30
+    with pytest.raises(ValueError, match="65 fingers in the nfet row"):
+        Bias("ref", mirror=(8, 4, 1), out=31)
+    with pytest.raises(ValueError, match="out must be at least 1"):
+        Bias("ref", out=0)
+
+
 def test_bias_refuses_no_degeneration():
     with pytest.raises(ValueError, match="k must be at least 2"):
         Bias("ref", k=1)
