@@ -107,6 +107,7 @@ COUNTS = [
     ("bias",   "diode",        (2,),      "diode fingers"),
     ("bias",   "mirror",       (2,),      "mirror fingers"),
     ("bias",   "k",            (),        "k"),
+    ("bias",   "out",          (),        "out"),
     ("bias",   "r_segments",   (),        "r_segments"),
     ("vcm",    "segments",     (),        "segments"),
     ("vcm",    "tap",          (),        "tap"),
@@ -274,7 +275,10 @@ def test_a_count_out_of_range_is_refused_by_its_name(maker, parameter, place, va
     ("opamp", {"tail": 6, "source": 58}, "tail 6 and source 58 need 65 fingers in the bias row"),
     ("opamp", {"tail": 58, "source": 6}, "tail 58 and source 6 need 65 fingers in the bias row"),
     ("bias",  {"k": 32, "diode": (10, 1, 2)}, "k 32 and diode fingers 2 need 66 fingers"),
-    ("bias",  {"mirror": (4, 4, 16)}, "mirror fingers 16 need 65 fingers in the nfet row"),
+    ("bias",  {"mirror": (4, 4, 16), "out": 1},
+     "mirror fingers 16 and out 1 need 65 fingers in the nfet row"),
+    ("bias",  {"mirror": (8, 4, 7), "out": 4},
+     "mirror fingers 7 and out 4 need 71 fingers in the nfet row"),
 ])
 def test_a_block_refuses_a_row_past_its_length_by_its_own_names(maker, changes, message,
                                                                 sandbox):
@@ -285,7 +289,8 @@ def test_a_block_refuses_a_row_past_its_length_by_its_own_names(maker, changes, 
 @pytest.mark.parametrize("maker, changes", [
     ("opamp", {"tail": 6, "source": 57}),
     ("bias",  {"k": 31, "diode": (10, 1, 2)}),
-    ("bias",  {"mirror": (4, 4, 15)}),
+    ("bias",  {"mirror": (4, 4, 15), "out": 1}),
+    ("bias",  {"mirror": (8, 4, 6), "out": 4}),
 ])
 def test_a_block_takes_a_row_at_its_full_length(maker, changes, sandbox):
     kind, _ = MAKERS[maker]
