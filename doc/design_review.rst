@@ -1086,6 +1086,13 @@ array at every crossing, and the sign-off at commit f4de639 ran them at
 both crossings within their rows. The VGA's area rose from 76440 to
 77275 um^2, under the 80000 um^2 of tests/test_vga.py.
 
+.ci/run on a clean clone with an empty HOME, pinned to two cores with the
+others idle, took 33 min 49 s (3553 s of user time) at commit 71c8c3c,
+against 29 min 56 s (3113 s) at commit e1452e7. The kept corners, with
+the faults that rerun the ac bench at them, and the new tests cost about
+4 minutes, and CI stays under the 37 minutes that the plan leaves the VGA
+and the primitives.
+
 7.3 Second calculation
 ----------------------
 
