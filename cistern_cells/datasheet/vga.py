@@ -213,6 +213,16 @@ LARGE = [
     Row("slew_thd", "slew_thd, slew.thd_pct (%)", "{:.2f}"),
 ]
 
+WELLS = [
+    Row("well_leak_gain", "well_leak_gain, well_leak.gain_err_db, worst code (dB)", "{:.4g}"),
+    Printed("well_leak", "out_shift_mv", "out_shift_mv, `out` against `vp`, every plate on "
+            "vss (mV)", "{:.1f}"),
+    Row("well_leak_settle", "well_leak_settle, well_leak_tran.settle_mv, 30 ms after `rst` "
+        "falls (mV)", "{:.1f}"),
+    Printed("well_leak_tran", "settle_2ms_mv", "settle_2ms_mv, the same 2 ms after (mV)",
+            "{:.1f}"),
+]
+
 TWIN = [
     Printed("swing", "mean_shift_mv", "mean_shift_mv, no signal in either run (mV)",
             "{:.3f}", log="{build}/swing_twin/{corner}/run.log"),
@@ -229,6 +239,7 @@ TABLES = {
     "vga_codes":   ("signoff/vga.toml", VGA_CODES),
     "vga_large":   ("signoff/vga.toml", LARGE),
     "vga_twin":    ("signoff/vga.toml", TWIN),
+    "vga_wells":   ("signoff/vga.toml", WELLS),
     "vga_noise":   ("signoff/vga.toml", Noise()),
     "vga_noise_groups": ("signoff/vga.toml", Noise(before=NOISE_BEFORE)),
     "vga_resize":  ("signoff/vga.toml", Record(RESIZE_BEFORE, lines=RESIZE)),
