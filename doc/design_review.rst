@@ -498,8 +498,9 @@ The later sections of "Design review of the VGA plan" added the cases
 below: S4 to S6 from "Review of the op-amp in the planned loop", T1 to T5
 from "Review of the VGA work items", U1 to U3 from "Review of the built
 VGA's low-frequency figures", V1 to V5 from "Review of the datasheet,
-floorplan, low-frequency and crossings work items", and X1 from "Second
-simulation of the VGA's noise". Each is given with the fix taken
+floorplan, low-frequency and crossings work items", X1 from "Second
+simulation of the VGA's noise", and N1 from the project's well_leak
+benches. Each is given with the fix taken
 into the design and the test or run of this project that covers it, or
 the work item that will cover it.
 
@@ -746,6 +747,13 @@ the work item that will cover it.
      - covered: 14.08 to 16.54 nV/rtHz over the corners in the sign-off
        that the datasheet names; the project's aim of 15 is missed at
        slow_hot and fast_hot
+   * - N1
+     - With the kit's n-well junction on each feedback well, `out` sits at
+       a rail at every corner.
+     - serious
+     - none: three attempts failed (doc/studies/well_leak)
+     - rows well_leak_gain and well_leak_settle (doc/vga.md, section 6.9)
+     - open, pending
 
 
 6. Choices made on trial runs

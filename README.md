@@ -27,7 +27,7 @@ The VGA's cells built so far are listed below. Each is composed of the primitive
 
 The VGA's device sizes are parameters of its sub-cells' classes. The op-amp's are those of the `Opamp` constructor in cistern_cells/blocks/opamp.py, listed element by element in doc/vga_opamp.md, section 2. cistern_cells/cells.py makes vga_opamp and the other VGA cells from these classes with their default sizes, and a cell of other sizes is made there by passing the sizes to its constructor.
 
-The datasheets are doc/primitives.md, doc/vga_opamp.md and doc/vga.md, the design review table is doc/design_review.rst, and the crossings study's table of margins is doc/crossings.md.
+The datasheets are doc/primitives.md, doc/vga_opamp.md and doc/vga.md, the design review table is doc/design_review.rst, and the crossings study's table of margins is doc/crossings.md. doc/studies/well_leak holds the three recorded attempts at carrying the feedback wells' leakage to the substrate, with the script that ran them.
 
 ## Set-up and use
 
