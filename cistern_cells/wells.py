@@ -8,9 +8,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .checks.guard import GuardError, read
 from .measure import MeasureError
 from .noise import logical_lines, signoff_paths, simulate
-from .wires import BELOW_OHM, base, compose, merge, merge_nets, nodes_of, parse_nets
+from .wires import (BELOW_OHM, base, compose, merge, merge_nets, nodes_of, parse_nets,
+                    subcircuits)
 
 NWELL = (64, 20)
 DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
@@ -55,20 +57,13 @@ def well_points(cell):
 
 def measure(gds, cell_name, points):
     """Area and perimeter of the merged n-well shape around each point."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise MeasureError(f"no layout at {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise MeasureError(f"{gds.name} cannot be read: {error}") from None
-    if not layout.has_cell(cell_name):
-        raise MeasureError(f"{gds.name} holds no cell {cell_name}")
+        layout, cell = read(gds, cell_name)
+    except GuardError as error:
+        raise MeasureError(str(error)) from None
     layer = layout.find_layer(*NWELL)
     if layer is None:
-        raise MeasureError(f"{gds.name} has no n-well layer {NWELL[0]}/{NWELL[1]}")
-    cell = layout.cell(cell_name)
+        raise MeasureError(f"{Path(gds).name} has no n-well layer {NWELL[0]}/{NWELL[1]}")
     shapes = list(db.Region(cell.begin_shapes_rec(layer)).merged().each())
     dbu = layout.dbu
     taken = {}
@@ -114,15 +109,10 @@ def with_junctions(text, cell, found):
     """The netlist with a junction from GROUND to each well's net added to
     subcircuit cell, whose body must already hold every net."""
     lines = logical_lines(text)
-    heads = [k for k, line in enumerate(lines) if line.split()[0].lower() == ".subckt"
-             and len(line.split()) > 1 and line.split()[1] == cell]
-    if len(heads) != 1:
-        raise MeasureError(f"the netlist holds {len(heads)} subcircuits named {cell}")
-    start = heads[0]
-    end = next((k for k in range(start + 1, len(lines))
-                if lines[k].split()[0].lower() == ".ends"), None)
-    if end is None:
-        raise MeasureError(f"subcircuit {cell} never ends")
+    found_cells = subcircuits(lines)
+    if cell not in found_cells:
+        raise MeasureError(f"the netlist holds no subcircuit {cell}")
+    start, end = found_cells[cell]
     ports = lines[start].split()[2:]
     if GROUND not in ports:
         raise MeasureError(f"{cell} has no port {GROUND}")

@@ -61,10 +61,10 @@ def test_two_nets_in_one_well_fail(tmp_path):
 
 
 def test_missing_layout_cell_or_layer_fails(tmp_path):
-    with pytest.raises(MeasureError, match="no layout"):
+    with pytest.raises(MeasureError, match="no GDS file"):
         wells.measure(tmp_path / "none.gds", "wells", [("a", (1, 1))])
     gds = well_gds(tmp_path / "w.gds", [(0, 0, 10, 4)])
-    with pytest.raises(MeasureError, match="no cell"):
+    with pytest.raises(MeasureError, match="has no cell other"):
         wells.measure(gds, "other", [("a", (1, 1))])
     metal = well_gds(tmp_path / "m.gds", [(0, 0, 10, 4)], layer=(68, 20))
     with pytest.raises(MeasureError, match="no n-well layer"):
@@ -74,7 +74,7 @@ def test_missing_layout_cell_or_layer_fails(tmp_path):
 def test_garbled_layout_fails(tmp_path):
     garbled = tmp_path / "g.gds"
     garbled.write_bytes(b"not a stream file")
-    with pytest.raises(MeasureError, match="cannot be read"):
+    with pytest.raises(MeasureError, match="cannot be read as GDS"):
         wells.measure(garbled, "wells", [("a", (1, 1))])
 
 
@@ -124,7 +124,7 @@ def test_absent_net_fails():
 
 
 def test_cell_and_ground_must_be_there():
-    with pytest.raises(MeasureError, match="0 subcircuits"):
+    with pytest.raises(MeasureError, match="no subcircuit other"):
         wells.with_junctions(NETLIST, "other", found("a"))
     with pytest.raises(MeasureError, match="never ends"):
         wells.with_junctions(NETLIST.replace(".ends top", ""), "top", found("a"))
