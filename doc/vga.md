@@ -104,7 +104,7 @@ The MOS rows are stacked as in the op-amp, the four feedback stages on top (each
 
 The swing share is the ac division at 10 kHz, printed by the array bench. The grading ratio depends on the junctions' and wells' capacitance, which moves with the process corner, so the worst share is least at fast_hot and greatest at slow_cold (section 3.3). The swing bench (section 7) holds the output's mean on a full swing at every corner, whatever the share.
 
-Each stage's n-well leaks to the substrate from the stage's middle node. The kit models that junction (`sky130_fd_pr__model__parasitic__diode_pd2nw` in its combined models), and the extraction gives each well only its capacitance to the substrate, so the benches of sections 3 to 7 run without it. The leakage is not carried. A stage passes current from one end to the other only through its device at Vgs = 0, a few tenths of a picoampere at 125 C, and a feedback well of 408 um^2 leaks 233 pA there. The middle node draws that current from `sum`, and the op-amp moves `out` through C_f until it reaches a rail. The well_leak benches add the junction to every well off the rails and show this at every corner (section 6.9). Three recorded attempts at carrying the leakage failed (doc/studies/well_leak).
+Each stage's n-well leaks to the substrate from the stage's middle node. The kit models that junction (`sky130_fd_pr__model__parasitic__diode_pd2nw` in its combined models), and the extraction gives each well only its capacitance to the substrate, so every bench but the two of section 6.9 runs without it. The leakage is not carried. A stage passes current from one end to the other only through its device at Vgs = 0, a few tenths of a picoampere at 125 C, and a feedback well of 408 um^2 leaks 233 pA there. The middle node draws that current from `sum`, and the op-amp moves `out` through C_f until it reaches a rail. The well_leak benches add the junction to every well off the rails and show this at every corner (section 6.9). Three recorded attempts at carrying the leakage failed (doc/studies/well_leak).
 
 
 ## 4. Mid-supply reference (vga_vcm)
