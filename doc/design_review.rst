@@ -108,7 +108,7 @@ R2's overload case runs in the crossings study (section 7).
        v(vp) and v(out) - v(vp) within 20 mV (loop_vp_dc and loop_out_dc,
        doc/vga.md, section 5.3), and the fault loop_well_at_vdd, which
        ties the first feedback stage's well to vdd, fails loop_out_dc
-       (section 6.7). The top cell's op bench holds them at every code
+       (section 6.8). The top cell's op bench holds them at every code
        (op_vp_dc and op_out_dc, section 6.4).
    * - R5
      - The floating-terminal fault changes the layout, after which only
@@ -121,7 +121,7 @@ R2's overload case runs in the crossings study (section 7).
      - the [[fault]] entry for the floating passive terminal, which must
        fail spec:fh_spread
      - covered: the fault floating_plate in signoff/vga.toml fails
-       fh_spread (doc/vga.md, section 6.7), and the ac bench
+       fh_spread (doc/vga.md, section 6.8), and the ac bench
        probes `sum` and `vp` by their top-cell labels on the fault's own
        extracted netlist
    * - R6
@@ -187,7 +187,7 @@ R2's overload case runs in the crossings study (section 7).
        ``signoff run signoff/vga.toml``
      - covered: floating_plate (8 units) fails fh_spread, and
        floating_unit_plate fails fh_spread_tight (doc/vga.md, section
-       6.7).
+       6.8).
    * - R10
      - The lowest f_H' (about 270 kHz) is at high passives and 125 C,
        because res_high_po has a positive tc1, and cistern-cells
@@ -752,7 +752,7 @@ the work item that will cover it.
        a rail at every corner.
      - serious
      - none: three attempts failed (doc/studies/well_leak)
-     - rows well_leak_gain and well_leak_settle (doc/vga.md, section 6.9)
+     - rows well_leak_gain and well_leak_settle (doc/vga.md, section 6.10)
      - open, pending
 
 
@@ -988,7 +988,7 @@ datasheets can give the design as it is.
   each other, where they read 0.82 and 1.15 mV at tt as extracted, but it
   moved the figure at slow_cold from 5.46 to 8.51 mV and at slow_hot from
   16.87 to 20.28 mV, the same with the limit at 0.01, 0.1 or 1 Ohm. That
-  bench still runs the netlist as extracted (doc/vga.md, section 6.8).
+  bench still runs the netlist as extracted (doc/vga.md, section 6.9).
 - Op-amp's pair and tail for the input noise: the sizes were chosen on
   schematic runs of benches/vga_opamp.sp with the combined models at the
   four VGA corners, by a script outside the project on 2026-12-25. The

@@ -26,9 +26,9 @@ The parts are listed below with the rules that the design reviews add to them. E
 | vga_vcm | `vp` has no pin on the VGA, and its pseudo-resistor's well is tied to the divider tap | the loop's DC bench and the top cell's op bench hold v(vp) against its tap of 0.45 vdd (rows loop_vp_dc and op_vp_dc, sections 5 and 6) |
 | pseudo-resistor | no junction that sees the whole output swing (several series stages, each in its own n-well), no well on a rail, and no net rectification of a full swing | the swing bench at code 15, 70 mV and 10 kHz at every corner (rows swing_shift and swing_thd, section 7), which chose the wells' tie to each stage's middle node (section 3.2) |
 | vga_array | while `rst` is high every input group is switched to vss, and the coded groups reach `in` only after the feedback reset switch has opened | the startup_signal bench, released on a 70 mV peak at code 15 (row startup_signal, section 7) |
-| vga_array | an unused group is switched to vss, never left open | the fault floating_plate, which fails spec:fh_spread (section 6.7) |
+| vga_array | an unused group is switched to vss, never left open | the fault floating_plate, which fails spec:fh_spread (section 6.8) |
 | vga | `sum` and `vp` are labelled on metal in the top cell | the ac and op benches probe them on every extracted netlist, the planted faults' among them (section 6) |
-| vga_array | the feedback wells' leakage to the substrate has a DC path that keeps `out` on `vp` | rows well_leak_gain and well_leak_settle, with the kit's n-well junction on every well off the rails (section 6.9), unmet and pending |
+| vga_array | the feedback wells' leakage to the substrate has a DC path that keeps `out` on `vp` | rows well_leak_gain and well_leak_settle, with the kit's n-well junction on every well off the rails (section 6.10), unmet and pending |
 
 The reasons are given in the design review table (doc/design_review.rst), whose second section holds the three cases of the second review.
 
@@ -96,7 +96,7 @@ The capacitances are Im(Y) / omega at 10 kHz with `sum` driven and `in` and `out
 
 - Gain: tests/test_input_array.py runs benches/vga_array_gain.sp on the schematic netlist at tt (sky130.lib.spice) and compares every code's gain with the groups' capacitances from camimc w l + cpmimc 2 (w + l) and their weights. Each code reads within 0.05 dB of its ratio. A factor of 2 (6 dB) or a swapped bit order (3.5 dB or more) would break it.
 - Reset resistance: the same test file runs one reset pfet of 0.42 / 8 um at the stage's bias (source and well at 1.65 V, gate at 0 V) and reads Vth = 0.93 V and a saturation current of 440.7 nA. The square law gives R = Vov / (2 Id,sat) = 0.82 MOhm a stage, 3.27 MOhm for four, against 2.81 MOhm from benches/vga_array.sp on the same schematic netlist. The test holds them within 35%.
-- Planted case: the fault array_no_rst_gating in signoff/vga.toml applies tests/faults/array_no_rst_gating.patch, which feeds vdd to the top group's nand in place of rstn. The 8-unit plate then follows g3 onto `in` while `rst` is high, and the run must fail the row array_plate_reset. The faults table of section 6.7 gives the result.
+- Planted case: the fault array_no_rst_gating in signoff/vga.toml applies tests/faults/array_no_rst_gating.patch, which feeds vdd to the top group's nand in place of rstn. The 8-unit plate then follows g3 onto `in` while `rst` is high, and the run must fail the row array_plate_reset. The faults table of section 6.8 gives the result.
 
 ### 3.5 Layout and weaknesses
 
@@ -104,7 +104,7 @@ The MOS rows are stacked as in the op-amp, the four feedback stages on top (each
 
 The swing share is the ac division at 10 kHz, printed by the array bench. The grading ratio depends on the junctions' and wells' capacitance, which moves with the process corner, so the worst share is least at fast_hot and greatest at slow_cold (section 3.3). The swing bench (section 7) holds the output's mean on a full swing at every corner, whatever the share.
 
-Each stage's n-well leaks to the substrate from the stage's middle node. The kit models that junction (`sky130_fd_pr__model__parasitic__diode_pd2nw` in its combined models), and the extraction gives each well only its capacitance to the substrate, so every bench but the two of section 6.9 runs without it. The leakage is not carried. A stage passes current from one end to the other only through its device at Vgs = 0, a few tenths of a picoampere at 125 C, and a feedback well of 408 um^2 leaks 233 pA there. The middle node draws that current from `sum`, and the op-amp moves `out` through C_f until it reaches a rail. With the junction the VGA therefore fails at 125 C: after `rst` falls, `out` leaves `vp` and sits at a rail 30 ms later, in the well_leak benches, which add the junction to every well off the rails (section 6.9). At 27 C and below the junction passes less current than gmin across it, so those benches' figures there are gmin's. Three recorded attempts at carrying the leakage failed (doc/studies/well_leak).
+Each stage's n-well leaks to the substrate from the stage's middle node. The kit models that junction (`sky130_fd_pr__model__parasitic__diode_pd2nw` in its combined models), and the extraction gives each well only its capacitance to the substrate, so every bench but the two of section 6.10 runs without it. The leakage is not carried. A stage passes current from one end to the other only through its device at Vgs = 0, a few tenths of a picoampere at 125 C, and a feedback well of 408 um^2 leaks 233 pA there. The middle node draws that current from `sum`, and the op-amp moves `out` through C_f until it reaches a rail. With the junction the VGA therefore fails at 125 C: after `rst` falls, `out` leaves `vp` and sits at a rail 30 ms later, in the well_leak benches, which add the junction to every well off the rails (section 6.10). At 27 C and below the junction passes less current than gmin across it, so those benches' figures there are gmin's. Three recorded attempts at carrying the leakage failed (doc/studies/well_leak).
 
 
 ## 4. Mid-supply reference (vga_vcm)
@@ -225,7 +225,7 @@ f_H' is the same at codes 1 and 15 within 0.1%, as the constant feedback factor 
 - Reset margin: tests/test_vcm.py runs the deck's double-injection lines on the schematic op-amp and bias at fast_hot (combined models), with 15 pF from `sum` to vss, C_f of 1 pF, 22 pF on `out` and `vp` at vdd/2, the loop of "Design review of the VGA plan" (section Review of the op-amp in the planned loop). With an ideal short (1 mOhm) across C_f it reads 34.2 degrees, against the review's 31, and with 1 MOhm 66.9 degrees, against 59 to 65. The review's figures came from the extracted op-amp. The test holds them within 26 to 36 and 56 to 68 degrees. A swapped injection, or Tv or Ti of the wrong sign, leaves neither case near its figure.
 - The whole loop on the schematic netlists: the same test file runs both decks on the four schematic netlists at tt (sky130.lib.spice). pm_deg_15 reads 85.44 degrees and pm_broken_deg_15 85.98, within 2 degrees. `vp` reads 0.00 mV from its tap and `out` 2.29 mV from `vp`, as no wire resistor rounds the solve there. The test holds both methods within 2 degrees and f_H' at codes 1 and 15 within 2%.
 - Tap against the segment count: section 4.4.
-- Planted case: the fault loop_well_at_vdd in signoff/vga.toml applies tests/faults/loop_well_at_vdd.patch, which ties the first feedback stage's n-well (from `sum` to f1) to vdd in place of its middle node (design review R4, T1). The faults table of section 6.7 gives the result.
+- Planted case: the fault loop_well_at_vdd in signoff/vga.toml applies tests/faults/loop_well_at_vdd.patch, which ties the first feedback stage's n-well (from `sum` to f1) to vdd in place of its middle node (design review R4, T1). The faults table of section 6.8 gives the result.
 
 
 ## 6. The VGA (vga)
@@ -389,7 +389,7 @@ Generated by `make datasheet` from `signoff run signoff/vga.toml` at commit 9e93
 | 15 | 0.044, 472.2, 84.0 | 0.052, 350.6, 86.0 | 0.074, 379.8, 84.2 | 0.065, 592.0, 81.8 | 0.101, 625.5, 81.5 | 0.041, 336.9, 86.2 |
 <!-- end datasheet -->
 
-The gain error is nearly the same at every code, a few hundredths of a dB low. That is the finite loop gain at 10 kHz and the capacitance across C_f (across_pct, section 3.3), as section 6.6 works out. f_H' falls by under 0.5% from code 1 to code 15.
+The gain error is nearly the same at every code, a few hundredths of a dB low. That is the finite loop gain at 10 kHz and the capacitance across C_f (across_pct, section 3.3), as section 6.7 works out. f_H' falls by under 0.5% from code 1 to code 15.
 
 The table below sets the rows of the run that it names beside those of the last run before the op-amp's pair and tail were resized for the input noise (doc/vga_opamp.md, section 4). Each cell is the worst value over the codes and samples at that corner, and the margin is that of the run's worst corner. f_H' rose with gm1, and fh_over_gb fell by about 0.05 because the larger pair adds capacitance at `sum`, which lowers the feedback factor. The slew distortion at slow_cold rose with the two reference currents that the second stage's source gave up.
 
@@ -455,13 +455,13 @@ Its 1e-15 S lines are the runs of `CISTERN_GMIN=1e-15 signoff sim signoff/vga.to
 | | change | -0.694 mV | -0.378 mV | -0.000 mV | +0.000 mV | -0.001 mV | -0.558 mV |
 <!-- end datasheet -->
 
-### 6.5 Bode plot
+### 6.6 Bode plot
 
 The plot below shows H at every code at tt and at slow_cold, the corner with the least f_H' margin. It was drawn by `make datasheet` with cistern_cells.bode from the ac bench's logs of the run named in section 6.4, and names that run in its corner. `make bode`, part of `make all`, draws the same plot into build/vga_bode.png on every CI run.
 
 ![Bode plot of the VGA](vga_bode.png)
 
-### 6.6 Checks against a second calculation
+### 6.7 Checks against a second calculation
 
 - Loop-gain method: tests/test_vcm.py (test_loop_benches_on_the_schematic) runs benches/vga_loop.sp, the same loop on the four schematic netlists at tt, and reads 85.44 degrees at code 15 from X = H/H(f_m) and 85.98 degrees with the loop broken at the op-amp's output by double injection. It holds them within 2 degrees.
 - f_H' against a two-pole loop: the same test takes the loop's crossover (336.8 kHz) and margin at code 15 and places a second pole that leaves that margin. The closed loop's -3 dB frequency is then 367.0 kHz, against the bench's 364.9 kHz, and the test holds them within 3%. From GB/16 (365.7 kHz) in place of the crossover the estimate reads 398.5 kHz: the input pair's gate capacitance and the parasitics at `sum` make the feedback factor about 1/17.4 rather than 1/16.
@@ -471,7 +471,7 @@ The plot below shows H at every code at tt and at slow_cold, the corner with the
 - Offset against leakage at 125 C: the same test at fast_hot reads 6.3e-22 A of junction current at `sum`, which times R is under 1 uV, and `out` 2.5 uV from `sum`. The test holds both under 0.1 mV.
 - The top cell's own capacitance at `sum`: `python3 -m cistern_cells.netcap` on the netlists that the wiring bench read at tt in the run of section 6.4 (commit 14b1a37) sums 837.06 fF of capacitors on `sum` in vga, 758.54 fF in vga_array alone and 68.67 fF on the op-amp's `vn` alone. Their difference is 9.85 fF, of which 1.45 fF is to `vp`, which the bench drives with `sum` and so does not read. That leaves 8.40 fF against the bench's 7.99 fF (sum_ff). From `sum` to `out` the sums give 0.14 fF and the bench -0.30 fF. Both are under 0.05% of a unit, against the row's 1.2%.
 
-### 6.7 Planted cases
+### 6.8 Planted cases
 
 The fault floating_plate applies tests/faults/floating_plate.patch, which draws the 8-unit group's ground switch as dummy fingers and leaves it out of the schematic. At codes 1 to 7 that plate floats, the feedback factor rises, and f_H' roughly doubles there, so fh_spread fails at every corner.
 
@@ -491,14 +491,14 @@ Generated by `make datasheet` from `signoff run signoff/vga.toml` at commit 9e93
 | array_no_rst_gating | caught by spec:array_plate_reset: 70 mV (at most 1) at tt; 16 values from 2.5479e-07 to 70, 4 outside |
 <!-- end datasheet -->
 
-### 6.8 Weaknesses
+### 6.9 Weaknesses
 
 - The cell is 2.7 times the area of the whole Approach II chip (section 6.2). The capacitor array with its ring of full-size dummies is most of it, and the ring is kept because the kit's MIM model has no term for a unit's neighbours, so no bench could show what a narrower ring would lose.
-- At 27 C and below, fl_hz is set by gmin across the feedback string's junctions (section 6.5), so fl_max reads an upper bound there. The devices' own f_L' at 27 C is about 1e-5 Hz by the conductances of section 5.2. The kit also models the n-wells' junction to the substrate, which the extraction leaves out. With it the VGA fails at 125 C: after `rst` falls, `out` leaves `vp` and sits at a rail 30 ms later (sections 3.5 and 6.9). At 27 C the same junction leaks 1.4 fA a feedback well, which can move `out` by about 1.3 mV a second through C_f of 1.04 pF, so at 27 C and above a silicon part holds `out` on `vp` only for a while after `rst` falls.
+- At 27 C and below, fl_hz is set by gmin across the feedback string's junctions (section 6.5), so fl_max reads an upper bound there. The devices' own f_L' at 27 C is about 1e-5 Hz by the conductances of section 5.2. The kit also models the n-wells' junction to the substrate, which the extraction leaves out. With it the VGA fails at 125 C: after `rst` falls, `out` leaves `vp` and sits at a rail 30 ms later (sections 3.5 and 6.10). At 27 C the same junction leaks 1.4 fA a feedback well, which can move `out` by about 1.3 mV a second through C_f of 1.04 pF, so at 27 C and above a silicon part holds `out` on `vp` only for a while after `rst` falls.
 - The extracted netlist holds wire pieces of a few milliohms, and beside the feedback string's 1e12 Ohm their conductance leaves the slow levels of a transient to the solver's rounding. The swing bench merges every piece under 1 Ohm before its run (section 7.1), but the tran and startup_signal benches still run the netlist as extracted. startup_signal read 3.31 and 13.23 mV at fast_hot in the sign-offs of two commits with the same layout, and on one netlist 5.46 mV at slow_cold as extracted against 8.50 to 8.52 mV with the pieces under 0.01, 0.1 or 1 Ohm merged. Both stay well inside the row's 50 mV.
 - The input noise meets the specification's stretch row of 18 nV/rtHz at every corner but misses the project's aim of 15 nV/rtHz at slow_hot and fast_hot (section 7.5).
 
-### 6.9 N-well junctions
+### 6.10 N-well junctions
 
 The extraction gives each n-well only its capacitance to the substrate. Two benches add the kit's n-well diode, `sky130_fd_pr__model__parasitic__diode_pd2nw`, from vss to every well of the extracted vga that is on no rail. Their command, `python3 -m cistern_cells.wells`, finds each such well as the n-well shape around a pfet array of a sub-block whose body is on no rail, measures the shape's drawn area and perimeter on the sub-block's GDS, and adds the diode on the well's net of the flat netlist before the deck runs. The four feedback wells read 408.03 um^2 and 118.17 um each, and the reference's well on the divider tap 132.86 um^2 and 47.21 um. A feedback stage's ring box grown by the ring's tap and the well's enclosure of it is 51.10 x 7.99 um, 408.3 um^2 and 118.2 um, and tests/test_wells.py holds the reference's well to its box within 1%.
 
@@ -558,7 +558,7 @@ Generated by `make datasheet` from `signoff run signoff/vga.toml` at commit 9e93
 
 The start-up leaves `out` a few millivolts from `vp` 2 ms after release. That is the op-amp's offset in the loop (op_out_dc, section 6.4) and the reset pfets' channel charge, which the feedback string takes seconds to bleed. With a 70 mV input released on its peak, the mean stays within 20 mV of `vp`, because every group sits on vss while `rst` is high and the plates sample nothing (design review S2). In reset `out` holds still within a few microvolts, near the 1 uV resolution of the measure, so the reset loop does not ring (S4).
 
-On the swing the output's mean moves by a few millivolts at most, where the wells at the stages' ends had moved it by about 150 mV (design review, section 2.1). Until the bench merged the wire pieces under 1 Ohm (section 7.1), the figure followed the order of the extracted netlist's lines more than the circuit. Five sign-off runs of the row layout read 0.8 to 3.0 mV at tt and 0.06 to 4.7 mV at fast_hot. The netlist of the clean-clone sign-off at commit 561ce75 read 7.50 mV at tt and 5.58 mV at fast_hot, and the same netlist with its lines in three other orders read 2.0, 7.6 and 6.5 mV at tt and 11.1, 6.7 and 1.7 mV at fast_hot, once over the row's 10 mV. With the pieces merged, the netlists of three sign-offs of the compact floorplan and one more extraction of it agree within 0.02 mV at every corner, and the figure moves by less than 0.6 mV whether the limit is 0.01, 0.1, 1 or 10 Ohm (design review, section 6). The shift is largest at 125 C, where the string's junctions conduct most. The twin method reads a few microvolts with no signal in either run (table below). Section 6.8 lists the weakness. At 200 kHz the gain stays within 0.1 dB of the small-signal gain and the distortion under 1%, so the second stage's source (source_ua, doc/vga_opamp.md, section 7) slews the output with room.
+On the swing the output's mean moves by a few millivolts at most, where the wells at the stages' ends had moved it by about 150 mV (design review, section 2.1). Until the bench merged the wire pieces under 1 Ohm (section 7.1), the figure followed the order of the extracted netlist's lines more than the circuit. Five sign-off runs of the row layout read 0.8 to 3.0 mV at tt and 0.06 to 4.7 mV at fast_hot. The netlist of the clean-clone sign-off at commit 561ce75 read 7.50 mV at tt and 5.58 mV at fast_hot, and the same netlist with its lines in three other orders read 2.0, 7.6 and 6.5 mV at tt and 11.1, 6.7 and 1.7 mV at fast_hot, once over the row's 10 mV. With the pieces merged, the netlists of three sign-offs of the compact floorplan and one more extraction of it agree within 0.02 mV at every corner, and the figure moves by less than 0.6 mV whether the limit is 0.01, 0.1, 1 or 10 Ohm (design review, section 6). The shift is largest at 125 C, where the string's junctions conduct most. The twin method reads a few microvolts with no signal in either run (table below). Section 6.9 lists the weakness. At 200 kHz the gain stays within 0.1 dB of the small-signal gain and the distortion under 1%, so the second stage's source (source_ua, doc/vga_opamp.md, section 7) slews the output with room.
 
 The figures of the twin method with no signal in either run, from `make swing-twin` on the extracted netlists of the same sign-off, are listed below. Each must read under 1 mV.
 
