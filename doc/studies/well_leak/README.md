@@ -1,6 +1,6 @@
 # Feedback wells and their leakage to the substrate
 
-The rows well_leak_gain and well_leak_settle (doc/vga.md, section 6.10) add the kit's n-well diode, `sky130_fd_pr__model__parasitic__diode_pd2nw`, to every n-well of the extracted VGA that is on no rail. With it, `out` sits at a rail at every corner. The three attempts at a repair recorded beside this file failed, and the analysis below finds no repair that keeps the VGA's structure of constant feedback factor, Miller op-amp and switched input array. Both rows stay pending and unmet, with these records as their `out_of_reach`.
+The rows well_leak_gain and well_leak_settle (doc/vga.md, section 6.10) add the kit's n-well diode, `sky130_fd_pr__model__parasitic__diode_pd2nw`, to every n-well of the extracted VGA that is on no rail. With it, `out` sits at a rail at every corner. At 125 C the diode's own current puts it there. At 27 C and below the diode passes less than gmin across it, so there the benches read gmin's current. The three attempts at a repair recorded beside this file failed, and the analysis below finds no repair that keeps the VGA's structure of constant feedback factor, Miller op-amp and switched input array. Both rows stay pending and unmet, with these records as their `out_of_reach`.
 
 ## 1. Cause
 
